@@ -1,0 +1,46 @@
+# Gyrex builds and benches
+
+PYTHON ?= python3
+VENV := .venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
+CONFIG := signoff/gyrex.toml
+CORNER ?= typical
+BENCHES := osc buffer loop bias pfd pump ring prescaler divider comparator
+
+.PHONY: all loop test unit signoff pending venv plots dev-swap $(addprefix bench-,$(BENCHES))
+
+all: loop
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# main job: the closed loop on transistors at typical
+loop: venv
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+test: unit signoff pending
+
+unit: venv
+	$(VENV)/bin/python -m pytest -q tests
+
+signoff: venv
+	signoff run $(CONFIG)
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+$(addprefix bench-,$(BENCHES)): bench-%: venv
+	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+plots: venv
+	$(VENV)/bin/python doc/plots.py
+
+# development only: the loop with behavioural blocks, TRANSISTORS=pfd,charge_pump swaps those in
+dev-swap: venv
+	$(VENV)/bin/python dev/swap.py --transistors "$(TRANSISTORS)"
