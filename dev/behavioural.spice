@@ -65,8 +65,12 @@ aout [dout] [out] gyrex_dac
 .ends prescaler
 
 .subckt divider vdd vss clk reset m3 m2 m1 m0 out
-ain [clk] [dclk] gyrex_adc
-adiv dclk dout gyrex_ten
+ain [clk reset] [dclk dreset] gyrex_adc
+arun dreset drun gyrex_not
+agate [dclk drun] dgated gyrex_and2
+adiv dgated dout gyrex_ten
+.model gyrex_not d_inverter(rise_delay=10p fall_delay=10p)
+.model gyrex_and2 d_and(rise_delay=10p fall_delay=10p)
 aout [dout] [out] gyrex_dac
 .model gyrex_ten d_fdiv(div_factor=10 high_cycles=5 i_count=0 rise_delay=80p fall_delay=80p)
 .ends divider

@@ -51,7 +51,7 @@ def main():
     netlist = [models]
     for name in BLOCKS:
         if name in chosen:
-            netlist.append(subcircuits((ROOT / "circuits" / f"{name}.spice").read_text())[name])
+            netlist.append((ROOT / "circuits" / f"{name}.spice").read_text())
         else:
             netlist.append(behavioural[name])
 

@@ -22,10 +22,12 @@ TARGET_HZ = REFERENCE_HZ * RATIO
 CODES = range(8)
 
 # loop run timing
+# The divider is released about 25 ns ahead of a reference edge, its latency from reset, so its first fb edge
+# lands about a nanosecond late. Preset is released once that edge has cleared the PFD's up state.
 STEP = 20e-12
 STOP = 1.5e-6
-RELEASE = 100e-9
-DIVIDER_DELAY = 7e-9
+DIVIDER_RELEASE = 99.5e-9
+PRESET_RELEASE = 130e-9
 SETTLED = 1.3e-6
 
 
@@ -114,8 +116,8 @@ def choose_band(frequencies, vmid):
 def loop_deck(corner, code):
     vdd = corner["vdd"]
     period = 1 / REFERENCE_HZ
-    release = RELEASE
-    divider_release = RELEASE + DIVIDER_DELAY
+    release = PRESET_RELEASE
+    divider_release = DIVIDER_RELEASE
     text = "* Gyrex closed loop\n" + bench_parts(corner)
     text += f"""
 vsupply vdd 0 {{vdd}}

@@ -56,6 +56,11 @@ def read_columns(path, names):
         data = np.loadtxt(handle, ndmin=2)
     if len(header) != data.shape[1] or data.shape[0] < 2:
         raise SimulationError(f"garbled waveform file {path}")
+    # ngspice can write a breakpoint's time twice; anything else out of order is an error
+    step = np.diff(data[:, 0])
+    if np.any(step < 0):
+        raise SimulationError(f"time runs backwards in {path}")
+    data = data[np.concatenate(([True], step > 0))]
     columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
     result = {}
     for name in names:

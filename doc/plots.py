@@ -1,0 +1,63 @@
+"""Makes the datasheet's plots from the typical runs of the osc and loop benches.
+
+Run `make bench-osc loop` first; `make plots` then writes doc/tuning_typical.png and doc/lock_typical.png.
+"""
+
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.spice import read_columns  # noqa: E402
+
+RUNS = ROOT / "build" / "signoff"
+OSC_LOG = RUNS / "gyrex.sim.osc" / "spec" / "osc" / "typical" / "run.log"
+LOOP_DATA = RUNS / "gyrex.sim.loop" / "spec" / "loop" / "typical" / "loop.dat"
+
+
+def tuning_curves():
+    text = OSC_LOG.read_text()
+    values = {}
+    for point, code, mhz in re.findall(r"f_(low|mid|high)_(\d)_mhz = ([-+.\deE]+)", text):
+        values[(point, int(code))] = float(mhz)
+    if len(values) != 24:
+        raise SystemExit(f"{OSC_LOG} holds {len(values)} of 24 tuning points; run make bench-osc")
+    vdd = 1.2
+    fractions = {"low": 0.2, "mid": 0.5, "high": 0.8}
+    figure, axes = plt.subplots(figsize=(5.5, 3.8), dpi=100)
+    for code in range(8):
+        volts = [fractions[point] * vdd for point in ("low", "mid", "high")]
+        axes.plot(volts, [values[(point, code)] for point in ("low", "mid", "high")], "o-", label=f"code {code}")
+    axes.axhspan(800, 1000, color="0.9", zorder=0)
+    axes.set_xlabel("vctrl (V)")
+    axes.set_ylabel("ring frequency (MHz)")
+    axes.set_title("Tuning curves, typical, schematic (osc bench)")
+    axes.legend(fontsize=7, ncol=2)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "tuning_typical.png")
+
+
+def lock_transient():
+    waves = read_columns(LOOP_DATA, ["time", "v(vctrl)"])
+    figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=100)
+    axes.plot(waves["time"] * 1e6, waves["v(vctrl)"], lw=0.8)
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("vctrl (V)")
+    axes.set_title("Lock from preset, N = 20, typical, schematic (loop bench)")
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "lock_typical.png")
+
+
+if __name__ == "__main__":
+    tuning_curves()
+    lock_transient()

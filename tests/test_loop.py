@@ -1,0 +1,56 @@
+import numpy as np
+import pytest
+
+from model import loop
+from model.spice import SimulationError, read_columns, tagged_values
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_read_columns_drops_repeated_breakpoint(tmp_path):
+    data = write(tmp_path / "a.dat", "time v(a) v(b)\n0 1 2\n1e-9 3 4\n1e-9 3 4\n2e-9 5 6\n")
+    columns = read_columns(data, ["time", "v(b)"])
+    assert list(columns["time"]) == [0, 1e-9, 2e-9]
+    assert list(columns["v(b)"]) == [2, 4, 6]
+
+
+@pytest.mark.parametrize("text", ["time v(a)\n0 1\n2e-9 3\n1e-9 4\n",
+                                  "time v(a)\n0 1 7\n1e-9 2 8\n",
+                                  "time v(a)\n0 1\n"])
+def test_read_columns_refuses_garbled_files(tmp_path, text):
+    with pytest.raises((SimulationError, ValueError)):
+        read_columns(write(tmp_path / "a.dat", text), ["time", "v(a)"])
+
+
+def test_read_columns_missing_file_or_column(tmp_path):
+    with pytest.raises(SimulationError):
+        read_columns(tmp_path / "none.dat", ["time"])
+    data = write(tmp_path / "a.dat", "time v(a)\n0 1\n1e-9 2\n")
+    with pytest.raises(SimulationError):
+        read_columns(data, ["time", "v(b)"])
+
+
+def test_tagged_values():
+    log = "noise\ngyrex_ring code=3 hz=1.0e9\ngyrex_ring code=4 hz=9.5E+08\n"
+    assert tagged_values(log, "gyrex_ring") == [{"code": 3, "hz": 1e9}, {"code": 4, "hz": 9.5e8}]
+    with pytest.raises(SimulationError):
+        tagged_values("gyrex_ring code=3 hz=$&frequency_3\n", "gyrex_ring")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choose_band_nearest_target_in_either_order(order):
+    vmid = 0.6
+    hz = [1.30e9, 1.17e9, 1.06e9, 0.98e9, 0.90e9, 0.83e9, 0.77e9, 0.72e9][::order]
+    frequencies = {(code, vmid): value for code, value in enumerate(hz)}
+    assert loop.choose_band(frequencies, vmid) == (3 if order == 1 else 4)
+
+
+def test_supply_power_averages_after_start():
+    time = np.linspace(0, 2e-6, 2001)
+    current = np.where(time < 1e-6, -5e-3, -2e-3)
+    assert loop.supply_power(time, current, 1.2, 1e-6) == pytest.approx(2.4e-3, rel=1e-3)
+    with pytest.raises(SimulationError):
+        loop.supply_power(time, current, 1.2, 3e-6)
