@@ -16,6 +16,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from model import measure  # noqa: E402
 from model.spice import read_columns  # noqa: E402
 
 RUNS = ROOT / "build" / "signoff"
@@ -47,13 +48,22 @@ def tuning_curves():
 
 
 def lock_transient():
-    waves = read_columns(LOOP_DATA, ["time", "v(vctrl)"])
-    figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=100)
-    axes.plot(waves["time"] * 1e6, waves["v(vctrl)"], lw=0.8)
-    axes.set_xlabel("time (us)")
-    axes.set_ylabel("vctrl (V)")
-    axes.set_title("Lock from preset, N = 20, typical, schematic (loop bench)")
-    axes.grid(alpha=0.3)
+    waves = read_columns(LOOP_DATA, ["time", "v(vctrl)", "v(ref)", "v(fb)"])
+    time = waves["time"]
+    references = measure.crossings(time, waves["v(ref)"], 0.6)
+    feedback = measure.crossings(time, waves["v(fb)"], 0.6)
+    running = references[references > feedback[0] - 5e-9]
+    errors = [feedback[np.argmin(abs(feedback - edge))] - edge for edge in running]
+
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.5, 4.6), dpi=100, sharex=True)
+    upper.plot(time * 1e6, waves["v(vctrl)"], lw=0.8)
+    upper.set_ylabel("vctrl (V)")
+    upper.set_title("Lock from preset, N = 20, typical, schematic (loop bench)")
+    lower.plot(running * 1e6, np.array(errors) * 1e12, ".-", ms=3, lw=0.8)
+    lower.set_ylabel("fb - ref edge (ps)")
+    lower.set_xlabel("time (us)")
+    for axes in (upper, lower):
+        axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "lock_typical.png")
 
