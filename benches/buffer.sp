@@ -17,6 +17,8 @@ xrtune tune vctrl 0 rppd w=1u l=54.24u b=0
 xbias vdd 0 enable ipump iring iamp icomp bias
 xcontrol vdd 0 enable iring vctrl pbias nbias ring_control
 xring vdd 0 enable pbias nbias band2 band1 band0 ring_out ring_core
+* Start the ring off its balanced operating point, which a noiseless run can hold for tens of ns.
+.ic v(ring_out)=0
 
 * buffer, tap joined to drive as in the top level
 xbuffer vddb 0 ring_out tap tap out clock_buffer
@@ -52,6 +54,7 @@ while k < 3
     set level = "$&level"
   end
   if k > 0
+    echo "buffer: vctrl $level"
     alterparam vtune = $level
     reset
   end
@@ -82,6 +85,7 @@ end
 let level = tries[2] + (target - found[2])*(tries[2] - tries[near])/(found[2] - found[near])
 let level = max(0.2*$supply, min(0.8*$supply, level))
 set level = "$&level"
+echo "buffer: vctrl $level"
 alterparam vtune = $level
 reset
 run

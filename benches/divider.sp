@@ -3,6 +3,7 @@ Gyrex divider bench
 .param fclk=500meg
 .param edge=30p
 .param release={1n + 4.5/fclk}
+.param asserted=1
 .param bit3=1 bit2=0 bit1=1 bit0=0
 
 * supplies ramp up from zero with reset asserted
@@ -18,7 +19,7 @@ xmn_d2 clk drive 0 0 sg13_lv_nmos w=0.5u l=0.13u
 xwire_clk clk 0 cparasitic c=2f
 
 * reset and ratio bits from logic-sized inverters
-vreset reset_source 0 pwl(0 0 {release} 0 {release + edge} {vdd})
+vreset reset_source 0 pwl(0 {vdd * (1 - asserted)} {release} {vdd * (1 - asserted)} {release + edge} {vdd})
 vm3 m3_source 0 {vdd * (1 - bit3)}
 vm2 m2_source 0 {vdd * (1 - bit2)}
 vm1 m1_source 0 {vdd * (1 - bit1)}
@@ -54,6 +55,11 @@ let bit1_values[2] = 1
 let periods = 2
 let times = vector(periods + 1)
 let tolerance = 0.25
+let lowest = 300e6
+let settle = 0
+let case = 0
+let count_low_ok = 1
+let self_start_ok = 1
 
 * sweep clk frequency, coarse then fine; a frequency passes when all three ratios count
 let f = 0.5e9
@@ -141,6 +147,64 @@ end
 let fmax_ghz = best / 1e9
 echo "fmax_ghz = $&fmax_ghz"
 
+* lowest clk, where the flops' dynamic nodes hold longest, and a start with reset never asserted
+* The ring needs up to ten clk cycles to fall into its count without reset, so those runs check later edges.
+while case < 6
+  let j = case % 3
+  let ratio = ratios[j]
+  let b0 = bit0_values[j]
+  let b1 = bit1_values[j]
+  alterparam bit0 = $&b0
+  alterparam bit1 = $&b1
+  if case < 3
+    alterparam fclk = $&lowest
+    alterparam asserted = 1
+    let f = lowest
+    let settle = 0
+  else
+    alterparam fclk = 500meg
+    alterparam asserted = 0
+    let f = 500e6
+    let settle = 1e-9 + 12 / f
+  end
+  reset
+  let tstop = 1e-9 + (14 + (periods + 1) * ratio) / f
+  let tmax = 1 / (f * 30)
+  tran $&tmax $&tstop 0 $&tmax
+  let half = v(vdd)[length(v(vdd)) - 1] / 2
+  let good = 1
+  let k = 0
+  while k <= periods
+    let rise = 1 + k
+    let edge_time = -1
+    meas tran edge_time when v(out)=$&half rise=$&rise td=$&settle
+    let times[k] = edge_time
+    if edge_time < 0
+      let good = 0
+    end
+    let k = k + 1
+  end
+  if good = 1
+    let k = 1
+    while k <= periods
+      let error = (times[k] - times[k - 1]) * f - ratio
+      if abs(error) > tolerance
+        let good = 0
+      end
+      let k = k + 1
+    end
+  end
+  if case < 3
+    let count_low_ok = count_low_ok * good
+  else
+    let self_start_ok = self_start_ok * good
+  end
+  let case = case + 1
+end
+echo "count_low_ok = $&count_low_ok"
+echo "self_start_ok = $&self_start_ok"
+alterparam asserted = 1
+
 * power and clk-to-out delay at 500 MHz, M = 10
 alterparam fclk = 500meg
 alterparam bit0 = 0
@@ -182,6 +246,9 @@ if delay < 0
 end
 let clk_to_out_ps = delay * 1e12
 echo "clk_to_out_ps = $&clk_to_out_ps"
+* clk edges from reset release to the first out edge
+let latency_cycles = launch - floor((1e-9 + 4.5 / 500e6 - first_clk) * 500e6) - 1
+echo "reset_latency_cycles = $&latency_cycles"
 let high_time = -1
 meas tran high_time trig v(out) val=$&half rise=1 targ v(out) val=$&half fall=1
 let high_periods = high_time * 500e6

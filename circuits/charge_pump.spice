@@ -3,18 +3,18 @@
 .subckt charge_pump vdd vss ipump iamp up upb dn dnb preset vmid vctrl
 
 * pump current reference, 25 uA in at ipump
-xpref ipump ipump vdd vdd sg13_lv_pmos w=80u l=4u ng=8
-xpcopy ntop ipump vdd vdd sg13_lv_pmos w=20u l=4u ng=2
-xnref ntop ntop vss vss sg13_lv_nmos w=10u l=4u
+xpref ipump ipump vdd vdd sg13_lv_pmos w=80u l=4u ng=8 $ same as xpsource, 1:1
+xpcopy ntop ipump vdd vdd sg13_lv_pmos w=20u l=4u ng=2 $ quarter, 6.25 uA
+xnref ntop ntop vss vss sg13_lv_nmos w=10u l=4u $ quarter of xnsource
 
-* up and down sources, long for matching and flicker
-xpsource psource ipump vdd vdd sg13_lv_pmos w=80u l=4u ng=8
-xnsource nsource ntop vss vss sg13_lv_nmos w=40u l=4u ng=4
+* up and down sources, 4 um long for matching and flicker
+xpsource psource ipump vdd vdd sg13_lv_pmos w=80u l=4u ng=8 $ near weak inversion, saturated at 0.2 vdd
+xnsource nsource ntop vss vss sg13_lv_nmos w=40u l=4u ng=4 $ near weak inversion, saturated at 0.2 vdd
 
 * steering switches
-xpon psource up_on vctrl vdd sg13_lv_pmos w=8u l=0.13u
+xpon psource up_on vctrl vdd sg13_lv_pmos w=8u l=0.13u $ about 20 mV drop at 0.8 vdd
 xpoff psource up_off dummy vdd sg13_lv_pmos w=8u l=0.13u
-xnon vctrl down_on nsource vss sg13_lv_nmos w=4u l=0.13u
+xnon vctrl down_on nsource vss sg13_lv_nmos w=4u l=0.13u $ about 20 mV drop at 0.2 vdd
 xnoff dummy down_off nsource vss sg13_lv_nmos w=4u l=0.13u
 
 * quarter-scale replica of an up and down branch, both on
@@ -25,10 +25,10 @@ xponrep prep vss rmid vdd sg13_lv_pmos w=2u l=0.13u
 xnonrep rmid vdd nrep vss sg13_lv_nmos w=1u l=0.13u
 xnrep nrep ntop vss vss sg13_lv_nmos w=10u l=4u
 * dominant pole of the matching loop
-xcrep rmid vss cap_cmim w=36u l=36u
+xcrep rmid vss cap_cmim w=36u l=36u $ 2 pF
 
 * amplifier bias, 5 uA in at iamp
-xpamp iamp iamp vdd vdd sg13_lv_pmos w=4u l=2u
+xpamp iamp iamp vdd vdd sg13_lv_pmos w=4u l=2u $ unit for every amplifier copy
 
 * matching amplifier, current into ntop
 xmatch vdd vss iamp vctrl rmid ntop matching_amplifier
@@ -36,7 +36,7 @@ xmatch vdd vss iamp vctrl rmid ntop matching_amplifier
 * replica amplifier holding dummy at vctrl
 xreplica vdd vss iamp vctrl dummy dummy replica_amplifier
 * While only one source steers to vctrl the amplifier must carry the other at once, so dummy gets a hold capacitor.
-xcdummy dummy vss cap_cmim w=36.5u l=36.5u
+xcdummy dummy vss cap_cmim w=36.5u l=36.5u $ 2 pF
 
 * switch drive, gated off by preset
 * One gate each keeps the four switch edges one stage after the pfd's aligned outputs.
@@ -81,16 +81,16 @@ xnbias nbias nbias vss vss sg13_lv_nmos w=2u l=2u
 
 * level shifters
 * The followers carry 5 uA so that the pair's gate capacitance leaves their pole well above the loop's crossover.
-xfp vdd inp shiftp vss sg13_lv_nmos w=16u l=1u ng=2
+xfp vdd inp shiftp vss sg13_lv_nmos w=16u l=1u ng=2 $ wide for a low Vgs at ss and -40 C
 xfn vdd inn shiftn vss sg13_lv_nmos w=16u l=1u ng=2
 xsp shiftp nbias vss vss sg13_lv_nmos w=2u l=2u
 xsn shiftn nbias vss vss sg13_lv_nmos w=2u l=2u
 
 * input pair, 5 uA tail
 xtail tail pbias vdd vdd sg13_lv_pmos w=4u l=2u
-xinp out shiftp tail vdd sg13_lv_pmos w=40u l=1u ng=4
+xinp out shiftp tail vdd sg13_lv_pmos w=40u l=1u ng=4 $ weak inversion at 2.5 uA
 xinn mirror shiftn tail vdd sg13_lv_pmos w=40u l=1u ng=4
-xloadd mirror mirror vss vss sg13_lv_nmos w=8u l=4u
+xloadd mirror mirror vss vss sg13_lv_nmos w=8u l=4u $ long for gain
 xloado out mirror vss vss sg13_lv_nmos w=8u l=4u
 
 .ends pump_input_stage
@@ -102,13 +102,14 @@ xloado out mirror vss vss sg13_lv_nmos w=8u l=4u
 xinput vdd vss pbias inp inn first pump_input_stage
 
 * output stage, 60 uA class A
-* W/L 24 times the load's for 24 times its current keeps first at the mirror's voltage.
+* W/L 24 times the load's for 24 times its current keeps first near the mirror's voltage. The driver stays at
+* 1 um because a 4 um one put 5 pF on first and slowed the amplifier to a 2 MHz crossover.
 xdrive out first vss vss sg13_lv_nmos w=48u l=1u ng=8
-xsource out pbias vdd vdd sg13_lv_pmos w=48u l=2u ng=12
+xsource out pbias vdd vdd sg13_lv_pmos w=48u l=2u ng=12 $ 12 units, sources 25 uA with margin
 
 * Miller compensation
 xrz first zero vss rppd w=1u l=10u
-xcc zero out cap_cmim w=14u l=14u
+xcc zero out cap_cmim w=14u l=14u $ 0.3 pF
 
 .ends replica_amplifier
 

@@ -7,10 +7,11 @@ xflopup vdd vss ref rst qbup pfd_flop
 xflopdown vdd vss fb rst qbdn pfd_flop
 
 * reset when both are set, through an RC delay
-* The rppd and cap_cmim carry most of the delay so that the reset pulse moves less over the corners.
+* The rppd and cap_cmim give about a quarter of the reset pulse and move less over the corners than the three
+* gates in the loop, which still set most of its spread.
 xreset resetraw qbup qbdn vdd vss pfd_reset_nor
-xrdelay resetraw rst vss rppd w=0.5u l=5u
-xcdelay rst vss cap_cmim w=3u l=3u
+xrdelay resetraw rst vss rppd w=0.5u l=5u $ 2.6 kOhm, sets the reset pulse near 200 ps at typical
+xcdelay rst vss cap_cmim w=3u l=3u $ 14 fF
 
 * aligned complementary outputs
 xoutup vdd vss qbup upb up pfd_output
@@ -25,7 +26,7 @@ xn out in vss vss sg13_lv_nmos w=0.5u l=0.13u
 .ends pfd_inverter
 
 .subckt pfd_reset_nor out a b vdd vss
-xpa mid a vdd vdd sg13_lv_pmos w=8u l=0.13u
+xpa mid a vdd vdd sg13_lv_pmos w=8u l=0.13u $ wide stack, its rise is in the reset loop
 xpb out b mid vdd sg13_lv_pmos w=8u l=0.13u
 xna out a vss vss sg13_lv_nmos w=0.5u l=0.13u
 xnb out b vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -49,7 +50,7 @@ xholdp masterfb clkb master vdd sg13_lv_pmos w=0.5u l=0.13u
 * slave, follows while clk is high
 xpassn masterfb clk slave vss sg13_lv_nmos w=1u l=0.13u
 xpassp masterfb clkb slave vdd sg13_lv_pmos w=1u l=0.13u
-xclearslave slave rst vss vss sg13_lv_nmos w=4u l=0.13u
+xclearslave slave rst vss vss sg13_lv_nmos w=4u l=0.13u $ overrides xpass while master clears
 xslave slave qb vdd vss pfd_slave_inverter
 xslavefb qb slavefb vdd vss pfd_inverter
 xkeepn slavefb clkb slave vss sg13_lv_nmos w=0.5u l=0.13u

@@ -22,12 +22,15 @@ TARGET_HZ = REFERENCE_HZ * RATIO
 CODES = range(8)
 
 # loop run timing
-# The divider is released about 25 ns ahead of a reference edge, its latency from reset, so its first fb edge
-# lands about a nanosecond late. Preset is released once that edge has cleared the PFD's up state.
+# The reference stays low until the divider is released, because reference edges against a stopped divider leave
+# the PFD holding up and turn the start into a cycle slip. Its first edge is placed one measured divide period
+# and an estimated 1 ns of divider delay after the release, so fb starts within a nanosecond or two of it.
+# Preset is released two nanoseconds after that first edge.
 STEP = 20e-12
 STOP = 1.5e-6
-DIVIDER_RELEASE = 99.5e-9
-PRESET_RELEASE = 130e-9
+DIVIDER_RELEASE = 100e-9
+DIVIDER_DELAY = 1e-9
+PRESET_DELAY = 2e-9
 SETTLED = 1.3e-6
 
 
@@ -91,9 +94,9 @@ xfilter vctrl 0 vcap loop_filter
             text += f"alter v{name} dc = {bit * vdd}\n"
         text += f"alter vset dc = {vctrl}\n"
         text += "tran 10p 50n\n"
-        text += f"meas tran first_{index} when v(tap)={vdd / 2} rise=10\n"
-        text += f"meas tran last_{index} when v(tap)={vdd / 2} rise=30\n"
-        text += f"let frequency_{index} = 20/(last_{index}-first_{index})\n"
+        text += f"meas tran first_{index} when v(tap)={vdd / 2} rise=6\n"
+        text += f"meas tran last_{index} when v(tap)={vdd / 2} rise=18\n"
+        text += f"let frequency_{index} = 12/(last_{index}-first_{index})\n"
         text += f'echo "gyrex_ring code={code} vctrl={vctrl} hz=$&frequency_{index}"\n'
         text += "destroy all\n"
     text += ".endc\n.end\n"
@@ -113,15 +116,16 @@ def choose_band(frequencies, vmid):
     return min(CODES, key=lambda code: abs(frequencies[(code, vmid)] - TARGET_HZ))
 
 
-def loop_deck(corner, code):
+def loop_deck(corner, code, ring_hz):
     vdd = corner["vdd"]
     period = 1 / REFERENCE_HZ
-    release = PRESET_RELEASE
     divider_release = DIVIDER_RELEASE
+    first_edge = divider_release + RATIO / ring_hz + DIVIDER_DELAY
+    release = first_edge + PRESET_DELAY
     text = "* Gyrex closed loop\n" + bench_parts(corner)
     text += f"""
 vsupply vdd 0 {{vdd}}
-vreference reference_source 0 pulse(0 {vdd} {period / 4} 50p 50p {period / 2 - 50e-12} {period})
+vreference reference_source 0 pulse(0 {vdd} {first_edge} 50p 50p {period / 2 - 50e-12} {period})
 xreference1 bench_vdd 0 reference_source reference_mid bench_inverter
 xreference2 bench_vdd 0 reference_mid ref bench_inverter
 vpreset preset_source 0 pwl(0 {vdd} {release} {vdd} {release + 50e-12} 0)
@@ -159,8 +163,8 @@ echo "gyrex_steps count=$&steps"
     return text
 
 
-def run_loop(corner, code):
-    log = run_deck(corner["folder"], "loop", loop_deck(corner, code))
+def run_loop(corner, code, ring_hz):
+    log = run_deck(corner["folder"], "loop", loop_deck(corner, code, ring_hz))
     steps = tagged_values(log, "gyrex_steps")
     if len(steps) != 1:
         raise SimulationError("loop run printed no step count")
@@ -193,7 +197,7 @@ def main(argv=None):
     print(f"kvco_mhz_per_v = {gain / 1e6:.1f}")
     print(f"gain_per_v = {gain / frequencies[(code, vmid)]:.3f}")
 
-    waves, steps = run_loop(corner, code)
+    waves, steps = run_loop(corner, code, frequencies[(code, vmid)])
     time = waves["time"]
     lock = measure.lock_error_ps(time, waves["v(ref)"], waves["v(fb)"], waves["v(xtop.prescaled)"],
                                  RATIO, vdd, cycles=10)

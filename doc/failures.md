@@ -30,3 +30,50 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
   room between a range of 1.9 and a 15% step. A fixed 10 fF cap_cmim per node and small switches fixed the three
   corners; the fast and hot crossing at 1.14 V still reads a range of 1.88.
 - At fast the rising edge took 0.25 of the period. The PMOS starving devices are now 7 times the pbias diode.
+
+## pfd and charge_pump
+
+- The PFD oscillated while both clocks were high, and at fb = 0.1 fref dn read 37%. Reset cleared the output
+  latch directly and was released before the master latch had cleared. Reset now clears both latch nodes and the
+  output follows.
+- The reset pulse is 259 ps at slow and 270 ps at the slow and cold crossing, over the 250 ps budget. Three gates
+  in the reset loop set about three quarters of the pulse and spread 0.73 to 1.37 times over the corners. Not
+  fixed yet; the RC delay is to carry most of the pulse with faster gates. It stands on the open list.
+- The PFD's gain near zero offset is 1.2 to 1.3 rather than 1. The flip-flops account for about 1.13 and the
+  output stage for the rest. Not found yet; the model is to use the slopes that the pfd bench prints.
+- The down current drifted 10% against up over the outer window, because the NMOS source loses output resistance
+  at low drain voltage even at 4 um with a cascode. A quarter-scale replica branch and a matching amplifier now
+  trim the down sources until the replica's midpoint sits at vctrl.
+- The replica amplifier's crossover was only about 2 MHz, because a 192/4 um driver put 5 pF on its first stage.
+  The driver is now 48/1 um, with a 2 pF hold capacitor on the dummy node.
+- The replica error reached 30 mV at 0.2 vdd, and preset settled slowly at the slow and cold crossing, from the
+  level-shift followers' Vgs and a weak preset switch at mid-rail. The followers are 16/1 um and the preset
+  switch 8/16 um.
+
+## prescaler and divider
+
+- The first divider counted 8 as 6 at 1.6 GHz typical. Its load select came through three gates after the flops
+  and its pass-gate chains hung on the slaves' storage nodes. The next design used clocked-inverter inputs, a load
+  gate fed straight from the flop outputs and output inverters on both senses of every flop.
+- That divider had 132 transistors, which alone took about a fifth of the closed-loop run's time. It was
+  rebuilt with 65 transistors and counts to 2.85 GHz at typical (make bench-divider).
+- In the divider bench, ngspice's vector(3) gave 0, 1, 2 rather than zeros, so the run meant for M = 9 loaded 11.
+  The bench now writes vector(3) * 0.
+- At slow and cold, counting clock edges from the start picked up a power-up glitch and read a 1050 ps clock
+  edge. The bench now measures after a delay.
+
+## Closed loop
+
+- The first transistor loop ran away to the top of the tuning range. The PFD then in use re-set its up flip-flop
+  after reset whenever ref was still high, and with the divider's 1.7 ns fb pulses up stayed on for most of every
+  cycle. The PFD fix above cured it; the loop locked at typical with 21 ps of edge error.
+- A later run at typical read 105 ps. The bench had been clocking the reference while the divider was held in
+  reset, so the PFD held up; when the divider's first fb edge came 1.5 ns ahead of a reference edge it cleared that
+  stale state and the PFD paired the next reference edge with the following fb, an 18.5 ns lag, and the loop
+  slipped before it settled. The reference now stays low until the divider is released and its first edge is
+  placed one measured divide period after the release.
+- The loop bench's ring gain run measured 20 periods between the 10th and 30th rising edges in 50 ns, which failed
+  at slow where code 7 at mid vctrl runs below 600 MHz. It now measures 12 periods from the 6th edge.
+- The closed loop takes about 26 minutes on one core at 77,400 steps, against a target of 15. The cost is close to
+  proportional to the device count (about 560 devices with the 132-transistor divider). The divider was rebuilt
+  smaller; the window comparator (139 transistors and 28 resistors) is the next to slim. Open.

@@ -1,0 +1,59 @@
+# Gyrex
+
+Gyrex is an integer-N charge-pump PLL for the clock spine of a memory PHY on the SG13G2 1.2 V process. It turns a
+50 MHz reference into 800, 900 or 1000 MHz (N = 16, 18, 20) with a three-stage current-starved ring oscillator
+whose 3-bit cap_cmim band bank is chosen at start-up, so that the control voltage alone follows temperature from
+-40 to 125 C. Every analog block is a hand-written transistor subcircuit on the kit's sg13_lv devices, rppd and
+cap_cmim.
+
+```
+ ref 50 MHz --> pfd --up/dn--> charge_pump --vctrl--+--> ring_control --pbias/nbias--> ring_core --> clock_buffer --> clk_out, 150 fF
+                 ^                 ^                 |                                    ^ band[2:0]         | tap
+                 |            vmid, preset      loop_filter --vcap--> window_comparator    |                   +--> prescaler (/2) --> divider (/8, /9, /10) --+
+                 +-------------------------------------------------------------------------------------------------------------------------------------------- fb
+ bias feeds every block.
+```
+
+## Results
+
+Figures from the CI run of `signoff run signoff/gyrex.toml`, all on schematics (no block is drawn yet). The
+jitter, bandwidth, lock-time and drift rows need the loop model, which is not built yet, and stand open in
+signoff/pending.
+
+RESULTS_TABLE
+
+The closed loop locks on transistors at typical from a preset band and control voltage with a phase error; the
+plot below is the typical run of the loop bench. doc/datasheet.md has every block's figures against its budget.
+
+![lock](doc/lock_typical.png) ![tuning](doc/tuning_typical.png)
+
+## Set-up and use
+
+The project needs these tools on the machine: ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under
+`$PDK_ROOT`, Python 3.11, GNU make, and `signoff`, the project's sign-off tool. signoff runs every bench at the
+typical, slow and fast corners and holds each figure to the specification. Its last line is the verdict, and only
+`SIGNOFF PASS` means signed off: `SIGNOFF OPEN` means that everything failing is on the open list in
+signoff/pending.
+
+Two commands do all the set-up and the work (each makes the Python environment in `.venv` first):
+
+| Command | What it does |
+|---|---|
+| `make loop` | the main job: the closed loop on transistors at typical, printing its figures (about 25 minutes on one core) |
+| `make test` | the unit tests, `signoff run signoff/gyrex.toml` whole, and the open list |
+
+`make bench-NAME` runs one bench at typical (`CORNER=slow` for another corner), with NAME one of osc, buffer,
+loop, bias, pfd, pump, ring, prescaler, divider and comparator. `make plots` redraws the two plots from the last
+typical runs of osc and loop.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| circuits/ | one subcircuit a block, and the top level gyrex_analog.spice |
+| benches/ | the ngspice benches of the blocks |
+| model/ | the loop bench (model/loop.py), the measurements and the ring kick analysis |
+| signoff/ | the configuration, the locked specification limits and the open list |
+| tests/ | unit tests of the measurements |
+| doc/ | datasheet, design review, design failures and plots |
+| dev/ | the development bench that closes the loop on behavioural blocks (not part of the product) |
