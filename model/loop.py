@@ -23,15 +23,16 @@ CODES = range(8)
 
 # loop run timing
 # The reference stays low until the divider is released, because reference edges against a stopped divider leave
-# the PFD holding up and turn the start into a cycle slip. Its first edge is placed one measured divide period
-# and an estimated 1 ns of divider delay after the release, so fb starts within a nanosecond or two of it.
-# Preset is released two nanoseconds after that first edge.
+# the PFD holding up and turn the start into a cycle slip. Its first edge comes the divider's measured latency
+# from reset less PHASE_ERROR after the release, so fb starts that much late. Preset is released two
+# nanoseconds after the first reference edge.
 STEP = 20e-12
 STOP = 1.5e-6
 DIVIDER_RELEASE = 100e-9
-DIVIDER_DELAY = 1e-9
+PHASE_ERROR = 0.5e-9
 PRESET_DELAY = 2e-9
 SETTLED = 1.3e-6
+LATENCY_RELEASE = 10e-9
 
 
 def bits(value, width):
@@ -65,7 +66,8 @@ def pin_source(name, level_volts):
 
 
 def ring_deck(corner, points):
-    """Ring frequency at each (code, vctrl) point, on bias, ring_control, ring_core, buffer and prescaler."""
+    """Ring frequency and divider latency from reset at each (code, vctrl) point, on the loop's blocks from bias
+    to divider."""
     vdd = corner["vdd"]
     text = "* Gyrex ring gain\n" + bench_parts(corner)
     text += f"""
@@ -81,13 +83,19 @@ xcontrol vdd 0 enable iring vctrl pbias nbias ring_control
 xring vdd 0 enable pbias nbias band2 band1 band0 ring_out ring_core
 xbuffer vdd 0 ring_out tap tap clk_out clock_buffer
 xprescaler vdd 0 tap prescaled prescaler
+xdivider vdd 0 prescaled divider_reset m3 m2 m1 m0 fb divider
+xfb_load fb 0 cparasitic c=10f
 xspine clk_out 0 cap_cmim w=10u l=10u
+vdivider_reset divider_reset_source 0 pwl(0 {vdd} {LATENCY_RELEASE} {vdd} {LATENCY_RELEASE + 50e-12} 0)
+xdivider_reset bench_vdd 0 divider_reset_source divider_reset bench_pin
 vset set 0 dc {vdd / 2}
 xsource set vctrl 0 rppd w=0.5u l=26.5u
 xfilter vctrl 0 vcap loop_filter
 """
     for name in ("band2", "band1", "band0"):
         text += pin_source(name, 0)
+    for name, bit in zip(("m3", "m2", "m1", "m0"), bits(RATIO // 2, 4)):
+        text += pin_source(name, bit * vdd)
     text += "\n.options method=trap\n.control\n"
     for index, (code, vctrl) in enumerate(points):
         for name, bit in zip(("band2", "band1", "band0"), bits(code, 3)):
@@ -96,8 +104,11 @@ xfilter vctrl 0 vcap loop_filter
         text += "tran 10p 50n\n"
         text += f"meas tran first_{index} when v(tap)={vdd / 2} rise=6\n"
         text += f"meas tran last_{index} when v(tap)={vdd / 2} rise=18\n"
+        text += f"meas tran fb_{index} when v(fb)={vdd / 2} rise=1\n"
         text += f"let frequency_{index} = 12/(last_{index}-first_{index})\n"
-        text += f'echo "gyrex_ring code={code} vctrl={vctrl} hz=$&frequency_{index}"\n'
+        text += f"let latency_{index} = fb_{index}-{LATENCY_RELEASE}\n"
+        text += (f'echo "gyrex_ring code={code} vctrl={vctrl} hz=$&frequency_{index} '
+                 f'latency=$&latency_{index}"\n')
         text += "destroy all\n"
     text += ".endc\n.end\n"
     return text
@@ -108,19 +119,19 @@ def measure_ring(corner, points):
     rows = tagged_values(log, "gyrex_ring")
     if len(rows) != len(points):
         raise SimulationError(f"ring gain run gave {len(rows)} of {len(points)} frequencies")
-    return {(int(row["code"]), row["vctrl"]): row["hz"] for row in rows}
+    return {(int(row["code"]), row["vctrl"]): (row["hz"], row["latency"]) for row in rows}
 
 
 def choose_band(frequencies, vmid):
     """The code that the band search would leave: nearest the target at vmid."""
-    return min(CODES, key=lambda code: abs(frequencies[(code, vmid)] - TARGET_HZ))
+    return min(CODES, key=lambda code: abs(frequencies[(code, vmid)][0] - TARGET_HZ))
 
 
-def loop_deck(corner, code, ring_hz):
+def loop_deck(corner, code, latency):
     vdd = corner["vdd"]
     period = 1 / REFERENCE_HZ
     divider_release = DIVIDER_RELEASE
-    first_edge = divider_release + RATIO / ring_hz + DIVIDER_DELAY
+    first_edge = divider_release + latency - PHASE_ERROR
     release = first_edge + PRESET_DELAY
     text = "* Gyrex closed loop\n" + bench_parts(corner)
     text += f"""
@@ -163,8 +174,8 @@ echo "gyrex_steps count=$&steps"
     return text
 
 
-def run_loop(corner, code, ring_hz):
-    log = run_deck(corner["folder"], "loop", loop_deck(corner, code, ring_hz))
+def run_loop(corner, code, latency):
+    log = run_deck(corner["folder"], "loop", loop_deck(corner, code, latency))
     steps = tagged_values(log, "gyrex_steps")
     if len(steps) != 1:
         raise SimulationError("loop run printed no step count")
@@ -188,16 +199,18 @@ def main(argv=None):
     vmid = vdd / 2
     delta = 0.03 * vdd
 
-    frequencies = measure_ring(corner, [(code, vmid) for code in CODES])
-    code = choose_band(frequencies, vmid)
-    frequencies.update(measure_ring(corner, [(code, vmid - delta), (code, vmid + delta)]))
-    gain = (frequencies[(code, vmid + delta)] - frequencies[(code, vmid - delta)]) / (2 * delta)
+    points = measure_ring(corner, [(code, vmid) for code in CODES])
+    code = choose_band(points, vmid)
+    points.update(measure_ring(corner, [(code, vmid - delta), (code, vmid + delta)]))
+    ring_hz, latency = points[(code, vmid)]
+    gain = (points[(code, vmid + delta)][0] - points[(code, vmid - delta)][0]) / (2 * delta)
     print(f"band_code = {code}")
-    print(f"ring_mhz = {frequencies[(code, vmid)] / 1e6:.2f}")
+    print(f"ring_mhz = {ring_hz / 1e6:.2f}")
     print(f"kvco_mhz_per_v = {gain / 1e6:.1f}")
-    print(f"gain_per_v = {gain / frequencies[(code, vmid)]:.3f}")
+    print(f"gain_per_v = {gain / ring_hz:.3f}")
+    print(f"divider_latency_ns = {latency * 1e9:.3f}")
 
-    waves, steps = run_loop(corner, code, frequencies[(code, vmid)])
+    waves, steps = run_loop(corner, code, latency)
     time = waves["time"]
     lock = measure.lock_error_ps(time, waves["v(ref)"], waves["v(fb)"], waves["v(xtop.prescaled)"],
                                  RATIO, vdd, cycles=10)

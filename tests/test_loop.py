@@ -44,7 +44,7 @@ def test_tagged_values():
 def test_choose_band_nearest_target_in_either_order(order):
     vmid = 0.6
     hz = [1.30e9, 1.17e9, 1.06e9, 0.98e9, 0.90e9, 0.83e9, 0.77e9, 0.72e9][::order]
-    frequencies = {(code, vmid): value for code, value in enumerate(hz)}
+    frequencies = {(code, vmid): (value, 21e-9) for code, value in enumerate(hz)}
     assert loop.choose_band(frequencies, vmid) == (3 if order == 1 else 4)
 
 
