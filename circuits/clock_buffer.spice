@@ -3,7 +3,7 @@
 .subckt clock_buffer vdd vss in tap drive out
 
 * ring interface
-* the ring copies this stage as its dummy loads
+* The ring copies this stage as its dummy loads, so a change here goes into ring_core too.
 xn1 a in vss vss sg13_lv_nmos w=1u l=0.13u
 xp1 a in vdd vdd sg13_lv_pmos w=2u l=0.13u
 

@@ -7,7 +7,7 @@ xenable_n enable_b enable vss vss sg13_lv_nmos w=0.5u l=0.13u
 xenable_p enable_b enable vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * ladder, 20 units of 600 Ohm for 100 uA
-* The switches drop under 2 mV each; a tap moves by at most 0.8 of one drop.
+* The switches drop under 2 mV each, which moves a tap by at most 0.8 of one drop.
 xswitch_top top enable_b vdd vdd sg13_lv_pmos w=120u l=0.13u ng=24
 xr01 top r01 vss rppd w=2u l=4.36u b=0
 xr02 r01 r02 vss rppd w=2u l=4.36u b=0
@@ -36,7 +36,8 @@ xicomp icomp icomp vdd vdd sg13_lv_pmos w=8u l=2u
 xnbias_feed nbias icomp vdd vdd sg13_lv_pmos w=4u l=2u
 xnbias nbias nbias vss vss sg13_lv_nmos w=2u l=2u
 
-* clock, both latch types resolve on the falling edge
+* clock phases
+* Both latch types resolve on the falling clk edge, the NMOS ones from clkb and the PMOS ones from clkd.
 xclkb_n clkb clk vss vss sg13_lv_nmos w=1u l=0.13u
 xclkb_p clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u
 xclkd_n clkd clkb vss vss sg13_lv_nmos w=1u l=0.13u
@@ -50,7 +51,7 @@ xouter_low vdd vss icomp clkd vcap tap20 outer_low window_comparator_below
 
 .ends window_comparator
 
-* out high when vin is above vref; NMOS preamp, NMOS latch
+* vin above vref, NMOS preamp and latch
 .subckt window_comparator_above vdd vss nbias clkb vin vref out
 
 * preamp
@@ -79,7 +80,9 @@ xreset_x2 x2 clkb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xreset_p1 p1 clkb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xreset_p2 p2 clkb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
-* hold; inverters give the latch a load that does not depend on the held state
+* hold latch
+* Inverters give the latch outputs a load that does not depend on the held state. Driving the set-reset
+* gates directly gave 13 mV of hysteresis.
 xbuf1_n y1 x1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xbuf1_p y1 x1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xbuf2_n y2 x2 vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -96,7 +99,7 @@ xout_n out qb vss vss sg13_lv_nmos w=1u l=0.13u
 xout_p out qb vdd vdd sg13_lv_pmos w=2u l=0.13u
 .ends window_comparator_above
 
-* out high when vin is below vref; PMOS preamp, PMOS latch
+* vin below vref, PMOS preamp and latch
 .subckt window_comparator_below vdd vss pbias clkd vin vref out
 
 * preamp
@@ -125,7 +128,9 @@ xreset_x2 x2 clkd vss vss sg13_lv_nmos w=0.5u l=0.13u
 xreset_p1 p1 clkd vss vss sg13_lv_nmos w=0.5u l=0.13u
 xreset_p2 p2 clkd vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* hold; inverters give the latch a load that does not depend on the held state
+* hold latch
+* Inverters give the latch outputs a load that does not depend on the held state. Driving the set-reset
+* gates directly gave 13 mV of hysteresis.
 xbuf1_n y1 x1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xbuf1_p y1 x1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xbuf2_n y2 x2 vss vss sg13_lv_nmos w=0.5u l=0.13u
