@@ -56,29 +56,31 @@ xouter_low vdd vss icomp clkd vcap tap20 outer_low window_comparator_below
 
 * preamp
 xtail tail nbias vss vss sg13_lv_nmos w=2u l=2u
-xin_vin dvin vin tail vss sg13_lv_nmos w=16u l=1u ng=4
-xin_vref dvref vref tail vss sg13_lv_nmos w=16u l=1u ng=4
+xin_vin dvin vin tail vss sg13_lv_nmos w=24u l=1u ng=6
+xin_vref dvref vref tail vss sg13_lv_nmos w=24u l=1u ng=6
 * Cascodes with the gate at vdd keep the latch's kick off the vcap input.
 xcas_vin ovin vdd dvin vss sg13_lv_nmos w=8u l=0.3u ng=2
 xcas_vref ovref vdd dvref vss sg13_lv_nmos w=8u l=0.3u ng=2
 xload_vin vdd ovin vss rppd w=0.5u l=95u b=0
 xload_vref vdd ovref vss rppd w=0.5u l=95u b=0
 * Gate capacitors soak up the latch's kick so the cascodes stay saturated.
-xsoak_vin vss ovin vss vss sg13_lv_nmos w=6u l=2u
-xsoak_vref vss ovref vss vss sg13_lv_nmos w=6u l=2u
+xsoak_vin vss ovin vss vss sg13_lv_nmos w=10u l=2u ng=2
+xsoak_vref vss ovref vss vss sg13_lv_nmos w=10u l=2u ng=2
 
 * latch
-xlatch_tail lt clkb vss vss sg13_lv_nmos w=2u l=0.13u
-xlatch_in1 p1 ovref lt vss sg13_lv_nmos w=4u l=0.18u
-xlatch_in2 p2 ovin lt vss sg13_lv_nmos w=4u l=0.18u
-xlatch_n1 x1 x2 p1 vss sg13_lv_nmos w=1u l=0.13u
-xlatch_n2 x2 x1 p2 vss sg13_lv_nmos w=1u l=0.13u
-xlatch_p1 x1 x2 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xlatch_p2 x2 x1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xreset_x1 x1 clkb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xreset_x2 x2 clkb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xreset_p1 p1 clkb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xreset_p2 p2 clkb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+* Twice the minimum length in the regenerating pairs keeps their offset, divided by the preamp's gain of
+* about 3, near 2 mV.
+xlatch_tail lt clkb vss vss sg13_lv_nmos w=4u l=0.13u
+xlatch_in1 p1 ovref lt vss sg13_lv_nmos w=8u l=0.26u ng=2
+xlatch_in2 p2 ovin lt vss sg13_lv_nmos w=8u l=0.26u ng=2
+xlatch_n1 x1 x2 p1 vss sg13_lv_nmos w=2u l=0.26u
+xlatch_n2 x2 x1 p2 vss sg13_lv_nmos w=2u l=0.26u
+xlatch_p1 x1 x2 vdd vdd sg13_lv_pmos w=2u l=0.26u
+xlatch_p2 x2 x1 vdd vdd sg13_lv_pmos w=2u l=0.26u
+xreset_x1 x1 clkb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xreset_x2 x2 clkb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xreset_p1 p1 clkb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xreset_p2 p2 clkb vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * hold latch
 * Inverters give the latch outputs a load that does not depend on the held state. Driving the set-reset
@@ -104,29 +106,29 @@ xout_p out qb vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * preamp
 xtail tail pbias vdd vdd sg13_lv_pmos w=4u l=2u
-xin_vin dvin vin tail tail sg13_lv_pmos w=16u l=1u ng=4
-xin_vref dvref vref tail tail sg13_lv_pmos w=16u l=1u ng=4
+xin_vin dvin vin tail tail sg13_lv_pmos w=24u l=1u ng=6
+xin_vref dvref vref tail tail sg13_lv_pmos w=24u l=1u ng=6
 * Cascodes with the gate at vss keep the latch's kick off the vcap input.
 xcas_vin ovin vss dvin dvin sg13_lv_pmos w=8u l=0.3u ng=2
 xcas_vref ovref vss dvref dvref sg13_lv_pmos w=8u l=0.3u ng=2
 xload_vin ovin vss vss rppd w=0.5u l=95u b=0
 xload_vref ovref vss vss rppd w=0.5u l=95u b=0
 * Gate capacitors soak up the latch's kick so the cascodes stay saturated.
-xsoak_vin vdd ovin vdd vdd sg13_lv_pmos w=6u l=2u
-xsoak_vref vdd ovref vdd vdd sg13_lv_pmos w=6u l=2u
+xsoak_vin vdd ovin vdd vdd sg13_lv_pmos w=10u l=2u ng=2
+xsoak_vref vdd ovref vdd vdd sg13_lv_pmos w=10u l=2u ng=2
 
 * latch
-xlatch_tail lt clkd vdd vdd sg13_lv_pmos w=4u l=0.13u
-xlatch_in1 p1 ovref lt vdd sg13_lv_pmos w=4u l=0.18u
-xlatch_in2 p2 ovin lt vdd sg13_lv_pmos w=4u l=0.18u
-xlatch_p1 x1 x2 p1 vdd sg13_lv_pmos w=2u l=0.13u
-xlatch_p2 x2 x1 p2 vdd sg13_lv_pmos w=2u l=0.13u
-xlatch_n1 x1 x2 vss vss sg13_lv_nmos w=1u l=0.13u
-xlatch_n2 x2 x1 vss vss sg13_lv_nmos w=1u l=0.13u
-xreset_x1 x1 clkd vss vss sg13_lv_nmos w=0.5u l=0.13u
-xreset_x2 x2 clkd vss vss sg13_lv_nmos w=0.5u l=0.13u
-xreset_p1 p1 clkd vss vss sg13_lv_nmos w=0.5u l=0.13u
-xreset_p2 p2 clkd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xlatch_tail lt clkd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xlatch_in1 p1 ovref lt vdd sg13_lv_pmos w=8u l=0.26u ng=2
+xlatch_in2 p2 ovin lt vdd sg13_lv_pmos w=8u l=0.26u ng=2
+xlatch_p1 x1 x2 p1 vdd sg13_lv_pmos w=4u l=0.26u
+xlatch_p2 x2 x1 p2 vdd sg13_lv_pmos w=4u l=0.26u
+xlatch_n1 x1 x2 vss vss sg13_lv_nmos w=2u l=0.26u
+xlatch_n2 x2 x1 vss vss sg13_lv_nmos w=2u l=0.26u
+xreset_x1 x1 clkd vss vss sg13_lv_nmos w=1u l=0.13u
+xreset_x2 x2 clkd vss vss sg13_lv_nmos w=1u l=0.13u
+xreset_p1 p1 clkd vss vss sg13_lv_nmos w=1u l=0.13u
+xreset_p2 p2 clkd vss vss sg13_lv_nmos w=1u l=0.13u
 
 * hold latch
 * Inverters give the latch outputs a load that does not depend on the held state. Driving the set-reset

@@ -20,10 +20,25 @@ Figures from the CI run of `signoff run signoff/gyrex.toml`, all on schematics (
 jitter, bandwidth, lock-time and drift rows need the loop model, which is not built yet, and stand open in
 signoff/pending.
 
-RESULTS_TABLE
+| Row | Limit | Typical | Slow | Fast | Run |
+|---|---|---|---|---|---|
+| range_low, slowest band at 0.2 vdd | at most 800 MHz | 485 | 425 | 555 | osc bench |
+| range_high, fastest band at 0.8 vdd | at least 1000 MHz | 1889 | 1484 | 2336 | osc bench |
+| band_overlap | at least 3% | 67.6 | 43.6 | 92.8 | osc bench |
+| duty_cycle, worst of 10 mismatch samples | 47 to 53% | 48.8 | 51.5 | 48.3 | buffer bench |
+| lock_typical and lock_every_corner, edge error at N = 20 | at most 50 ps | 28.9 | 35.8 | 24.2 | loop bench |
+| reference_spur | at most -35 dBc | -70.3 | -71.2 | -65.6 | loop bench |
+| analog_power at 1.0 GHz | at most 14 mW | 2.05 | 1.76 | 2.38 | loop bench |
+| loop run length | 75,000 steps | 77,350 | 76,190 | 78,667 | loop bench |
 
-The closed loop locks on transistors at typical from a preset band and control voltage with a phase error; the
-plot below is the typical run of the loop bench. doc/datasheet.md has every block's figures against its budget.
+All figures are schematic figures from the CI run of `signoff run signoff/gyrex.toml` (osc and buffer are deck
+benches, loop is model/loop.py). The spur row is judged at slow only and the power row at typical only; the
+other corners are printed for reference. The ring's gain at the chosen band is 0.82 per volt at typical, 0.63 at
+slow and 1.01 at fast.
+
+The closed loop locks on transistors at every corner from a preset band and control voltage with a phase error;
+the plot below is the typical run of the loop bench. doc/datasheet.md has every block's figures against its
+budget, doc/design_review.rst the review of the plan, and doc/failures.md the design failures met so far.
 
 ![lock](doc/lock_typical.png) ![tuning](doc/tuning_typical.png)
 
@@ -39,7 +54,7 @@ Two commands do all the set-up and the work (each makes the Python environment i
 
 | Command | What it does |
 |---|---|
-| `make loop` | the main job: the closed loop on transistors at typical, printing its figures (about 25 minutes on one core) |
+| `make loop` | the main job: the closed loop on transistors at typical, printing its figures (about 22 minutes on one core) |
 | `make test` | the unit tests, `signoff run signoff/gyrex.toml` whole, and the open list |
 
 `make bench-NAME` runs one bench at typical (`CORNER=slow` for another corner), with NAME one of osc, buffer,

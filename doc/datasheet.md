@@ -24,7 +24,21 @@ model, which is not built yet. Each figure names the run that made it. `make ben
 
 ## Closed loop
 
-LOOP_TABLE
+The loop bench (model/loop.py) measures the ring at the corner, presets the band nearest 1 GHz at vmid, and
+closes the loop at N = 20 from a phase error for 1.5 us (the first fb edges land about 2 ns after the reference
+edges at typical). Figures from the CI run of signoff:
+
+| Corner | Band | Ring at vmid | Gain | Edge error, last 10 cycles | Spur | Power | Steps |
+|---|---|---|---|---|---|---|---|
+| typical | 4 | 998.5 MHz | 0.823 /V | 28.9 ps | -70.3 dBc | 2.05 mW | 77,350 |
+| slow | 2 | 1009.0 MHz | 0.629 /V | 35.8 ps | -71.2 dBc | 1.76 mW | 76,190 |
+| fast | 6 | 1034.5 MHz | 1.010 /V | 24.2 ps | -65.6 dBc | 2.38 mW | 78,667 |
+
+The prescaler counted exactly 100 edges over the last ten reference cycles at every corner. The lock transient at
+typical is in doc/lock_typical.png, drawn by doc/plots.py from the typical run of this CI run.
+
+Duty cycle at the loaded buffer over 10 mismatch samples (buffer bench, CI run): 48.8 to 50.6% at typical, 49.8
+to 51.5% at slow and 48.3 to 50.4% at fast.
 
 ## Oscillator
 
@@ -57,7 +71,6 @@ ring_control. The tuning curves are in doc/tuning_typical.png.
 | prescaler | highest counting frequency | 6.76 GHz | ring's highest plus 20% (2.9 GHz at fast) | make bench-prescaler |
 | divider | highest counting frequency, M = 8, 9, 10 | 2.85 GHz | prescaler's highest plus 20% | make bench-divider |
 | divider | clock to out | 172 ps | none | make bench-divider |
-BLOCK_ROWS
 
 The ring's highest reachable frequency is 2.45 GHz at fast (code 0, vctrl at vdd), from a development run that is not
 among the benches, so the prescaler needs 2.9 GHz and the divider 1.5 GHz.

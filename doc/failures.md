@@ -56,7 +56,14 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
   and its pass-gate chains hung on the slaves' storage nodes. The next design used clocked-inverter inputs, a load
   gate fed straight from the flop outputs and output inverters on both senses of every flop.
 - That divider had 132 transistors, which alone took about a fifth of the closed-loop run's time. It was
-  rebuilt with 65 transistors and counts to 2.85 GHz at typical (make bench-divider).
+  rebuilt with 65 transistors, a twisted ring of five TSPC flip-flops, and counts to 2.85 GHz at typical (make
+  bench-divider).
+- With a plain output inverter the new divider's flop outputs floated until the first clock edge after power-up,
+  and at fast out sat near mid-rail and read as a false first edge. out is now NOR(ring3, reset), so reset holds
+  it low without a clock.
+- In a twisted ring built only from inverting TSPC gates, the state with all flop outputs equal flips to its
+  complement every cycle, so M = 10 could run a 2-cycle loop from power-up. The gate into bit 3 now takes bits 3
+  and 1 in true sense and clears a lone set bit.
 - In the divider bench, ngspice's vector(3) gave 0, 1, 2 rather than zeros, so the run meant for M = 9 loaded 11.
   The bench now writes vector(3) * 0.
 - At slow and cold, counting clock edges from the start picked up a power-up glitch and read a 1050 ps clock
@@ -70,10 +77,11 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - A later run at typical read 105 ps. The bench had been clocking the reference while the divider was held in
   reset, so the PFD held up; when the divider's first fb edge came 1.5 ns ahead of a reference edge it cleared that
   stale state and the PFD paired the next reference edge with the following fb, an 18.5 ns lag, and the loop
-  slipped before it settled. The reference now stays low until the divider is released and its first edge is
-  placed one measured divide period after the release.
+  slipped before it settled. The reference now stays low until the divider is released, and its first edge is
+  placed by the divider's latency from reset, which the bench measures at the corner.
 - The loop bench's ring gain run measured 20 periods between the 10th and 30th rising edges in 50 ns, which failed
   at slow where code 7 at mid vctrl runs below 600 MHz. It now measures 12 periods from the 6th edge.
-- The closed loop takes about 26 minutes on one core at 77,400 steps, against a target of 15. The cost is close to
-  proportional to the device count (about 560 devices with the 132-transistor divider). The divider was rebuilt
-  smaller; the window comparator (139 transistors and 28 resistors) is the next to slim. Open.
+- The closed loop took about 26 minutes on one core at 77,400 steps, against a target of 15. The cost is close to
+  proportional to the device count (about 560 devices with the 132-transistor divider). With the 65-transistor
+  divider it takes 21 to 23 minutes. The window comparator (139 transistors and 28 resistors) is the next to
+  slim. Open.
