@@ -42,8 +42,9 @@ class LoopFit:
     resistor_ohm: float
     c1_f: float
     c2_f: float
-    divider_latency_s: float
-    preset_v: float
+    divider_delay_s: float        # from the ring edge that completes a count of N to fb's rising edge
+    preset_v: float               # vctrl held by preset, from the real ladder and pump
+    preset_tau_s: float           # settling time constant of vctrl and vcap onto preset_v
     window_v: dict
     reference_hz: float = REFERENCE_HZ
     source: dict = field(default_factory=dict)   # run names and notes, for the reports
@@ -64,7 +65,8 @@ class LoopFit:
         for name in ("vdd", "resistor_ohm", "c1_f", "c2_f", "reference_hz"):
             finite(name, [getattr(self, name)], positive=True)
         finite("temp_c", [self.temp_c])
-        finite("divider_latency_s", [self.divider_latency_s], positive=True)
+        finite("divider_delay_s", [self.divider_delay_s], positive=True)
+        finite("preset_tau_s", [self.preset_tau_s], positive=True)
         preset = finite("preset_v", [self.preset_v])[0]
         if not 0 < preset < self.vdd:
             raise FitError(f"preset_v {preset} is outside the supply")
