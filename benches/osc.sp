@@ -117,21 +117,33 @@ while level < 3
     alter vband1 dc = $&b1
     alter vband2 dc = $&b2
     alter vtune dc = $&tune
-    let run_stop = 0.5e-9 + 6.5/guess
-    let run_step = 0.9/(50*max(guess, step_floor))
+    let tries = 0
+    let measured = 0
+    while tries < 4
+      let run_stop = 0.5e-9 + 6.5/guess
+      let run_step = 0.9/(50*max(guess, step_floor))
+      tran $&run_step $&run_stop 0 $&run_step
+      let start = -1
+      let finish = -1
+      let fall_start = -1
+      let rise_time = -1
+      let fall_time = -1
+      meas tran start when v(ring_out)=$&half rise=2
+      meas tran finish when v(ring_out)=$&half rise=6
+      meas tran fall_start when v(ring_out)=$&half fall=2
+      meas tran rise_time trig v(ring_out) val=$&low rise=1 td=$&fall_start targ v(ring_out) val=$&high rise=1 td=$&fall_start
+      meas tran fall_time trig v(ring_out) val=$&high fall=1 td=$&start targ v(ring_out) val=$&low fall=1 td=$&start
+      if start > 0 & finish > start & fall_start > 0 & rise_time > 0 & fall_time > 0
+        let measured = 1
+        let tries = 4
+      else
+        let guess = 0.25*guess
+        let step_floor = 0
+        let tries = tries + 1
+      end
+    end
     let step_floor = 0
-    tran $&run_step $&run_stop 0 $&run_step
-    let start = -1
-    let finish = -1
-    let fall_start = -1
-    let rise_time = -1
-    let fall_time = -1
-    meas tran start when v(ring_out)=$&half rise=2
-    meas tran finish when v(ring_out)=$&half rise=6
-    meas tran fall_start when v(ring_out)=$&half fall=2
-    meas tran rise_time trig v(ring_out) val=$&low rise=1 td=$&fall_start targ v(ring_out) val=$&high rise=1 td=$&fall_start
-    meas tran fall_time trig v(ring_out) val=$&high fall=1 td=$&start targ v(ring_out) val=$&low fall=1 td=$&start
-    if start > 0 & finish > start & fall_start > 0 & rise_time > 0 & fall_time > 0
+    if measured > 0
       let f = 4/(finish - start)
       let index = 8*level + code
       let freq[index] = f
@@ -145,7 +157,6 @@ while level < 3
       end
     else
       let failures = failures + 1
-      let guess = 0.5*guess
     end
     let code = code + 1
   end
