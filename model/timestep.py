@@ -1,0 +1,340 @@
+"""Behavioural time-step model of the loop, one reference period a call."""
+
+import bisect
+import math
+from typing import NamedTuple, Optional
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+from model.parameters import CODES, RATIOS, FitError
+
+IDLE, UP, DOWN = 0, 1, -1
+
+# three-point Gauss-Legendre nodes and weights on [0, 1]
+SPREAD = math.sqrt(15) / 10
+NODES = (0.5 - SPREAD, 0.5, 0.5 + SPREAD)
+
+# Long pump pulses are cut into pieces so that the pump current follows vctrl.
+PUMP_PIECE_S = 1e-9
+
+
+class Cycle(NamedTuple):
+    start_s: float
+    fb_rise_s: tuple
+    fb_fall_s: tuple
+    phase_error_s: Optional[float]
+    vctrl: float
+    vcap: float
+    flags: dict
+    slipped: bool
+
+
+def _interpolate(x, points, values):
+    """np.interp on plain lists: straight lines inside, held at the ends."""
+    if x <= points[0]:
+        return values[0]
+    if x >= points[-1]:
+        return values[-1]
+    index = bisect.bisect_right(points, x) - 1
+    share = (x - points[index]) / (points[index + 1] - points[index])
+    return values[index] + share * (values[index + 1] - values[index])
+
+
+class RingTable:
+    """fit.ring_frequency as plain Python for the inner loop, one code and temperature at a time."""
+
+    def __init__(self, fit):
+        self.temps = [float(value) for value in fit.ring_temps_c]
+        self.points = [float(value) for value in fit.ring_vctrl_v]
+        table = np.asarray(fit.ring_hz, dtype=float)
+        points = self.points
+        self.cubic = {}
+        self.ends = {}
+        for code in CODES:
+            rows = table[:, code, :]
+            self.cubic[code] = [PchipInterpolator(points, row).c.T for row in rows]
+            self.ends[code] = [(row[0], (row[1] - row[0]) / (points[1] - points[0]),
+                                row[-1], (row[-1] - row[-2]) / (points[-1] - points[-2])) for row in rows]
+        self.select(CODES[0], fit.temp_c)
+
+    def select(self, code, temp_c):
+        temps = self.temps
+        if len(temps) == 1:
+            rows = [(1.0, 0)]
+        else:
+            index = min(max(bisect.bisect_left(temps, temp_c) - 1, 0), len(temps) - 2)
+            share = (temp_c - temps[index]) / (temps[index + 1] - temps[index])
+            rows = [(1 - share, index), (share, index + 1)]
+
+        # Both temperature rows share the knots, so their weighted sum is one piecewise cubic.
+        cubic = sum(weight * self.cubic[code][index] for weight, index in rows)
+        self.segments = [tuple(row) for row in cubic.tolist()]
+        self.low = [(weight, float(self.ends[code][index][0]), float(self.ends[code][index][1]))
+                    for weight, index in rows]
+        self.high = [(weight, float(self.ends[code][index][2]), float(self.ends[code][index][3]))
+                     for weight, index in rows]
+
+    def __call__(self, vctrl):
+        points = self.points
+        if vctrl < points[0]:
+            return sum(weight * max(value + slope * (vctrl - points[0]), 0.05 * value)
+                       for weight, value, slope in self.low)
+        if vctrl > points[-1]:
+            return sum(weight * (value + slope * (vctrl - points[-1])) for weight, value, slope in self.high)
+        index = min(bisect.bisect_right(points, vctrl) - 1, len(points) - 2)
+        a, b, c, d = self.segments[index]
+        x = vctrl - points[index]
+        return ((a * x + b) * x + c) * x + d
+
+
+class TimeStepLoop:
+    """PFD, pump, filter, ring and divider, stepped from one reference rising edge to the next.
+
+    The controls (enable, preset, divider_reset, band, ratio, temp_c) are read at the start of each step. The
+    PFD is a tri-state machine that pumps at the fitted currents until the later edge. When the pair completes,
+    a charge is added on vctrl so that the pair's net charge is fit.charge(delay), which carries the detector's
+    gain, reset overlap and offset. The filter is solved exactly between events, and the ring's cycles are
+    integrated with three-point Gauss-Legendre on each piece.
+    """
+
+    def __init__(self, fit, ratio=20, band=4, temp_c=None, fb_offset_s=0.0):
+        self.fit = fit
+        self.ratio = ratio
+        self.band = band
+        self.temp_c = fit.temp_c if temp_c is None else temp_c
+        self.fb_offset_s = float(fb_offset_s)
+        self.enable = False
+        self.preset = False
+        self.divider_reset = False
+        self.vctrl = float(fit.preset_v)
+        self.vcap = float(fit.preset_v)
+        self.time_s = 0.0
+        self.period_s = 1 / fit.reference_hz
+
+        # parts
+        self._resistor = fit.resistor_ohm
+        self._c1 = fit.c1_f
+        self._c2 = fit.c2_f
+        self._total = fit.c1_f + fit.c2_f
+        self._pole_s = fit.resistor_ohm * fit.c1_f * fit.c2_f / self._total
+        self._delay_s = fit.divider_delay_s
+        self._pump_points = [float(value) for value in fit.icp_vctrl_v]
+        self._pump_up = [float(value) for value in fit.icp_up_a]
+        self._pump_down = [float(value) for value in fit.icp_down_a]
+        self._phase = [float(value) for value in fit.phase_s]
+        self._charge = [float(value) for value in fit.charge_c]
+        self._window = dict(fit.window_v)
+
+        # divider and PFD state
+        self._cycles = 0.0
+        self._fall_done = True
+        self._rises = []
+        self._falls = []
+        self._running = False
+        self._state = IDLE
+        self._pulse_start = 0.0
+        self._last_reference = 0.0
+        self._delivered = 0.0
+        self._ring = RingTable(fit)
+        self._ring_key = None
+
+    # controls
+    def _read_controls(self):
+        if self.band not in CODES:
+            raise FitError(f"band {self.band} is not a code")
+        if self.ratio not in RATIOS:
+            raise FitError(f"ratio {self.ratio} is not one of {RATIOS}")
+        temp = float(self.temp_c)
+        if not math.isfinite(temp):
+            raise FitError(f"temperature {self.temp_c} is not finite")
+        key = (int(self.band), temp)
+        if key != self._ring_key:
+            self._ring.select(*key)
+            self._ring_key = key
+        self._enabled = bool(self.enable)
+        self._pumping = self._enabled and not self.preset
+        self._counting = self._enabled and not self.divider_reset
+        self._ratio = int(self.ratio)
+        if not self._counting:
+            self._rises.clear()
+            self._falls.clear()
+            self._running = False
+        if self._enabled and self.divider_reset:
+            self._cycles = 0.0
+            self._fall_done = True
+
+    # PFD
+    def _reference_edge(self, time):
+        if self._state == DOWN:
+            self._complete(time, self._pulse_start - time, self._pulse_start - time)
+        elif self._state == UP:
+            if self._running:
+                self._slipped = True
+            self._last_reference = time
+        else:
+            self._state = UP
+            self._pulse_start = self._last_reference = time
+            self._delivered = 0.0
+
+    def _feedback_edge(self, time):
+        self._running = True
+        if self._state == UP:
+            self._complete(time, time - self._pulse_start, time - self._last_reference)
+        elif self._state == DOWN:
+            self._slipped = True
+        else:
+            self._state = DOWN
+            self._pulse_start = time
+            self._delivered = 0.0
+
+    def _complete(self, time, width, error):
+        """Close a pulse of signed width (positive for up) and top its charge up to the fitted one."""
+        if self._pumping:
+            phase = self._phase
+            clipped = min(max(width, phase[0]), phase[-1])
+            share = clipped / width if width else 0.0
+            target = _interpolate(clipped, phase, self._charge)
+            self.vctrl += (target - self._delivered * share) / self._c2
+        self._state = IDLE
+        self._error = error
+
+    def _pump_current(self):
+        if not self._pumping or self._state == IDLE:
+            return 0.0
+        if self._state == UP:
+            if self.vctrl >= self.fit.vdd:
+                return 0.0
+            return _interpolate(self.vctrl, self._pump_points, self._pump_up)
+        if self.vctrl <= 0.0:
+            return 0.0
+        return -_interpolate(self.vctrl, self._pump_points, self._pump_down)
+
+    # one piece between events
+    def _advance(self, start, stop):
+        """Filter and ring from start to stop, or to an fb rise that falls before stop. Returns the end."""
+        if not self._enabled:
+            return stop
+        span = stop - start
+        vctrl, vcap = self.vctrl, self.vcap
+
+        # filter as a function of time into the piece
+        if self._pumping:
+            current = self._pump_current()
+            charge = self._c2 * vctrl + self._c1 * vcap
+            settled = current * self._resistor * self._c1 / self._total
+            difference = vctrl - vcap - settled
+            total, c1, c2, pole = self._total, self._c1, self._c2, self._pole_s
+
+            def control(x):
+                return (charge + current * x + c1 * (settled + difference * math.exp(-x / pole))) / total
+
+            def junction(x):
+                return (charge + current * x - c2 * (settled + difference * math.exp(-x / pole))) / total
+        else:
+            current = 0.0
+            target, tau = self.fit.preset_v, self.fit.preset_tau_s
+
+            def control(x):
+                return target + (vctrl - target) * math.exp(-x / tau)
+
+            def junction(x):
+                return target + (vcap - target) * math.exp(-x / tau)
+
+        # ring cycles, a quadratic through the Gauss nodes
+        if self._counting:
+            ring = self._ring
+            f1, f2, f3 = (ring(control(node * span)) for node in NODES)
+            slope = (f3 - f1) / (2 * SPREAD * span)
+            bend = (f1 + f3 - 2 * f2) / (2 * SPREAD * SPREAD * span * span)
+            ratio = self._ratio
+            cycles = self._cycles
+
+            def integral(x):
+                d = x - span / 2
+                return f2 * x + slope / 2 * (d * d - span * span / 4) + bend / 3 * (d * d * d + span ** 3 / 8)
+
+            while True:
+                goal = ratio / 2 if not self._fall_done else ratio
+                need = goal - cycles
+                if integral(span) < need:
+                    break
+                x = self._solve(need, span, f2, slope, bend)
+                edge = start + x + self._delay_s
+                if self._fall_done:
+                    cycles -= ratio
+                    self._fall_done = False
+                    if edge < stop:
+                        stop, span = edge, edge - start
+                    bisect.insort(self._rises, edge)
+                else:
+                    self._fall_done = True
+                    self._falls.append(edge)
+            self._cycles = cycles + integral(span)
+
+        self.vctrl, self.vcap = control(span), junction(span)
+        if current:
+            self._delivered += current * span
+        return stop
+
+    @staticmethod
+    def _solve(need, span, middle, slope, bend):
+        """Time into the piece at which the quadratic's integral reaches need."""
+        if need <= 0:
+            return 0.0
+        x = min(need / middle, span)
+        for _ in range(20):
+            d = x - span / 2
+            value = middle * x + slope / 2 * (d * d - span * span / 4) + bend / 3 * (d * d * d + span ** 3 / 8)
+            rate = middle + slope * d + bend * d * d
+            if rate <= 0:
+                break
+            change = (value - need) / rate
+            x = min(max(x - change, 0.0), span)
+            if abs(change) < 1e-17:
+                break
+        return x
+
+    def _flags(self):
+        window = self._window
+        if not self._enabled:
+            return {"outer_high": False, "inner_high": False, "inner_low": False, "outer_low": False}
+        vcap = self.vcap
+        return {"outer_high": vcap > window["outer_high"], "inner_high": vcap > window["inner_high"],
+                "inner_low": vcap < window["inner_low"], "outer_low": vcap < window["outer_low"]}
+
+    def step(self):
+        self._read_controls()
+        start = self.time_s
+        stop = start + self.period_s
+        half = start + self.period_s / 2
+        self._slipped = False
+        self._error = None
+        rises = []
+        flags = None
+
+        self._reference_edge(start)
+        time = start
+        while True:
+            end = stop if flags is not None else half
+            if self._rises and self._rises[0] < end:
+                end = self._rises[0]
+            if self._pumping and self._state != IDLE and end - time > PUMP_PIECE_S:
+                end = time + PUMP_PIECE_S
+            if end > time:
+                time = self._advance(time, end)
+            while self._rises and self._rises[0] <= time:
+                edge = self._rises.pop(0)
+                rises.append(edge)
+                self._feedback_edge(edge)
+            if flags is None and time >= half:
+                flags = self._flags()
+            if time >= stop:
+                break
+
+        falls = [edge for edge in self._falls if edge < stop]
+        self._falls = [edge for edge in self._falls if edge >= stop]
+        self.time_s = stop
+        offset = self.fb_offset_s
+        return Cycle(start, tuple(edge + offset for edge in rises), tuple(edge + offset for edge in falls),
+                     self._error, self.vctrl, self.vcap, flags, self._slipped)
