@@ -18,6 +18,9 @@ NODES = (0.5 - SPREAD, 0.5, 0.5 + SPREAD)
 # Long pump pulses are cut into pieces so that the pump current follows vctrl.
 PUMP_PIECE_S = 1e-9
 
+# pieces shorter than this take the ring at their midpoint
+SHORT_PIECE_S = 20e-12
+
 
 class Cycle(NamedTuple):
     start_s: float
@@ -47,45 +50,51 @@ class RingTable:
     def __init__(self, fit):
         self.temps = [float(value) for value in fit.ring_temps_c]
         self.points = [float(value) for value in fit.ring_vctrl_v]
-        table = np.asarray(fit.ring_hz, dtype=float)
         points = self.points
         self.cubic = {}
         self.ends = {}
         for code in CODES:
-            rows = table[:, code, :]
-            self.cubic[code] = [PchipInterpolator(points, row).c.T for row in rows]
-            self.ends[code] = [(row[0], (row[1] - row[0]) / (points[1] - points[0]),
-                                row[-1], (row[-1] - row[-2]) / (points[-1] - points[-2])) for row in rows]
+            rows = np.asarray(fit.ring_hz, dtype=float)[:, code, :]
+            cubic = [PchipInterpolator(points, row).c.T.ravel() for row in rows]
+            ends = [(float(row[0]), float((row[1] - row[0]) / (points[1] - points[0])),
+                     float(row[-1]), float((row[-1] - row[-2]) / (points[-1] - points[-2]))) for row in rows]
+            for index in range(max(len(rows) - 1, 1)):
+                upper = min(index + 1, len(rows) - 1)
+                self.cubic[code, index] = (cubic[index].tolist(), (cubic[upper] - cubic[index]).tolist())
+                self.ends[code, index] = (ends[index], ends[upper])
         self.select(CODES[0], fit.temp_c)
 
     def select(self, code, temp_c):
         temps = self.temps
         if len(temps) == 1:
-            rows = [(1.0, 0)]
+            index, self.share = 0, 0.0
         else:
             index = min(max(bisect.bisect_left(temps, temp_c) - 1, 0), len(temps) - 2)
-            share = (temp_c - temps[index]) / (temps[index + 1] - temps[index])
-            rows = [(1 - share, index), (share, index + 1)]
+            self.share = (temp_c - temps[index]) / (temps[index + 1] - temps[index])
+        self.lower, self.difference = self.cubic[code, index]
+        self.rows = self.ends[code, index]
 
-        # Both temperature rows share the knots, so their weighted sum is one piecewise cubic.
-        cubic = sum(weight * self.cubic[code][index] for weight, index in rows)
-        self.segments = [tuple(row) for row in cubic.tolist()]
-        self.low = [(weight, float(self.ends[code][index][0]), float(self.ends[code][index][1]))
-                    for weight, index in rows]
-        self.high = [(weight, float(self.ends[code][index][2]), float(self.ends[code][index][3]))
-                     for weight, index in rows]
+    def _outside(self, vctrl):
+        points = self.points
+        values = []
+        for low, low_slope, high, high_slope in self.rows:
+            if vctrl < points[0]:
+                values.append(max(low + low_slope * (vctrl - points[0]), 0.05 * low))
+            else:
+                values.append(high + high_slope * (vctrl - points[-1]))
+        return values[0] + self.share * (values[1] - values[0])
 
     def __call__(self, vctrl):
         points = self.points
-        if vctrl < points[0]:
-            return sum(weight * max(value + slope * (vctrl - points[0]), 0.05 * value)
-                       for weight, value, slope in self.low)
-        if vctrl > points[-1]:
-            return sum(weight * (value + slope * (vctrl - points[-1])) for weight, value, slope in self.high)
-        index = min(bisect.bisect_right(points, vctrl) - 1, len(points) - 2)
-        a, b, c, d = self.segments[index]
+        if vctrl < points[0] or vctrl > points[-1]:
+            return self._outside(vctrl)
+        index = bisect.bisect_right(points, vctrl) - 1
+        if index > len(points) - 2:
+            index = len(points) - 2
         x = vctrl - points[index]
-        return ((a * x + b) * x + c) * x + d
+        a, b, c, d = self.lower[4 * index:4 * index + 4]
+        e, f, g, h = self.difference[4 * index:4 * index + 4]
+        return ((a * x + b) * x + c) * x + d + self.share * (((e * x + f) * x + g) * x + h)
 
 
 class TimeStepLoop:
@@ -113,11 +122,12 @@ class TimeStepLoop:
         self.period_s = 1 / fit.reference_hz
 
         # parts
-        self._resistor = fit.resistor_ohm
         self._c1 = fit.c1_f
         self._c2 = fit.c2_f
         self._total = fit.c1_f + fit.c2_f
-        self._pole_s = fit.resistor_ohm * fit.c1_f * fit.c2_f / self._total
+        self._settle = fit.resistor_ohm * fit.c1_f / self._total
+        self._pole_rate = 1 / (self._settle * fit.c2_f)
+        self._preset_rate = 1 / fit.preset_tau_s
         self._delay_s = fit.divider_delay_s
         self._pump_points = [float(value) for value in fit.icp_vctrl_v]
         self._pump_up = [float(value) for value in fit.icp_up_a]
@@ -211,55 +221,64 @@ class TimeStepLoop:
         return -_interpolate(self.vctrl, self._pump_points, self._pump_down)
 
     # one piece between events
-    def _advance(self, start, stop):
-        """Filter and ring from start to stop, or to an fb rise that falls before stop. Returns the end."""
+    def _advance(self, start, stop, sample=None):
+        """Filter and ring from start to stop, or to an fb rise that comes before stop. Returns the end.
+
+        Over a piece both filter nodes follow v(x) = level + ramp x + swing exp(-rate x). vcap is kept at
+        sample when the piece reaches it.
+        """
         if not self._enabled:
+            self._sampled = self.vcap
             return stop
         span = stop - start
         vctrl, vcap = self.vctrl, self.vcap
-
-        # filter as a function of time into the piece
+        current = 0.0
         if self._pumping:
             current = self._pump_current()
-            charge = self._c2 * vctrl + self._c1 * vcap
-            settled = current * self._resistor * self._c1 / self._total
+            settled = current * self._settle
             difference = vctrl - vcap - settled
-            total, c1, c2, pole = self._total, self._c1, self._c2, self._pole_s
-
-            def control(x):
-                return (charge + current * x + c1 * (settled + difference * math.exp(-x / pole))) / total
-
-            def junction(x):
-                return (charge + current * x - c2 * (settled + difference * math.exp(-x / pole))) / total
+            charge = self._c2 * vctrl + self._c1 * vcap
+            total = self._total
+            ramp = current / total
+            rate = self._pole_rate
+            control_level = (charge + self._c1 * settled) / total
+            control_swing = self._c1 * difference / total
+            junction_level = (charge - self._c2 * settled) / total
+            junction_swing = -self._c2 * difference / total
         else:
-            current = 0.0
-            target, tau = self.fit.preset_v, self.fit.preset_tau_s
+            target = self.fit.preset_v
+            ramp = 0.0
+            rate = self._preset_rate
+            control_level = junction_level = target
+            control_swing = vctrl - target
+            junction_swing = vcap - target
 
-            def control(x):
-                return target + (vctrl - target) * math.exp(-x / tau)
-
-            def junction(x):
-                return target + (vcap - target) * math.exp(-x / tau)
-
-        # ring cycles, a quadratic through the Gauss nodes
+        # ring cycles, a quadratic through the Gauss nodes, or a straight line on a short piece
         if self._counting:
             ring = self._ring
-            f1, f2, f3 = (ring(control(node * span)) for node in NODES)
-            slope = (f3 - f1) / (2 * SPREAD * span)
-            bend = (f1 + f3 - 2 * f2) / (2 * SPREAD * SPREAD * span * span)
+            exp = math.exp
+            if span > SHORT_PIECE_S:
+                x1, x2, x3 = NODES[0] * span, NODES[1] * span, NODES[2] * span
+                f1 = ring(control_level + ramp * x1 + control_swing * exp(-rate * x1))
+                f2 = ring(control_level + ramp * x2 + control_swing * exp(-rate * x2))
+                f3 = ring(control_level + ramp * x3 + control_swing * exp(-rate * x3))
+                slope = (f3 - f1) / (2 * SPREAD * span)
+                bend = (f1 + f3 - 2 * f2) / (2 * SPREAD * SPREAD * span * span)
+            else:
+                x2 = span / 2
+                f2 = ring(control_level + ramp * x2 + control_swing * exp(-rate * x2))
+                slope = bend = 0.0
+            half = span / 2
+            cube = half * half * half
             ratio = self._ratio
             cycles = self._cycles
-
-            def integral(x):
-                d = x - span / 2
-                return f2 * x + slope / 2 * (d * d - span * span / 4) + bend / 3 * (d * d * d + span ** 3 / 8)
-
             while True:
-                goal = ratio / 2 if not self._fall_done else ratio
+                goal = ratio if self._fall_done else ratio / 2
                 need = goal - cycles
-                if integral(span) < need:
+                d = span - half
+                if f2 * span + slope / 2 * (d * d - half * half) + bend / 3 * (d * d * d + cube) < need:
                     break
-                x = self._solve(need, span, f2, slope, bend)
+                x = _solve(need, span, f2, slope, bend)
                 edge = start + x + self._delay_s
                 if self._fall_done:
                     cycles -= ratio
@@ -270,36 +289,22 @@ class TimeStepLoop:
                 else:
                     self._fall_done = True
                     self._falls.append(edge)
-            self._cycles = cycles + integral(span)
+            d = span - half
+            self._cycles = cycles + f2 * span + slope / 2 * (d * d - half * half) + bend / 3 * (d * d * d + cube)
 
-        self.vctrl, self.vcap = control(span), junction(span)
-        if current:
-            self._delivered += current * span
+        if sample is not None and sample <= stop:
+            x = sample - start
+            self._sampled = junction_level + ramp * x + junction_swing * math.exp(-rate * x)
+        decay = math.exp(-rate * span)
+        self.vctrl = control_level + ramp * span + control_swing * decay
+        self.vcap = junction_level + ramp * span + junction_swing * decay
+        self._delivered += current * span
         return stop
 
-    @staticmethod
-    def _solve(need, span, middle, slope, bend):
-        """Time into the piece at which the quadratic's integral reaches need."""
-        if need <= 0:
-            return 0.0
-        x = min(need / middle, span)
-        for _ in range(20):
-            d = x - span / 2
-            value = middle * x + slope / 2 * (d * d - span * span / 4) + bend / 3 * (d * d * d + span ** 3 / 8)
-            rate = middle + slope * d + bend * d * d
-            if rate <= 0:
-                break
-            change = (value - need) / rate
-            x = min(max(x - change, 0.0), span)
-            if abs(change) < 1e-17:
-                break
-        return x
-
-    def _flags(self):
+    def _flags(self, vcap):
         window = self._window
         if not self._enabled:
             return {"outer_high": False, "inner_high": False, "inner_low": False, "outer_low": False}
-        vcap = self.vcap
         return {"outer_high": vcap > window["outer_high"], "inner_high": vcap > window["inner_high"],
                 "inner_low": vcap < window["inner_low"], "outer_low": vcap < window["outer_low"]}
 
@@ -313,22 +318,23 @@ class TimeStepLoop:
         rises = []
         flags = None
 
+        # The window comparators sample vcap on the falling reference edge.
         self._reference_edge(start)
         time = start
         while True:
-            end = stop if flags is not None else half
+            end = stop
             if self._rises and self._rises[0] < end:
                 end = self._rises[0]
             if self._pumping and self._state != IDLE and end - time > PUMP_PIECE_S:
                 end = time + PUMP_PIECE_S
             if end > time:
-                time = self._advance(time, end)
+                time = self._advance(time, end, half if flags is None else None)
+            if flags is None and time >= half:
+                flags = self._flags(self._sampled)
             while self._rises and self._rises[0] <= time:
                 edge = self._rises.pop(0)
                 rises.append(edge)
                 self._feedback_edge(edge)
-            if flags is None and time >= half:
-                flags = self._flags()
             if time >= stop:
                 break
 
@@ -338,3 +344,23 @@ class TimeStepLoop:
         offset = self.fb_offset_s
         return Cycle(start, tuple(edge + offset for edge in rises), tuple(edge + offset for edge in falls),
                      self._error, self.vctrl, self.vcap, flags, self._slipped)
+
+
+def _solve(need, span, middle, slope, bend):
+    """Time into the piece at which the quadratic's integral reaches need."""
+    if need <= 0:
+        return 0.0
+    half = span / 2
+    cube = half * half * half
+    x = min(need / middle, span)
+    for _ in range(20):
+        d = x - half
+        value = middle * x + slope / 2 * (d * d - half * half) + bend / 3 * (d * d * d + cube)
+        rate = middle + slope * d + bend * d * d
+        if rate <= 0:
+            break
+        change = (value - need) / rate
+        x = min(max(x - change, 0.0), span)
+        if abs(change) < 1e-17:
+            break
+    return x
