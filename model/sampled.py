@@ -90,7 +90,7 @@ class LoopGain:
 
     def continuous(self, frequency_hz):
         """L(s) = Kpd Z(s) Kvco / (N s) e^(-s tau), with Kpd = Kd / 2 pi and Kvco = 2 pi Kv."""
-        s = 2j * np.pi * np.asarray(frequency_hz, dtype=float)
+        s = 2j * np.pi * np.asarray(frequency_hz)
         kpd = self.detector_gain / (2 * np.pi)
         kvco = 2 * np.pi * self.ring_gain_hz_per_v
         return kpd * self.impedance(s) * kvco / (self.ratio * s) * np.exp(-s * self.delay_s)
@@ -103,7 +103,7 @@ class LoopGain:
         first edge after the charge, is the modified z-transform below.
         """
         period = 1 / self.reference_hz
-        z = np.exp(2j * np.pi * np.asarray(frequency_hz, dtype=float) * period)
+        z = np.exp(2j * np.pi * np.asarray(frequency_hz) * period)
         gain = self.detector_gain * self.ring_gain_hz_per_v * period / (self.ratio * self.total_c)
         lead = period - self.delay_s
         spread = self.zero_s - self.pole_s

@@ -14,12 +14,19 @@ IDLE, UP, DOWN = 0, 1, -1
 # three-point Gauss-Legendre nodes and weights on [0, 1]
 SPREAD = math.sqrt(15) / 10
 NODES = (0.5 - SPREAD, 0.5, 0.5 + SPREAD)
+WEIGHTS = (5 / 18, 8 / 18, 5 / 18)
 
 # Long pump pulses are cut into pieces so that the pump current follows vctrl.
 PUMP_PIECE_S = 1e-9
 
 # pieces shorter than this take the ring at their midpoint
 SHORT_PIECE_S = 20e-12
+
+# longer pieces get the rise of fb corrected on the exact integral
+REFINE_PIECE_S = 2e-9
+
+# largest move of vctrl over a piece for the series form of the ring
+SERIES_REACH_V = 2e-3
 
 
 class Cycle(NamedTuple):
@@ -74,6 +81,21 @@ class RingTable:
         self.lower, self.difference = self.cubic[code, index]
         self.rows = self.ends[code, index]
 
+    def series(self, vctrl, reach):
+        """f, f' and f''/2 at vctrl, or None when vctrl +/- reach leaves the table."""
+        points = self.points
+        if vctrl - reach < points[0] or vctrl + reach > points[-1]:
+            return None
+        index = bisect.bisect_right(points, vctrl) - 1
+        if index > len(points) - 2:
+            index = len(points) - 2
+        x = vctrl - points[index]
+        share = self.share
+        a, b, c, d = self.lower[4 * index:4 * index + 4]
+        e, f, g, h = self.difference[4 * index:4 * index + 4]
+        a, b, c, d = a + share * e, b + share * f, c + share * g, d + share * h
+        return ((a * x + b) * x + c) * x + d, (3 * a * x + 2 * b) * x + c, 3 * a * x + b
+
     def _outside(self, vctrl):
         points = self.points
         values = []
@@ -100,7 +122,8 @@ class RingTable:
 class TimeStepLoop:
     """PFD, pump, filter, ring and divider, stepped from one reference rising edge to the next.
 
-    The controls (enable, preset, divider_reset, band, ratio, temp_c) are read at the start of each step. The
+    The controls (enable, preset, divider_reset, band, ratio, temp_c) are read at the start of each step, and
+    period_s sets the length of the next step, so one longer period is a step of the reference's phase. The
     PFD is a tri-state machine that pumps at the fitted currents until the later edge. When the pair completes,
     a charge is added on vctrl so that the pair's net charge is fit.charge(delay), which carries the detector's
     gain, reset overlap and offset. The filter is solved exactly between events, and the ring's cycles are
@@ -120,6 +143,7 @@ class TimeStepLoop:
         self.vcap = float(fit.preset_v)
         self.time_s = 0.0
         self.period_s = 1 / fit.reference_hz
+        self.longest_piece_s = self.period_s
 
         # parts
         self._c1 = fit.c1_f
@@ -140,7 +164,8 @@ class TimeStepLoop:
         self._cycles = 0.0
         self._fall_done = True
         self._rises = []
-        self._falls = []
+        self._rise_reports = []
+        self._fall_reports = []
         self._running = False
         self._state = IDLE
         self._pulse_start = 0.0
@@ -158,6 +183,8 @@ class TimeStepLoop:
         temp = float(self.temp_c)
         if not math.isfinite(temp):
             raise FitError(f"temperature {self.temp_c} is not finite")
+        if not -self._delay_s < self.fb_offset_s < self.period_s:
+            raise FitError(f"fb offset {self.fb_offset_s} is not between minus the divider's delay and a period")
         key = (int(self.band), temp)
         if key != self._ring_key:
             self._ring.select(*key)
@@ -168,7 +195,8 @@ class TimeStepLoop:
         self._ratio = int(self.ratio)
         if not self._counting:
             self._rises.clear()
-            self._falls.clear()
+            self._rise_reports.clear()
+            self._fall_reports.clear()
             self._running = False
         if self._enabled and self.divider_reset:
             self._cycles = 0.0
@@ -253,44 +281,52 @@ class TimeStepLoop:
             control_swing = vctrl - target
             junction_swing = vcap - target
 
-        # ring cycles, a quadratic through the Gauss nodes, or a straight line on a short piece
+        # ring cycles
         if self._counting:
             ring = self._ring
             exp = math.exp
-            if span > SHORT_PIECE_S:
-                x1, x2, x3 = NODES[0] * span, NODES[1] * span, NODES[2] * span
-                f1 = ring(control_level + ramp * x1 + control_swing * exp(-rate * x1))
-                f2 = ring(control_level + ramp * x2 + control_swing * exp(-rate * x2))
-                f3 = ring(control_level + ramp * x3 + control_swing * exp(-rate * x3))
-                slope = (f3 - f1) / (2 * SPREAD * span)
-                bend = (f1 + f3 - 2 * f2) / (2 * SPREAD * SPREAD * span * span)
+
+            def frequency(x):
+                return ring(control_level + ramp * x + control_swing * exp(-rate * x))
+
+            # Near lock vctrl moves by microvolts over a piece, where a second-order series of the ring about
+            # vctrl integrates exactly. Larger moves take the Gauss nodes.
+            reach = abs(ramp) * span + abs(control_swing) * min(1.0, rate * span)
+            series = ring.series(vctrl, reach) if reach < SERIES_REACH_V else None
+            if series is not None:
+                shape = series + (ramp, control_swing, rate)
+                integral, rate_at = _series_integral, _series_rate
             else:
-                x2 = span / 2
-                f2 = ring(control_level + ramp * x2 + control_swing * exp(-rate * x2))
-                slope = bend = 0.0
-            half = span / 2
-            cube = half * half * half
+                shape = _quadratic(frequency, span)
+                integral, rate_at = _integral, _rate
             ratio = self._ratio
             cycles = self._cycles
             while True:
                 goal = ratio if self._fall_done else ratio / 2
                 need = goal - cycles
-                d = span - half
-                if f2 * span + slope / 2 * (d * d - half * half) + bend / 3 * (d * d * d + cube) < need:
+                if integral(shape, span) < need:
                     break
-                x = _solve(need, span, f2, slope, bend)
-                edge = start + x + self._delay_s
-                if self._fall_done:
-                    cycles -= ratio
-                    self._fall_done = False
-                    if edge < stop:
-                        stop, span = edge, edge - start
-                    bisect.insort(self._rises, edge)
-                else:
+                x = _solve(need, span, shape, integral, rate_at)
+                if not self._fall_done:
                     self._fall_done = True
-                    self._falls.append(edge)
-            d = span - half
-            self._cycles = cycles + f2 * span + slope / 2 * (d * d - half * half) + bend / 3 * (d * d * d + cube)
+                    self._fall_reports.append(start + x + self._delay_s)
+                    continue
+
+                # The quadratic can miss by a picosecond after a large pulse, so the rise is corrected once
+                # on the Gauss integral up to it, and a piece cut at the rise is integrated afresh.
+                if series is None and span > REFINE_PIECE_S:
+                    reached = x * sum(weight * frequency(node * x) for node, weight in zip(NODES, WEIGHTS))
+                    x -= (reached - need) / _rate(shape, x)
+                edge = start + x + self._delay_s
+                cycles -= ratio
+                self._fall_done = False
+                bisect.insort(self._rises, edge)
+                self._rise_reports.append(edge)
+                if edge < stop:
+                    stop, span = edge, edge - start
+                    if series is None:
+                        shape = _quadratic(frequency, span)
+            self._cycles = cycles + integral(shape, span)
 
         if sample is not None and sample <= stop:
             x = sample - start
@@ -315,7 +351,6 @@ class TimeStepLoop:
         half = start + self.period_s / 2
         self._slipped = False
         self._error = None
-        rises = []
         flags = None
 
         # The window comparators sample vcap on the falling reference edge.
@@ -327,40 +362,89 @@ class TimeStepLoop:
                 end = self._rises[0]
             if self._pumping and self._state != IDLE and end - time > PUMP_PIECE_S:
                 end = time + PUMP_PIECE_S
+            if end - time > self.longest_piece_s:
+                end = time + self.longest_piece_s
             if end > time:
                 time = self._advance(time, end, half if flags is None else None)
             if flags is None and time >= half:
                 flags = self._flags(self._sampled)
             while self._rises and self._rises[0] <= time:
-                edge = self._rises.pop(0)
-                rises.append(edge)
-                self._feedback_edge(edge)
+                self._feedback_edge(self._rises.pop(0))
             if time >= stop:
                 break
 
-        falls = [edge for edge in self._falls if edge < stop]
-        self._falls = [edge for edge in self._falls if edge >= stop]
+        # The logic sees fb edges shifted by the offset. An edge is reported in the period where the logic sees
+        # it, which the divider's delay makes known one delay ahead.
         self.time_s = stop
         offset = self.fb_offset_s
-        return Cycle(start, tuple(edge + offset for edge in rises), tuple(edge + offset for edge in falls),
-                     self._error, self.vctrl, self.vcap, flags, self._slipped)
+        rises = _take(self._rise_reports, stop - offset, offset)
+        falls = _take(self._fall_reports, stop - offset, offset)
+        return Cycle(start, rises, falls, self._error, self.vctrl, self.vcap, flags, self._slipped)
 
 
-def _solve(need, span, middle, slope, bend):
-    """Time into the piece at which the quadratic's integral reaches need."""
+def _take(edges, limit, offset):
+    taken = []
+    while edges and edges[0] < limit:
+        taken.append(edges.pop(0) + offset)
+    return tuple(taken)
+
+
+def _quadratic(frequency, span):
+    """Ring frequency over a piece as a quadratic about its middle, from the three Gauss nodes."""
+    if span <= SHORT_PIECE_S:
+        return frequency(span / 2), 0.0, 0.0, span / 2
+    f1, f2, f3 = (frequency(node * span) for node in NODES)
+    return (f2, (f3 - f1) / (2 * SPREAD * span), (f1 + f3 - 2 * f2) / (2 * SPREAD * SPREAD * span * span),
+            span / 2)
+
+
+def _integral(shape, x):
+    middle, slope, bend, half = shape
+    d = x - half
+    return middle * x + slope / 2 * (d * d - half * half) + bend / 3 * (d * d * d + half * half * half)
+
+
+def _rate(shape, x):
+    middle, slope, bend, half = shape
+    d = x - half
+    return middle + slope * d + bend * d * d
+
+
+def _series_integral(shape, x):
+    """Integral of f0 + f1 w + f2 w^2 with w = ramp t + swing (exp(-rate t) - 1)."""
+    f0, f1, f2, ramp, swing, rate = shape
+    if rate * x < 1e-3:
+        # short piece: w is close to linear
+        slope = ramp - swing * rate
+        return f0 * x + f1 * slope * x * x / 2 + f2 * slope * slope * x * x * x / 3
+    decay = math.exp(-rate * x)
+    gone = -math.expm1(-rate * x) / rate
+    first = ramp * x * x / 2 + swing * (gone - x)
+    second = (ramp * ramp * x * x * x / 3
+              + 2 * ramp * swing * ((1 - decay * (1 + rate * x)) / (rate * rate) - x * x / 2)
+              + swing * swing * ((1 - decay * decay) / (2 * rate) - 2 * gone + x))
+    return f0 * x + f1 * first + f2 * second
+
+
+def _series_rate(shape, x):
+    f0, f1, f2, ramp, swing, rate = shape
+    w = ramp * x + swing * math.expm1(-rate * x)
+    return f0 + (f1 + f2 * w) * w
+
+
+def _solve(need, span, shape, integral=_integral, rate_at=_rate):
+    """Time into the piece at which the integral of the ring frequency reaches need."""
     if need <= 0:
         return 0.0
-    half = span / 2
-    cube = half * half * half
-    x = min(need / middle, span)
+    x = min(need / shape[0], span)
     for _ in range(20):
-        d = x - half
-        value = middle * x + slope / 2 * (d * d - half * half) + bend / 3 * (d * d * d + cube)
-        rate = middle + slope * d + bend * d * d
+        rate = rate_at(shape, x)
         if rate <= 0:
             break
-        change = (value - need) / rate
+        change = (integral(shape, x) - need) / rate
         x = min(max(x - change, 0.0), span)
-        if abs(change) < 1e-17:
+
+        # Newton's next change would be about change squared times a rate near 1e8 per second.
+        if abs(change) < 1e-13:
             break
     return x

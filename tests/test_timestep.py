@@ -1,0 +1,224 @@
+import dataclasses
+import math
+
+import numpy as np
+import pytest
+
+from model import metrics
+from model.parameters import FitError
+from model.sampled import LoopGain
+from model.timestep import RingTable, TimeStepLoop
+from tests.synthetic import typical_fit
+
+PERIOD = 20e-9
+
+
+def lock_voltage(fit, band, ratio, temp_c=25.0):
+    """vctrl at which the synthetic ring, linear in vctrl, runs at ratio times the reference."""
+    centre = fit.ring_frequency(band, 0.6, temp_c)
+    return 0.6 + (ratio * fit.reference_hz / centre - 1) / 0.82
+
+
+def locked(fit, ratio=20, band=4, periods=400, **options):
+    loop = TimeStepLoop(fit, ratio=ratio, band=band, **options)
+    trace = metrics.acquire(loop, periods)
+    return loop, trace
+
+
+def run(loop, periods):
+    return [loop.step() for _ in range(periods)]
+
+
+def test_ring_table_matches_the_fit():
+    fit = typical_fit()
+    table = RingTable(fit)
+    for code in (0, 4, 7):
+        for temp in (-60.0, -40.0, 0.0, 25.0, 90.0, 125.0, 150.0):
+            table.select(code, temp)
+            for vctrl in np.linspace(-0.3, 1.5, 31):
+                assert table(vctrl) == pytest.approx(fit.ring_frequency(code, vctrl, temp), rel=1e-12)
+
+
+# start-up and acquisition
+
+def test_acquires_from_preset_with_a_phase_error():
+    fit = typical_fit()
+    loop, trace = locked(fit, periods=300)
+    assert trace.errors_s[0] > 1e-9
+    settle = metrics.lock_time(trace.times_s, trace.errors_s, 1e-12) - trace.release_s
+    assert 0.3e-6 < settle < 3e-6
+    assert abs(trace.errors_s[-1]) < 1e-13
+    assert loop.vctrl == pytest.approx(lock_voltage(fit, 4, 20), abs=1e-5)
+
+
+@pytest.mark.parametrize("ratio, band", [(16, 4), (20, 3), (20, 5)])
+def test_acquires_from_a_frequency_error(ratio, band):
+    fit = typical_fit()
+    start = fit.ring_frequency(band, fit.preset_v) / (ratio * fit.reference_hz) - 1
+    assert abs(start) > 0.08
+    loop, trace = locked(fit, ratio=ratio, band=band, periods=400)
+    assert metrics.lock_time(trace.times_s, trace.errors_s, 1e-12) - trace.release_s < 5e-6
+    assert loop.vctrl == pytest.approx(lock_voltage(fit, band, ratio), abs=1e-5)
+
+
+@pytest.mark.parametrize("offset", [40e-12, -40e-12])
+def test_static_offset_locks_fb_late_by_the_offset(offset):
+    fit = typical_fit(offset_s=offset)
+    assert fit.static_offset() == pytest.approx(offset)
+    loop, trace = locked(fit, periods=500)
+    cycles = run(loop, 5)
+    assert [cycle.phase_error_s for cycle in cycles] == pytest.approx([offset] * 5, abs=0.2e-12)
+    starts = np.array([cycle.start_s for cycle in cycles] + [loop.time_s])
+    for edge in (edge for cycle in cycles for edge in cycle.fb_rise_s):
+        assert edge - starts[np.argmin(np.abs(starts - edge))] == pytest.approx(offset, abs=0.2e-12)
+
+
+def test_phase_step_follows_the_sampled_loop():
+    fit = typical_fit()
+    loop, _ = locked(fit)
+    step = 200e-12
+    loop.period_s = PERIOD + step
+    loop.step()
+    loop.period_s = PERIOD
+    cycles = run(loop, 75)
+    times = [cycle.start_s for cycle in cycles]
+    errors = [cycle.phase_error_s for cycle in cycles]
+    assert errors[0] == pytest.approx(-step, abs=1e-15)
+
+    gain = LoopGain.from_fit(fit, 4, 20, loop.vctrl)
+    expected = -step * gain.step_response(75)
+    assert metrics.model_error_pct(times, errors, times, expected, times[0], times[-1]) < 1
+    doubled = -step * dataclasses.replace(gain, detector_gain=2 * gain.detector_gain).step_response(75)
+    assert metrics.model_error_pct(times, doubled, times, errors, times[0], times[-1]) > 20
+
+
+@pytest.mark.parametrize("band", [3, 5])
+def test_fb_edges_hold_to_a_picosecond_with_short_pieces(band):
+    fit = typical_fit()
+    traces = []
+    for piece in (PERIOD, 0.1e-9):
+        loop = TimeStepLoop(fit, ratio=20, band=band)
+        loop.longest_piece_s = piece
+        traces.append(metrics.acquire(loop, 150).errors_s)
+    coarse, fine = (np.array(trace, dtype=float) for trace in traces)
+    assert np.abs(fine).max() > 1e-9
+    assert np.max(np.abs(coarse - fine)) < 0.01e-12
+
+
+# divider, preset and enable
+
+def test_first_fb_edge_after_divider_release():
+    fit = dataclasses.replace(typical_fit(), preset_tau_s=1.0)
+    loop = TimeStepLoop(fit, ratio=20, band=4)
+    loop.enable, loop.preset, loop.divider_reset = True, True, True
+    assert all(not cycle.fb_rise_s for cycle in run(loop, 3))
+    loop.divider_reset = False
+    release = loop.time_s
+    frequency = fit.ring_frequency(4, fit.preset_v)
+    cycles = run(loop, 3)
+    rises = [edge for cycle in cycles for edge in cycle.fb_rise_s]
+    falls = [edge for cycle in cycles for edge in cycle.fb_fall_s]
+    assert rises[0] == pytest.approx(release + 20 / frequency + fit.divider_delay_s, abs=1e-15)
+    assert np.diff(rises) == pytest.approx([20 / frequency] * (len(rises) - 1), abs=1e-15)
+    assert falls[0] == pytest.approx(rises[0] + 10 / frequency, abs=1e-15)
+
+
+@pytest.mark.parametrize("offset", [0.4e-9, -0.4e-9])
+def test_fb_edges_reported_where_the_logic_sees_them(offset):
+    fit = typical_fit()
+    loop, _ = locked(fit, fb_offset_s=offset)
+    cycles = run(loop, 5)
+    assert all(len(cycle.fb_rise_s) == 1 and len(cycle.fb_fall_s) == 1 for cycle in cycles)
+    assert all(cycle.start_s <= cycle.fb_rise_s[0] < cycle.start_s + PERIOD for cycle in cycles)
+    assert all(cycle.start_s <= cycle.fb_fall_s[0] < cycle.start_s + PERIOD for cycle in cycles)
+
+    # each rise sits the offset from its nearest reference edge
+    rises = np.array([cycle.fb_rise_s[0] for cycle in cycles])
+    falls = np.array([cycle.fb_fall_s[0] for cycle in cycles])
+    edges = np.array([cycle.start_s for cycle in cycles] + [loop.time_s])
+    nearest = edges[np.abs(edges[None, :] - rises[:, None]).argmin(axis=1)]
+    assert rises - nearest == pytest.approx([offset] * 5, abs=1e-13)
+    following = np.array([falls[falls > rise].min() for rise in rises if np.any(falls > rise)])
+    assert following - rises[:following.size] == pytest.approx([10 / 1e9] * following.size, abs=1e-13)
+    assert following.size >= 4
+    assert all(abs(cycle.phase_error_s) < 1e-13 for cycle in cycles)
+
+
+def test_offset_beyond_the_divider_delay_is_refused():
+    loop = TimeStepLoop(typical_fit(), fb_offset_s=-2e-9)
+    with pytest.raises(FitError):
+        loop.step()
+
+
+def test_preset_relaxes_onto_the_preset_voltage():
+    fit = typical_fit()
+    loop = TimeStepLoop(fit)
+    loop.vctrl, loop.vcap = 0.9, 0.3
+    loop.enable, loop.preset = True, True
+    cycles = run(loop, 5)
+    for index, cycle in enumerate(cycles, start=1):
+        decay = math.exp(-index * PERIOD / fit.preset_tau_s)
+        assert cycle.vctrl == pytest.approx(0.6 + 0.3 * decay, abs=1e-12)
+        assert cycle.vcap == pytest.approx(0.6 - 0.3 * decay, abs=1e-12)
+
+
+def test_disabled_loop_holds_and_gives_no_edges():
+    fit = typical_fit()
+    loop, _ = locked(fit, periods=100)
+    loop.vctrl, loop.vcap = 0.7, 0.65
+    loop.enable = False
+    cycles = run(loop, 10)
+    assert all(not cycle.fb_rise_s and not cycle.fb_fall_s and not cycle.slipped for cycle in cycles)
+
+    # the first reference edge may still close a pair opened by the last fb edge
+    assert all(cycle.phase_error_s is None for cycle in cycles[1:])
+    assert (cycles[-1].vctrl, cycles[-1].vcap) == (0.7, 0.65)
+    assert not any(cycles[-1].flags.values())
+
+
+@pytest.mark.parametrize("vcap, raised", [
+    (0.23, {"outer_low", "inner_low"}), (0.30, {"inner_low"}), (0.60, set()), (0.85, {"inner_high"}),
+    (0.97, {"inner_high", "outer_high"}),
+])
+def test_window_flags_on_vcap(vcap, raised):
+    fit = dataclasses.replace(typical_fit(), preset_tau_s=1.0)
+    loop = TimeStepLoop(fit)
+    loop.vctrl = loop.vcap = vcap
+    loop.enable, loop.preset, loop.divider_reset = True, True, True
+    flags = loop.step().flags
+    assert {name for name, value in flags.items() if value} == raised
+
+
+# slips
+
+@pytest.mark.parametrize("band", [3, 5])
+def test_open_loop_slips_at_the_beat_frequency(band):
+    fit = typical_fit()
+    loop = TimeStepLoop(fit, ratio=20, band=band)
+    loop.enable, loop.preset, loop.divider_reset = True, True, True
+    run(loop, 2)
+    loop.divider_reset = False
+    run(loop, 3)
+    cycles = run(loop, 200)
+    beat = abs(fit.ring_frequency(band, fit.preset_v) / 20 - fit.reference_hz)
+    assert sum(cycle.slipped for cycle in cycles) == pytest.approx(200 * PERIOD * beat, abs=1.01)
+    errors = [cycle.phase_error_s for cycle in cycles if cycle.phase_error_s is not None]
+    assert metrics.slips(errors, PERIOD) == pytest.approx(200 * PERIOD * beat, abs=1.01)
+
+
+def test_locked_loop_does_not_slip():
+    loop, _ = locked(typical_fit(), periods=200)
+    assert not any(cycle.slipped for cycle in run(loop, 200))
+
+
+def test_bad_controls_raise():
+    loop = TimeStepLoop(typical_fit())
+    loop.ratio = 17
+    with pytest.raises(FitError):
+        loop.step()
+    loop.ratio, loop.band = 20, 8
+    with pytest.raises(FitError):
+        loop.step()
+    loop.band, loop.temp_c = 4, float("nan")
+    with pytest.raises(FitError):
+        loop.step()
