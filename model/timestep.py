@@ -189,6 +189,7 @@ class TimeStepLoop:
         if key != self._ring_key:
             self._ring.select(*key)
             self._ring_key = key
+        # With enable low the filter holds, preset included, and the divider keeps its count unless reset.
         self._enabled = bool(self.enable)
         self._pumping = self._enabled and not self.preset
         self._counting = self._enabled and not self.divider_reset
@@ -198,7 +199,7 @@ class TimeStepLoop:
             self._rise_reports.clear()
             self._fall_reports.clear()
             self._running = False
-        if self._enabled and self.divider_reset:
+        if self.divider_reset:
             self._cycles = 0.0
             self._fall_done = True
 
@@ -301,10 +302,11 @@ class TimeStepLoop:
                 integral, rate_at = _integral, _rate
             ratio = self._ratio
             cycles = self._cycles
+            total = integral(shape, span)
             while True:
                 goal = ratio if self._fall_done else ratio / 2
                 need = goal - cycles
-                if integral(shape, span) < need:
+                if total < need:
                     break
                 x = _solve(need, span, shape, integral, rate_at)
                 if not self._fall_done:
@@ -326,7 +328,8 @@ class TimeStepLoop:
                     stop, span = edge, edge - start
                     if series is None:
                         shape = _quadratic(frequency, span)
-            self._cycles = cycles + integral(shape, span)
+                    total = integral(shape, span)
+            self._cycles = cycles + total
 
         if sample is not None and sample <= stop:
             x = sample - start
@@ -444,7 +447,7 @@ def _solve(need, span, shape, integral=_integral, rate_at=_rate):
         change = (integral(shape, x) - need) / rate
         x = min(max(x - change, 0.0), span)
 
-        # Newton's next change would be about change squared times a rate near 1e8 per second.
-        if abs(change) < 1e-13:
+        # The next change would be this one squared times f'/f, at most about 1e8 per second.
+        if abs(change) < 1e-11:
             break
     return x
