@@ -61,6 +61,22 @@ def test_acquires_from_a_frequency_error(ratio, band):
     assert loop.vctrl == pytest.approx(lock_voltage(fit, band, ratio), abs=1e-5)
 
 
+@pytest.mark.parametrize("start", [0.15, 1.1])
+def test_acquires_from_either_end_without_preset(start):
+    fit = typical_fit()
+    loop = TimeStepLoop(fit, ratio=20, band=4)
+    loop.vctrl = loop.vcap = start
+    loop.enable, loop.divider_reset = True, True
+    loop.step()
+    loop.divider_reset = False
+    cycles = run(loop, 600)
+    assert abs(fit.ring_frequency(4, start) / 1e9 - 1) > 0.3
+    assert sum(cycle.slipped for cycle in cycles) >= 1
+    assert all(len(cycle.fb_rise_s) == 1 and not cycle.slipped for cycle in cycles[-100:])
+    assert abs(cycles[-1].phase_error_s) < 1e-13
+    assert loop.vctrl == pytest.approx(lock_voltage(fit, 4, 20), abs=1e-5)
+
+
 @pytest.mark.parametrize("offset", [40e-12, -40e-12])
 def test_static_offset_locks_fb_late_by_the_offset(offset):
     fit = typical_fit(offset_s=offset)
