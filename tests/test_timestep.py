@@ -238,3 +238,13 @@ def test_bad_controls_raise():
     loop.band, loop.temp_c = 4, float("nan")
     with pytest.raises(FitError):
         loop.step()
+
+
+@pytest.mark.parametrize("start, raised", [(0.79, False), (0.81, True)])
+def test_window_flags_sample_vcap_half_a_period_in(start, raised):
+    """vcap relaxes from start to 0.6 with 100 ns; only at 10 ns do the two starts fall either side of 0.78."""
+    fit = dataclasses.replace(typical_fit(), preset_tau_s=100e-9)
+    loop = TimeStepLoop(fit)
+    loop.vctrl, loop.vcap = 0.6, start
+    loop.enable, loop.preset, loop.divider_reset = True, True, True
+    assert loop.step().flags["inner_high"] == raised
