@@ -65,6 +65,20 @@ def crossings(time, voltage, level, edge="rise"):
     return t[index] + (level - before) * (t[index + 1] - t[index]) / (after - before)
 
 
+def edge_errors(time, ref, fb, vdd):
+    """Each reference rising edge with fb's nearest rising edge within half a period: times and fb minus ref."""
+    t, ref, fb = _trace(time, ref, fb)
+    level = _number(vdd, "vdd") / 2
+    references = crossings(t, ref, level)
+    feedback = crossings(t, fb, level)
+    if references.size < 2 or feedback.size == 0:
+        raise ValueError(f"{references.size} reference and {feedback.size} fb rising edges, too few to pair")
+    half = np.median(np.diff(references)) / 2
+    nearest = feedback[np.abs(feedback[None, :] - references[:, None]).argmin(axis=1)]
+    paired = np.abs(nearest - references) < half
+    return references[paired], nearest[paired] - references[paired]
+
+
 def lock_error_ps(time, ref, fb, prescaled, ratio, vdd, cycles=10):
     t, ref, fb, prescaled = _trace(time, ref, fb, prescaled)
     level = _number(vdd, "vdd") / 2

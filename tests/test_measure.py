@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from model import measure
 from model.measure import crossings, duty_pct, edge_time, lock_error_ps, spur_dbc, worst
 
 VDD = 1.2
@@ -203,3 +204,39 @@ def test_worst_in_either_order(values):
         worst([], 50)
     with pytest.raises(ValueError):
         worst([47.0, np.nan], 50)
+
+
+def _clock(time, edges, width, vdd=1.2):
+    """A clock with 20 ps ramps rising at each of edges, high for width."""
+    level = np.zeros_like(time)
+    for edge in edges:
+        level = np.maximum(level, np.interp(time, [edge - 10e-12, edge + 10e-12, edge + width - 10e-12,
+                                                    edge + width + 10e-12], [0, vdd, vdd, 0], left=0, right=0))
+    return level
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_edge_errors_signed_per_reference_edge(sign):
+    time = np.arange(0, 200e-9, 1e-12)
+    references = np.arange(10e-9, 190e-9, 20e-9)
+    delays = sign * np.array([300, 200, 120, 60, 30, 10, 5, 2, 1]) * 1e-12
+    ref = _clock(time, references, 10e-9)
+    fb = _clock(time, references + delays, 5e-9)
+    edges, errors = measure.edge_errors(time, ref, fb, 1.2)
+    assert np.allclose(edges, references, atol=0.5e-12)
+    assert np.allclose(errors, delays, atol=0.5e-12)
+
+
+def test_edge_errors_skips_unpaired_and_refuses_garbage():
+    time = np.arange(0, 100e-9, 1e-12)
+    ref = _clock(time, [10e-9, 30e-9, 50e-9, 70e-9], 10e-9)
+    fb = _clock(time, [30.1e-9, 50.1e-9], 5e-9)
+    edges, errors = measure.edge_errors(time, ref, fb, 1.2)
+    assert np.allclose(edges, [30e-9, 50e-9], atol=0.5e-12)
+    assert np.allclose(errors, [0.1e-9, 0.1e-9], atol=0.5e-12)
+    with pytest.raises(ValueError):
+        measure.edge_errors(time, ref, np.zeros_like(time), 1.2)
+    with pytest.raises(ValueError):
+        measure.edge_errors(time[:-1], ref, fb, 1.2)
+    with pytest.raises(ValueError):
+        measure.edge_errors(time, ref, fb, float("nan"))
