@@ -85,3 +85,18 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
   proportional to the device count (about 560 devices with the 132-transistor divider). With the 65-transistor
   divider it takes 21 to 23 minutes. The window comparator (139 transistors and 28 resistors) is the next to
   slim. Open.
+
+## Loop model
+
+- The first time-step loop took about 123 us a reference period, because each ring lookup built a PCHIP
+  interpolant afresh. A 10 ms temperature ramp is 500,000 periods, so the model now keeps one table per band and
+  blends its two temperature rows by a share, rebuilt only when the band or temperature changes.
+- The ring's cycles were first integrated with a three-point quadratic over each piece, which put fb edges up to
+  1.6 ps off during acquisition after a large pump pulse. Near lock the model now integrates a second-order series
+  of the ring about vctrl exactly, and elsewhere it corrects the edge once on the Gauss integral. The first gate
+  for the series used the exponential's whole swing, so it never applied during pump pulses. It now uses the swing
+  reached within the piece.
+- With a negative fb offset, edges were reported before the start of the period that carried them. They are now
+  taken from the pending list, which the divider's delay makes known in time.
+- At 200 times the specified ramp rate the end-of-period vctrl trails the lock voltage by about 2 mV, from the pump
+  current through R. The model's ramp tests run at 5e5 C/s and allow 1 mV.
