@@ -11,10 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from model import measure
+from model.fit import bench_parts, bits, pin_source, ring_deck
 from model.spice import SimulationError, corner_from_env, read_columns, run_deck, tagged_values
-
-ROOT = Path(__file__).resolve().parent.parent
-TOP_LEVEL = ROOT / "circuits" / "gyrex_analog.spice"
 
 REFERENCE_HZ = 50e6
 RATIO = 20
@@ -32,86 +30,6 @@ DIVIDER_RELEASE = 100e-9
 PHASE_ERROR = 0.5e-9
 PRESET_DELAY = 2e-9
 SETTLED = 1.3e-6
-LATENCY_RELEASE = 10e-9
-
-
-def bits(value, width):
-    return [(value >> index) & 1 for index in reversed(range(width))]
-
-
-def bench_parts(corner):
-    """Supplies, drivers and pin sources common to the ring and loop decks."""
-    return f"""\
-.include {corner['header']}
-.include {corner['netlist']}
-.include {TOP_LEVEL}
-.param vdd={corner['vdd']}
-
-.subckt bench_inverter vdd vss a y
-xp y a vdd vdd sg13_lv_pmos w=4u l=0.13u
-xn y a vss vss sg13_lv_nmos w=2u l=0.13u
-.ends bench_inverter
-
-.subckt bench_pin vdd vss source pin
-* 1 kOhm of rppd as the driver's source impedance
-xr source pin vss rppd w=0.5u l=1.9u
-.ends bench_pin
-
-vbench bench_vdd 0 {{vdd}}
-"""
-
-
-def pin_source(name, level_volts):
-    return f"v{name} {name}_source 0 dc {level_volts}\nx{name} bench_vdd 0 {name}_source {name} bench_pin\n"
-
-
-def ring_deck(corner, points):
-    """Ring frequency and divider latency from reset at each (code, vctrl) point, on the loop's blocks from bias
-    to divider."""
-    vdd = corner["vdd"]
-    text = "* Gyrex ring gain\n" + bench_parts(corner)
-    text += f"""
-vsupply vdd 0 {{vdd}}
-venable enable_source 0 dc {vdd}
-xenable bench_vdd 0 enable_source enable bench_pin
-xbias vdd 0 enable ipump iring iamp icomp bias
-* pump and comparator mirror inputs
-xpump_load ipump ipump vdd vdd sg13_lv_pmos w=4u l=1u
-xamp_load iamp iamp vdd vdd sg13_lv_pmos w=1u l=1u
-xcomp_load icomp icomp vdd vdd sg13_lv_pmos w=2u l=1u
-xcontrol vdd 0 enable iring vctrl pbias nbias ring_control
-xring vdd 0 enable pbias nbias band2 band1 band0 ring_out ring_core
-xbuffer vdd 0 ring_out tap tap clk_out clock_buffer
-xprescaler vdd 0 tap prescaled prescaler
-xdivider vdd 0 prescaled divider_reset m3 m2 m1 m0 fb divider
-xfb_load fb 0 cparasitic c=10f
-xspine clk_out 0 cap_cmim w=10u l=10u
-vdivider_reset divider_reset_source 0 pwl(0 {vdd} {LATENCY_RELEASE} {vdd} {LATENCY_RELEASE + 50e-12} 0)
-xdivider_reset bench_vdd 0 divider_reset_source divider_reset bench_pin
-vset set 0 dc {vdd / 2}
-xsource set vctrl 0 rppd w=0.5u l=26.5u
-xfilter vctrl 0 vcap loop_filter
-"""
-    for name in ("band2", "band1", "band0"):
-        text += pin_source(name, 0)
-    for name, bit in zip(("m3", "m2", "m1", "m0"), bits(RATIO // 2, 4)):
-        text += pin_source(name, bit * vdd)
-    text += "\n.options method=trap\n.control\n"
-    for index, (code, vctrl) in enumerate(points):
-        for name, bit in zip(("band2", "band1", "band0"), bits(code, 3)):
-            text += f"alter v{name} dc = {bit * vdd}\n"
-        text += f"alter vset dc = {vctrl}\n"
-        text += "tran 10p 50n\n"
-        text += f"meas tran first_{index} when v(tap)={vdd / 2} rise=6\n"
-        text += f"meas tran last_{index} when v(tap)={vdd / 2} rise=18\n"
-        text += f"meas tran fb_{index} when v(fb)={vdd / 2} rise=1\n"
-        text += f"let frequency_{index} = 12/(last_{index}-first_{index})\n"
-        text += f"let latency_{index} = fb_{index}-{LATENCY_RELEASE}\n"
-        text += (f'echo "gyrex_ring code={code} vctrl={vctrl} hz=$&frequency_{index} '
-                 f'latency=$&latency_{index}"\n')
-        text += "destroy all\n"
-    text += ".endc\n.end\n"
-    return text
 
 
 def measure_ring(corner, points):

@@ -1,0 +1,851 @@
+"""Loop model parameters from transistor runs of the blocks at one corner.
+
+signoff runs `python3 -m model.fit` as a command bench. Each run builds its circuit from the top level's own
+instances and wire loads, so that a block sees here what it sees in the loop.
+"""
+
+import argparse
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from model.measure import crossings
+from model.parameters import CODES, REFERENCE_HZ, WINDOW_FRACTIONS, FitError, LoopFit
+from model.spice import SimulationError, corner_from_env, read_columns, run_deck
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP_LEVEL = ROOT / "circuits" / "gyrex_analog.spice"
+
+RATIO = 20
+PERIOD = 1 / REFERENCE_HZ
+
+# ring runs
+# Each run lets the ring core's hold go 0.1 ns in and measures two periods from the first crossing after 2.5 ns,
+# at 50 steps a period of the frequency predicted from the runs before it. The ring's bias settles from the start
+# with a time constant near 1 ns: at the fastest code the first period reads 1.7% short and the one at 2 ns
+# still 0.3%. Two periods, because the prescaler loads alternate ring cycles unequally. One long run at the lock
+# point scales the table to its settled frequency.
+RING_TEMPS = (-40.0, 25.0, 125.0)
+VCTRL_FRACTIONS = (0.2, 0.35, 0.5, 0.65, 0.8)
+STEPS_PER_CYCLE = 50
+SKIP_TIME = 2.5e-9
+MEASURED_CYCLES = 2
+SETTLED_AFTER = 8e-9
+SETTLED_CYCLES = 12
+TEMP_STEP = 15.0
+RELEASE = 0.1e-9
+RING_CELLS = ("bias", "ring_control", "ring_core", "clock_buffer", "prescaler", "divider")
+RING_PORTS = ("vdd", "vss", "enable", "ring_enable", "divider_reset", "band2", "band1", "band0",
+              "m3", "m2", "m1", "m0", "vctrl", "ipump", "iamp", "icomp", "clk_out", "fb")
+
+# phase detector and pump runs
+DELAYS = (-400e-12, -200e-12, -100e-12, -50e-12, -20e-12, -10e-12, 0.0, 10e-12, 20e-12, 50e-12, 100e-12,
+          200e-12, 400e-12)
+FIRST_EDGE = 2e-9
+LEAD = 5e-9
+DETECTOR_CELLS = ("bias", "pfd", "charge_pump", "loop_filter", "window_comparator")
+DETECTOR_PORTS = ("vdd", "vss", "enable", "ref", "fb", "preset", "vctrl", "vcap", "pump_vctrl", "window_vcap",
+                  "iring", "outer_high", "inner_high", "inner_low", "outer_low")
+PRESET_CYCLES = 8
+PRESET_START = 0.2
+PRESET_SETTLE = 2
+PUMP_FRACTIONS = (0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8)
+QUIET_STEP = 1e-9
+
+# latency run of the loop bench
+LATENCY_RELEASE = 10e-9
+
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in reversed(range(width))]
+
+
+# deck parts
+
+def bench_parts(corner):
+    """Supplies, drivers and pin sources common to the ring and loop decks."""
+    return f"""\
+.include {corner['header']}
+.include {corner['netlist']}
+.include {TOP_LEVEL}
+.param vdd={corner['vdd']}
+
+.subckt bench_inverter vdd vss a y
+xp y a vdd vdd sg13_lv_pmos w=4u l=0.13u
+xn y a vss vss sg13_lv_nmos w=2u l=0.13u
+.ends bench_inverter
+
+.subckt bench_pin vdd vss source pin
+* 1 kOhm of rppd as the driver's source impedance
+xr source pin vss rppd w=0.5u l=1.9u
+.ends bench_pin
+
+vbench bench_vdd 0 {{vdd}}
+"""
+
+
+def pin_source(name, level_volts):
+    return f"v{name} {name}_source 0 dc {level_volts}\nx{name} bench_vdd 0 {name}_source {name} bench_pin\n"
+
+
+def pin_step(name, before, after, time):
+    return (f"v{name} {name}_source 0 pwl(0 {before} {time} {before} {time + 50e-12} {after})\n"
+            f"x{name} bench_vdd 0 {name}_source {name} bench_pin\n")
+
+
+def top_level_part(name, cells, ports, rename=None, path=TOP_LEVEL):
+    """A subcircuit of the top level's instances of cells, with the wire loads on their nets.
+
+    rename maps an instance to {port net: new net}, which cuts a net so that an ammeter or a separate drive can
+    go in.
+    """
+    rename = rename or {}
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        line = raw.split("$")[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    try:
+        start = next(i for i, line in enumerate(lines) if line.lower().startswith(".subckt gyrex_analog"))
+        end = next(i for i in range(start, len(lines)) if lines[i].lower().startswith(".ends"))
+    except StopIteration:
+        raise FitError(f"no gyrex_analog subcircuit in {path}") from None
+
+    blocks, loads = [], []
+    for line in lines[start + 1:end]:
+        words = line.split()
+        nodes = [word for word in words[1:] if "=" not in word]
+        if len(nodes) < 2 or not words[0].lower().startswith("x"):
+            raise FitError(f"unparsed top-level line '{line}'")
+        cell, nets, parameters = nodes[-1], nodes[:-1], [word for word in words[1:] if "=" in word]
+        if cell in cells:
+            changes = rename.get(words[0], {})
+            blocks.append((words[0], [changes.get(net, net) for net in nets], cell, parameters))
+        elif cell == "cparasitic":
+            loads.append((nets[0], line))
+    missing = set(cells) - {cell for _, _, cell, _ in blocks}
+    if missing:
+        raise FitError(f"top level has no instance of {', '.join(sorted(missing))}")
+    used = {net for _, nets, _, _ in blocks for net in nets}
+    absent = [port for port in ports if port not in used]
+    if absent:
+        raise FitError(f"ports {', '.join(absent)} are not nets of {', '.join(cells)}")
+    body = [" ".join([instance] + nets + [cell] + parameters) for instance, nets, cell, parameters in blocks]
+    body += [line for net, line in loads if net in used]
+    return "\n".join([f".subckt {name} {' '.join(ports)}"] + body + [f".ends {name}", ""])
+
+
+def ring_bench(corner, detector=False, release=RELEASE, divider_release=RELEASE):
+    """The loop's ring from bias to divider at M = 10, as the top level connects it.
+
+    The ring core's hold goes at release and the divider's reset at divider_release. With detector, the real pfd
+    loads fb.
+    """
+    vdd = corner["vdd"]
+    cells = RING_CELLS + (("pfd",) if detector else ())
+    ports = RING_PORTS + (("ref",) if detector else ())
+    text = bench_parts(corner)
+    text += top_level_part("fit_ring", cells, ports, rename={"xring": {"enable": "ring_enable"}})
+    text += f"""
+vsupply vdd 0 {{vdd}}
+xchain vdd 0 {' '.join(ports[2:])} fit_ring
+
+* input devices of the bias outputs' other consumers
+xpump_input ipump ipump vdd vdd sg13_lv_pmos w=80u l=4u ng=8
+xamp_input iamp iamp vdd vdd sg13_lv_pmos w=4u l=2u
+xcomp_input icomp icomp vdd vdd sg13_lv_pmos w=8u l=2u
+xspine clk_out 0 cap_cmim w=10u l=10u
+
+* vctrl through 14 kOhm of rppd onto the loop filter
+vset set 0 dc {vdd / 2}
+xsource set vctrl 0 rppd w=0.5u l=26.5u
+xfilter vctrl 0 vcap loop_filter
+"""
+    text += pin_source("enable", vdd)
+    text += pin_step("ring_enable", 0, vdd, release)
+    text += pin_step("divider_reset", vdd, 0, divider_release)
+    for name in ("band2", "band1", "band0"):
+        text += pin_source(name, 0)
+    for name, bit in zip(("m3", "m2", "m1", "m0"), bits(RATIO // 2, 4)):
+        text += pin_source(name, bit * vdd)
+    if detector:
+        text += pin_source("ref", 0)
+    return text + "\n.options method=trap\n"
+
+
+def ring_deck(corner, points):
+    """Ring frequency and divider latency from reset at each (code, vctrl) point, for the loop bench."""
+    vdd = corner["vdd"]
+    text = "* Gyrex ring gain\n" + ring_bench(corner, divider_release=LATENCY_RELEASE)
+    text += "xfb_load fb 0 cparasitic c=10f\n.control\n"
+    for index, (code, vctrl) in enumerate(points):
+        for name, bit in zip(("band2", "band1", "band0"), bits(code, 3)):
+            text += f"alter v{name} dc = {bit * vdd}\n"
+        text += f"alter vset dc = {vctrl}\n"
+        text += "tran 10p 50n\n"
+        text += f"meas tran first_{index} when v(xchain.tap)={vdd / 2} rise=6\n"
+        text += f"meas tran last_{index} when v(xchain.tap)={vdd / 2} rise=18\n"
+        text += f"meas tran fb_{index} when v(fb)={vdd / 2} rise=1\n"
+        text += f"let frequency_{index} = 12/(last_{index}-first_{index})\n"
+        text += f"let latency_{index} = fb_{index}-{LATENCY_RELEASE}\n"
+        text += (f'echo "gyrex_ring code={code} vctrl={vctrl} hz=$&frequency_{index} '
+                 f'latency=$&latency_{index}"\n')
+        text += "destroy all\n"
+    text += ".endc\n.end\n"
+    return text
+
+
+# measurements
+
+def ring_frequency(time, voltage, level, after=SKIP_TIME, cycles=MEASURED_CYCLES):
+    """Frequency over cycles whole periods from the first crossing after a time, and the fewest time steps that
+    a measured period took.
+
+    Periods run between crossings of the same sense as that first one, whichever sense it is.
+    """
+    rises = crossings(time, voltage, level, "rise")
+    falls = crossings(time, voltage, level, "fall")
+    edges = np.concatenate((rises, falls))
+    sense = np.concatenate((np.ones(rises.size), np.zeros(falls.size)))[np.argsort(edges)]
+    edges = np.sort(edges)
+    if np.any(sense[1:] == sense[:-1]):
+        raise FitError("crossings do not alternate")
+    edges = edges[edges > after]
+    if edges.size < 2 * cycles + 1:
+        raise FitError(f"{edges.size} crossings after {after * 1e9:g} ns, {2 * cycles + 1} needed")
+    marks = edges[:2 * cycles + 1:2]
+    steps = np.diff(np.searchsorted(np.asarray(time, dtype=float), marks))
+    return cycles / (marks[-1] - marks[0]), int(steps.min())
+
+
+def divider_delay(time, ring, tap, prescaled, fb, level, ratio=RATIO):
+    """From the ring edge that completes a count of ratio to fb's last rising edge.
+
+    Each stage answers the latest rising edge of its clock before its own: fb the prescaler's, the prescaler
+    the tap's, the tap the ring's. Where fb rises more than once, the ring edges found behind its edges must lie
+    ratio periods apart.
+    """
+    ring_edges, tap_edges, prescaled_edges, fb_edges = (crossings(time, signal, level, "rise")
+                                                        for signal in (ring, tap, prescaled, fb))
+    if fb_edges.size == 0:
+        raise FitError("fb has no rising edge")
+    sources = []
+    for edge in fb_edges:
+        for name, edges in (("prescaler", prescaled_edges), ("tap", tap_edges), ("ring", ring_edges)):
+            earlier = edges[edges < edge]
+            if earlier.size == 0:
+                raise FitError(f"no {name} edge before an fb edge")
+            edge = earlier[-1]
+        sources.append(edge)
+    counts = np.diff(np.searchsorted(ring_edges, sources))
+    if np.any(counts != ratio):
+        raise FitError(f"fb edges lie {counts.tolist()} ring periods apart, not {ratio}")
+    return float(fb_edges[-1] - sources[-1])
+
+
+def edge_delays(time, ref, fb, level, period=PERIOD):
+    """Delay of each fb rising edge after its reference rising edge."""
+    references = crossings(time, ref, level, "rise")
+    feedback = crossings(time, fb, level, "rise")
+    if references.size == 0 or feedback.size == 0:
+        raise FitError("reference or fb has no rising edge")
+    nearest = feedback[np.abs(feedback[None, :] - references[:, None]).argmin(axis=1)]
+    delays = nearest - references
+    if np.any(np.abs(delays) > period / 4) or np.unique(nearest).size != nearest.size:
+        raise FitError("an fb edge is not paired with one reference edge")
+    return references, delays
+
+
+def cycle_charges(time, current, starts, period=PERIOD):
+    """Charge of current over [start, start + period) for each start."""
+    t = np.asarray(time, dtype=float)
+    i = np.asarray(current, dtype=float)
+    if t.ndim != 1 or t.shape != i.shape or t.size < 2 or np.any(np.diff(t) <= 0):
+        raise FitError("current and time do not match or time does not rise")
+    if not np.all(np.isfinite(i)):
+        raise FitError("current is not finite")
+    starts = np.asarray(starts, dtype=float)
+    if starts.size == 0 or starts.min() < t[0] or starts.max() + period > t[-1]:
+        raise FitError("a charge window runs outside the trace")
+    total = np.concatenate(([0.0], np.cumsum(np.diff(t) * (i[1:] + i[:-1]) / 2)))
+    return np.interp(starts + period, t, total) - np.interp(starts, t, total)
+
+
+def filter_parts(frequency, admittance, transfer):
+    """R, C1 and C2 of a series R-C1 shunted by C2, from the admittance at vctrl and vcap/vctrl.
+
+    With Y = jw C2 + jw C1 H and 1/H = 1 + jw R C1, each frequency gives all three, and the median over the
+    frequencies is returned.
+    """
+    f = np.asarray(frequency, dtype=float)
+    y = np.asarray(admittance, dtype=complex)
+    h = np.asarray(transfer, dtype=complex)
+    if f.ndim != 1 or f.size == 0 or y.shape != f.shape or h.shape != f.shape:
+        raise FitError("filter response arrays do not match")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(y)) and np.all(np.isfinite(h))) or np.any(f <= 0):
+        raise FitError("filter response is not finite")
+    w = 2 * np.pi * f
+    c1 = -y.real / (w * h.imag)
+    c2 = (y.imag - w * c1 * h.real) / w
+    resistance = (1 / h).imag / (w * c1)
+    parts = np.array([np.median(resistance), np.median(c1), np.median(c2)])
+    if not np.all(np.isfinite(parts)) or np.any(parts <= 0):
+        raise FitError(f"filter parts {parts} are not positive")
+    return tuple(float(value) for value in parts)
+
+
+def settling(times, values):
+    """Final value and time constant of values settling as a single exponential."""
+    t = np.asarray(times, dtype=float)
+    v = np.asarray(values, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 4:
+        raise FitError("settling needs at least four samples of matching time and value")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) <= 0):
+        raise FitError("settling samples are not finite or time does not rise")
+    span = t[-1] - t[0]
+    swing = np.ptp(v)
+    if swing == 0:
+        raise FitError("the samples do not move")
+
+    # start from the decay of the first and last steps
+    first, last = v[1] - v[0], v[-1] - v[-2]
+    guess = span / 2
+    if first * last > 0 and abs(last) < abs(first):
+        guess = (t[-2] - t[0]) / np.log(first / last)
+
+    def residual(p):
+        return (p[0] + p[1] * np.exp(-(t - t[0]) / (p[2] * span)) - v) / swing
+
+    start = [v[-1], v[0] - v[-1], guess / span]
+    result = least_squares(residual, start, bounds=([-np.inf, -np.inf, 1e-3], [np.inf, np.inf, 1e3]))
+    final, _, tau = result.x
+    if not result.success or np.max(np.abs(result.fun)) > 0.01:
+        raise FitError("samples do not settle as one exponential")
+    return float(final), float(tau * span)
+
+
+def read_nodes(path):
+    """Node voltages from an ngspice 'print all' of an operating point, for .nodeset."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"missing operating point file {path}")
+    nodes = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"\s*([^\s=]+)\s*=\s*(\S+)\s*$", line)
+        if not match:
+            continue
+        name = match.group(1)
+        if not _circuit_node(name):
+            continue
+        try:
+            nodes[name] = float(match.group(2))
+        except ValueError:
+            raise SimulationError(f"unparsed operating point line '{line.strip()}'") from None
+    if not nodes:
+        raise SimulationError(f"no node voltages in {path}")
+    return nodes
+
+
+def read_sweep(path, temp):
+    """Node voltages at the last point of a temperature sweep written by 'wrdata ... all', which must be temp."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"missing temperature sweep file {path}")
+    with open(path) as handle:
+        names = handle.readline().split()
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError:
+            raise SimulationError(f"garbled temperature sweep file {path}") from None
+    if not names or names[0] != "temp-sweep" or data.shape[0] < 1 or data.shape[1] != len(names):
+        raise SimulationError(f"garbled temperature sweep file {path}")
+    if abs(data[-1, 0] - temp) > 1e-6:
+        raise SimulationError(f"temperature sweep in {path} ends at {data[-1, 0]:g} C, not {temp:g} C")
+    return {name: float(value) for name, value in zip(names, data[-1])
+            if "sweep" not in name and _circuit_node(name)}
+
+
+def _circuit_node(name):
+    # branch currents, and nodes inside the kit's compiled models, are not circuit nodes
+    return "#" not in name and not name.startswith("n.") and not name.endswith(".dt")
+
+
+def nodeset(nodes):
+    return "".join(f".nodeset v({name})={value:.10g}\n" for name, value in sorted(nodes.items()))
+
+
+# runs
+
+def operating_point(folder, name, text):
+    """Nodes of the deck's operating point, which then start every analysis of the runs on the same circuit."""
+    run_deck(folder, name, text + f".control\nop\nprint all > {name}.nodes\n.endc\n.end\n")
+    return read_nodes(Path(folder) / f"{name}.nodes")
+
+
+def ring_runs(corner, points, name, after=""):
+    """Control lines for one transient a point, each writing {name}_{index}.dat, then the lines in after.
+
+    A point is (code, vctrl, temp, guess, margin, cycles). guess is an ngspice expression for its frequency,
+    which may use table[i], the frequency measured at point i; the run lasts cycles periods of the guess
+    stretched by margin, at 50 steps a period of the guess.
+    """
+    vdd = corner["vdd"]
+    text = f".control\nset wr_singlescale\nset wr_vecnames\nsetplot const\nlet table = vector({len(points)})*0\n"
+    temp = None
+    for index, (code, vctrl, celsius, guess, margin, cycles) in enumerate(points):
+        if celsius != temp:
+            text += f"option temp = {celsius}\n"
+            temp = celsius
+        for pin, bit in zip(("band2", "band1", "band0"), bits(code, 3)):
+            text += f"alter v{pin} dc = {bit * vdd}\n"
+        text += f"""alter vset dc = {vctrl:.6g}
+setplot const
+let guess = {guess}
+let step = 1/({STEPS_PER_CYCLE}*guess)
+let stop = {SKIP_TIME} + {cycles * margin:.6g}/guess
+tran $&step $&stop 0 $&step
+wrdata {name}_{index}.dat v(xchain.ring_out) v(xchain.tap) v(xchain.prescaled) v(fb)
+let first = -1
+let last = -1
+meas tran first when v(xchain.ring_out)={vdd / 2} cross=1 td={SKIP_TIME}
+meas tran last when v(xchain.ring_out)={vdd / 2} cross={2 * MEASURED_CYCLES + 1} td={SKIP_TIME}
+if first > 0 & last > first
+  let const.table[{index}] = {MEASURED_CYCLES}/(last - first)
+end
+destroy all
+"""
+    return text + after + ".endc\n.end\n"
+
+
+def read_ring(folder, name, index):
+    names = ["time", "v(xchain.ring_out)", "v(xchain.tap)", "v(xchain.prescaled)", "v(fb)"]
+    return read_columns(Path(folder) / f"{name}_{index}.dat", names)
+
+
+
+def detector_bench(corner, ref_source, fb_source, preset, start_v):
+    """pfd, charge_pump, loop_filter, bias and window_comparator as the top level connects them.
+
+    Zero-volt ammeters sit between the pump and vctrl and between the comparators and vcap; ref and fb come
+    through two inverters each from the given sources, and vctrl and vcap start at start_v.
+    """
+    vdd = corner["vdd"]
+    text = bench_parts(corner)
+    text += top_level_part("fit_detector", DETECTOR_CELLS, DETECTOR_PORTS,
+                           rename={"xpump": {"vctrl": "pump_vctrl"}, "xwindow": {"vcap": "window_vcap"}})
+    text += f"""
+vsupply vdd 0 {{vdd}}
+xdetector vdd 0 {' '.join(DETECTOR_PORTS[2:])} fit_detector
+
+* ammeters into the filter nodes
+vpump_meter pump_vctrl vctrl 0
+vwindow_meter window_vcap vcap 0
+
+* ring_control's input device on iring
+xring_input iring iring vdd vdd sg13_lv_pmos w=20u l=1u ng=10
+
+* logic inputs on the window flags
+xflag1 outer_high 0 cparasitic c=5f
+xflag2 inner_high 0 cparasitic c=5f
+xflag3 inner_low 0 cparasitic c=5f
+xflag4 outer_low 0 cparasitic c=5f
+
+vreference reference_source 0 {ref_source}
+xreference1 bench_vdd 0 reference_source reference_mid bench_inverter
+xreference2 bench_vdd 0 reference_mid ref bench_inverter
+vfeedback feedback_source 0 {fb_source}
+xfeedback1 bench_vdd 0 feedback_source feedback_mid bench_inverter
+xfeedback2 bench_vdd 0 feedback_mid fb bench_inverter
+.ic v(vctrl)={start_v} v(vcap)={start_v}
+"""
+    text += pin_source("enable", vdd)
+    text += pin_source("preset", vdd if preset else 0)
+    return text + "\n.options method=trap\n"
+
+
+def clock(vdd, delay=0.0):
+    return f"pulse(0 {vdd} {FIRST_EDGE + delay} 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})"
+
+
+def delayed_clock(vdd, delays):
+    """fb with the given delay after each reference edge, one a cycle."""
+    points = [(0.0, 0.0)]
+    for cycle, delay in enumerate(delays):
+        rise = FIRST_EDGE + cycle * PERIOD + delay
+        points += [(rise, 0.0), (rise + 50e-12, vdd), (rise + PERIOD / 2 - 50e-12, vdd), (rise + PERIOD / 2, 0.0)]
+    return "pwl(" + " ".join(f"{time:.6g} {level:g}" for time, level in points) + ")"
+
+
+def measure_detector(corner, folder, lock_v, nodes):
+    """Net charge into the filter over a reference cycle against the fb delay, after one aligned cycle."""
+    vdd = corner["vdd"]
+    delays = (0.0,) + DELAYS
+    bench = detector_bench(corner, clock(vdd), delayed_clock(vdd, delays), False, lock_v)
+    stop = FIRST_EDGE + len(delays) * PERIOD
+    vectors = "v(ref) v(fb) i(vpump_meter) i(vwindow_meter)"
+    run_deck(folder, "detector", "* Gyrex phase detector and pump charge\n" + bench + nodeset(nodes) + f"""
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10p {stop:.6g} 0 {QUIET_STEP:g}
+wrdata detector.dat {vectors}
+.endc
+.end
+""")
+    waves = read_columns(Path(folder) / "detector.dat", ["time"] + vectors.split())
+    time = waves["time"]
+    references, phase = edge_delays(time, waves["v(ref)"], waves["v(fb)"], vdd / 2)
+    if references.size != len(delays):
+        raise FitError(f"{references.size} reference edges, {len(delays)} expected")
+    starts = references[1:] - LEAD
+    charge = cycle_charges(time, waves["i(vpump_meter)"] + waves["i(vwindow_meter)"], starts)
+    kick = cycle_charges(time, waves["i(vwindow_meter)"], starts)
+    order = np.argsort(phase[1:])
+    return phase[1:][order], charge[order], float(np.mean(kick))
+
+
+def measure_preset(corner, folder, nodes):
+    """vctrl and vcap settling onto the preset level from the outer window's low edge, with 5 ns up pulses."""
+    vdd = corner["vdd"]
+    bench = detector_bench(corner, clock(vdd), clock(vdd, 5e-9), True, PRESET_START * vdd)
+    stop = FIRST_EDGE + PRESET_CYCLES * PERIOD
+    run_deck(folder, "preset", "* Gyrex preset settling\n" + bench + nodeset(nodes) + f"""
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10p {stop:.6g} 0 {QUIET_STEP:g}
+wrdata preset.dat v(vctrl) v(vcap)
+.endc
+.end
+""")
+    waves = read_columns(Path(folder) / "preset.dat", ["time", "v(vctrl)", "v(vcap)"])
+    # sampled a nanosecond before each reference edge, where the pump is idle
+    samples = FIRST_EDGE - 1e-9 + PERIOD * np.arange(PRESET_SETTLE, PRESET_CYCLES)
+    vcap = np.interp(samples, waves["time"], waves["v(vcap)"])
+    vctrl = np.interp(samples, waves["time"], waves["v(vctrl)"])
+    final, tau = settling(samples, vcap)
+    return final, tau, float(vctrl[-1])
+
+
+def measure_static(corner, folder):
+    """Pump currents over the outer window, up and down, and the ladder's thresholds, from DC sweeps."""
+    vdd = corner["vdd"]
+    ports = ("vdd", "vss", "enable", "ref", "up", "upb", "dn", "dnb", "preset", "vctrl", "vcap", "iring",
+             "outer_high", "inner_high", "inner_low", "outer_low")
+    text = "* Gyrex pump currents and window thresholds\n" + bench_parts(corner)
+    text += top_level_part("fit_static", ("bias", "charge_pump", "window_comparator"), ports)
+    text += f"""
+vsupply vdd 0 {{vdd}}
+xstatic vdd 0 enable ref up upb dn dnb preset vctrl vctrl iring outer_high inner_high inner_low outer_low fit_static
+xring_input iring iring vdd vdd sg13_lv_pmos w=20u l=1u ng=10
+
+* up alone while select is low, down alone while it is high
+xup bench_vdd 0 select up bench_inverter
+xupb bench_vdd 0 up upb bench_inverter
+xdn bench_vdd 0 up dn bench_inverter
+xdnb bench_vdd 0 dn dnb bench_inverter
+
+* vctrl held through 100 Ohm of rppd
+vhold hold 0 dc {vdd / 2}
+xhold hold vctrl 0 rppd w=4u l=1.5u
+"""
+    text += pin_source("enable", vdd) + pin_source("ref", 0) + pin_source("preset", 0) + pin_source("select", 0)
+    low, high = PUMP_FRACTIONS[0] * vdd, PUMP_FRACTIONS[-1] * vdd
+    step = (PUMP_FRACTIONS[1] - PUMP_FRACTIONS[0]) * vdd
+    taps = " ".join(f"v(xstatic.xwindow.{tap})" for tap in ("tap20", "tap35", "tap65", "tap80"))
+    text += f"""
+.options method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+dc vhold {low:.6g} {high + step / 2:.6g} {step:.6g} vselect 0 {vdd} {vdd}
+wrdata static.dat v(select) v(hold) i(vhold) v(xstatic.vmid) {taps}
+.endc
+.end
+"""
+    run_deck(folder, "static", text)
+    names = ["v(select)", "v(hold)", "i(vhold)", "v(xstatic.vmid)"] + taps.split()
+    return read_static(Path(folder) / "static.dat", names, vdd)
+
+
+def read_static(path, names, vdd):
+    """Split the two sweeps by select; current into vctrl flows into vhold's positive end."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"missing sweep file {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        data = np.loadtxt(handle, ndmin=2)
+    if len(header) != data.shape[1] or data.shape[0] < 2:
+        raise SimulationError(f"garbled sweep file {path}")
+    columns = {name: data[:, index] for index, name in enumerate(header)}
+    missing = [name for name in names if name not in columns]
+    if missing:
+        raise SimulationError(f"{path} has no column {', '.join(missing)}")
+    select = columns["v(select)"] > vdd / 2
+    if select.sum() != (~select).sum() or select.sum() < 3:
+        raise SimulationError(f"{path} does not hold two equal sweeps")
+    up_v, up_a = columns["v(hold)"][~select], columns["i(vhold)"][~select]
+    down_v, down_a = columns["v(hold)"][select], -columns["i(vhold)"][select]
+    if not np.allclose(up_v, down_v) or np.any(np.diff(up_v) <= 0):
+        raise SimulationError(f"{path} sweeps do not share rising vctrl points")
+    window = {"outer_low": columns["v(xstatic.xwindow.tap20)"][0],
+              "inner_low": columns["v(xstatic.xwindow.tap35)"][0],
+              "inner_high": columns["v(xstatic.xwindow.tap65)"][0],
+              "outer_high": columns["v(xstatic.xwindow.tap80)"][0]}
+    window = {name: float(value) for name, value in window.items()}
+    return up_v, up_a, down_a, window, float(columns["v(xstatic.vmid)"][0])
+
+
+def measure_filter(corner, folder):
+    vdd = corner["vdd"]
+    text = f"""* Gyrex loop filter impedance
+.include {corner['header']}
+.include {corner['netlist']}
+vdrive vctrl 0 dc {vdd / 2} ac 1
+xfilter vctrl 0 vcap loop_filter
+.control
+set wr_singlescale
+set wr_vecnames
+ac dec 5 100k 10meg
+let admittance_re = real(-i(vdrive))
+let admittance_im = imag(-i(vdrive))
+let transfer_re = real(v(vcap))
+let transfer_im = imag(v(vcap))
+let hertz = real(frequency)
+wrdata filter.dat hertz admittance_re admittance_im transfer_re transfer_im
+.endc
+.end
+"""
+    run_deck(folder, "filter", text)
+    return read_filter(Path(folder) / "filter.dat")
+
+
+def read_filter(path):
+    """R, C1 and C2 from the filter's AC run."""
+    path = Path(path)
+    names = ["hertz", "admittance_re", "admittance_im", "transfer_re", "transfer_im"]
+    if not path.exists():
+        raise SimulationError(f"missing filter file {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError:
+            raise SimulationError(f"garbled filter file {path}") from None
+    if any(name not in header for name in names) or data.shape[0] < 3 or data.shape[1] != len(header):
+        raise SimulationError(f"garbled filter file {path}")
+    column = {name: data[:, header.index(name)] for name in names}
+    return filter_parts(column["hertz"], column["admittance_re"] + 1j * column["admittance_im"],
+                        column["transfer_re"] + 1j * column["transfer_im"])
+
+
+def measure_rings(corner, folder):
+    """Ring frequency over codes and vctrl at the corner's temperature, one long run at the lock point for the
+    divider delay and the settled frequency, then the lock code over vctrl at the other temperatures."""
+    vdd, corner_temp = corner["vdd"], float(corner["temp"])
+    bench = "* Gyrex ring for the loop fit\n" + ring_bench(corner)
+    nodes = operating_point(folder, "ring_op", bench)
+    vctrl = [fraction * vdd for fraction in VCTRL_FRACTIONS]
+    count, middle = len(vctrl), VCTRL_FRACTIONS.index(0.5)
+    # the first crossing after the skip comes within half a period
+    cycles = MEASURED_CYCLES + 0.6
+
+    # every code at the corner's temperature
+    # vctrl runs up and down in turn, since a large step between runs sends the operating point into gmin
+    # stepping. Guesses: along the first code by straight extrapolation in vctrl, then each code from the two
+    # before it, as the band steps are close to geometric.
+    order = [(code, column) for code in CODES
+             for column in (range(count) if code % 2 == 0 else reversed(range(count)))]
+    position = {point: index for index, point in enumerate(order)}
+    points = []
+    for index, (code, column) in enumerate(order):
+        if index == 0:
+            guess, margin = "1.2e9", 2.0
+        elif index == 1:
+            guess, margin = "1.3*table[0]", 1.25
+        elif code == 0:
+            guess, margin = f"2*table[{index - 1}]-table[{index - 2}]", 1.08
+        elif code == 1:
+            guess, margin = f"0.87*table[{position[(0, column)]}]", 1.1
+        else:
+            last, before = position[(code - 1, column)], position[(code - 2, column)]
+            guess, margin = f"table[{last}]*table[{last}]/table[{before}]", 1.08
+        points.append((code, vctrl[column], corner_temp, guess, margin, cycles))
+    run_deck(folder, "ring", bench + nodeset(nodes) + ring_runs(corner, points, "ring"))
+    table = np.zeros((len(CODES), count))
+    fewest = []
+    for index, (code, column) in enumerate(order):
+        waves = read_ring(folder, "ring", index)
+        hz, steps = ring_frequency(waves["time"], waves["v(xchain.ring_out)"], vdd / 2)
+        table[code, column] = hz
+        fewest.append(steps)
+    if np.any(np.diff(table, axis=1) <= 0):
+        raise FitError("ring frequency does not rise with vctrl at every code")
+
+    # lock code, nearest the target at mid vctrl
+    target = RATIO * REFERENCE_HZ
+    code = int(np.argmin(np.abs(table[:, middle] - target)))
+
+    # long run at the lock point, with the pfd on fb
+    row = table[code]
+    points = [(code, vctrl[middle], corner_temp, f"{row[middle]:.8g}", 1.05, RATIO + 3)]
+    locked = "* Gyrex ring at the lock point\n" + ring_bench(corner, detector=True)
+    run_deck(folder, "ring_lock", locked + nodeset(nodes) + ring_runs(corner, points, "ring_lock"))
+
+    waves = read_ring(folder, "ring_lock", 0)
+    time, ring = waves["time"], waves["v(xchain.ring_out)"]
+    short, steps = ring_frequency(time, ring, vdd / 2)
+    settled, _ = ring_frequency(time, ring, vdd / 2, SETTLED_AFTER, SETTLED_CYCLES)
+    if abs(short / row[middle] - 1) > 1e-3:
+        raise FitError(f"the long run's start reads {short:.6g} Hz, the grid {row[middle]:.6g} Hz")
+    correction = settled / short
+    if abs(correction - 1) > 0.01:
+        raise FitError(f"settled frequency differs from the short runs by {100 * (correction - 1):.2f}%")
+    delay = divider_delay(time, ring, waves["v(xchain.tap)"], waves["v(xchain.prescaled)"], waves["v(fb)"],
+                          vdd / 2)
+    fewest.append(steps)
+    lock_v = float(np.interp(target, correction * row, vctrl))
+
+    # the lock code at the other temperatures
+    # Each run starts from its own operating point, found by sweeping the temperature from the corner's at its
+    # vctrl: at ss and -40 C neither source stepping nor the corner's operating point finds it.
+    temps = sorted(set(RING_TEMPS) | {corner_temp})
+    others = [temp for temp in temps if temp != corner_temp]
+    sweeps = "".join(f"alter v{pin} dc = {bit * vdd}\n" for pin, bit in zip(("band2", "band1", "band0"),
+                                                                        bits(code, 3)))
+    for column, value in enumerate(vctrl):
+        sweeps += f"alter vset dc = {value:.6g}\n"
+        for index, temp in enumerate(others):
+            step = (temp - corner_temp) / np.ceil(abs(temp - corner_temp) / TEMP_STEP)
+            sweeps += (f"dc temp {corner_temp:g} {temp:g} {step:.12g}\n"
+                       f"wrdata ring_sweep_{index}_{column}.dat all\ndestroy all\n")
+    controls = ".control\nset wr_singlescale\nset wr_vecnames\n" + sweeps + ".endc\n.end\n"
+    run_deck(folder, "ring_sweep", bench + nodeset(nodes) + controls)
+
+    ratios = {corner_temp: np.ones(count)}
+    for index, temp in enumerate(others):
+        ratio = 1.0
+        measured = []
+        for column, value in enumerate(vctrl):
+            name = f"ring_temp_{index}_{column}"
+            swept = read_sweep(Path(folder) / f"ring_sweep_{index}_{column}.dat", temp)
+            margin = 1.3 if column == 0 else 1.08
+            point = (code, value, temp, f"{ratio * row[column]:.8g}", margin, cycles)
+            run_deck(folder, name, bench + nodeset(swept) + ring_runs(corner, [point], name))
+            waves = read_ring(folder, name, 0)
+            hz, steps = ring_frequency(waves["time"], waves["v(xchain.ring_out)"], vdd / 2)
+            measured.append(hz)
+            fewest.append(steps)
+            ratio = hz / row[column]
+        ratios[temp] = np.array(measured) / row
+    hz = [(correction * table * ratios[temp][None, :]).tolist() for temp in temps]
+    return {"temps": temps, "vctrl": vctrl, "hz": hz, "code": code, "lock_v": lock_v, "correction": correction,
+            "divider_delay": delay, "fewest_steps": int(min(fewest))}
+
+
+def fit_corner(corner, folder):
+    """Run every block fit at the corner given by corner_from_env(), with decks and logs in folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = corner["vdd"]
+
+    points, up, down, window, vmid = measure_static(corner, folder)
+    resistor, c1, c2 = measure_filter(corner, folder)
+    rings = measure_rings(corner, folder)
+
+    lock_v = rings["lock_v"]
+    bench = detector_bench(corner, clock(vdd), delayed_clock(vdd, (0.0,) + DELAYS), False, lock_v)
+    nodes = operating_point(folder, "detector_op", "* Gyrex detector operating point\n" + bench)
+    phase, charge, kick = measure_detector(corner, folder, lock_v, nodes)
+    preset_v, preset_tau, preset_vctrl = measure_preset(corner, folder, nodes)
+
+    source = {
+        "runs": "model/fit.py: static, filter, ring, ring_lock, ring_sweep, ring_temp, detector and preset decks",
+        "ring": (f"codes 0 to 7 at {len(VCTRL_FRACTIONS)} vctrl points at {corner['temp']:g} C, "
+                 f"{MEASURED_CYCLES} periods from {SKIP_TIME * 1e9:g} ns after the hold's release, scaled by "
+                 f"{rings['correction']:.5f} to the frequency of {SETTLED_CYCLES} periods from "
+                 f"{SETTLED_AFTER * 1e9:g} ns in a long run at code {rings['code']}, mid vctrl; at least "
+                 f"{rings['fewest_steps']} steps a measured period"),
+        "ring_temperature": (f"code {rings['code']} measured at every vctrl point at each other temperature; "
+                             "other codes take its frequency ratio to the corner's temperature at the same vctrl"),
+        "divider": ("second fb edge after reset, back through prescaler and tap to the ring's rising edge, "
+                    "M = 10, fb loaded by the pfd"),
+        "detector": (f"net charge through ammeters at the pump output and the comparators' vcap input over one "
+                     f"reference cycle from {LEAD * 1e9:g} ns before the reference edge, vctrl and vcap from "
+                     f"{lock_v:.4f} V; comparator share {kick * 1e15:.3f} fC a cycle"),
+        "pump": "DC sweeps of vctrl through 100 Ohm with up or down held on",
+        "filter": "AC admittance and vcap/vctrl of loop_filter, 100 kHz to 10 MHz, median of each part",
+        "preset": (f"vcap sampled 1 ns before each reference edge, cycles {PRESET_SETTLE} to {PRESET_CYCLES - 1}, "
+                   f"from {PRESET_START:g} vdd with 5 ns up pulses; vctrl {preset_vctrl:.4f} V at the last sample"),
+        "window": f"ladder taps at the operating point; vmid {vmid:.4f} V",
+        "lock_code": rings["code"],
+        "lock_v": lock_v,
+    }
+    return LoopFit(corner=corner["corner"], vdd=vdd, temp_c=float(corner["temp"]), ring_temps_c=rings["temps"],
+                   ring_vctrl_v=rings["vctrl"], ring_hz=rings["hz"], phase_s=phase.tolist(),
+                   charge_c=charge.tolist(), icp_vctrl_v=points.tolist(), icp_up_a=up.tolist(),
+                   icp_down_a=down.tolist(), resistor_ohm=resistor, c1_f=c1, c2_f=c2,
+                   divider_delay_s=rings["divider_delay"], preset_v=preset_v, preset_tau_s=preset_tau,
+                   window_v=window, source=source)
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    runs = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime
+
+
+def figures(fit):
+    """The main fitted figures, by name, in the units that the names carry."""
+    code, vctrl, vmid = fit.source["lock_code"], fit.source["lock_v"], fit.vdd / 2
+    temps = fit.ring_temps_c
+    hot = (fit.ring_frequency(code, vmid, temps[-1]) / fit.ring_frequency(code, vmid, 25.0) - 1) / (temps[-1] - 25)
+    cold = (fit.ring_frequency(code, vmid, 25.0) / fit.ring_frequency(code, vmid, temps[0]) - 1) / (25 - temps[0])
+    return {
+        "band_code": code,
+        "ring_mhz_mid": fit.ring_frequency(code, vmid) / 1e6,
+        "lock_vctrl_v": vctrl,
+        "kvco_mhz_per_v": fit.ring_gain(code, vctrl) / 1e6,
+        "gain_per_v": fit.ring_gain(code, vctrl) / fit.ring_frequency(code, vctrl),
+        "drift_cold_ppm_per_k": cold * 1e6,
+        "drift_hot_ppm_per_k": hot * 1e6,
+        "detector_gain_ua": fit.detector_gain() * 1e6,
+        "static_offset_ps": fit.static_offset() * 1e12,
+        "icp_up_ua": fit.pump_current(vmid, "up") * 1e6,
+        "icp_down_ua": fit.pump_current(vmid, "down") * 1e6,
+        "resistor_kohm": fit.resistor_ohm / 1e3,
+        "c1_pf": fit.c1_f * 1e12,
+        "c2_pf": fit.c2_f * 1e12,
+        "divider_delay_ns": fit.divider_delay_s * 1e9,
+        "preset_v": fit.preset_v,
+        "preset_tau_ns": fit.preset_tau_s * 1e9,
+        "outer_low_v": fit.window_v["outer_low"],
+        "outer_high_v": fit.window_v["outer_high"],
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Fit the loop model's parameters at signoff's corner.")
+    parser.parse_args(argv)
+    corner = corner_from_env()
+    fit = fit_corner(corner, corner["folder"])
+    fit.save(Path(corner["folder"]) / "fit.json")
+    for name, value in figures(fit).items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, ValueError, OSError) as error:
+        print(f"fit failed: {error}", file=sys.stderr)
+        sys.exit(1)
