@@ -10,8 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
-from model import measure
-from model.fit import bench_parts, bits, pin_source, ring_deck
+from model import measure, metrics
+from model.fit import bench_parts, bits, fit_corner, pin_source, ring_deck
+from model.parameters import FitError
+from model.timestep import TimeStepLoop
 from model.spice import SimulationError, corner_from_env, read_columns, run_deck, tagged_values
 
 REFERENCE_HZ = 50e6
@@ -30,6 +32,7 @@ DIVIDER_RELEASE = 100e-9
 PHASE_ERROR = 0.5e-9
 PRESET_DELAY = 2e-9
 SETTLED = 1.3e-6
+PRESET_SETTLE_PERIODS = 20
 
 
 def measure_ring(corner, points):
@@ -101,6 +104,41 @@ def run_loop(corner, code, latency):
     return read_columns(Path(corner["folder"]) / "loop.dat", names), int(steps[0]["count"])
 
 
+def model_trajectory(fit, code, cycles):
+    """Edge errors of the time-step model started as the transistor run is, times from the first reference edge.
+
+    The divider is released one reference edge ahead with vctrl on the preset voltage, and that period is cut so
+    that the first reference edge comes PHASE_ERROR ahead of fb's first edge. Preset holds the pump through the
+    first edge pair, as it does in the transistor run, where it is released 2 ns after that edge.
+    """
+    loop = TimeStepLoop(fit, ratio=RATIO, band=code)
+    loop.enable = loop.preset = loop.divider_reset = True
+    for _ in range(PRESET_SETTLE_PERIODS):
+        loop.step()
+    loop.divider_reset = False
+    loop.period_s = RATIO / fit.ring_frequency(code, loop.vctrl) + fit.divider_delay_s - PHASE_ERROR
+    loop.step()
+    loop.period_s = 1 / fit.reference_hz
+    origin = loop.time_s
+    times, errors = [], []
+    for index in range(cycles):
+        loop.preset = index == 0
+        cycle = loop.step()
+        times.append(cycle.start_s - origin)
+        errors.append(cycle.phase_error_s)
+    return np.array(times), errors
+
+
+def model_error(fit, code, edges, errors):
+    """model_error_pct over the transistor run from the release of preset to its end."""
+    times = edges - edges[0]
+    if abs(errors[0] - PHASE_ERROR) > 0.2e-9:
+        raise SimulationError(f"the first edge pair is {errors[0] * 1e12:.0f} ps apart, not the planned "
+                              f"{PHASE_ERROR * 1e12:.0f} ps")
+    model_times, model_errors = model_trajectory(fit, code, len(times) + 2)
+    return metrics.model_error_pct(model_times, model_errors, times, errors, times[1], times[-1])
+
+
 def supply_power(time, current, vdd, start):
     window = time >= start
     if window.sum() < 10:
@@ -116,6 +154,8 @@ def main(argv=None):
     vdd = corner["vdd"]
     vmid = vdd / 2
     delta = 0.03 * vdd
+
+    fit = fit_corner(corner, corner["folder"] / "fit")
 
     points = measure_ring(corner, [(code, vmid) for code in CODES])
     code = choose_band(points, vmid)
@@ -139,12 +179,15 @@ def main(argv=None):
     print(f"spur_dbc = {spur:.2f}")
     print(f"power_mw = {supply_power(time, waves['i(vsupply)'], vdd, SETTLED) * 1e3:.3f}")
     print(f"steps = {steps}")
+
+    edges, errors = measure.edge_errors(time, waves["v(ref)"], waves["v(fb)"], vdd)
+    print(f"model_error_pct = {model_error(fit, code, edges, errors):.2f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (SimulationError, ValueError) as error:
+    except (SimulationError, FitError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

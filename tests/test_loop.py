@@ -54,3 +54,22 @@ def test_supply_power_averages_after_start():
     assert loop.supply_power(time, current, 1.2, 1e-6) == pytest.approx(2.4e-3, rel=1e-3)
     with pytest.raises(SimulationError):
         loop.supply_power(time, current, 1.2, 3e-6)
+
+
+def test_model_trajectory_starts_at_the_planned_error_and_settles():
+    from synthetic import typical_fit
+    times, errors = loop.model_trajectory(typical_fit(), 4, 70)
+    assert times[0] == 0 and times[1] == pytest.approx(20e-9)
+    assert errors[0] == pytest.approx(loop.PHASE_ERROR, abs=2e-12)
+    assert abs(errors[-1]) < 2e-12
+
+
+def test_model_error_scores_its_own_trace_zero_and_a_doubled_gain_loop_high():
+    from synthetic import typical_fit
+    times, errors = loop.model_trajectory(typical_fit(), 4, 70)
+    edges = times + 137e-9
+    assert loop.model_error(typical_fit(), 4, edges, np.array(errors)) < 0.5
+    doubled = typical_fit(pump_a=50e-6)
+    assert loop.model_error(doubled, 4, edges, np.array(errors)) > 20
+    with pytest.raises(SimulationError):
+        loop.model_error(typical_fit(), 4, edges, np.array(errors) - 0.4e-9)
