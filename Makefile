@@ -7,8 +7,9 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 CONFIG := signoff/gyrex.toml
 CORNER ?= typical
 BENCHES := osc buffer loop bias pfd pump ring prescaler divider comparator
+LOGIC_MODULES := gyrex_fb_counter gyrex_sequencer gyrex_lock_detector gyrex_drift_monitor gyrex_registers gyrex_control
 
-.PHONY: all loop test unit signoff pending venv plots dev-swap $(addprefix bench-,$(BENCHES))
+.PHONY: all loop test unit signoff pending venv plots dev-swap logic-synth $(addprefix bench-,$(BENCHES))
 
 all: loop
 
@@ -26,10 +27,21 @@ loop: venv
 	signoff sim $(CONFIG) loop --corner $(CORNER) | tee build/loop.$(CORNER).log
 	@grep -q "row lock_$(if $(filter typical,$(CORNER)),typical,every_corner), met" build/loop.$(CORNER).log
 
-test: unit signoff pending
+test: logic-synth unit signoff pending
 
 unit: venv
 	$(VENV)/bin/python -m pytest -q tests
+
+# each logic module synthesised alone, failing on any latch, loop or error
+logic-synth:
+	@mkdir -p build/synth
+	@for module in $(LOGIC_MODULES); do \
+	    yosys -q -l build/synth/$$module.log -p "read_slang $(wildcard rtl/*.sv) --top $$module; \
+	        synth -top $$module; \
+	        select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr t:\$$_DLATCH_* t:\$$_DLATCHSR_* t:\$$_SR_*; \
+	        check -assert" || exit 1; \
+	    echo "$$module: synthesised, no latch"; \
+	done
 
 signoff: venv
 	signoff run $(CONFIG)

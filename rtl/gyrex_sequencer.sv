@@ -1,0 +1,266 @@
+// Start-up sequencer and band search
+//
+// On enable the sequencer starts the bias, waits for it, and holds vctrl at vmid through preset with the divider
+// in reset. A valid band code is then checked by one fb count, and the binary search runs over the three band
+// bits when the code is invalid or the check misses. Each count takes 32 reference cycles after 4 settling
+// cycles, and the search ends by keeping whichever of the two nearest codes counted closest to 32.
+
+module gyrex_sequencer #(
+    parameter int BIAS_CYCLES = 50,
+    parameter int PRESET_CYCLES = 15,
+    parameter int SETTLE_CYCLES = 4,
+    parameter int COUNT_CYCLES = 32,
+    parameter int CHECK_TOLERANCE = 2,
+    parameter int SEARCH_TOLERANCE = 4
+) (
+    input  logic       clk,
+    input  logic       reset_n,
+    input  logic       active,
+    input  logic       recalibrate,
+    input  logic       ratio_write,
+    input  logic       override_write,
+    input  logic       override,
+    input  logic [2:0] override_code,
+    input  logic [3:0] fb_edges,
+    output logic       analog_enable,
+    output logic       preset,
+    output logic       divider_reset,
+    output logic [2:0] band,
+    output logic       band_valid,
+    output logic       running,
+    output logic       calibration_failed
+);
+
+    typedef enum logic [2:0] {
+        OFF,
+        BIAS,
+        PRESET,
+        CHECK,
+        SEARCH,
+        RUN,
+        FAILED
+    } state_t;
+
+    localparam logic [7:0] TARGET = 8'(COUNT_CYCLES);
+    localparam logic [6:0] MEASURE_END = 7'(SETTLE_CYCLES + COUNT_CYCLES - 1);
+
+    state_t     state, state_next;
+    logic [6:0] timer, timer_next;
+    logic [7:0] count, count_next;
+    logic [2:0] band_next;
+    logic       band_valid_next;
+    logic [2:0] mask, mask_next;
+    logic [2:0] prefix, prefix_next;
+    logic [7:0] fast_count, fast_count_next;
+    logic [7:0] slow_count, slow_count_next;
+    logic       fast_measured, fast_measured_next;
+    logic       slow_measured, slow_measured_next;
+    logic       last_step, last_step_next;
+    logic       failed_next;
+
+    logic [8:0] sum;
+    logic [7:0] measured;
+    logic       measure_done;
+    logic       decide;
+    logic [7:0] fast_distance;
+    logic [7:0] slow_distance;
+    logic [7:0] measured_distance;
+    logic       keep_slow;
+
+    function automatic logic [7:0] distance(input logic [7:0] value);
+        return value >= TARGET ? value - TARGET : TARGET - value;
+    endfunction
+
+    // count with saturation
+    assign sum = {1'b0, count} + {5'b0, fb_edges};
+    assign measured = sum[8] ? 8'hff : sum[7:0];
+    assign measure_done = timer == MEASURE_END;
+    assign measured_distance = distance(measured);
+
+    always_comb begin
+        state_next = state;
+        timer_next = timer + 7'd1;
+        count_next = timer >= 7'(SETTLE_CYCLES) ? measured : 8'd0;
+        band_next = band;
+        band_valid_next = band_valid;
+        mask_next = mask;
+        prefix_next = prefix;
+        fast_count_next = fast_count;
+        slow_count_next = slow_count;
+        fast_measured_next = fast_measured;
+        slow_measured_next = slow_measured;
+        last_step_next = last_step;
+        failed_next = 1'b0;
+        decide = 1'b0;
+
+        case (state)
+            OFF: begin
+                timer_next = '0;
+                if (active) begin
+                    state_next = BIAS;
+                end
+            end
+
+            BIAS: begin
+                if (timer == 7'(BIAS_CYCLES - 1)) begin
+                    state_next = PRESET;
+                    timer_next = '0;
+                end
+            end
+
+            PRESET: begin
+                if (timer == 7'(PRESET_CYCLES - 1)) begin
+                    timer_next = '0;
+                    count_next = '0;
+                    if (override) begin
+                        state_next = RUN;
+                        band_next = override_code;
+                        band_valid_next = 1'b1;
+                    end else if (band_valid) begin
+                        state_next = CHECK;
+                    end else begin
+                        state_next = SEARCH;
+                    end
+                end
+            end
+
+            CHECK: begin
+                if (measure_done) begin
+                    timer_next = '0;
+                    count_next = '0;
+                    if (measured_distance <= 8'(CHECK_TOLERANCE)) begin
+                        state_next = RUN;
+                    end else begin
+                        state_next = SEARCH;
+                    end
+                end
+            end
+
+            SEARCH: begin
+                if (measure_done) begin
+                    timer_next = '0;
+                    count_next = '0;
+                    if (last_step) begin
+                        fast_count_next = measured;
+                        fast_measured_next = 1'b1;
+                        decide = 1'b1;
+                    end else begin
+                        // at or above 32 the code is fast enough, so the answer is this code or a slower one
+                        if (measured >= TARGET) begin
+                            prefix_next = band;
+                            fast_count_next = measured;
+                            fast_measured_next = 1'b1;
+                        end else begin
+                            slow_count_next = measured;
+                            slow_measured_next = 1'b1;
+                        end
+                        mask_next = mask >> 1;
+                        if (mask_next != 3'b000) begin
+                            band_next = prefix_next | mask_next;
+                        end else if (!fast_measured_next) begin
+                            band_next = 3'd0;
+                            last_step_next = 1'b1;
+                        end else begin
+                            decide = 1'b1;
+                        end
+                    end
+                end
+            end
+
+            default: begin
+                timer_next = timer;
+            end
+        endcase
+
+        // nearest of the two codes around 32
+        fast_distance = distance(fast_count_next);
+        slow_distance = distance(slow_count_next);
+        keep_slow = slow_measured_next && slow_distance < fast_distance;
+        if (decide) begin
+            band_next = keep_slow ? prefix_next + 3'd1 : prefix_next;
+            if ((keep_slow ? slow_distance : fast_distance) > 8'(SEARCH_TOLERANCE)) begin
+                state_next = FAILED;
+                failed_next = 1'b1;
+            end else begin
+                state_next = RUN;
+                band_valid_next = 1'b1;
+            end
+        end
+
+        // search set-up, from preset or a missed check
+        if (state_next == SEARCH && state != SEARCH) begin
+            band_next = 3'b100;
+            band_valid_next = 1'b0;
+            mask_next = 3'b100;
+            prefix_next = 3'b000;
+            fast_measured_next = 1'b0;
+            slow_measured_next = 1'b0;
+            last_step_next = 1'b0;
+        end
+
+        // register writes
+        if (ratio_write) begin
+            band_valid_next = 1'b0;
+        end
+        if (override_write) begin
+            band_next = override_code;
+            band_valid_next = 1'b1;
+            if (state_next == CHECK || state_next == SEARCH) begin
+                state_next = RUN;
+            end
+        end
+        if (recalibrate) begin
+            band_valid_next = 1'b0;
+            if (state != OFF && state != BIAS) begin
+                state_next = PRESET;
+                timer_next = '0;
+            end
+        end
+        if (!active) begin
+            state_next = OFF;
+            timer_next = '0;
+            failed_next = 1'b0;
+        end
+    end
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            state <= OFF;
+            timer <= '0;
+            count <= '0;
+            band <= 3'b100;
+            band_valid <= 1'b0;
+            mask <= 3'b100;
+            prefix <= '0;
+            fast_count <= '0;
+            slow_count <= '0;
+            fast_measured <= 1'b0;
+            slow_measured <= 1'b0;
+            last_step <= 1'b0;
+            analog_enable <= 1'b0;
+            preset <= 1'b1;
+            divider_reset <= 1'b1;
+            running <= 1'b0;
+            calibration_failed <= 1'b0;
+        end else begin
+            state <= state_next;
+            timer <= timer_next;
+            count <= count_next;
+            band <= band_next;
+            band_valid <= band_valid_next;
+            mask <= mask_next;
+            prefix <= prefix_next;
+            fast_count <= fast_count_next;
+            slow_count <= slow_count_next;
+            fast_measured <= fast_measured_next;
+            slow_measured <= slow_measured_next;
+            last_step <= last_step_next;
+            analog_enable <= state_next != OFF;
+            preset <= state_next != RUN;
+            divider_reset <= state_next == OFF || state_next == BIAS || state_next == PRESET;
+            running <= state_next == RUN;
+            calibration_failed <= failed_next;
+        end
+    end
+
+endmodule
