@@ -1,0 +1,283 @@
+"""Benches of the control logic in Icarus: the reset test and the cocotb cases around the time-step model."""
+
+import argparse
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import replace
+from pathlib import Path
+
+from scipy.optimize import brentq
+
+from model.parameters import CODES, RATIOS
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+TOP = "gyrex_control"
+RESET_BENCH = ROOT / "benches" / "gyrex_reset_tb.sv"
+CASES = ("lock", "ratio_change", "slow_reference", "fb_offset", "wake_ratio", "wake_hot", "wake_mid_search",
+         "drift_ramp", "refused_writes")
+RESET_OUTPUTS = ("bus_read_data", "analog_enable", "preset", "divider_reset", "band", "m", "select_vco",
+                 "select_ref")
+
+
+# limits of the checks
+EDGE_LIMIT_S = 50e-12
+SETTLED_HOLD_S = 1e-6
+
+# ramp test margins, volts
+RAMP_MARGIN_V = 0.02
+RAMP_TEMPS_C = (-40.0, 125.0)
+
+
+class LogicError(RuntimeError):
+    pass
+
+
+def period_ps(fit):
+    period = 1e12 / fit.reference_hz
+    if abs(period - round(period)) > 1e-6 or round(period) % 2:
+        raise LogicError(f"reference period {period} ps is not an even number of picoseconds")
+    return int(round(period))
+
+
+# figures from the fit
+def lock_vctrl(fit, code, ratio, temp_c):
+    """vctrl at which the ring runs at ratio times the reference, or None outside the outer window."""
+    target = ratio * fit.reference_hz
+
+    def error(vctrl):
+        return fit.ring_frequency(code, vctrl, temp_c) - target
+
+    low, high = fit.window_v["outer_low"], fit.window_v["outer_high"]
+    if error(low) * error(high) > 0:
+        return None
+    return brentq(error, low, high, xtol=1e-5)
+
+
+def ramp_setup(fit, margin=RAMP_MARGIN_V, temps=RAMP_TEMPS_C):
+    """Ratio, override code and temperature ramp that carry a locked vctrl across an inner threshold.
+
+    The start must sit inside the inner window and the end past its edge but inside the outer window, each by
+    margin. Of the candidates the one with the largest smallest margin is returned as a dict, or None.
+    """
+    window = fit.window_v
+    best = None
+    for ratio in RATIOS:
+        for code in CODES:
+            for start, end in (temps, temps[::-1]):
+                v_start = lock_vctrl(fit, code, ratio, start)
+                v_end = lock_vctrl(fit, code, ratio, end)
+                if v_start is None or v_end is None:
+                    continue
+                if v_end > v_start:
+                    margins = (window["inner_high"] - v_start, v_end - window["inner_high"],
+                               window["outer_high"] - v_end, v_start - window["inner_low"])
+                else:
+                    margins = (v_start - window["inner_low"], window["inner_low"] - v_end,
+                               v_end - window["outer_low"], window["inner_high"] - v_start)
+                worst = min(margins)
+                if worst >= margin and (best is None or worst > best["margin_v"]):
+                    best = {"ratio": ratio, "code": code, "start_c": start, "end_c": end, "vctrl_start": v_start,
+                            "vctrl_end": v_end, "margin_v": worst}
+    return best
+
+
+def slow_reference_fit(fit, share=0.8):
+    """A copy of the fit whose reference asks for share of the slowest frequency that any band reaches at
+    N = 20, with the period rounded up to a whole nanosecond."""
+    slowest = min(min(min(row) for row in table) for table in fit.ring_hz)
+    period_ns = math.ceil(1e9 * max(RATIOS) / (share * slowest))
+    return replace(fit, reference_hz=1e9 / period_ns)
+
+
+def settle_time(times_s, errors_s, limit_s=EDGE_LIMIT_S, hold_s=SETTLED_HOLD_S):
+    """Time after which every edge error stays within limit, or None when the settled tail is shorter than
+    hold_s. A missing error (no completed edge pair) counts as outside."""
+    if len(times_s) != len(errors_s) or not len(times_s):
+        raise LogicError("edge error trace is empty or its times do not match")
+    settled = None
+    for moment, error in zip(times_s, errors_s):
+        if error is None or not math.isfinite(error) or abs(error) > limit_s:
+            settled = None
+        elif settled is None:
+            settled = moment
+    if settled is None or times_s[-1] - settled < hold_s:
+        return None
+    return settled
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        raise LogicError(f"{name} is not installed")
+    return path
+
+
+def work_folder(name):
+    folder = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / name
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+# reset test
+def parse_reset_log(text):
+    """Names of the outputs that the reset bench saw unknown."""
+    unknown = []
+    summary = None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "unknown" and len(words) == 2:
+            if words[1] not in RESET_OUTPUTS:
+                raise LogicError(f"reset bench names an unknown output '{words[1]}'")
+            unknown.append(words[1])
+        elif words[0] == "reset_test":
+            match = re.fullmatch(r"reset_test cycles=(\d+) unknown_outputs=(\d+)", line.strip())
+            if not match:
+                raise LogicError(f"unparsed reset summary '{line.strip()}'")
+            summary = (int(match.group(1)), int(match.group(2)))
+    if summary is None:
+        raise LogicError("the reset bench did not finish")
+    cycles, count = summary
+    if cycles < 100:
+        raise LogicError(f"the reset bench ran only {cycles} cycles")
+    if count != len(unknown):
+        raise LogicError(f"the reset bench counts {count} unknown outputs but names {len(unknown)}")
+    return unknown
+
+
+def run_reset(folder, sources=None, limit_seconds=120):
+    """Compile and run the reset bench in Icarus, return the unknown outputs."""
+    folder = Path(folder)
+    sources = list(RTL if sources is None else sources)
+    if not sources:
+        raise LogicError("no RTL sources")
+    commands = folder / "reset.f"
+    commands.write_text("+timescale+1ns/1ps\n")
+    binary = folder / "reset.vvp"
+    compiled = subprocess.run([tool("iverilog"), "-g2012", "-Wall", "-c", str(commands), "-o", str(binary),
+                               *map(str, sources), str(RESET_BENCH)],
+                              capture_output=True, text=True, timeout=limit_seconds)
+    if compiled.returncode != 0:
+        raise LogicError(f"iverilog failed:\n{compiled.stderr}")
+    result = subprocess.run([tool("vvp"), "-n", str(binary)], capture_output=True, text=True,
+                            timeout=limit_seconds, cwd=folder)
+    (folder / "reset.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise LogicError(f"vvp failed (exit {result.returncode}), see {folder / 'reset.log'}")
+    return parse_reset_log(result.stdout)
+
+
+# cocotb cases
+def run_cases(fit, folder, cases=CASES, environment=None):
+    """Run cocotb cases on Icarus, return their saved results by case name."""
+    from cocotb_tools.runner import get_results, get_runner
+
+    tool("iverilog")
+    tool("vvp")
+    folder = Path(folder)
+    results = folder / "results"
+    shutil.rmtree(results, ignore_errors=True)
+    results.mkdir(parents=True)
+    fit_path = folder / "fit.json"
+    fit.save(fit_path)
+
+    runner = get_runner("icarus")
+    build = folder / "sim_build"
+    runner.build(sources=RTL, hdl_toplevel=TOP, build_dir=build, timescale=("1ns", "1ps"), always=True,
+                 log_file=folder / "build.log")
+    env = {"GYREX_LOGIC_FIT": str(fit_path), "GYREX_LOGIC_RESULTS": str(results),
+           "PYTHONPATH": os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))}
+    env.update(environment or {})
+    xml = runner.test(test_module="model.logic_cases", hdl_toplevel=TOP, testcase=list(cases), build_dir=build,
+                      test_dir=folder, extra_env=env, seed=20261220, results_xml=str(folder / "results.xml"),
+                      log_file=folder / "cases.log")
+    tests, failed = get_results(Path(xml))
+    if failed:
+        raise LogicError(f"{failed} of {tests} cocotb cases stopped with an error, see {folder / 'cases.log'}")
+
+    found = {}
+    for case in cases:
+        path = results / f"{case}.json"
+        if not path.exists():
+            raise LogicError(f"case {case} saved no results, see {folder / 'cases.log'}")
+        found[case] = json.loads(path.read_text())
+    return found
+
+
+def lock_runs(fit, folder, ratios=(16, 18, 20), temp_c=None):
+    """Lock from enable at each ratio with the RTL's own search.
+
+    Returns {ratio: {"band", "lock_time_s", "locked_s", "calibration_failed", "vctrl"}}. lock_time_s runs from
+    enable to the moment after which the model's edge error stays within 50 ps (None if it never settles),
+    locked_s from enable to the rise of locked (None if it never rises).
+    """
+    environment = {"GYREX_LOGIC_RATIOS": ",".join(str(int(ratio)) for ratio in ratios),
+                   "GYREX_LOGIC_TEMP": "" if temp_c is None else repr(float(temp_c))}
+    figures = run_cases(fit, folder, cases=("lock",), environment=environment)["lock"]["figures"]
+    return {int(ratio): figures[str(ratio)] for ratio in ratios}
+
+
+def failed_checks(results):
+    return [(case, check) for case, result in results.items() for check in result["checks"] if not check["passed"]]
+
+
+def print_figures(results):
+    for ratio, figures in results["lock"]["figures"].items():
+        for name, key in (("lock_time", "lock_time_s"), ("locked", "locked_s")):
+            value = figures[key]
+            print(f"{name}_{ratio}_us = {value * 1e6:.3f}" if value is not None else f"# {name}_{ratio}: never")
+        print(f"band_{ratio} = {figures['band']}")
+    ramp = results["drift_ramp"]["figures"]
+    if ramp.get("reband_s") is not None:
+        print(f"reband_after_ramp_start_us = {ramp['reband_s'] * 1e6:.3f}")
+
+
+# entry points
+def reset_command():
+    folder = work_folder("logic_reset")
+    unknown = run_reset(folder)
+    for name in unknown:
+        print(f"# unknown after reset: {name}")
+    print(f"unknown_outputs = {len(unknown)}")
+
+
+def bench_command():
+    from model.fit import fit_corner
+    from model.spice import corner_from_env
+
+    start = time.process_time()
+    folder = work_folder("logic")
+    fit = fit_corner(corner_from_env(), folder / "fit")
+    fitted = time.process_time()
+    results = run_cases(fit, folder)
+    failures = failed_checks(results)
+    for case, check in failures:
+        print(f"# failed {case}/{check['name']}: {check['detail']}")
+    checks = sum(len(result["checks"]) for result in results.values())
+    print(f"# {checks} checks in {len(results)} cases, fit {fitted - start:.0f} s of CPU")
+    print_figures(results)
+    print(f"failures = {len(failures)}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.logic")
+    parser.add_argument("command", choices=("reset", "bench"))
+    arguments = parser.parse_args(argv)
+    try:
+        reset_command() if arguments.command == "reset" else bench_command()
+    except (LogicError, subprocess.TimeoutExpired) as error:
+        print(f"logic {arguments.command}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
