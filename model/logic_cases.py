@@ -62,8 +62,8 @@ def bit(status, name):
 class Harness:
     """The logic in Icarus and the loop model, one reference period at a time.
 
-    The model runs one reference period ahead of the simulator, so it takes the logic's outputs one period
-    late. That lets fb edges that the model reports up to a period early be replayed in time.
+    At each rising reference edge the logic's new outputs set the model's controls, and the model's step over
+    the coming period gives the fb edges and window flags that are then replayed into the logic.
     """
 
     def __init__(self, dut, fit, ratio=20, temp_c=None):
@@ -81,6 +81,7 @@ class Harness:
         self.checks = []
         self.origin_ps = None
         self.offset = None
+        self.jitter = None
         self.temperature = None
         self.clock = None
 
@@ -168,8 +169,8 @@ class Harness:
         else:
             self.check("m_valid", False, f"m = {values['m']} at {now} ps")
         if self.origin_ps is None:
-            self.origin_ps = now + period - round(loop.time_s * 1e12)
-        time_s = (now + period - self.origin_ps) * 1e-12
+            self.origin_ps = now - round(loop.time_s * 1e12)
+        time_s = (now - self.origin_ps) * 1e-12
         if self.temperature is not None:
             loop.temp_c = self.temperature(time_s)
         if self.offset is not None:
@@ -177,11 +178,14 @@ class Harness:
 
         step = loop.step()
         start = round(step.start_s * 1e12) + self.origin_ps
-        if start != now + period:
-            raise LogicError(f"model period starts at {start} ps, expected {now + period}")
+        if start != now:
+            raise LogicError(f"model period starts at {start} ps, expected {now}")
         for edges, level in ((step.fb_rise_s, 1), (step.fb_fall_s, 0)):
             for edge in edges:
-                time_ps = round(edge * 1e12) + self.origin_ps
+                if not step.start_s <= edge < step.start_s + self.loop.period_s:
+                    raise LogicError(f"fb edge at {edge} s lies outside the step from {step.start_s} s")
+                delay = 0.0 if self.jitter is None else self.jitter()
+                time_ps = round((edge + delay) * 1e12) + self.origin_ps
                 # An edge on the very picosecond of a clock edge is a simulator race, so it goes 1 ps later.
                 if (time_ps - now) % (period // 2) == 0:
                     time_ps += 1
@@ -396,21 +400,24 @@ async def fb_offset(dut):
     fit = load_fit()
     harness = Harness(dut, fit, ratio=20)
     await harness.start()
-    harness.offset = lambda time_s: OFFSET_LIMIT_S
+
+    # The model reports each edge in the period where the logic sees it, so its offset only ever rises here.
+    harness.loop.fb_offset_s = -OFFSET_LIMIT_S
     harness.write(CONTROL, ENABLE)
     await harness.run(3 * harness.period_ps * 1e-12)
     enabled = harness.last_write_time(CONTROL, ENABLE)
-    figures = {"late": await lock_from(harness, "offset_late", enabled, 20)}
+    figures = {"early": await lock_from(harness, "offset_early", enabled, 20)}
     rose = harness.rise("locked", enabled)
     if rose is None:
         save("fb_offset", harness.checks, figures)
         return
 
-    harness.offset = lambda time_s: -OFFSET_LIMIT_S
-    await harness.run(2e-6)
     generator = random.Random(SEED)
-    harness.offset = lambda time_s: generator.uniform(-OFFSET_LIMIT_S, OFFSET_LIMIT_S)
+    harness.jitter = lambda: generator.uniform(0.0, 2 * OFFSET_LIMIT_S)
     await harness.run(30e-6)
+    harness.jitter = None
+    harness.loop.fb_offset_s = OFFSET_LIMIT_S
+    await harness.run(2e-6)
 
     lost = harness.first_status("lock_lost", rose)
     dropped = [time_ps for time_ps, status in harness.statuses(rose) if not bit(status, "locked")]

@@ -102,10 +102,9 @@ down clears band_valid, so the next wake runs the full search.
 The reset test drives every input unknown while reset is held, then enables the loop with fb running, and counts
 the outputs that were ever unknown from the first clock edge in reset.
 
-The cocotb bench drives the reference as a clock and runs the time-step model one reference period ahead of the
-simulator. The model therefore takes the logic's outputs one period late, and fb edges that it reports up to a
-period early can still be replayed on time. Each case checks itself and the bench prints the number of failed
-checks.
+The cocotb bench drives the reference as a clock. At each rising edge the logic's new outputs set the controls
+of the time-step model, whose step over the coming period gives the fb edges and the window flags that are then
+replayed into the logic. Each case checks itself and the bench prints the number of failed checks.
 
 | Case | Checks |
 |---|---|
