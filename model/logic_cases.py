@@ -80,7 +80,6 @@ class Harness:
         self.records = []
         self.checks = []
         self.origin_ps = None
-        self.offset = None
         self.jitter = None
         self.temperature = None
         self.clock = None
@@ -173,8 +172,6 @@ class Harness:
         time_s = (now - self.origin_ps) * 1e-12
         if self.temperature is not None:
             loop.temp_c = self.temperature(time_s)
-        if self.offset is not None:
-            loop.fb_offset_s = self.offset(time_s)
 
         step = loop.step()
         start = round(step.start_s * 1e12) + self.origin_ps
@@ -300,7 +297,7 @@ async def lock_from(harness, name, since_ps, ratio, limit_s=LOCK_LIMIT_S, extra_
     harness.check(f"{name}_locked", locked_s is not None and locked_s <= limit_s,
                   f"locked rose {locked_s} s after the start, limit {limit_s} s")
     harness.check(f"{name}_edges_settled", settled_s is not None and settled_s <= limit_s,
-                  f"edge error settled within {EDGE_LIMIT_S} s at {settled_s} s")
+                  f"edge error within {EDGE_LIMIT_S * 1e12:.0f} ps from {settled_s} s on")
     harness.check(f"{name}_calibration", not failed, "calibration_failed was set")
     harness.check(f"{name}_no_lock_lost", lost is None, f"lock_lost at {lost} ps")
     harness.check(f"{name}_ratio", harness.records[-1].m * 2 == ratio, f"m = {harness.records[-1].m}")
