@@ -61,6 +61,22 @@ def test_acquires_from_a_frequency_error(ratio, band):
     assert loop.vctrl == pytest.approx(lock_voltage(fit, band, ratio), abs=1e-5)
 
 
+@pytest.mark.parametrize("start", [0.15, 1.1])
+def test_acquires_from_either_end_without_preset(start):
+    fit = typical_fit()
+    loop = TimeStepLoop(fit, ratio=20, band=4)
+    loop.vctrl = loop.vcap = start
+    loop.enable, loop.divider_reset = True, True
+    loop.step()
+    loop.divider_reset = False
+    cycles = run(loop, 600)
+    assert abs(fit.ring_frequency(4, start) / 1e9 - 1) > 0.3
+    assert sum(cycle.slipped for cycle in cycles) >= 1
+    assert all(len(cycle.fb_rise_s) == 1 and not cycle.slipped for cycle in cycles[-100:])
+    assert abs(cycles[-1].phase_error_s) < 1e-13
+    assert loop.vctrl == pytest.approx(lock_voltage(fit, 4, 20), abs=1e-5)
+
+
 @pytest.mark.parametrize("offset", [40e-12, -40e-12])
 def test_static_offset_locks_fb_late_by_the_offset(offset):
     fit = typical_fit(offset_s=offset)
@@ -222,3 +238,13 @@ def test_bad_controls_raise():
     loop.band, loop.temp_c = 4, float("nan")
     with pytest.raises(FitError):
         loop.step()
+
+
+@pytest.mark.parametrize("start, raised", [(0.79, False), (0.81, True)])
+def test_window_flags_sample_vcap_half_a_period_in(start, raised):
+    """vcap relaxes from start to 0.6 with 100 ns; only at 10 ns do the two starts fall either side of 0.78."""
+    fit = dataclasses.replace(typical_fit(), preset_tau_s=100e-9)
+    loop = TimeStepLoop(fit)
+    loop.vctrl, loop.vcap = 0.6, start
+    loop.enable, loop.preset, loop.divider_reset = True, True, True
+    assert loop.step().flags["inner_high"] == raised
