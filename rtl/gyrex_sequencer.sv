@@ -67,15 +67,11 @@ module gyrex_sequencer #(
     logic [7:0] measured_distance;
     logic       keep_slow;
 
-    function automatic logic [7:0] distance(input logic [7:0] value);
-        return value >= TARGET ? value - TARGET : TARGET - value;
-    endfunction
-
     // count with saturation
     assign sum = {1'b0, count} + {5'b0, fb_edges};
     assign measured = sum[8] ? 8'hff : sum[7:0];
     assign measure_done = timer == MEASURE_END;
-    assign measured_distance = distance(measured);
+    assign measured_distance = measured >= TARGET ? measured - TARGET : TARGET - measured;
 
     always_comb begin
         state_next = state;
@@ -173,8 +169,8 @@ module gyrex_sequencer #(
         endcase
 
         // nearest of the two codes around 32
-        fast_distance = distance(fast_count_next);
-        slow_distance = distance(slow_count_next);
+        fast_distance = fast_count_next >= TARGET ? fast_count_next - TARGET : TARGET - fast_count_next;
+        slow_distance = slow_count_next >= TARGET ? slow_count_next - TARGET : TARGET - slow_count_next;
         keep_slow = slow_measured_next && slow_distance < fast_distance;
         if (decide) begin
             band_next = keep_slow ? prefix_next + 3'd1 : prefix_next;
