@@ -8,7 +8,6 @@ import re
 import shutil
 import subprocess
 import sys
-import time
 from dataclasses import replace
 from pathlib import Path
 
@@ -241,6 +240,12 @@ def print_figures(results):
 
 
 # entry points
+def cpu_seconds():
+    """CPU time of this process and of the simulators that it has waited for."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
 def reset_command():
     folder = work_folder("logic_reset")
     unknown = run_reset(folder)
@@ -253,16 +258,17 @@ def bench_command():
     from model.fit import fit_corner
     from model.spice import corner_from_env
 
-    start = time.process_time()
     folder = work_folder("logic")
+    start = cpu_seconds()
     fit = fit_corner(corner_from_env(), folder / "fit")
-    fitted = time.process_time()
+    fitted = cpu_seconds()
     results = run_cases(fit, folder)
     failures = failed_checks(results)
     for case, check in failures:
         print(f"# failed {case}/{check['name']}: {check['detail']}")
     checks = sum(len(result["checks"]) for result in results.values())
-    print(f"# {checks} checks in {len(results)} cases, fit {fitted - start:.0f} s of CPU")
+    print(f"# {checks} checks in {len(results)} cases; CPU {fitted - start:.0f} s for the fit, "
+          f"{cpu_seconds() - fitted:.0f} s for the cases")
     print_figures(results)
     print(f"failures = {len(failures)}")
 

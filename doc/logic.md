@@ -121,3 +121,23 @@ replayed into the logic. Each case checks itself and the bench prints the number
 The drift ramp runs at 5.5 C/us, about 550 times the specification's 10 C/ms, so that it fits a short run. It
 starts from a band override whose lock point lies inside the inner window and crosses an inner threshold over
 the ramp, chosen from the fit.
+
+## Results
+
+The logic bench was run by `signoff sim signoff/gyrex.toml logic --corner typical` on the typical fit of the
+schematic blocks. All 130 checks of the nine cases passed. The fit took 289 s of CPU and the cases 15 s.
+
+| Ratio | Band | Edge error within 50 ps from | locked from |
+|---|---|---|---|
+| 16 | 6 | 4.66 us | 6.68 us |
+| 18 | 5 | 4.44 us | 6.04 us |
+| 20 | 4 | 4.96 us | 6.68 us |
+
+Times run from the enabling write and include the bias wait, preset and search. locked rises at least four
+32-cycle windows after preset is released, so it trails the edge error by 1.3 to 2 us. The ramp case locked at
+code 2 and N = 20 at -40 C with vctrl at 0.469 V, and reband_needed rose 13 us into the ramp to 125 C as vctrl
+passed 0.42 V. The reset test reads 0 unknown outputs.
+
+The ramp case needs a ring drift large enough for some code to cross an inner threshold between -40 and 125 C
+with 20 mV to spare. At typical the fit leaves 49 mV. A ring with less than about 300 ppm/K would leave no such
+code, and the case then fails its set-up check.
