@@ -139,5 +139,6 @@ code 2 and N = 20 at -40 C with vctrl at 0.469 V, and reband_needed rose 13 us i
 passed 0.42 V. The reset test reads 0 unknown outputs.
 
 The ramp case needs a ring drift large enough for some code to cross an inner threshold between -40 and 125 C
-with 20 mV to spare. At typical the fit leaves 49 mV. A ring with less than about 300 ppm/K would leave no such
-code, and the case then fails its set-up check.
+with 20 mV to spare. The typical fit's ring drifts +432 ppm/K and its best code leaves 49 mV. With that drift
+scaled to one half the best code still leaves 27 mV, but at 0.35 of it no code is left, and the case then fails
+its set-up check.
