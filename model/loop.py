@@ -1,7 +1,8 @@
 """Closed-loop transistor run of Gyrex at one corner.
 
-signoff runs this as the command bench `loop`. It measures the ring's gain at the corner, presets the band
-that the search would pick, closes the loop at N = 20 from a phase error and prints the lock figures.
+signoff runs this as the command bench `loop`. It fits the loop model from its own block runs, presets the band
+nearest the target, closes the loop at N = 20 from a phase error, prints the lock figures and compares the edge
+errors with the time-step model started the same way.
 """
 
 import argparse
@@ -153,15 +154,13 @@ def main(argv=None):
     corner = corner_from_env()
     vdd = corner["vdd"]
     vmid = vdd / 2
-    delta = 0.03 * vdd
 
     fit = fit_corner(corner, corner["folder"] / "fit")
 
-    points = measure_ring(corner, [(code, vmid) for code in CODES])
-    code = choose_band(points, vmid)
-    points.update(measure_ring(corner, [(code, vmid - delta), (code, vmid + delta)]))
-    ring_hz, latency = points[(code, vmid)]
-    gain = (points[(code, vmid + delta)][0] - points[(code, vmid - delta)][0]) / (2 * delta)
+    # band nearest the target and gain from the fit, latency from reset at that band
+    code = choose_band({(band, vmid): (fit.ring_frequency(band, vmid), None) for band in CODES}, vmid)
+    ring_hz, latency = measure_ring(corner, [(code, vmid)])[(code, vmid)]
+    gain = fit.ring_gain(code, vmid)
     print(f"band_code = {code}")
     print(f"ring_mhz = {ring_hz / 1e6:.2f}")
     print(f"kvco_mhz_per_v = {gain / 1e6:.1f}")
