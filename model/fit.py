@@ -24,19 +24,19 @@ RATIO = 20
 PERIOD = 1 / REFERENCE_HZ
 
 # ring runs
-# Each run lets the ring core's hold go 0.1 ns in and measures two periods from the first crossing after 2.5 ns,
-# at 50 steps a period of the frequency predicted from the runs before it. The ring's bias settles from the start
-# with a time constant near 1 ns: at the fastest code the first period reads 1.7% short and the one at 2 ns
-# still 0.3%. Two periods, because the prescaler loads alternate ring cycles unequally. One long run at the lock
-# point scales the table to its settled frequency.
+# Each run lets the ring core's hold go 0.1 ns in and measures one period from the first crossing after 2 ns, at
+# 50 steps a period of the frequency predicted from the runs before it. The ring's bias settles from the start
+# with a time constant near 1 ns. At the fastest code the first period reads 1.7% short and the one at 2 ns
+# still 0.3%, against 0.1% at the lock code. A longer run at the lock point scales the table to its settled
+# frequency, and once settled, periods differ by less than 0.01%.
 RING_TEMPS = (-40.0, 25.0, 125.0)
 VCTRL_FRACTIONS = (0.2, 0.35, 0.5, 0.65, 0.8)
 STEPS_PER_CYCLE = 50
-SKIP_TIME = 2.5e-9
-MEASURED_CYCLES = 2
-SETTLED_AFTER = 8e-9
-SETTLED_CYCLES = 12
-TEMP_STEP = 15.0
+SKIP_TIME = 2e-9
+MEASURED_CYCLES = 1
+SETTLED_AFTER = 5e-9
+SETTLED_CYCLES = 4
+TEMP_STEP = 33.0
 RELEASE = 0.1e-9
 RING_CELLS = ("bias", "ring_control", "ring_core", "clock_buffer", "prescaler", "divider")
 RING_PORTS = ("vdd", "vss", "enable", "ring_enable", "divider_reset", "band2", "band1", "band0",
@@ -249,6 +249,18 @@ def divider_delay(time, ring, tap, prescaled, fb, level, ratio=RATIO):
     return float(fb_edges[-1] - sources[-1])
 
 
+def rise_time(time, voltage, vdd):
+    """20 to 80% time of the last whole rising edge."""
+    highs = crossings(time, voltage, 0.8 * vdd, "rise")
+    lows = crossings(time, voltage, 0.2 * vdd, "rise")
+    if highs.size == 0:
+        raise FitError("no rising edge reaches 80% of vdd")
+    starts = lows[lows < highs[-1]]
+    if starts.size == 0:
+        raise FitError("the last rising edge has no start at 20% of vdd")
+    return float(highs[-1] - starts[-1])
+
+
 def edge_delays(time, ref, fb, level, period=PERIOD):
     """Delay of each fb rising edge after its reference rising edge."""
     references = crossings(time, ref, level, "rise")
@@ -382,9 +394,12 @@ def nodeset(nodes):
 
 # runs
 
-def operating_point(folder, name, text):
-    """Nodes of the deck's operating point, which then start every analysis of the runs on the same circuit."""
-    run_deck(folder, name, text + f".control\nop\nprint all > {name}.nodes\n.endc\n.end\n")
+def operating_point(folder, name, text, after=""):
+    """Nodes of the deck's operating point, which then start every analysis of the runs on the same circuit.
+
+    The control lines in after run next, in the same deck.
+    """
+    run_deck(folder, name, text + f".control\nop\nprint all > {name}.nodes\n{after}.endc\n.end\n")
     return read_nodes(Path(folder) / f"{name}.nodes")
 
 
@@ -432,8 +447,9 @@ def read_ring(folder, name, index):
 def detector_bench(corner, ref_source, fb_source, preset, start_v):
     """pfd, charge_pump, loop_filter, bias and window_comparator as the top level connects them.
 
-    Zero-volt ammeters sit between the pump and vctrl and between the comparators and vcap; ref and fb come
-    through two inverters each from the given sources, and vctrl and vcap start at start_v.
+    Zero-volt ammeters sit between the pump and vctrl and between the comparators and vcap. ref comes through two
+    inverters, as in the loop bench, and fb through 1 kOhm of rppd from a source shaped like the divider's edge.
+    vctrl and vcap start at start_v.
     """
     vdd = corner["vdd"]
     text = bench_parts(corner)
@@ -460,8 +476,7 @@ vreference reference_source 0 {ref_source}
 xreference1 bench_vdd 0 reference_source reference_mid bench_inverter
 xreference2 bench_vdd 0 reference_mid ref bench_inverter
 vfeedback feedback_source 0 {fb_source}
-xfeedback1 bench_vdd 0 feedback_source feedback_mid bench_inverter
-xfeedback2 bench_vdd 0 feedback_mid fb bench_inverter
+xfeedback bench_vdd 0 feedback_source fb bench_pin
 .ic v(vctrl)={start_v} v(vcap)={start_v}
 """
     text += pin_source("enable", vdd)
@@ -473,20 +488,25 @@ def clock(vdd, delay=0.0):
     return f"pulse(0 {vdd} {FIRST_EDGE + delay} 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})"
 
 
-def delayed_clock(vdd, delays):
-    """fb with the given delay after each reference edge, one a cycle."""
+def delayed_clock(vdd, delays, ramp=50e-12):
+    """fb with the given delay after each reference edge, one a cycle, rising over ramp about that time."""
     points = [(0.0, 0.0)]
     for cycle, delay in enumerate(delays):
         rise = FIRST_EDGE + cycle * PERIOD + delay
-        points += [(rise, 0.0), (rise + 50e-12, vdd), (rise + PERIOD / 2 - 50e-12, vdd), (rise + PERIOD / 2, 0.0)]
+        points += [(rise - ramp / 2, 0.0), (rise + ramp / 2, vdd), (rise + PERIOD / 2 - ramp / 2, vdd),
+                   (rise + PERIOD / 2 + ramp / 2, 0.0)]
     return "pwl(" + " ".join(f"{time:.6g} {level:g}" for time, level in points) + ")"
 
 
-def measure_detector(corner, folder, lock_v, nodes):
-    """Net charge into the filter over a reference cycle against the fb delay, after one aligned cycle."""
+def measure_detector(corner, folder, lock_v, ramp, offset, nodes):
+    """Net charge into the filter over a reference cycle against the fb delay, after one aligned cycle.
+
+    The fb source's edges come offset after the reference source's, to line the two up at the pfd.
+    """
     vdd = corner["vdd"]
     delays = (0.0,) + DELAYS
-    bench = detector_bench(corner, clock(vdd), delayed_clock(vdd, delays), False, lock_v)
+    bench = detector_bench(corner, clock(vdd), delayed_clock(vdd, [offset + delay for delay in delays], ramp),
+                           False, lock_v)
     stop = FIRST_EDGE + len(delays) * PERIOD
     vectors = "v(ref) v(fb) i(vpump_meter) i(vwindow_meter)"
     run_deck(folder, "detector", "* Gyrex phase detector and pump charge\n" + bench + nodeset(nodes) + f"""
@@ -533,8 +553,11 @@ wrdata preset.dat v(vctrl) v(vcap)
     return final, tau, float(vctrl[-1])
 
 
-def measure_static(corner, folder):
-    """Pump currents over the outer window, up and down, and the ladder's thresholds, from DC sweeps."""
+def measure_static(corner, folder, nodes):
+    """Pump currents over the outer window, up and down, and the ladder's thresholds, from DC sweeps.
+
+    nodes are the detector's operating point, whose bias, pump and comparator nodes start each sweep.
+    """
     vdd = corner["vdd"]
     ports = ("vdd", "vss", "enable", "ref", "up", "upb", "dn", "dnb", "preset", "vctrl", "vcap", "iring",
              "outer_high", "inner_high", "inner_low", "outer_low")
@@ -556,6 +579,9 @@ vhold hold 0 dc {vdd / 2}
 xhold hold vctrl 0 rppd w=4u l=1.5u
 """
     text += pin_source("enable", vdd) + pin_source("ref", 0) + pin_source("preset", 0) + pin_source("select", 0)
+    blocks = ("xdetector.xbias.", "xdetector.xpump.", "xdetector.xwindow.")
+    text += nodeset({"xstatic." + name.partition(".")[2]: value for name, value in nodes.items()
+                     if name.startswith(blocks)})
     low, high = PUMP_FRACTIONS[0] * vdd, PUMP_FRACTIONS[-1] * vdd
     step = (PUMP_FRACTIONS[1] - PUMP_FRACTIONS[0]) * vdd
     taps = " ".join(f"v(xstatic.xwindow.{tap})" for tap in ("tap20", "tap35", "tap65", "tap80"))
@@ -659,8 +685,8 @@ def measure_rings(corner, folder):
 
     # every code at the corner's temperature
     # vctrl runs up and down in turn, since a large step between runs sends the operating point into gmin
-    # stepping. Guesses: along the first code by straight extrapolation in vctrl, then each code from the two
-    # before it, as the band steps are close to geometric.
+    # stepping. The guesses extrapolate the first code straight along vctrl, then each code from the two before
+    # it, as the band steps are close to geometric.
     order = [(code, column) for code in CODES
              for column in (range(count) if code % 2 == 0 else reversed(range(count)))]
     position = {point: index for index, point in enumerate(order)}
@@ -693,9 +719,9 @@ def measure_rings(corner, folder):
     target = RATIO * REFERENCE_HZ
     code = int(np.argmin(np.abs(table[:, middle] - target)))
 
-    # long run at the lock point, with the pfd on fb
+    # longer run at the lock point, with the pfd on fb, past the divider's first edge after reset
     row = table[code]
-    points = [(code, vctrl[middle], corner_temp, f"{row[middle]:.8g}", 1.05, RATIO + 3)]
+    points = [(code, vctrl[middle], corner_temp, f"{row[middle]:.8g}", 1.05, 8)]
     locked = "* Gyrex ring at the lock point\n" + ring_bench(corner, detector=True)
     run_deck(folder, "ring_lock", locked + nodeset(nodes) + ring_runs(corner, points, "ring_lock"))
 
@@ -704,18 +730,21 @@ def measure_rings(corner, folder):
     short, steps = ring_frequency(time, ring, vdd / 2)
     settled, _ = ring_frequency(time, ring, vdd / 2, SETTLED_AFTER, SETTLED_CYCLES)
     if abs(short / row[middle] - 1) > 1e-3:
-        raise FitError(f"the long run's start reads {short:.6g} Hz, the grid {row[middle]:.6g} Hz")
+        raise FitError(f"the lock point's run reads {short:.6g} Hz, the grid {row[middle]:.6g} Hz")
     correction = settled / short
     if abs(correction - 1) > 0.01:
         raise FitError(f"settled frequency differs from the short runs by {100 * (correction - 1):.2f}%")
     delay = divider_delay(time, ring, waves["v(xchain.tap)"], waves["v(xchain.prescaled)"], waves["v(fb)"],
                           vdd / 2)
+    fb_rise = rise_time(time, waves["v(fb)"], vdd)
     fewest.append(steps)
     lock_v = float(np.interp(target, correction * row, vctrl))
 
     # the lock code at the other temperatures
-    # Each run starts from its own operating point, found by sweeping the temperature from the corner's at its
-    # vctrl: at ss and -40 C neither source stepping nor the corner's operating point finds it.
+    # At typical the other codes' frequency ratios stay within 0.8% of the lock code's at 0.2 vdd and within 0.3%
+    # at mid vctrl. Each run starts from its own operating point, found by sweeping the temperature from the
+    # corner's at its vctrl, since at ss and -40 C neither source stepping nor the corner's operating point
+    # finds it.
     temps = sorted(set(RING_TEMPS) | {corner_temp})
     others = [temp for temp in temps if temp != corner_temp]
     sweeps = "".join(f"alter v{pin} dc = {bit * vdd}\n" for pin, bit in zip(("band2", "band1", "band0"),
@@ -747,7 +776,7 @@ def measure_rings(corner, folder):
         ratios[temp] = np.array(measured) / row
     hz = [(correction * table * ratios[temp][None, :]).tolist() for temp in temps]
     return {"temps": temps, "vctrl": vctrl, "hz": hz, "code": code, "lock_v": lock_v, "correction": correction,
-            "divider_delay": delay, "fewest_steps": int(min(fewest))}
+            "divider_delay": delay, "fb_rise": fb_rise, "fewest_steps": int(min(fewest))}
 
 
 def fit_corner(corner, folder):
@@ -756,30 +785,40 @@ def fit_corner(corner, folder):
     folder.mkdir(parents=True, exist_ok=True)
     vdd = corner["vdd"]
 
-    points, up, down, window, vmid = measure_static(corner, folder)
-    resistor, c1, c2 = measure_filter(corner, folder)
     rings = measure_rings(corner, folder)
 
-    lock_v = rings["lock_v"]
-    bench = detector_bench(corner, clock(vdd), delayed_clock(vdd, (0.0,) + DELAYS), False, lock_v)
-    nodes = operating_point(folder, "detector_op", "* Gyrex detector operating point\n" + bench)
-    phase, charge, kick = measure_detector(corner, folder, lock_v, nodes)
+    # fb rises as slowly as the divider drives it, since the pfd answers a slow edge later
+    # Its source is placed after the reference's by the delay of the reference's two inverters, read from a
+    # short run after the operating point.
+    lock_v, ramp = rings["lock_v"], rings["fb_rise"] / 0.6
+    bench = detector_bench(corner, clock(vdd), delayed_clock(vdd, (0.0,), ramp), False, lock_v)
+    probe = f"set wr_singlescale\nset wr_vecnames\ntran 10p {FIRST_EDGE + 1e-9:g} 0 100p\nwrdata reference.dat v(ref)\n"
+    nodes = operating_point(folder, "detector_op", "* Gyrex detector operating point\n" + bench, probe)
+    waves = read_columns(folder / "reference.dat", ["time", "v(ref)"])
+    edges = crossings(waves["time"], waves["v(ref)"], vdd / 2, "rise")
+    if edges.size != 1:
+        raise FitError(f"the reference rose {edges.size} times in its first nanosecond")
+    offset = float(edges[0] - FIRST_EDGE)
+    phase, charge, kick = measure_detector(corner, folder, lock_v, ramp, offset, nodes)
     preset_v, preset_tau, preset_vctrl = measure_preset(corner, folder, nodes)
+    points, up, down, window, vmid = measure_static(corner, folder, nodes)
+    resistor, c1, c2 = measure_filter(corner, folder)
 
     source = {
-        "runs": "model/fit.py: static, filter, ring, ring_lock, ring_sweep, ring_temp, detector and preset decks",
+        "runs": "model/fit.py: ring, ring_lock, ring_sweep, ring_temp, detector, preset, static and filter decks",
         "ring": (f"codes 0 to 7 at {len(VCTRL_FRACTIONS)} vctrl points at {corner['temp']:g} C, "
-                 f"{MEASURED_CYCLES} periods from {SKIP_TIME * 1e9:g} ns after the hold's release, scaled by "
+                 f"{MEASURED_CYCLES} period from {SKIP_TIME * 1e9:g} ns after the hold's release, scaled by "
                  f"{rings['correction']:.5f} to the frequency of {SETTLED_CYCLES} periods from "
-                 f"{SETTLED_AFTER * 1e9:g} ns in a long run at code {rings['code']}, mid vctrl; at least "
+                 f"{SETTLED_AFTER * 1e9:g} ns in a longer run at code {rings['code']}, mid vctrl; at least "
                  f"{rings['fewest_steps']} steps a measured period"),
         "ring_temperature": (f"code {rings['code']} measured at every vctrl point at each other temperature; "
                              "other codes take its frequency ratio to the corner's temperature at the same vctrl"),
-        "divider": ("second fb edge after reset, back through prescaler and tap to the ring's rising edge, "
+        "divider": ("first fb edge after reset, back through prescaler and tap to the ring's rising edge, "
                     "M = 10, fb loaded by the pfd"),
         "detector": (f"net charge through ammeters at the pump output and the comparators' vcap input over one "
                      f"reference cycle from {LEAD * 1e9:g} ns before the reference edge, vctrl and vcap from "
-                     f"{lock_v:.4f} V; comparator share {kick * 1e15:.3f} fC a cycle"),
+                     f"{lock_v:.4f} V, fb rising over {ramp * 1e12:.0f} ps like the divider's 20-80% edge of "
+                     f"{rings['fb_rise'] * 1e12:.0f} ps; comparator share {kick * 1e15:.3f} fC a cycle"),
         "pump": "DC sweeps of vctrl through 100 Ohm with up or down held on",
         "filter": "AC admittance and vcap/vctrl of loop_filter, 100 kHz to 10 MHz, median of each part",
         "preset": (f"vcap sampled 1 ns before each reference edge, cycles {PRESET_SETTLE} to {PRESET_CYCLES - 1}, "

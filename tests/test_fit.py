@@ -337,13 +337,15 @@ def test_the_project_top_level_gives_every_bench_part():
 
 
 def test_delayed_clock_places_each_fb_edge():
-    text = fit.delayed_clock(VDD, [0.0, -100e-12, 250e-12])
+    delays = [0.0, -100e-12, 250e-12]
+    text = fit.delayed_clock(VDD, delays, ramp=200e-12)
     values = [float(word) for word in text[4:-1].split()]
     times, levels = np.array(values[::2]), np.array(values[1::2])
     assert np.all(np.diff(times) >= 0)
-    rises = times[1:][(levels[1:] > 0) & (levels[:-1] == 0)]
-    expected = fit.FIRST_EDGE + fit.PERIOD * np.arange(3) + [0.0, -100e-12, 250e-12] + 50e-12
-    assert rises == pytest.approx(expected, abs=1e-15)
+    up = np.flatnonzero((levels[1:] > 0) & (levels[:-1] == 0))
+    expected = fit.FIRST_EDGE + fit.PERIOD * np.arange(3) + delays
+    assert (times[up] + times[up + 1]) / 2 == pytest.approx(expected, abs=1e-15)
+    assert times[up + 1] - times[up] == pytest.approx([200e-12] * 3, abs=1e-15)
 
 
 # report
@@ -409,3 +411,24 @@ def test_read_filter_from_the_ac_file(tmp_path):
     (tmp_path / "bad.dat").write_text(lines[0] + "\n1 2 3\n4 5 6 7 8\n")
     with pytest.raises(SimulationError):
         fit.read_filter(tmp_path / "bad.dat")
+
+
+def test_ring_deck_for_the_loop_bench_carries_the_top_level_loads():
+    corner = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.2}
+    deck = fit.ring_deck(corner, [(4, 0.6), (3, 0.6)])
+    assert "xw_ring ring_out vss cparasitic c=5f" in deck
+    assert "xw_tap tap vss cparasitic c=15f" in deck
+    assert f"pwl(0 1.2 {fit.LATENCY_RELEASE} 1.2" in deck
+    assert deck.count("gyrex_ring code=") == 2
+    assert "alter vband2 dc = 1.2\nalter vband1 dc = 0.0\nalter vband0 dc = 0.0\nalter vset dc = 0.6" in deck
+
+
+@pytest.mark.parametrize("edge", [30e-12, 190e-12])
+def test_rise_time_of_the_last_edge(edge):
+    t = grid(6e-9, 5e-12, seed=7)
+    v = square(t, 4e-9, delay=1e-9, edge=edge / 0.6, duty=0.3)
+    assert fit.rise_time(t, v, VDD) == pytest.approx(edge, abs=1e-12)
+    with pytest.raises(FitError):
+        fit.rise_time(t, np.zeros_like(t), VDD)
+    with pytest.raises(FitError):
+        fit.rise_time(t, np.where(t < 1e-9, 0.5, 1.2), VDD)
