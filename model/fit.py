@@ -788,17 +788,18 @@ def fit_corner(corner, folder):
     rings = measure_rings(corner, folder)
 
     # fb rises as slowly as the divider drives it, since the pfd answers a slow edge later
-    # Its source is placed after the reference's by the delay of the reference's two inverters, read from a
-    # short run after the operating point.
+    # Its source is offset from the reference's so that the two cross mid-rail together at the pfd, by the
+    # difference of their paths read from a short run after the operating point.
     lock_v, ramp = rings["lock_v"], rings["fb_rise"] / 0.6
     bench = detector_bench(corner, clock(vdd), delayed_clock(vdd, (0.0,), ramp), False, lock_v)
-    probe = f"set wr_singlescale\nset wr_vecnames\ntran 10p {FIRST_EDGE + 1e-9:g} 0 100p\nwrdata reference.dat v(ref)\n"
+    probe = (f"set wr_singlescale\nset wr_vecnames\ntran 10p {FIRST_EDGE + 1e-9:g} 0 100p\n"
+             f"wrdata aligned.dat v(ref) v(fb)\n")
     nodes = operating_point(folder, "detector_op", "* Gyrex detector operating point\n" + bench, probe)
-    waves = read_columns(folder / "reference.dat", ["time", "v(ref)"])
-    edges = crossings(waves["time"], waves["v(ref)"], vdd / 2, "rise")
-    if edges.size != 1:
-        raise FitError(f"the reference rose {edges.size} times in its first nanosecond")
-    offset = float(edges[0] - FIRST_EDGE)
+    waves = read_columns(folder / "aligned.dat", ["time", "v(ref)", "v(fb)"])
+    references, delays = edge_delays(waves["time"], waves["v(ref)"], waves["v(fb)"], vdd / 2)
+    if references.size != 1:
+        raise FitError(f"the reference rose {references.size} times in its first nanosecond")
+    offset = -float(delays[0])
     phase, charge, kick = measure_detector(corner, folder, lock_v, ramp, offset, nodes)
     preset_v, preset_tau, preset_vctrl = measure_preset(corner, folder, nodes)
     points, up, down, window, vmid = measure_static(corner, folder, nodes)
