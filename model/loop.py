@@ -221,6 +221,10 @@ def main(argv=None):
     print(f"spur_dbc = {spur:.2f}")
     print(f"power_mw = {supply_power(time, waves['i(vsupply)'], vdd, SETTLED) * 1e3:.3f}")
     print(f"steps = {steps}")
+
+    # static offset, fitted last so that a trace which does not settle leaves the figures above printed
+    edges, errors = measure.edge_errors(time, waves["v(ref)"], waves["v(fb)"], vdd)
+    print(f"offset_ps = {measure.settled_offset_ps(edges, errors, cycles=40):.2f}")
     return 0
 
 

@@ -3,6 +3,7 @@
 from typing import NamedTuple
 
 import numpy as np
+from scipy.optimize import minimize_scalar
 
 
 class LockError(NamedTuple):
@@ -13,6 +14,11 @@ class LockError(NamedTuple):
 class EdgeTimes(NamedTuple):
     rise: float
     fall: float
+
+
+class EdgeErrors(NamedTuple):
+    times: np.ndarray
+    errors: np.ndarray
 
 
 def _number(value, name, positive=True):
@@ -102,6 +108,79 @@ def lock_error_ps(time, ref, fb, prescaled, ratio, vdd, cycles=10):
     if count != expected:
         return LockError(float(period * 1e12), count)
     return LockError(float(error * 1e12), count)
+
+
+def edge_errors(time, ref, fb, vdd):
+    """fb's rising edges less the nearest reference edge, at the reference edge's time."""
+    t, ref, fb = _trace(time, ref, fb)
+    level = _number(vdd, "vdd") / 2
+    references = crossings(t, ref, level)
+    feedback = crossings(t, fb, level)
+    if references.size < 2 or feedback.size == 0:
+        raise ValueError(f"{references.size} reference and {feedback.size} fb rising edges, 2 and 1 needed")
+    period = np.median(np.diff(references))
+
+    # An fb edge with no reference edge within half a period lies outside the reference's run.
+    nearest = references[np.abs(references[None, :] - feedback[:, None]).argmin(axis=1)]
+    errors = feedback - nearest
+    keep = np.abs(errors) <= period / 2
+    if not keep.any():
+        raise ValueError("no fb edge lies within half a period of a reference edge")
+    return EdgeErrors(nearest[keep], errors[keep])
+
+
+def _decay_fit(x, y, tau):
+    basis = np.column_stack((np.ones_like(x), np.exp(-x / tau)))
+    coefficients = np.linalg.lstsq(basis, y, rcond=None)[0]
+    return coefficients, float(np.sqrt(np.mean((basis @ coefficients - y) ** 2)))
+
+
+def settled_offset_ps(edge_times_s, errors_s, cycles=40, flat_ps=1.0):
+    """Asymptote of the edge error over the last cycles, fitted as a + b exp(-t / tau).
+
+    A trace that shows no decay is taken as settled when its RMS spread is within flat_ps.
+    """
+    t = np.asarray(edge_times_s, dtype=float)
+    e = np.asarray(errors_s, dtype=float)
+    cycles = _whole(cycles, "cycles")
+    flat = _number(flat_ps, "flat_ps") * 1e-12
+    if t.ndim != 1 or t.shape != e.shape:
+        raise ValueError(f"edge times {t.shape} and errors {e.shape} differ")
+    if cycles < 8 or t.size < cycles:
+        raise ValueError(f"{t.size} edge errors, at least {max(cycles, 8)} needed")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(e))):
+        raise ValueError("edge times or errors are not finite")
+    t, e = t[-cycles:], e[-cycles:]
+    steps = np.diff(t)
+    if np.any(steps <= 0) or np.ptp(steps) > 0.2 * np.median(steps):
+        raise ValueError("edge times are not one reference period apart")
+
+    # fit on a window scaled to 0..1, tau from a grid refined on its log
+    x = (t - t[0]) / (t[-1] - t[0])
+    shortest, longest = 0.01, 2.0
+    grid = np.geomspace(shortest, longest, 60)
+    best = grid[np.argmin([_decay_fit(x, e, tau)[1] for tau in grid])]
+    found = minimize_scalar(lambda log_tau: _decay_fit(x, e, np.exp(log_tau))[1],
+                            bounds=(np.log(max(best / 1.2, shortest)), np.log(min(best * 1.2, longest))),
+                            method="bounded")
+    tau = float(np.exp(found.x))
+    (asymptote, amplitude), residual = _decay_fit(x, e, tau)
+
+    # decay, if it explains the trace far better than a constant
+    spread = float(np.std(e))
+    if spread == 0:
+        return float(e[0] * 1e12)
+    improvement = (spread ** 2 - residual ** 2) / max(residual ** 2, 1e-60) * (cycles - 3) / 2
+    if improvement > 10:
+        if tau > 0.99 * longest:
+            raise ValueError("the edge error does not decay within the window")
+        if residual <= 0.25 * abs(amplitude) * (1 - np.exp(-1 / tau)):
+            return float(asymptote * 1e12)
+
+    if spread > flat:
+        raise ValueError(f"the edge error neither settles nor follows a decay (spread {spread * 1e12:.2f} ps, "
+                         f"residual {residual * 1e12:.2f} ps)")
+    return float(np.mean(e) * 1e12)
 
 
 def spur_dbc(time, vctrl, gain_hz_per_v, fref, fout, periods=None):

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from model.measure import crossings, duty_pct, edge_time, lock_error_ps, spur_dbc, worst
+from model.measure import (crossings, duty_pct, edge_errors, edge_time, lock_error_ps, settled_offset_ps,
+                           spur_dbc, worst)
 
 VDD = 1.2
 TREF = 20e-9
@@ -114,6 +115,96 @@ def test_lock_error_garbled_input_raises(t):
             lock_error_ps(*args, ratio=20, vdd=VDD)
     with pytest.raises(ValueError):
         lock_error_ps(t, ref, ref, prescaled, ratio=None, vdd=VDD)
+
+
+# edge errors and settled offset
+
+def test_edge_errors_sign_and_times(t):
+    offsets = np.linspace(-60e-12, 60e-12, 13)
+    ref = clock(t, TREF, TREF / 2, FIRST)
+    times, errors = edge_errors(t, ref, shifted(t, offsets), VDD)
+    assert times == pytest.approx(ref_edges()[:times.size], abs=1e-12)
+    assert errors == pytest.approx(offsets[:errors.size], abs=0.5e-12)
+    assert errors.size >= 12
+
+
+def test_edge_errors_skip_fb_edges_far_from_the_reference(t):
+    # fb runs two periods before the reference starts, as in the loop bench
+    ref = np.where(t > FIRST + 2 * TREF - 1e-9, clock(t, TREF, TREF / 2, FIRST), 0.0)
+    times, errors = edge_errors(t, ref, clock(t, TREF, TREF / 2, FIRST + 30e-12), VDD)
+    assert times[0] == pytest.approx(FIRST + 2 * TREF, abs=1e-12)
+    assert errors == pytest.approx(np.full(errors.size, 30e-12), abs=0.5e-12)
+
+
+def test_edge_errors_garbled_input_raises(t):
+    ref = clock(t, TREF, TREF / 2, FIRST)
+    for args in [(t, ref, np.zeros_like(t)), (t, np.zeros_like(t), ref), (t, ref, ref[:-1]),
+                 (t, np.where(t > 50e-9, np.nan, ref), ref), ([], [], [])]:
+        with pytest.raises(ValueError):
+            edge_errors(*args, VDD)
+
+
+def settling(asymptote, amplitude, tau=0.4e-6, ripple=0.2e-12, cycles=75):
+    """Edge errors decaying toward an asymptote, with an alternating ripple like time-step jitter."""
+    times = 0.1e-6 + TREF * np.arange(cycles)
+    errors = asymptote + amplitude * np.exp(-(times - times[0]) / tau) + ripple * (-1.0) ** np.arange(cycles)
+    return times, errors
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settled_offset_recovers_a_decay_in_either_sign(sign):
+    times, errors = settling(sign * -40e-12, sign * 80e-12)
+    # the window still moves, so its mean and its last value both miss
+    assert abs(np.mean(errors[-40:]) * 1e12 - sign * -40) > 5
+    assert abs(errors[-1] * 1e12 - sign * -40) > 1.5
+    assert settled_offset_ps(times, errors) == pytest.approx(sign * -40, abs=1)
+
+
+def test_settled_offset_decay_from_the_other_side():
+    times, errors = settling(-40e-12, -300e-12, tau=0.2e-6)
+    assert np.mean(errors[-40:]) * 1e12 < -42
+    assert settled_offset_ps(times, errors) == pytest.approx(-40, abs=1)
+    assert settled_offset_ps(times, errors, cycles=20) == pytest.approx(-40, abs=1)
+
+
+def test_settled_offset_of_a_settled_trace():
+    times, errors = settling(-25e-12, 0.0, ripple=0.3e-12)
+    assert settled_offset_ps(times, errors) == pytest.approx(-25, abs=0.3)
+    times, errors = settling(12e-12, 0.0, ripple=0.0)
+    assert settled_offset_ps(times, errors) == pytest.approx(12, abs=1e-6)
+    # a tail too small to fit against the ripple
+    times, errors = settling(-25e-12, 15e-12, tau=0.2e-6, ripple=0.3e-12)
+    assert settled_offset_ps(times, errors) == pytest.approx(-25, abs=0.5)
+
+
+@pytest.mark.parametrize("shape", ["ramp", "growth", "oscillation"])
+def test_settled_offset_refuses_a_trace_that_does_not_decay(shape):
+    times = 0.1e-6 + TREF * np.arange(75)
+    n = np.arange(75)
+    errors = {"ramp": -40e-12 + 0.5e-12 * n,
+              "growth": -40e-12 - 1e-12 * np.exp(n / 15),
+              "oscillation": -40e-12 + 10e-12 * np.sin(2 * np.pi * n / 8)}[shape]
+    with pytest.raises(ValueError):
+        settled_offset_ps(times, errors)
+    with pytest.raises(ValueError):
+        settled_offset_ps(times, -errors)
+
+
+def test_settled_offset_garbled_input_raises():
+    times, errors = settling(-40e-12, 30e-12)
+    gap = np.delete(np.arange(75), 60)
+    backwards = times.copy()
+    backwards[[70, 71]] = backwards[[71, 70]]
+    for args in [(times, np.where(np.arange(75) == 70, np.nan, errors)), (times[:-1], errors),
+                 (times[-30:], errors[-30:]), (times[gap], errors[gap]), (backwards, errors), ([], []),
+                 (None, errors)]:
+        with pytest.raises(ValueError):
+            settled_offset_ps(*args)
+    for cycles in [4, 2.5, None]:
+        with pytest.raises(ValueError):
+            settled_offset_ps(times, errors, cycles=cycles)
+    with pytest.raises(ValueError):
+        settled_offset_ps(times, errors, flat_ps=-1)
 
 
 # reference spur
