@@ -1,29 +1,43 @@
 Gyrex phase-frequency detector bench
 
 * the charge pump's switch drive as seen from the detector, same sizes as in the pump
-.subckt bench_nand2 out a b vdd vss
-xpa out a vdd vdd sg13_lv_pmos w=1u l=0.13u
-xpb out b vdd vdd sg13_lv_pmos w=1u l=0.13u
-xna out a mid vss sg13_lv_nmos w=1u l=0.13u
-xnb mid b vss vss sg13_lv_nmos w=1u l=0.13u
-.ends bench_nand2
+.subckt bench_nand2_up out a b vdd vss
+xpa out a vdd vdd sg13_lv_pmos w=0.35u l=0.13u
+xpb out b vdd vdd sg13_lv_pmos w=0.35u l=0.13u
+xna out a mid vss sg13_lv_nmos w=2u l=0.13u
+xnb mid b vss vss sg13_lv_nmos w=2u l=0.13u
+.ends bench_nand2_up
 
-.subckt bench_nor2 out a b vdd vss
-xpa mid a vdd vdd sg13_lv_pmos w=2u l=0.13u
-xpb out b mid vdd sg13_lv_pmos w=2u l=0.13u
+.subckt bench_nor2_up out a b vdd vss
+xpa mid a vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpb out b mid vdd sg13_lv_pmos w=1u l=0.13u
+xna out a vss vss sg13_lv_nmos w=1u l=0.13u
+xnb out b vss vss sg13_lv_nmos w=1u l=0.13u
+.ends bench_nor2_up
+
+.subckt bench_nor2_down out a b vdd vss
+xpa mid a vdd vdd sg13_lv_pmos w=4u l=0.13u
+xpb out b mid vdd sg13_lv_pmos w=4u l=0.13u
 xna out a vss vss sg13_lv_nmos w=0.5u l=0.13u
 xnb out b vss vss sg13_lv_nmos w=0.5u l=0.13u
-.ends bench_nor2
+.ends bench_nor2_down
+
+.subckt bench_nand2_down out a b vdd vss
+xpa out a vdd vdd sg13_lv_pmos w=2u l=0.13u
+xpb out b vdd vdd sg13_lv_pmos w=2u l=0.13u
+xna out a mid vss sg13_lv_nmos w=0.6u l=0.13u
+xnb mid b vss vss sg13_lv_nmos w=0.6u l=0.13u
+.ends bench_nand2_down
 
 .subckt pump_input_load vdd up upb dn dnb
-xupon up_on up vdd vdd 0 bench_nand2
-xupoff up_off upb 0 vdd 0 bench_nor2
-xdownon down_on dnb 0 vdd 0 bench_nor2
-xdownoff down_off dn vdd vdd 0 bench_nand2
-xpon 0 up_on 0 vdd sg13_lv_pmos w=8u l=0.13u
-xpoff 0 up_off 0 vdd sg13_lv_pmos w=8u l=0.13u
-xnon 0 down_on 0 0 sg13_lv_nmos w=4u l=0.13u
-xnoff 0 down_off 0 0 sg13_lv_nmos w=4u l=0.13u
+xupon up_on up vdd vdd 0 bench_nand2_up
+xupoff up_off upb 0 vdd 0 bench_nor2_up
+xdownon down_on dnb 0 vdd 0 bench_nor2_down
+xdownoff down_off dn vdd vdd 0 bench_nand2_down
+xpon 0 up_on 0 vdd sg13_lv_pmos w=4u l=0.13u
+xpoff 0 up_off 0 vdd sg13_lv_pmos w=4u l=0.13u
+xnon 0 down_on 0 0 sg13_lv_nmos w=2u l=0.13u
+xnoff 0 down_off 0 0 sg13_lv_nmos w=2u l=0.13u
 .ends pump_input_load
 
 * one detector driven through inverters and loaded as in the loop

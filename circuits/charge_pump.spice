@@ -12,17 +12,19 @@ xpsource psource ipump vdd vdd sg13_lv_pmos w=80u l=4u ng=8 $ near weak inversio
 xnsource nsource ntop vss vss sg13_lv_nmos w=40u l=4u ng=4 $ near weak inversion, saturated at 0.2 vdd
 
 * steering switches
-xpon psource up_on vctrl vdd sg13_lv_pmos w=8u l=0.13u $ about 20 mV drop at 0.8 vdd
-xpoff psource up_off dummy vdd sg13_lv_pmos w=8u l=0.13u
-xnon vctrl down_on nsource vss sg13_lv_nmos w=4u l=0.13u $ about 20 mV drop at 0.2 vdd
-xnoff dummy down_off nsource vss sg13_lv_nmos w=4u l=0.13u
+* Each pulse loses part of the switches' channel charge to the dummy side. At 8u and 4u the up side lost about
+* 0.7 fC a cycle more than the down side, enough alone to hold fb 20 ps late, so both are half that size.
+xpon psource up_on vctrl vdd sg13_lv_pmos w=4u l=0.13u
+xpoff psource up_off dummy vdd sg13_lv_pmos w=4u l=0.13u
+xnon vctrl down_on nsource vss sg13_lv_nmos w=2u l=0.13u
+xnoff dummy down_off nsource vss sg13_lv_nmos w=2u l=0.13u
 
 * quarter-scale replica of an up and down branch, both on
 * The matching amplifier trims the down sources until the replica's midpoint sits at vctrl, so the NMOS's low
 * output resistance (halo) cancels at every vctrl instead of skewing down against up.
 xprep prep ipump vdd vdd sg13_lv_pmos w=20u l=4u ng=2
-xponrep prep vss rmid vdd sg13_lv_pmos w=2u l=0.13u
-xnonrep rmid vdd nrep vss sg13_lv_nmos w=1u l=0.13u
+xponrep prep vss rmid vdd sg13_lv_pmos w=1u l=0.13u
+xnonrep rmid vdd nrep vss sg13_lv_nmos w=0.5u l=0.13u
 xnrep nrep ntop vss vss sg13_lv_nmos w=10u l=4u
 * dominant pole of the matching loop
 xcrep rmid vss cap_cmim w=36u l=36u $ 2 pF
@@ -39,13 +41,15 @@ xreplica vdd vss iamp vctrl dummy dummy replica_amplifier
 xcdummy dummy vss cap_cmim w=36.5u l=36.5u $ 2 pF
 
 * switch drive, gated off by preset
-* One gate each keeps the four switch edges one stage after the pfd's aligned outputs.
+* One gate each keeps the four switch edges one stage after the pfd's aligned outputs. The PMOS gates fall fast
+* and rise slowly, the NMOS gates the other way, so that each pair makes before it breaks. While both switches
+* of a pair were off, the source charged or drained its node, and that charge went to the side that opened next.
 xpresetn presetb preset vss vss sg13_lv_nmos w=1u l=0.13u
 xpresetp presetb preset vdd vdd sg13_lv_pmos w=2u l=0.13u
-xupon up_on up presetb vdd vss pump_nand2
-xupoff up_off upb preset vdd vss pump_nor2
-xdownon down_on dnb preset vdd vss pump_nor2
-xdownoff down_off dn presetb vdd vss pump_nand2
+xupon up_on up presetb vdd vss pump_nand2_up
+xupoff up_off upb preset vdd vss pump_nor2_up
+xdownon down_on dnb preset vdd vss pump_nor2_down
+xdownoff down_off dn presetb vdd vss pump_nand2_down
 
 * preset switch to vmid
 * Wide, since at ss, 1.14 V and -40 C both halves are barely on at mid-rail.
@@ -55,19 +59,35 @@ xtgp vctrl presetb vmid vdd sg13_lv_pmos w=16u l=0.13u
 .ends charge_pump
 
 
-.subckt pump_nand2 out a b vdd vss
-xpa out a vdd vdd sg13_lv_pmos w=1u l=0.13u
-xpb out b vdd vdd sg13_lv_pmos w=1u l=0.13u
-xna out a mid vss sg13_lv_nmos w=1u l=0.13u
-xnb mid b vss vss sg13_lv_nmos w=1u l=0.13u
-.ends pump_nand2
+* up switch drive, fast fall
+.subckt pump_nand2_up out a b vdd vss
+xpa out a vdd vdd sg13_lv_pmos w=0.35u l=0.13u $ slow rise, the up switch turns off late
+xpb out b vdd vdd sg13_lv_pmos w=0.35u l=0.13u
+xna out a mid vss sg13_lv_nmos w=2u l=0.13u
+xnb mid b vss vss sg13_lv_nmos w=2u l=0.13u
+.ends pump_nand2_up
 
-.subckt pump_nor2 out a b vdd vss
-xpa mid a vdd vdd sg13_lv_pmos w=2u l=0.13u
-xpb out b mid vdd sg13_lv_pmos w=2u l=0.13u
+.subckt pump_nor2_up out a b vdd vss
+xpa mid a vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpb out b mid vdd sg13_lv_pmos w=1u l=0.13u
+xna out a vss vss sg13_lv_nmos w=1u l=0.13u
+xnb out b vss vss sg13_lv_nmos w=1u l=0.13u
+.ends pump_nor2_up
+
+* down switch drive, fast rise
+.subckt pump_nor2_down out a b vdd vss
+xpa mid a vdd vdd sg13_lv_pmos w=4u l=0.13u
+xpb out b mid vdd sg13_lv_pmos w=4u l=0.13u
 xna out a vss vss sg13_lv_nmos w=0.5u l=0.13u
 xnb out b vss vss sg13_lv_nmos w=0.5u l=0.13u
-.ends pump_nor2
+.ends pump_nor2_down
+
+.subckt pump_nand2_down out a b vdd vss
+xpa out a vdd vdd sg13_lv_pmos w=2u l=0.13u
+xpb out b vdd vdd sg13_lv_pmos w=2u l=0.13u
+xna out a mid vss sg13_lv_nmos w=0.6u l=0.13u $ slow fall, the dummy-side switch turns off late
+xnb mid b vss vss sg13_lv_nmos w=0.6u l=0.13u
+.ends pump_nand2_down
 
 
 * Level-shifted weak-inversion input stage
