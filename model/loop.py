@@ -181,6 +181,9 @@ def main(argv=None):
 
     edges, errors = measure.edge_errors(time, waves["v(ref)"], waves["v(fb)"], vdd)
     print(f"model_error_pct = {model_error(fit, code, edges, errors):.2f}")
+
+    # static offset, fitted last so that a trace which does not settle leaves the figures above printed
+    print(f"offset_ps = {measure.settled_offset_ps(edges, errors, cycles=40):.2f}")
     return 0
 
 
