@@ -47,6 +47,7 @@ DELAYS = (-400e-12, -200e-12, -100e-12, -50e-12, -20e-12, -10e-12, 0.0, 10e-12, 
           200e-12, 400e-12)
 FIRST_EDGE = 2e-9
 LEAD = 5e-9
+DELAY_REPEATS = 3
 DETECTOR_CELLS = ("bias", "pfd", "charge_pump", "loop_filter", "window_comparator")
 DETECTOR_PORTS = ("vdd", "vss", "enable", "ref", "fb", "preset", "vctrl", "vcap", "pump_vctrl", "window_vcap",
                   "iring", "outer_high", "inner_high", "inner_low", "outer_low")
@@ -501,10 +502,13 @@ def delayed_clock(vdd, delays, ramp=50e-12):
 def measure_detector(corner, folder, lock_v, ramp, offset, nodes):
     """Net charge into the filter over a reference cycle against the fb delay, after one aligned cycle.
 
-    The fb source's edges come offset after the reference source's, to line the two up at the pfd.
+    The fb source's edges come offset after the reference source's, to line the two up at the pfd. Each delay
+    is held for DELAY_REPEATS cycles and only the last is kept, because the pump's source nodes and amplifiers
+    carry part of a cycle's charge into the next, which put up to 0.5 fC of the previous delay's history on
+    each point when every cycle took a new delay.
     """
     vdd = corner["vdd"]
-    delays = (0.0,) + DELAYS
+    delays = (0.0,) + tuple(delay for delay in DELAYS for _ in range(DELAY_REPEATS))
     bench = detector_bench(corner, clock(vdd), delayed_clock(vdd, [offset + delay for delay in delays], ramp),
                            False, lock_v)
     stop = FIRST_EDGE + len(delays) * PERIOD
@@ -523,11 +527,12 @@ wrdata detector.dat {vectors}
     references, phase = edge_delays(time, waves["v(ref)"], waves["v(fb)"], vdd / 2)
     if references.size != len(delays):
         raise FitError(f"{references.size} reference edges, {len(delays)} expected")
-    starts = references[1:] - LEAD
+    kept = np.arange(DELAY_REPEATS, len(delays), DELAY_REPEATS)
+    starts = references[kept] - LEAD
     charge = cycle_charges(time, waves["i(vpump_meter)"] + waves["i(vwindow_meter)"], starts)
     kick = cycle_charges(time, waves["i(vwindow_meter)"], starts)
-    order = np.argsort(phase[1:])
-    return phase[1:][order], charge[order], float(np.mean(kick))
+    order = np.argsort(phase[kept])
+    return phase[kept][order], charge[order], float(np.mean(kick))
 
 
 def measure_preset(corner, folder, nodes):
