@@ -55,7 +55,9 @@ Faults in the plan
        and the hot ramp leaves the outer window.
      - breaks the drift rows
      - iring is a PTAT plus CTAT sum set for a ring drift within 500 ppm/K; adjacent bands at most 15% apart.
-     - osc bench (drift_ppm_per_k); the drift rows themselves: not built yet (model).
+     - osc bench (drift_ppm_per_k at every corner); model bench (drift_slips and drift_margin_mv from the
+       10 C/ms ramps of the time-step model on the ring's fitted temperature table); the logic bench's
+       drift_ramp case for reband_needed.
    * - 7
      - At 1.14 V a strong-inversion replica pair covers vctrl above 0.7 V (NMOS) or below 0.47 V (PMOS), and
        leaves vmid at 0.57 V uncovered.
@@ -68,13 +70,14 @@ Faults in the plan
      - breaks lock on wake-up
      - band_valid bit, and a 36-cycle check count on enable, with a full search when invalid or off by more
        than 2.
-     - not built yet (logic).
+     - logic bench, cases wake_ratio, wake_hot and wake_mid_search (model/logic_cases.py).
    * - 9
      - The lock detector sampled the fb count on the edge that lock aligns fb to, so a locked loop raised
        lock_lost.
      - breaks lock indication
      - The Gray-coded count is sampled on the falling reference edge.
-     - not built yet (logic).
+     - logic bench, case fb_offset (fb up to 0.5 ns either way, no lock_lost once locked); the planted fault
+       sync_rising_edge moves the sampling to the rising edge and must fail it.
    * - 10
      - A NAND mux on the ring's slow edges moves each edge by about 11 ps, 2.2% of the 3% duty budget, and
        the duty row left it out.
@@ -107,14 +110,17 @@ Cases from the second review
      - The pump steers both currents into its dummy branch while preset is high, and the ladder runs at about
        100 uA so the tap's resistance is a few kOhm. The model's preset voltage is to be fitted from a bench
        with the real ladder and pump.
-     - pump bench (preset_err_mv). The model part: not built yet.
+     - pump bench (preset_err_mv); the model's preset voltage and settling come from the fit's preset run
+       with the real ladder and pump and up pulses arriving (model/fit.py, preset deck).
    * - 13
      - An agreement figure divided by the step passes a model with twice the real loop gain, because most of
        the 1.5 us window is settled.
      - a binding row passes on a wrong model
      - model_error_pct divides the RMS difference by the RMS of the transistors' own phase error over the same
        window.
-     - not built yet (model).
+     - tests/test_metrics.py, test_a_model_with_a_wrong_loop_gain_fails_the_limit, and tests/test_loop.py,
+       test_model_error_scores_its_own_trace_zero_and_a_doubled_gain_loop_high; loop bench
+       (model_error_pct).
    * - 14
      - Noise at pbias and nbias barely projects onto the limit cycle's velocity, yet it moves the frequency
        directly; four mirror devices add about 9 ps.
