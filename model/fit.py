@@ -47,7 +47,8 @@ DELAYS = (-400e-12, -200e-12, -100e-12, -50e-12, -20e-12, -10e-12, 0.0, 10e-12, 
           200e-12, 400e-12)
 FIRST_EDGE = 2e-9
 LEAD = 5e-9
-DELAY_REPEATS = 3
+DELAY_REPEATS = 2
+DETECTOR_STEP = 100e-12
 DETECTOR_CELLS = ("bias", "pfd", "charge_pump", "loop_filter", "window_comparator")
 DETECTOR_PORTS = ("vdd", "vss", "enable", "ref", "fb", "preset", "vctrl", "vcap", "pump_vctrl", "window_vcap",
                   "iring", "outer_high", "inner_high", "inner_low", "outer_low")
@@ -503,9 +504,10 @@ def measure_detector(corner, folder, lock_v, ramp, offset, nodes):
     """Net charge into the filter over a reference cycle against the fb delay, after one aligned cycle.
 
     The fb source's edges come offset after the reference source's, to line the two up at the pfd. Each delay
-    is held for DELAY_REPEATS cycles and only the last is kept, because the pump's source nodes and amplifiers
-    carry part of a cycle's charge into the next, which put up to 0.5 fC of the previous delay's history on
-    each point when every cycle took a new delay.
+    is held for DELAY_REPEATS cycles and only the last is kept, so that the pump's source nodes and amplifiers
+    carry no other delay's charge into it. The net charge is the difference of two pulses of about 5 fC, so the
+    run takes reltol 1e-4 and steps of at most 100 ps: with the defaults and 1 ns steps the points scattered by
+    up to 0.5 fC and the slope near zero came out anywhere from negative to three times the pump current.
     """
     vdd = corner["vdd"]
     delays = (0.0,) + tuple(delay for delay in DELAYS for _ in range(DELAY_REPEATS))
@@ -517,7 +519,8 @@ def measure_detector(corner, folder, lock_v, ramp, offset, nodes):
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p {stop:.6g} 0 {QUIET_STEP:g}
+option reltol=1e-4
+tran 5p {stop:.6g} 0 {DETECTOR_STEP:g}
 wrdata detector.dat {vectors}
 .endc
 .end
