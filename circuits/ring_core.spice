@@ -7,22 +7,22 @@ xenable_n enable_n enable vss vss sg13_lv_nmos w=0.5u l=0.13u
 xenable_p enable_n enable vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * stage 1, out to a
-xs1_ps s1p pbias vdd vdd sg13_lv_pmos w=28u l=0.26u ng=10 $ 2x min L for flicker, 7x the pbias diode, evens rise and fall
+xs1_ps s1p pbias vdd vdd sg13_lv_pmos w=25u l=0.26u ng=10 $ 2x min L for flicker; 6.25x the pbias diode keeps code 7 under 900 MHz at fast, so N = 16 calibrates
 xs1_p a out s1p vdd sg13_lv_pmos w=18u l=0.13u ng=9 $ min L, at 2x min L the unstarved ring tops out near 1.8 GHz
 xs1_n a out s1n vss sg13_lv_nmos w=9u l=0.13u ng=5 $ min L, at 2x min L the unstarved ring tops out near 1.8 GHz
-xs1_ns s1n nbias vss vss sg13_lv_nmos w=12u l=0.26u ng=4 $ 2x min L for flicker, 6x the nbias diode
+xs1_ns s1n nbias vss vss sg13_lv_nmos w=10.8u l=0.26u ng=4 $ 2x min L for flicker, 5.4x the nbias diode, in step with xs1_ps
 
 * stage 2, a to b
-xs2_ps s2p pbias vdd vdd sg13_lv_pmos w=28u l=0.26u ng=10
+xs2_ps s2p pbias vdd vdd sg13_lv_pmos w=25u l=0.26u ng=10
 xs2_p b a s2p vdd sg13_lv_pmos w=18u l=0.13u ng=9
 xs2_n b a s2n vss sg13_lv_nmos w=9u l=0.13u ng=5
-xs2_ns s2n nbias vss vss sg13_lv_nmos w=12u l=0.26u ng=4
+xs2_ns s2n nbias vss vss sg13_lv_nmos w=10.8u l=0.26u ng=4
 
 * stage 3, b to out
-xs3_ps s3p pbias vdd vdd sg13_lv_pmos w=28u l=0.26u ng=10
+xs3_ps s3p pbias vdd vdd sg13_lv_pmos w=25u l=0.26u ng=10
 xs3_p out b s3p vdd sg13_lv_pmos w=18u l=0.13u ng=9
 xs3_n out b s3n vss sg13_lv_nmos w=9u l=0.13u ng=5
-xs3_ns s3n nbias vss vss sg13_lv_nmos w=12u l=0.26u ng=4
+xs3_ns s3n nbias vss vss sg13_lv_nmos w=10.8u l=0.26u ng=4
 
 * band bank on out
 xfixed_out out vss cap_cmim w=2.6u l=2.6u $ 10 fF fixed, so the band ratio follows the cmim corner more closely
