@@ -8,7 +8,7 @@ CONFIG := signoff/gyrex.toml
 CORNER ?= typical
 BENCHES := osc buffer loop bias pfd pump ring prescaler divider comparator
 
-.PHONY: all loop test unit signoff pending venv plots dev-swap $(addprefix bench-,$(BENCHES))
+.PHONY: all loop test unit signoff pending venv plots dev-swap crossings $(addprefix bench-,$(BENCHES))
 
 all: loop
 
@@ -47,3 +47,22 @@ plots: venv
 # development only: the loop with behavioural blocks, TRANSISTORS=pfd,charge_pump swaps those in
 dev-swap: venv
 	$(VENV)/bin/python dev/swap.py --transistors "$(TRANSISTORS)"
+
+# every bench once at the crossings of the specification's ranges, outside CI, three runs at a time
+# A run that misses a row still leaves its log, so the sweep goes on and the summary fails at the end.
+CROSSINGS_CONFIG := sweeps/crossings.toml
+CROSSINGS := slow_cold fast_hot slow_best_passives fast_worst_passives
+CROSSINGS_BENCHES := bias pfd pump ring prescaler divider comparator osc buffer loop
+CROSSINGS_RUNS := $(foreach bench,$(CROSSINGS_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench).$(corner).log))
+
+crossings: venv
+	$(MAKE) -j3 $(CROSSINGS_RUNS)
+	@grep -H "^exit" $(CROSSINGS_RUNS)
+	@! grep -l "^exit [^0]" $(CROSSINGS_RUNS)
+
+build/crossings/%.log: $(CROSSINGS_CONFIG) $(wildcard circuits/*.spice benches/*.sp model/*.py)
+	@mkdir -p build/crossings
+	@start=$$(date +%s); \
+	signoff sim $(CROSSINGS_CONFIG) $(basename $*) --corner $(patsubst .%,%,$(suffix $*)) -j 1 \
+		--out build/crossings/$* > $@.part 2>&1; \
+	status=$$?; echo "exit $$status after $$(( $$(date +%s) - start )) s" >> $@.part; mv $@.part $@
