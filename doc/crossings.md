@@ -151,3 +151,10 @@ share counts.
 The comparator's threshold row was run without mismatch, although its budget holds it with mismatch. The spur and
 power rows are judged at the slow and typical corners alone, so they are printed here and not held. No block is
 drawn yet, so nothing here is extracted.
+
+## Since the sweep
+
+Three blocks changed after this sweep, and the sweep has not been rerun on them. The charge pump's steering switches
+were halved and their drive made make-before-break, the divider drives fb through a buffer, and the ring's starving
+devices were made 10% narrower so that the slowest band calibrates N = 16 at fast. The loop, pump, pfd, divider,
+osc, ring and buffer figures above therefore describe the earlier design, and every miss listed here stays open.
