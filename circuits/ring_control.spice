@@ -32,8 +32,8 @@ xtune_reference vdd reference reference_source vss sg13_lv_nmos w=32u l=0.5u ng=
 xdegenerate tune_source reference_source vss rppd w=1u l=23u b=0 $ sets g
 xtune_sink tune_source tail_bias vss vss sg13_lv_nmos w=8u l=1u ng=4
 xreference_sink reference_source tail_bias vss vss sg13_lv_nmos w=8u l=1u ng=4
-xtune_diode ptune ptune vdd vdd sg13_lv_pmos w=32u l=0.26u ng=8 $ low Vsg, headroom for xtune
-xtune_mirror nbias ptune vdd vdd sg13_lv_pmos w=32u l=0.26u ng=8
+xtune_diode ptune ptune vdd vdd sg13_lv_pmos w=64u l=0.26u ng=16 $ low Vsg, headroom for xtune up to 0.8 vdd at slow
+xtune_mirror nbias ptune vdd vdd sg13_lv_pmos w=64u l=0.26u ng=16
 
 * sum into the nbias diode, mirror to pbias
 xnbias_diode nbias nbias vss vss sg13_lv_nmos w=2u l=0.26u $ L of the starving devices

@@ -48,6 +48,10 @@ DELAYS = (-400e-12, -200e-12, -100e-12, -50e-12, -20e-12, -10e-12, 0.0, 10e-12, 
 FIRST_EDGE = 2e-9
 LEAD = 5e-9
 DELAY_REPEATS = 2
+
+# The ring chain's DC temperature sweeps from 125 C toward -40 C at ss ran out of the default 50 iterations a
+# point at the bias's start-up, and a raised limit carries them through.
+OPTIONS = "\n.options method=trap itl1=500 itl2=500\n"
 DETECTOR_STEP = 100e-12
 DETECTOR_CELLS = ("bias", "pfd", "charge_pump", "loop_filter", "window_comparator")
 DETECTOR_PORTS = ("vdd", "vss", "enable", "ref", "fb", "preset", "vctrl", "vcap", "pump_vctrl", "window_vcap",
@@ -178,7 +182,7 @@ xfilter vctrl 0 vcap loop_filter
         text += pin_source(name, bit * vdd)
     if detector:
         text += pin_source("ref", 0)
-    return text + "\n.options method=trap\n"
+    return text + OPTIONS
 
 
 def ring_deck(corner, points):
@@ -483,7 +487,7 @@ xfeedback bench_vdd 0 feedback_source fb bench_pin
 """
     text += pin_source("enable", vdd)
     text += pin_source("preset", vdd if preset else 0)
-    return text + "\n.options method=trap\n"
+    return text + OPTIONS
 
 
 def clock(vdd, delay=0.0):
