@@ -3,7 +3,6 @@
 from typing import NamedTuple
 
 import numpy as np
-from scipy.optimize import minimize_scalar
 
 
 class LockError(NamedTuple):
@@ -135,6 +134,22 @@ def _decay_fit(x, y, tau):
     return coefficients, float(np.sqrt(np.mean((basis @ coefficients - y) ** 2)))
 
 
+def _golden_minimum(function, low, high, iterations=50):
+    ratio = (np.sqrt(5) - 1) / 2
+    a, b = low + (1 - ratio) * (high - low), low + ratio * (high - low)
+    fa, fb = function(a), function(b)
+    for _ in range(iterations):
+        if fa < fb:
+            high, b, fb = b, a, fa
+            a = low + (1 - ratio) * (high - low)
+            fa = function(a)
+        else:
+            low, a, fa = a, b, fb
+            b = low + ratio * (high - low)
+            fb = function(b)
+    return (low + high) / 2
+
+
 def settled_offset_ps(edge_times_s, errors_s, cycles=40, flat_ps=1.0):
     """Asymptote of the edge error over the last cycles, fitted as a + b exp(-t / tau).
 
@@ -156,14 +171,13 @@ def settled_offset_ps(edge_times_s, errors_s, cycles=40, flat_ps=1.0):
         raise ValueError("edge times are not one reference period apart")
 
     # fit on a window scaled to 0..1, tau from a grid refined on its log
+    # The loop bench runs under the system Python, so this stays with numpy alone.
     x = (t - t[0]) / (t[-1] - t[0])
     shortest, longest = 0.01, 2.0
     grid = np.geomspace(shortest, longest, 60)
     best = grid[np.argmin([_decay_fit(x, e, tau)[1] for tau in grid])]
-    found = minimize_scalar(lambda log_tau: _decay_fit(x, e, np.exp(log_tau))[1],
-                            bounds=(np.log(max(best / 1.2, shortest)), np.log(min(best * 1.2, longest))),
-                            method="bounded")
-    tau = float(np.exp(found.x))
+    tau = float(np.exp(_golden_minimum(lambda log_tau: _decay_fit(x, e, np.exp(log_tau))[1],
+                                       np.log(max(best / 1.2, shortest)), np.log(min(best * 1.2, longest)))))
     (asymptote, amplitude), residual = _decay_fit(x, e, tau)
 
     # decay, if it explains the trace far better than a constant
