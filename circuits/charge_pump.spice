@@ -14,9 +14,9 @@ xnsource nsource ntop vss vss sg13_lv_nmos w=40u l=4u ng=4 $ near weak inversion
 * steering switches
 * Each pulse loses part of the switches' channel charge to the dummy side. At 8u and 4u the up side lost about
 * 0.7 fC a cycle more than the down side, enough alone to hold fb 20 ps late, so both are half that size.
-xpon psource up_on vctrl vdd sg13_lv_pmos w=4u l=0.13u
+xpon psource up_on vctrl vdd sg13_lv_pmos w=4u l=0.13u $ about 20 mV drop at 0.8 vdd, 80 mV at mid-rail
 xpoff psource up_off dummy vdd sg13_lv_pmos w=4u l=0.13u
-xnon vctrl down_on nsource vss sg13_lv_nmos w=2u l=0.13u
+xnon vctrl down_on nsource vss sg13_lv_nmos w=2u l=0.13u $ about 15 mV drop at 0.2 vdd, 80 mV at mid-rail
 xnoff dummy down_off nsource vss sg13_lv_nmos w=2u l=0.13u
 
 * quarter-scale replica of an up and down branch, both on
