@@ -100,3 +100,71 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
   taken from the pending list, which the divider's delay makes known in time.
 - At 200 times the specified ramp rate the end-of-period vctrl trails the lock voltage by about 2 mV, from the pump
   current through R. The model's ramp tests run at 5e5 C/s and allow 1 mV.
+
+## Static phase offset
+
+- The closed loop settled with fb about 29 ps early at typical and 40 ps at slow. Two circuit faults of opposite
+  sign made it, found with the offset bench (benches/offset.sp), which splits the net charge of a reference cycle
+  into up, down, switch and kickback parts with zero-volt ammeters.
+- The divider's output NOR drove fb directly, with a 131 ps edge against 32 ps on the reference, and the PFD
+  answered the slow edge about 50 ps late, so the loop locked with fb early. The divider now drives fb through an
+  inverter pair sized like the reference driver.
+- The pump's NAND and NOR switch drives crossed at 0.75 V and 0.44 V, so both switches of a pair were off for a
+  moment, the source charged its own node and that charge went to the wrong side. With the 8u and 4u switches'
+  channel charge the up side lost about 0.7 fC a cycle more than the down side. The switches are halved and the
+  four drive gates are sized so that each pair makes before it breaks. The offset bench now reads -2.0, -1.8 and
+  -4.2 ps at typical, slow and fast, and the typical loop run -2.95 ps.
+- The offset bench first came out of its operating point with up held at slow, which put 115 fC on vctrl. Preset
+  now holds until 2 ns after the first edges, and cycles 4 and 5 are measured.
+- New buffer devices in the divider clashed with existing instance names, and ngspice refused the netlist. They
+  are named xp_out1 and so on.
+- The PFD's gain of 1.2 to 1.3 near zero comes from the reset NOR. The source of its lower PMOS sits on the stack
+  midpoint, which goes to vdd once up has fired, so the fb-to-dn delay moves by 11 ps over 40 ps of skew. Buffered
+  NOR inputs bring the slope to 1.0 to 1.15, but add two gates to a reset loop that is already long at slow, so the
+  model takes the measured slope instead.
+
+## Loop model fits
+
+- The old ring-gain run left out the top level's wire loads and read the ring 1.4% fast against the closed loop.
+  Every ring deck of the fit is now cut from the top level's instances and loads, and the fit's ring reaches 1 GHz
+  at 0.622 V at typical, where the loop settles.
+- Short ring runs read fast because the ring's bias settles with a time constant near 1 ns after the hold is
+  released. The fit measures one period after 2 ns and scales the table by a long run at the lock point.
+- At ss and -40 C no operating point was found for the ring chain by gmin stepping, source stepping or the
+  transient start. Each temperature run now starts from a DC temperature sweep from the corner's temperature. With
+  the harder-starved ring that sweep failed at -30 C on the bias's start-up, in 33 C and then in 10 C steps, until
+  the DC iteration limits were raised to 500.
+- With sharp bench-inverter edges on fb the detector fit read a static offset of +19, +55 and +15 ps, because the
+  PFD answers the divider's slower edge later. The fit's fb now comes from a source shaped like the divider's edge.
+- The detector fit changed the delay every cycle and ran with the default tolerances and 1 ns steps. Its points
+  scattered by up to 0.5 fC, and the slope near zero came out anywhere from negative to three times the pump
+  current, which made the sampled loop fail at slow. Each delay is now held for two cycles and the last is kept,
+  at reltol 1e-4 and steps of at most 100 ps, and the table is smooth.
+- KLU reported "out of memory" with the kit's compiled models and is not used.
+
+## Control logic
+
+- The cocotb bench first could not replay fb edges that fall before the current reference edge with a negative
+  fb offset. The time-step model now reports each edge in the period where the logic sees it, and the bench adds
+  its cycle-to-cycle offset as a delay on top of a fixed model offset.
+- The bench nudged fb edges that land exactly on a clock edge by 1 ps using absolute time, which went wrong once a
+  case started its clock at an unaligned time. It now works relative to the current clock edge.
+- In the ratio change case the old lock, still high just after the write, was taken as the new one. Lock is now
+  timed from the first rise of locked after it was seen low.
+- Yosys's own SystemVerilog reader refused a function with a return in the sequencer, so it is written inline.
+- lock_vctrl extrapolated the ring table far outside the window (0.06 V). It now searches the outer window only.
+
+## Band plan and loop bandwidth over the corners
+
+- At fast the slowest band ran at 954 MHz at mid vctrl, so the band search for N = 16 counted 38 and calibration
+  failed. The ring's starving devices are now 10% narrower (xs*_ps 25u, xs*_ns 10.8u), which puts code 7 at
+  861 MHz at mid vctrl at fast while code 0 still runs at 1179 MHz at slow.
+- The least loop bandwidth at slow was 1.08 MHz against 1.2, at N = 20 with vctrl at the top of the outer window,
+  where the ring's gain falls to about half its mid value. Records of the attempts at slow (model bench):
+  1. the design as it stood: 1.079 MHz;
+  2. the tuning pair's sinks 25% wider with a 20% shorter degeneration resistor, for a wider linear range:
+     1.086 MHz, so the pair's own range is not what limits;
+  3. the ring starved 10% harder (the band-plan fix above): 1.137 MHz;
+  4. with 3, the tuning PMOS diode and mirror doubled for headroom at the top of the window: 1.189 MHz;
+  5. with 4, the filter resistor 5% longer (14.7 kOhm), since the greatest bandwidth at fast had fallen to
+     4.5 MHz and left room to scale the loop up.
