@@ -840,12 +840,14 @@ def fit_corner(corner, folder):
         "lock_code": rings["code"],
         "lock_v": lock_v,
     }
-    return LoopFit(corner=corner["corner"], vdd=vdd, temp_c=float(corner["temp"]), ring_temps_c=rings["temps"],
-                   ring_vctrl_v=rings["vctrl"], ring_hz=rings["hz"], phase_s=phase.tolist(),
-                   charge_c=charge.tolist(), icp_vctrl_v=points.tolist(), icp_up_a=up.tolist(),
-                   icp_down_a=down.tolist(), resistor_ohm=resistor, c1_f=c1, c2_f=c2,
-                   divider_delay_s=rings["divider_delay"], preset_v=preset_v, preset_tau_s=preset_tau,
-                   window_v=window, source=source)
+    fit = LoopFit(corner=corner["corner"], vdd=vdd, temp_c=float(corner["temp"]), ring_temps_c=rings["temps"],
+                  ring_vctrl_v=rings["vctrl"], ring_hz=rings["hz"], phase_s=phase.tolist(),
+                  charge_c=charge.tolist(), icp_vctrl_v=points.tolist(), icp_up_a=up.tolist(),
+                  icp_down_a=down.tolist(), resistor_ohm=resistor, c1_f=c1, c2_f=c2,
+                  divider_delay_s=rings["divider_delay"], preset_v=preset_v, preset_tau_s=preset_tau,
+                  window_v=window, source=source)
+    fit.save(folder / "fit.json")
+    return fit
 
 
 def cpu_seconds():

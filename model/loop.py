@@ -105,11 +105,11 @@ def run_loop(corner, code, latency):
     return read_columns(Path(corner["folder"]) / "loop.dat", names), int(steps[0]["count"])
 
 
-def model_trajectory(fit, code, cycles):
+def model_trajectory(fit, code, cycles, first_error=PHASE_ERROR):
     """Edge errors of the time-step model started as the transistor run is, times from the first reference edge.
 
     The divider is released one reference edge ahead with vctrl on the preset voltage, and that period is cut so
-    that the first reference edge comes PHASE_ERROR ahead of fb's first edge. Preset holds the pump through the
+    that the first reference edge comes first_error ahead of fb's first edge. Preset holds the pump through the
     first edge pair, as it does in the transistor run, where it is released 2 ns after that edge.
     """
     loop = TimeStepLoop(fit, ratio=RATIO, band=code)
@@ -117,7 +117,7 @@ def model_trajectory(fit, code, cycles):
     for _ in range(PRESET_SETTLE_PERIODS):
         loop.step()
     loop.divider_reset = False
-    loop.period_s = RATIO / fit.ring_frequency(code, loop.vctrl) + fit.divider_delay_s - PHASE_ERROR
+    loop.period_s = RATIO / fit.ring_frequency(code, loop.vctrl) + fit.divider_delay_s - first_error
     loop.step()
     loop.period_s = 1 / fit.reference_hz
     origin = loop.time_s
@@ -131,12 +131,17 @@ def model_trajectory(fit, code, cycles):
 
 
 def model_error(fit, code, edges, errors):
-    """model_error_pct over the transistor run from the release of preset to its end."""
+    """model_error_pct over the transistor run from the release of preset to its end.
+
+    The model starts from the transistor run's own first edge error. The bench aims at PHASE_ERROR, but the
+    divider's first count after reset depends on the prescaler's phase at the release, which moves the first fb
+    edge by up to a prescaler period.
+    """
     times = edges - edges[0]
-    if abs(errors[0] - PHASE_ERROR) > 0.2e-9:
-        raise SimulationError(f"the first edge pair is {errors[0] * 1e12:.0f} ps apart, not the planned "
-                              f"{PHASE_ERROR * 1e12:.0f} ps")
-    model_times, model_errors = model_trajectory(fit, code, len(times) + 2)
+    if not 0 < errors[0] < 0.25 / fit.reference_hz:
+        raise SimulationError(f"the first edge pair is {errors[0] * 1e12:.0f} ps apart, not a late fb within a "
+                              "quarter period")
+    model_times, model_errors = model_trajectory(fit, code, len(times) + 2, errors[0])
     return metrics.model_error_pct(model_times, model_errors, times, errors, times[1], times[-1])
 
 
