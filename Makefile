@@ -43,8 +43,12 @@ logic-synth:
 	    echo "$$module: synthesised, no latch"; \
 	done
 
+# every configuration in signoff/, whole
 signoff: venv
-	signoff run $(CONFIG)
+	@for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue;; esac; \
+	    signoff run $$config || exit 1; \
+	done
 
 pending:
 	@echo "Open items (signoff/pending):"
