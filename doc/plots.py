@@ -16,12 +16,14 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import measure  # noqa: E402
+from model import loop, measure  # noqa: E402
+from model.parameters import LoopFit  # noqa: E402
 from model.spice import read_columns  # noqa: E402
 
+# runs of `make bench-osc` and `make loop` unless a signoff run's spec folder is given
 RUNS = ROOT / "build" / "signoff"
 OSC_LOG = RUNS / "gyrex.sim.osc" / "spec" / "osc" / "typical" / "run.log"
-LOOP_DATA = RUNS / "gyrex.sim.loop" / "spec" / "loop" / "typical" / "loop.dat"
+LOOP_FOLDER = RUNS / "gyrex.sim.loop" / "spec" / "loop" / "typical"
 
 
 def tuning_curves():
@@ -48,18 +50,23 @@ def tuning_curves():
 
 
 def lock_transient():
-    waves = read_columns(LOOP_DATA, ["time", "v(vctrl)", "v(ref)", "v(fb)"])
+    waves = read_columns(LOOP_FOLDER / "loop.dat", ["time", "v(vctrl)", "v(ref)", "v(fb)"])
     time = waves["time"]
-    references = measure.crossings(time, waves["v(ref)"], 0.6)
-    feedback = measure.crossings(time, waves["v(fb)"], 0.6)
-    running = references[references > feedback[0] - 5e-9]
-    errors = [feedback[np.argmin(abs(feedback - edge))] - edge for edge in running]
+    edges, errors = measure.edge_errors(time, waves["v(ref)"], waves["v(fb)"], 1.2)
 
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.5, 4.6), dpi=100, sharex=True)
     upper.plot(time * 1e6, waves["v(vctrl)"], lw=0.8)
     upper.set_ylabel("vctrl (V)")
     upper.set_title("Lock from preset, N = 20, typical, schematic (loop bench)")
-    lower.plot(running * 1e6, np.array(errors) * 1e12, ".-", ms=3, lw=0.8)
+    lower.plot(edges * 1e6, errors * 1e12, ".-", ms=3, lw=0.8, label="transistors")
+    fit_file = LOOP_FOLDER / "fit" / "fit.json"
+    if fit_file.exists():
+        fit = LoopFit.load(fit_file)
+        code = int(re.search(r"band_code = (\d)", (LOOP_FOLDER / "command.log").read_text()).group(1))
+        model_times, model_errors = loop.model_trajectory(fit, code, len(errors), errors[0])
+        lower.plot((model_times + edges[0]) * 1e6, np.array(model_errors, dtype=float) * 1e12, lw=0.8,
+                   label="time-step model")
+        lower.legend(fontsize=7)
     lower.set_ylabel("fb - ref edge (ps)")
     lower.set_xlabel("time (us)")
     for axes in (upper, lower):
@@ -69,5 +76,9 @@ def lock_transient():
 
 
 if __name__ == "__main__":
+    if len(sys.argv) > 1:
+        spec = Path(sys.argv[1]).resolve()
+        OSC_LOG = spec / "osc" / "typical" / "run.log"
+        LOOP_FOLDER = spec / "loop" / "typical"
     tuning_curves()
     lock_transient()
