@@ -168,3 +168,18 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
   4. with 3, the tuning PMOS diode and mirror doubled for headroom at the top of the window: 1.189 MHz;
   5. with 4, the filter resistor 5% longer (14.7 kOhm), since the greatest bandwidth at fast had fallen to
      4.5 MHz and left room to scale the loop up.
+
+## Crossings (earlier design, doc/crossings.md)
+
+- At ss and -40 C the loop bench's ring-gain deck found no operating point with the prescaler or divider on the
+  tap, so the loop gave no figure at slow and cold. Not fixed yet. The fit's decks now carry raised DC iteration
+  limits, which may serve here too, and a supply ramp from zero is the other way to start.
+- At both passive crossings the loop was still settling at 1.5 us (95.5 and 85.6 ps), because the preset band sat
+  2 to 5% off 1 GHz. Not fixed yet; a preset nearer the lock point or a longer run would show it.
+- The buffer bench's ring hold (.ic at 0 V) stopped the operating point in four mismatch samples at slow and cold.
+  Not fixed yet.
+- The window comparator's hold latch follows an unresolved latch at fast and hot and puts a 160 ps runt on
+  inner_high. Not fixed yet; the hold latch is to take the decision only after the latch has resolved.
+- The ring's range over codes fell to 1.877 and its largest band step rose to 15.08% where the passives move
+  against the transistors, since only the cap_cmim part of each node follows the capacitor corner. Not fixed yet;
+  more of the fixed node capacitance as cap_cmim would make the ratio track.
