@@ -167,7 +167,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
   3. the ring starved 10% harder (the band-plan fix above): 1.137 MHz;
   4. with 3, the tuning PMOS diode and mirror doubled for headroom at the top of the window: 1.189 MHz;
   5. with 4, the filter resistor 5% longer (14.7 kOhm), since the greatest bandwidth at fast had fallen to
-     4.5 MHz and left room to scale the loop up.
+     4.5 MHz and left room to scale the loop up: 1.231 MHz at slow and 4.77 MHz at fast, both met, in a
+     development run of the model bench at each corner. The margin at slow is 2.6%.
 
 ## Crossings (earlier design, doc/crossings.md)
 
