@@ -10,6 +10,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import brentq
 
 from model import measure, metrics
 from model.fit import bench_parts, bits, fit_corner, pin_source, ring_deck
@@ -26,7 +27,9 @@ CODES = range(8)
 # The reference stays low until the divider is released, because reference edges against a stopped divider leave
 # the PFD holding up and turn the start into a cycle slip. Its first edge comes the divider's measured latency
 # from reset less PHASE_ERROR after the release, so fb starts that much late. Preset is released two
-# nanoseconds after the first reference edge.
+# nanoseconds after the first reference edge. vctrl and vcap start where preset's pull towards vmid leaves them
+# at the fitted lock voltage when preset lets go: the chosen band can sit a few percent off 1 GHz at vmid, and a
+# frequency step of 3% at slow left the loop still settling at the end of the run.
 STEP = 20e-12
 STOP = 1.5e-6
 DIVIDER_RELEASE = 100e-9
@@ -49,12 +52,34 @@ def choose_band(frequencies, vmid):
     return min(CODES, key=lambda code: abs(frequencies[(code, vmid)][0] - TARGET_HZ))
 
 
-def loop_deck(corner, code, latency):
+def preset_release(latency):
+    return DIVIDER_RELEASE + latency - PHASE_ERROR + PRESET_DELAY
+
+
+def lock_voltage(fit, code):
+    """vctrl at which the fitted ring runs at the target on code, inside the outer window."""
+    low, high = fit.window_v["outer_low"], fit.window_v["outer_high"]
+
+    def error(vctrl):
+        return fit.ring_frequency(code, vctrl) - TARGET_HZ
+
+    if error(low) * error(high) > 0:
+        raise SimulationError(f"code {code} does not reach {TARGET_HZ / 1e6:.0f} MHz inside the outer window")
+    return brentq(error, low, high, xtol=1e-5)
+
+
+def start_voltage(fit, lock_v, release):
+    """Initial vctrl that preset's settling onto preset_v carries to lock_v at the release."""
+    start = fit.preset_v + (lock_v - fit.preset_v) * np.exp(release / fit.preset_tau_s)
+    return float(np.clip(start, fit.window_v["outer_low"], fit.window_v["outer_high"]))
+
+
+def loop_deck(corner, code, latency, start_v):
     vdd = corner["vdd"]
     period = 1 / REFERENCE_HZ
     divider_release = DIVIDER_RELEASE
     first_edge = divider_release + latency - PHASE_ERROR
-    release = first_edge + PRESET_DELAY
+    release = preset_release(latency)
     text = "* Gyrex closed loop\n" + bench_parts(corner)
     text += f"""
 vsupply vdd 0 {{vdd}}
@@ -80,6 +105,7 @@ xflag2 inner_high 0 cparasitic c=5f
 xflag3 inner_low 0 cparasitic c=5f
 xflag4 outer_low 0 cparasitic c=5f
 
+.ic v(vctrl)={start_v:.6f} v(vcap)={start_v:.6f}
 .options method=trap
 .save v(ref) v(fb) v(xtop.prescaled) v(vctrl) i(vsupply)
 .tran {STEP} {STOP}
@@ -96,8 +122,8 @@ echo "gyrex_steps count=$&steps"
     return text
 
 
-def run_loop(corner, code, latency):
-    log = run_deck(corner["folder"], "loop", loop_deck(corner, code, latency))
+def run_loop(corner, code, latency, start_v):
+    log = run_deck(corner["folder"], "loop", loop_deck(corner, code, latency, start_v))
     steps = tagged_values(log, "gyrex_steps")
     if len(steps) != 1:
         raise SimulationError("loop run printed no step count")
@@ -105,17 +131,20 @@ def run_loop(corner, code, latency):
     return read_columns(Path(corner["folder"]) / "loop.dat", names), int(steps[0]["count"])
 
 
-def model_trajectory(fit, code, cycles, first_error=PHASE_ERROR):
+def model_trajectory(fit, code, cycles, first_error=PHASE_ERROR, start_v=None):
     """Edge errors of the time-step model started as the transistor run is, times from the first reference edge.
 
-    The divider is released one reference edge ahead with vctrl on the preset voltage, and that period is cut so
-    that the first reference edge comes first_error ahead of fb's first edge. Preset holds the pump through the
-    first edge pair, as it does in the transistor run, where it is released 2 ns after that edge.
+    The divider is released one reference edge ahead with vctrl at start_v (on the preset voltage if None), and
+    that period is cut so that the first reference edge comes first_error ahead of fb's first edge. Preset holds
+    the pump through the first edge pair, as it does in the transistor run, where it is released 2 ns after that
+    edge.
     """
     loop = TimeStepLoop(fit, ratio=RATIO, band=code)
     loop.enable = loop.preset = loop.divider_reset = True
     for _ in range(PRESET_SETTLE_PERIODS):
         loop.step()
+    if start_v is not None:
+        loop.vctrl = loop.vcap = float(start_v)
     loop.divider_reset = False
     loop.period_s = RATIO / fit.ring_frequency(code, loop.vctrl) + fit.divider_delay_s - first_error
     loop.step()
@@ -130,7 +159,7 @@ def model_trajectory(fit, code, cycles, first_error=PHASE_ERROR):
     return np.array(times), errors
 
 
-def model_error(fit, code, edges, errors):
+def model_error(fit, code, edges, errors, start_v=None):
     """model_error_pct over the transistor run from the release of preset to its end.
 
     The model starts from the transistor run's own first edge error. The bench aims at PHASE_ERROR, but the
@@ -141,7 +170,7 @@ def model_error(fit, code, edges, errors):
     if not 0 < errors[0] < 0.25 / fit.reference_hz:
         raise SimulationError(f"the first edge pair is {errors[0] * 1e12:.0f} ps apart, not a late fb within a "
                               "quarter period")
-    model_times, model_errors = model_trajectory(fit, code, len(times) + 2, errors[0])
+    model_times, model_errors = model_trajectory(fit, code, len(times) + 2, errors[0], start_v)
     return metrics.model_error_pct(model_times, model_errors, times, errors, times[1], times[-1])
 
 
@@ -172,7 +201,12 @@ def main(argv=None):
     print(f"gain_per_v = {gain / ring_hz:.3f}")
     print(f"divider_latency_ns = {latency * 1e9:.3f}")
 
-    waves, steps = run_loop(corner, code, latency)
+    lock_v = lock_voltage(fit, code)
+    start_v = start_voltage(fit, lock_v, preset_release(latency))
+    print(f"lock_v = {lock_v:.4f}")
+    print(f"start_v = {start_v:.4f}")
+
+    waves, steps = run_loop(corner, code, latency, start_v)
     time = waves["time"]
     lock = measure.lock_error_ps(time, waves["v(ref)"], waves["v(fb)"], waves["v(xtop.prescaled)"],
                                  RATIO, vdd, cycles=10)
@@ -185,7 +219,8 @@ def main(argv=None):
     print(f"steps = {steps}")
 
     edges, errors = measure.edge_errors(time, waves["v(ref)"], waves["v(fb)"], vdd)
-    print(f"model_error_pct = {model_error(fit, code, edges, errors):.2f}")
+    released = float(np.interp(DIVIDER_RELEASE, time, waves["v(vctrl)"]))
+    print(f"model_error_pct = {model_error(fit, code, edges, errors, released):.2f}")
 
     # static offset, fitted last so that a trace which does not settle leaves the figures above printed
     print(f"offset_ps = {measure.settled_offset_ps(edges, errors, cycles=40):.2f}")

@@ -81,3 +81,17 @@ def test_model_trajectory_takes_the_measured_first_error():
     assert errors[0] == pytest.approx(1.2e-9, abs=2e-12)
     edges = times + 137e-9
     assert loop.model_error(typical_fit(), 4, edges, np.array(errors)) < 0.5
+
+
+def test_lock_voltage_and_start_voltage_on_the_synthetic_fit():
+    from synthetic import typical_fit
+    fit = typical_fit()
+    lock_v = loop.lock_voltage(fit, 3)
+    assert fit.ring_frequency(3, lock_v) == pytest.approx(loop.TARGET_HZ, rel=1e-5)
+    assert lock_v < fit.preset_v
+    start = loop.start_voltage(fit, lock_v, 120e-9)
+    settled = fit.preset_v + (start - fit.preset_v) * np.exp(-120e-9 / fit.preset_tau_s)
+    assert settled == pytest.approx(lock_v, abs=1e-6)
+    assert start < lock_v
+    with pytest.raises(SimulationError):
+        loop.lock_voltage(typical_fit(gain_per_v=0.01), 0)
