@@ -184,3 +184,12 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - The ring's range over codes fell to 1.877 and its largest band step rose to 15.08% where the passives move
   against the transistors, since only the cap_cmim part of each node follows the capacitor corner. Not fixed yet;
   more of the fixed node capacitance as cap_cmim would make the ratio track.
+
+## Loop bench start
+
+- With the harder-starved ring the band nearest 1 GHz at slow (code 1) runs 3.2% fast at vmid. The loop bench
+  preset vctrl to vmid, so the run began with a 3% frequency step, and the clean-clone CI run of 4fe0cf4 read
+  136 ps of edge error at slow, still settling with the filter zero's time constant at the end of the 1.5 us run.
+  The bench now starts vctrl and vcap where preset's pull towards vmid, with the fitted time constant, leaves them
+  at the fitted lock voltage of the chosen band when preset lets go, and the model comparison starts the time-step
+  model from the transistor run's own vctrl at the divider's release.
