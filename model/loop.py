@@ -141,6 +141,7 @@ def model_trajectory(fit, code, cycles, first_error=PHASE_ERROR, start_v=None):
     """
     loop = TimeStepLoop(fit, ratio=RATIO, band=code)
     loop.enable = loop.preset = loop.divider_reset = True
+    loop.reference = False
     for _ in range(PRESET_SETTLE_PERIODS):
         loop.step()
     if start_v is not None:
@@ -148,6 +149,7 @@ def model_trajectory(fit, code, cycles, first_error=PHASE_ERROR, start_v=None):
     loop.divider_reset = False
     loop.period_s = RATIO / fit.ring_frequency(code, loop.vctrl) + fit.divider_delay_s - first_error
     loop.step()
+    loop.reference = True
     loop.period_s = 1 / fit.reference_hz
     origin = loop.time_s
     times, errors = [], []
@@ -164,12 +166,12 @@ def model_error(fit, code, edges, errors, start_v=None):
 
     The model starts from the transistor run's own first edge error. The bench aims at PHASE_ERROR, but the
     divider's first count after reset depends on the prescaler's phase at the release, which moves the first fb
-    edge by up to a prescaler period.
+    edge by up to a prescaler period, early or late. Preset holds the pump through that first pair either way.
     """
     times = edges - edges[0]
-    if not 0 < errors[0] < 0.25 / fit.reference_hz:
-        raise SimulationError(f"the first edge pair is {errors[0] * 1e12:.0f} ps apart, not a late fb within a "
-                              "quarter period")
+    if not abs(errors[0]) < 0.25 / fit.reference_hz:
+        raise SimulationError(f"the first edge pair is {errors[0] * 1e12:.0f} ps apart, more than a quarter "
+                              "period")
     model_times, model_errors = model_trajectory(fit, code, len(times) + 2, errors[0], start_v)
     return metrics.model_error_pct(model_times, model_errors, times, errors, times[1], times[-1])
 

@@ -139,6 +139,8 @@ class TimeStepLoop:
         self.enable = False
         self.preset = False
         self.divider_reset = False
+        # reference low: no reference edge at the start of the next step, as while a bench holds it before release
+        self.reference = True
         self.vctrl = float(fit.preset_v)
         self.vcap = float(fit.preset_v)
         self.time_s = 0.0
@@ -357,7 +359,8 @@ class TimeStepLoop:
         flags = None
 
         # The window comparators sample vcap on the falling reference edge.
-        self._reference_edge(start)
+        if self.reference:
+            self._reference_edge(start)
         time = start
         while True:
             end = stop

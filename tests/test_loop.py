@@ -72,13 +72,14 @@ def test_model_error_scores_its_own_trace_zero_and_a_doubled_gain_loop_high():
     doubled = typical_fit(pump_a=50e-6)
     assert loop.model_error(doubled, 4, edges, np.array(errors)) > 20
     with pytest.raises(SimulationError):
-        loop.model_error(typical_fit(), 4, edges, np.array(errors) - 0.6e-9)
+        loop.model_error(typical_fit(), 4, edges, np.array(errors) + 5.5e-9)
 
 
-def test_model_trajectory_takes_the_measured_first_error():
+@pytest.mark.parametrize("first", [1.2e-9, -0.42e-9])
+def test_model_trajectory_takes_the_measured_first_error(first):
     from synthetic import typical_fit
-    times, errors = loop.model_trajectory(typical_fit(), 4, 70, 1.2e-9)
-    assert errors[0] == pytest.approx(1.2e-9, abs=2e-12)
+    times, errors = loop.model_trajectory(typical_fit(), 4, 70, first)
+    assert errors[0] == pytest.approx(first, abs=2e-12)
     edges = times + 137e-9
     assert loop.model_error(typical_fit(), 4, edges, np.array(errors)) < 0.5
 
