@@ -107,13 +107,13 @@ xflag4 outer_low 0 cparasitic c=5f
 
 .ic v(vctrl)={start_v:.6f} v(vcap)={start_v:.6f}
 .options method=trap
-.save v(ref) v(fb) v(xtop.prescaled) v(vctrl) i(vsupply)
+.save v(ref) v(fb) v(xtop.prescaled) v(vctrl) v(vcap) i(vsupply)
 .tran {STEP} {STOP}
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata loop.dat v(ref) v(fb) v(xtop.prescaled) v(vctrl) i(vsupply)
+wrdata loop.dat v(ref) v(fb) v(xtop.prescaled) v(vctrl) v(vcap) i(vsupply)
 let steps = length(time)
 echo "gyrex_steps count=$&steps"
 .endc
@@ -127,14 +127,15 @@ def run_loop(corner, code, latency, start_v):
     steps = tagged_values(log, "gyrex_steps")
     if len(steps) != 1:
         raise SimulationError("loop run printed no step count")
-    names = ["time", "v(ref)", "v(fb)", "v(xtop.prescaled)", "v(vctrl)", "i(vsupply)"]
+    names = ["time", "v(ref)", "v(fb)", "v(xtop.prescaled)", "v(vctrl)", "v(vcap)", "i(vsupply)"]
     return read_columns(Path(corner["folder"]) / "loop.dat", names), int(steps[0]["count"])
 
 
 def model_trajectory(fit, code, cycles, first_error=PHASE_ERROR, start_v=None):
     """Edge errors of the time-step model started as the transistor run is, times from the first reference edge.
 
-    The divider is released one reference edge ahead with vctrl at start_v (on the preset voltage if None), and
+    The divider is released one reference edge ahead with vcap at start_v (on the preset voltage if None) and vctrl
+    held on the preset voltage by the preset switch, and
     that period is cut so that the first reference edge comes first_error ahead of fb's first edge. Preset holds
     the pump through the first edge pair, as it does in the transistor run, where it is released 2 ns after that
     edge.
@@ -145,7 +146,7 @@ def model_trajectory(fit, code, cycles, first_error=PHASE_ERROR, start_v=None):
     for _ in range(PRESET_SETTLE_PERIODS):
         loop.step()
     if start_v is not None:
-        loop.vctrl = loop.vcap = float(start_v)
+        loop.vcap = float(start_v)
     loop.divider_reset = False
     loop.period_s = RATIO / fit.ring_frequency(code, loop.vctrl) + fit.divider_delay_s - first_error
     loop.step()
@@ -221,7 +222,9 @@ def main(argv=None):
     print(f"steps = {steps}")
 
     edges, errors = measure.edge_errors(time, waves["v(ref)"], waves["v(fb)"], vdd)
-    released = float(np.interp(DIVIDER_RELEASE, time, waves["v(vctrl)"]))
+    # Preset holds vctrl near vmid through the switch, while vcap on C1 carries the start, so the model starts
+    # from vcap.
+    released = float(np.interp(DIVIDER_RELEASE, time, waves["v(vcap)"]))
     print(f"model_error_pct = {model_error(fit, code, edges, errors, released):.2f}")
 
     # static offset, fitted last so that a trace which does not settle leaves the figures above printed
