@@ -193,3 +193,14 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
   The bench now starts vctrl and vcap where preset's pull towards vmid, with the fitted time constant, leaves them
   at the fitted lock voltage of the chosen band when preset lets go, and the model comparison starts the time-step
   model from the transistor run's own vctrl at the divider's release.
+- Model agreement from the new start, recorded attempts at slow on the same transistor run (signoff sim loop on
+  2ae0047, the comparison recomputed from its waveform):
+  1. vmid start as before (clean-clone CI run of 4fe0cf4): 13.7% at slow and 13.0% at typical, and no figure at
+     fast, where the first fb edge came 417 ps early and the bench refused it. The model also took the reference
+     edges of its settling periods as real ones, which paired its first fb with a stale edge; held off the
+     reference as the bench holds it, the same waveforms give 1.7, 8.2 and 10.1%.
+  2. from the lock-voltage start with vctrl and vcap both set to the transistors' vctrl at the release: 440%, since
+     preset holds vctrl near vmid while vcap on C1 carries the start.
+  3. vcap from the start and vctrl held by preset: 54%. The transistor run keeps a slow tail from -71 to -15 ps
+     over 1 us, because the fit places the lock point 3 mV above the transistors' (0.2% of ring frequency), and the
+     model, started at its own lock point, has none. Open, on the pending list.
