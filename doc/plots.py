@@ -62,8 +62,14 @@ def lock_transient():
     fit_file = LOOP_FOLDER / "fit" / "fit.json"
     if fit_file.exists():
         fit = LoopFit.load(fit_file)
-        code = int(re.search(r"band_code = (\d)", (LOOP_FOLDER / "command.log").read_text()).group(1))
-        model_times, model_errors = loop.model_trajectory(fit, code, len(errors), errors[0])
+        log = (LOOP_FOLDER / "command.log").read_text()
+        code = int(re.search(r"band_code = (\d)", log).group(1))
+        start = re.search(r"start_v = ([-+.\deE]+)", log)
+        released = None
+        if start:
+            released = fit.preset_v + (float(start.group(1)) - fit.preset_v) * np.exp(-loop.DIVIDER_RELEASE
+                                                                                      / fit.preset_tau_s)
+        model_times, model_errors = loop.model_trajectory(fit, code, len(errors), errors[0], released)
         lower.plot((model_times + edges[0]) * 1e6, np.array(model_errors, dtype=float) * 1e12, lw=0.8,
                    label="time-step model")
         lower.legend(fontsize=7)
