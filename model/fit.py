@@ -667,19 +667,10 @@ wrdata filter.dat hertz admittance_re admittance_im transfer_re transfer_im
 
 def read_filter(path):
     """R, C1 and C2 from the filter's AC run."""
-    path = Path(path)
     names = ["hertz", "admittance_re", "admittance_im", "transfer_re", "transfer_im"]
-    if not path.exists():
-        raise SimulationError(f"missing filter file {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError:
-            raise SimulationError(f"garbled filter file {path}") from None
-    if any(name not in header for name in names) or data.shape[0] < 3 or data.shape[1] != len(header):
-        raise SimulationError(f"garbled filter file {path}")
-    column = {name: data[:, header.index(name)] for name in names}
+    column = read_columns(path, names)
+    if column["hertz"].size < 3:
+        raise SimulationError(f"garbled filter file {path}: fewer than three frequencies")
     return filter_parts(column["hertz"], column["admittance_re"] + 1j * column["admittance_im"],
                         column["transfer_re"] + 1j * column["transfer_im"])
 

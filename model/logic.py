@@ -13,6 +13,7 @@ from pathlib import Path
 
 from scipy.optimize import brentq
 
+from model import metrics
 from model.parameters import CODES, RATIOS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -96,17 +97,14 @@ def slow_reference_fit(fit, share=0.8):
 
 
 def settle_time(times_s, errors_s, limit_s=EDGE_LIMIT_S, hold_s=SETTLED_HOLD_S):
-    """Time after which every edge error stays within limit, or None when the settled tail is shorter than
-    hold_s. A missing error (no completed edge pair) counts as outside."""
+    """metrics.lock_time, or None when the trace never settles or its settled tail is shorter than hold_s."""
     if len(times_s) != len(errors_s) or not len(times_s):
         raise LogicError("edge error trace is empty or its times do not match")
-    settled = None
-    for moment, error in zip(times_s, errors_s):
-        if error is None or not math.isfinite(error) or abs(error) > limit_s:
-            settled = None
-        elif settled is None:
-            settled = moment
-    if settled is None or times_s[-1] - settled < hold_s:
+    try:
+        settled = metrics.lock_time(times_s, errors_s, limit_s)
+    except ValueError:
+        return None
+    if times_s[-1] - settled < hold_s:
         return None
     return settled
 

@@ -53,7 +53,10 @@ def read_columns(path, names):
         raise SimulationError(f"missing waveform file {path}")
     with open(path) as handle:
         header = handle.readline().split()
-        data = np.loadtxt(handle, ndmin=2)
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError:
+            raise SimulationError(f"garbled waveform file {path}") from None
     if len(header) != data.shape[1] or data.shape[0] < 2:
         raise SimulationError(f"garbled waveform file {path}")
     # ngspice can write a breakpoint's time twice; anything else out of order is an error
