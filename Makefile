@@ -9,7 +9,7 @@ CORNER ?= typical
 BENCHES := osc buffer loop model logic reset bias pfd pump offset ring prescaler divider comparator
 LOGIC_MODULES := gyrex_fb_counter gyrex_sequencer gyrex_lock_detector gyrex_drift_monitor gyrex_registers gyrex_control
 
-.PHONY: all loop test unit signoff pending venv plots dev-swap logic-synth crossings $(addprefix bench-,$(BENCHES))
+.PHONY: all loop test unit signoff pending venv plots dev-swap logic-synth crossings layout $(addprefix bench-,$(BENCHES))
 
 all: loop
 
@@ -27,7 +27,7 @@ loop: venv
 	signoff sim $(CONFIG) loop --corner $(CORNER) | tee build/loop.$(CORNER).log
 	@grep -q "row lock_$(if $(filter typical,$(CORNER)),typical,every_corner), met" build/loop.$(CORNER).log
 
-test: logic-synth unit signoff pending
+test: logic-synth unit layout signoff pending
 
 unit: venv
 	$(VENV)/bin/python -m pytest -q tests
@@ -43,8 +43,19 @@ logic-synth:
 	    echo "$$module: synthesised, no latch"; \
 	done
 
+# the drawn ring core, and its schematic without the estimated wire loads that the drawing replaces
+layout: build/layout/ring_core.gds build/layout/ring_core.spice
+
+build/layout/ring_core.gds: layout/ring_core.py
+	@mkdir -p build/layout
+	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -rd gds=$@ -r $<
+
+build/layout/ring_core.spice: circuits/ring_core.spice
+	@mkdir -p build/layout
+	grep -v cparasitic $< > $@
+
 # every configuration in signoff/, whole
-signoff: venv
+signoff: venv layout
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    signoff run $$config || exit 1; \
