@@ -1,5 +1,10 @@
 Gyrex drawn ring core, top of the fastest band
 
+* the blocks around the ring stay schematic, judged in the models configuration
+.include $ROOT/circuits/bias.spice
+.include $ROOT/circuits/ring_control.spice
+.include $ROOT/circuits/clock_buffer.spice
+
 * supplies, the ring's own as in the osc bench
 vring vdd_ring 0 {vdd}
 vsupply vdd 0 {vdd}
