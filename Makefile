@@ -9,7 +9,7 @@ CORNER ?= typical
 BENCHES := osc buffer loop model logic reset bias pfd pump offset ring prescaler divider comparator
 LOGIC_MODULES := gyrex_fb_counter gyrex_sequencer gyrex_lock_detector gyrex_drift_monitor gyrex_registers gyrex_control
 
-.PHONY: all loop test unit signoff pending venv plots dev-swap logic-synth crossings layout $(addprefix bench-,$(BENCHES))
+.PHONY: all loop test unit signoff pending venv plots dev-swap logic-synth crossings layout layout-picture $(addprefix bench-,$(BENCHES))
 
 all: loop
 
@@ -53,6 +53,11 @@ build/layout/ring_core.gds: layout/ring_core.py
 build/layout/ring_core.spice: circuits/ring_core.spice
 	@mkdir -p build/layout
 	grep -v cparasitic $< > $@
+
+# the committed picture in doc/, remade by hand after a change to the drawing
+layout-picture: build/layout/ring_core.gds
+	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -rd gds=$< \
+		-rd png=doc/ring_core_layout.png -r layout/render.py
 
 # every configuration in signoff/, whole
 signoff: venv layout
