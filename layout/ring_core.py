@@ -59,6 +59,7 @@ def layer(number, datatype=0):
     return layout.layer(number, datatype)
 
 
+# TopMetal1 stands in as the sixth metal and TopVia1 as the fifth via
 ACTIV, GATPOLY, CONT, NWELL, PSD = layer(1), layer(5), layer(6), layer(31), layer(14)
 METAL = {1: layer(8), 2: layer(10), 3: layer(30), 4: layer(50), 5: layer(67), 6: layer(126)}
 PIN = {1: layer(8, 2), 2: layer(10, 2), 3: layer(30, 2), 4: layer(50, 2)}
