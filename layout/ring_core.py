@@ -10,6 +10,7 @@ WIDTH = COLUMN * STAGES
 DEVICE_X = 1.2
 GATE_X = 0.7
 SPINE_X = 3.9
+RETURN_Y = 4.4
 PS_Y, PS_W, PS_L, PS_NG = 9.7, 25.0, 0.26, 10
 P_Y, P_W, P_NG = 6.9, 18.0, 9
 N_Y, N_W, N_NG = 3.5, 9.0, 5
@@ -198,9 +199,9 @@ for stage in range(STAGES):
         box(METAL[1], gate - 0.15, P_Y - 1.0, gate + 0.15, P_Y - 0.18)
     else:
         spine = stage * COLUMN + SPINE_X
-        box(METAL[2], spine - 0.15, 4.25, spine + 0.15, P_Y - 0.33)
-        box(METAL[2], GATE_X - 0.15, 4.25, spine + 0.15, 4.55)
-        box(METAL[2], GATE_X - 0.15, 4.25, GATE_X + 0.15, P_Y - 0.85)
+        box(METAL[2], spine - 0.15, RETURN_Y - 0.15, spine + 0.15, P_Y - 0.33)
+        box(METAL[2], GATE_X - 0.15, RETURN_Y - 0.15, spine + 0.15, RETURN_Y + 0.15)
+        box(METAL[2], GATE_X - 0.15, RETURN_Y - 0.15, GATE_X + 0.15, P_Y - 0.85)
         via(GATE_X, P_Y - 0.85, 1, 2)
 
 # bias bars and supply rails of the stages
@@ -269,12 +270,12 @@ def gate_line(device, line_y):
 for stage in range(STAGES):
     column = stage * COLUMN
     if stage < 2:
-        dummy = inverter(column + DUMMY_X, 1.0, 2.0)
+        inverter(column + DUMMY_X, 1.0, 2.0)
         via(column + SPINE_X, AUX_GATE_Y, 1, 3)
     if stage == 0:
         hold = aux_p(column + HOLD_X, 1.0)
         aux_gate(hold, AUX_GATE_Y, False)
-        to_spine(column, hold.strip(1), hold.y + 0.5)
+        to_spine(column, hold.strip(1), (hold.y + hold.top) / 2)
         gate_line(hold, ENABLE_Y)
     else:
         hold = aux_n(column + HOLD_X, 0.5 if stage == 1 else 1.0)
