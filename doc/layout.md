@@ -30,9 +30,9 @@ are joined on Metal5 and reach their switch's drain on Metal3 under the bank.
 
 ## Results
 
-These come from `signoff run signoff/ring_core.toml` (SIGNOFF PASS, 24 s) and from `signoff sim` runs of the same
-bench at each corner. The bench, benches/ring_fmax.sp, runs code 0 with vctrl at 0.8 vdd, as the osc bench does for
-osc.fmax_mhz, with bias, ring_control and the clock buffer as schematics.
+These come from `signoff run signoff/ring_core.toml` (SIGNOFF PASS, 19 to 24 s) and from `signoff sim` runs of the
+same bench at each corner. The bench, benches/ring_fmax.sp, runs code 0 with vctrl at 0.8 vdd, as the osc bench does
+for osc.fmax_mhz, with bias, ring_control and the clock buffer as schematics.
 
 | Check | Result |
 |---|---|
