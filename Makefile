@@ -43,16 +43,12 @@ logic-synth:
 	    echo "$$module: synthesised, no latch"; \
 	done
 
-# the drawn ring core, and its schematic without the estimated wire loads that the drawing replaces
-layout: build/layout/ring_core.gds build/layout/ring_core.spice
+# the drawn ring core
+layout: build/layout/ring_core.gds
 
 build/layout/ring_core.gds: layout/ring_core.py
 	@mkdir -p build/layout
 	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -rd gds=$@ -r $<
-
-build/layout/ring_core.spice: circuits/ring_core.spice
-	@mkdir -p build/layout
-	grep -v cparasitic $< > $@
 
 # the committed picture in doc/, remade by hand after a change to the drawing
 layout-picture: build/layout/ring_core.gds

@@ -76,9 +76,4 @@ xhold_out out enable_n vss vss sg13_lv_nmos w=1u l=0.13u
 xhold_a a enable vdd vdd sg13_lv_pmos w=1u l=0.13u
 xhold_b b enable_n vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* estimated wire loads
-xw_out out vss cparasitic c=3f
-xw_a a vss cparasitic c=3f
-xw_b b vss cparasitic c=3f
-
 .ends ring_core

@@ -4,9 +4,9 @@
 
 The ring core is drawn by layout/ring_core.py, a KLayout script that places the kit's PCells and wires them by hand
 with named sizes. `make layout` writes build/layout/ring_core.gds, and `make layout-picture` writes the picture
-above with layout/render.py. The drawing follows circuits/ring_core.spice device for device. LVS reads a copy of
-that schematic without its three estimated wire loads, which `make layout` writes next to the GDS, because the drawn
-wires take their place.
+above with layout/render.py. The drawing follows circuits/ring_core.spice device for device. The schematic lost its
+three estimated wire loads when the drawing took their place, and every bench of signoff/gyrex.toml simulates the
+extracted ring.
 
 ## How it is drawn
 
