@@ -22,7 +22,7 @@ $(VENV)/.done: requirements.txt
 
 # main job: the closed loop on transistors at typical
 # signoff sim exits non-zero while any row of the bench is open, so the job passes on its own lock row.
-loop: venv
+loop: venv layout
 	@mkdir -p build
 	signoff sim $(CONFIG) loop --corner $(CORNER) | tee build/loop.$(CORNER).log
 	@grep -q "row lock_$(if $(filter typical,$(CORNER)),typical,every_corner), met" build/loop.$(CORNER).log
@@ -66,7 +66,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-$(addprefix bench-,$(BENCHES)): bench-%: venv
+$(addprefix bench-,$(BENCHES)): bench-%: venv layout
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 plots: venv
@@ -83,7 +83,7 @@ CROSSINGS := slow_cold fast_hot slow_best_passives fast_worst_passives
 CROSSINGS_BENCHES := bias pfd pump ring prescaler divider comparator osc buffer loop
 CROSSINGS_RUNS := $(foreach bench,$(CROSSINGS_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench).$(corner).log))
 
-crossings: venv
+crossings: venv layout
 	$(MAKE) -j3 $(CROSSINGS_RUNS)
 	@grep -H "^exit" $(CROSSINGS_RUNS)
 	@! grep -l "^exit [^0]" $(CROSSINGS_RUNS)
