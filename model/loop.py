@@ -106,7 +106,8 @@ xflag3 inner_low 0 cparasitic c=5f
 xflag4 outer_low 0 cparasitic c=5f
 
 .ic v(vctrl)={start_v:.6f} v(vcap)={start_v:.6f}
-.options method=trap
+* KLU took 300 ns of the loop in 293 s where the default solver took 373 s, at typical
+.options method=trap klu
 .save v(ref) v(fb) v(xtop.prescaled) v(vctrl) v(vcap) i(vsupply)
 .tran {STEP} {STOP}
 .control
