@@ -204,3 +204,21 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
   3. vcap from the start and vctrl held by preset: 54%. The transistor run keeps a slow tail from -71 to -15 ps
      over 1 us, because the fit places the lock point 3 mV above the transistors' (0.2% of ring frequency), and the
      model, started at its own lock point, has none. Open, on the pending list.
+
+## Ring core layout
+
+- The kit's DRC deck refused the first drawing three times. The pSD of the starving PMOS and of the inverter's PMOS
+  were 0.2 um apart (pSD.b), so one pSD box now covers both. The gate poly ended at the last finger, leaving its
+  contact 0.05 um of enclosure (Cnt.d), so the bars now reach 0.1 um past it. The left top-plate strap was narrower
+  than the capacitors' TopMetal1 and left a ledge 0.8 um from the bar above (TM1.b), so it is now as wide.
+- LVS refused the schematic's three cparasitic wire loads as ideal elements. The drawn wires take their place, so
+  the loads are gone from circuits/ring_core.spice and every bench simulates the extracted ring.
+- The ring core's own bench failed with "has no layout yet" while bias, ring_control and clock_buffer were listed
+  as cells of the ring core's configuration. They are read from their schematics by the bench's includes.
+- The first planted circuit fault widened the ring's fixed capacitors in circuits/ring_core.spice. Once the ring is
+  simulated from its layout, a patch to that schematic no longer reaches the osc bench, so the fault moved to
+  ring_control's pbias diode (40 um typed for 4 um), which puts the fastest band at 706 MHz at typical
+  (`signoff sim signoff/gyrex.toml osc --corner typical` on a patched copy of 5356303).
+- On the extracted ring the least loop bandwidth at slow fell from 1.23 to 1.22 MHz, still at the top of the outer
+  window on band 0 (`signoff sim signoff/gyrex.toml model --corner slow` on 5356303). The bands moved down by about
+  12% and code 0 now serves N = 20 at slow.
