@@ -1,0 +1,270 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import noise
+from model.noise import NoiseError, Source
+from tests.test_kick import KICK, PERIOD, grid, ring
+
+KT = noise.BOLTZMANN * 300.0
+CAPACITANCE = 50e-15
+
+
+def sampled(stop, step, seed=1):
+    steps = step * np.random.default_rng(seed).uniform(0.5, 1.5, int(stop / step * 2) + 10)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return t[t <= stop]
+
+
+def tank(t, amplitude, inductance, capacitance):
+    """Voltage and inductor current of an LC tank ringing at 1/sqrt(LC)."""
+    omega = 1 / math.sqrt(inductance * capacitance)
+    return np.column_stack([amplitude * np.cos(omega * t),
+                            amplitude * math.sqrt(capacitance / inductance) * np.sin(omega * t)])
+
+
+def triangle(t, amplitude, period, stages=3):
+    """Triangle waves of peak amplitude about zero, each stage a period / stages behind the one before."""
+    columns = []
+    for k in range(stages):
+        phase = np.mod(t / period - k / stages, 1.0)
+        columns.append(amplitude * (4 * np.abs(phase - 0.5) - 1))
+    return np.column_stack(columns)
+
+
+def three_phase(t, amplitude, period):
+    return np.column_stack([amplitude * np.cos(2 * np.pi * (t / period - k / 3)) for k in range(3)])
+
+
+# closed forms of section III-A
+
+@pytest.mark.parametrize("quality", [5.0, 20.0])
+def test_sinusoidal_tank_diffusion(quality):
+    # Lax's tank as in (11) and (12): phase diffusion w0 kT / (2 Q E), so timing diffusion kT / (2 w0 Q E).
+    inductance, capacitance, amplitude = 1e-9, 1e-12, 0.4
+    omega = 1 / math.sqrt(inductance * capacitance)
+    conductance = omega * capacitance / quality
+    energy = 0.5 * capacitance * amplitude ** 2
+    t = sampled(6 * 2 * np.pi / omega, 2 * np.pi / omega / 300)
+    cycle = noise.limit_cycle(t, tank(t, amplitude, inductance, capacitance), nodes=("v", "i"),
+                              capacitance=[capacitance, inductance])
+    rate = noise.direct_rate(cycle, "v", 4 * KT * conductance)
+    assert rate == pytest.approx(KT / (2 * omega * quality * energy), rel=0.01)
+    assert cycle.period == pytest.approx(2 * np.pi / omega, rel=1e-5)
+
+
+@pytest.mark.parametrize("amplitude", [0.3, 0.6])
+def test_triangle_ring_diffusion(amplitude):
+    # A waveform of constant speed s on every node, the sharp-edged case of (14): c = S / (2 n^2 C^2 s^2).
+    psd = 1e-23
+    t = sampled(6 * PERIOD, PERIOD / 400, seed=2)
+    cycle = noise.limit_cycle(t, triangle(t, amplitude, PERIOD), capacitance=CAPACITANCE)
+    speed = 4 * amplitude / PERIOD
+    expected = psd / (2 * 9 * CAPACITANCE ** 2 * speed ** 2)
+    assert noise.direct_rate(cycle, "a", psd) == pytest.approx(expected, rel=0.02)
+
+
+def test_sharper_waveform_diffuses_less():
+    t = sampled(6 * PERIOD, PERIOD / 400, seed=3)
+    sine = noise.limit_cycle(t, three_phase(t, 0.5, PERIOD), capacitance=CAPACITANCE)
+    sharp = noise.limit_cycle(t, triangle(t, 0.5, PERIOD), capacitance=CAPACITANCE)
+    omega = 2 * np.pi / PERIOD
+    expected = 1e-23 / (9 * CAPACITANCE ** 2 * 0.5 ** 2 * omega ** 2)
+    assert noise.direct_rate(sine, "out", 1e-23) == pytest.approx(expected, rel=0.01)
+    # S / (9 C^2 A^2 w^2) against S / (18 C^2 (4A/T)^2)
+    ratio = noise.direct_rate(sine, "out", 1e-23) / noise.direct_rate(sharp, "out", 1e-23)
+    assert ratio == pytest.approx(8 / np.pi ** 2, rel=0.02)
+
+
+def test_amplitude_term_on_a_circle():
+    t = sampled(6 * PERIOD, PERIOD / 300, seed=4)
+    lifetime, slope = 0.2 * PERIOD, 2e-9
+    cycle = noise.limit_cycle(t, three_phase(t, 0.5, PERIOD), capacitance=CAPACITANCE, lifetime=lifetime,
+                              period_slope=slope)
+    added = slope * lifetime / PERIOD
+    expected = 0.5 * 1e-23 * added ** 2 / (3 * CAPACITANCE ** 2)
+    assert noise.amplitude_rate(cycle, "b", 1e-23) == pytest.approx(expected, rel=0.01)
+    assert noise.injected_rate(cycle, "b", 1e-23) == pytest.approx(
+        expected + noise.direct_rate(cycle, "b", 1e-23), rel=1e-9)
+
+
+def test_outward_kick_at_a_peak_adds_delay():
+    t = sampled(6 * PERIOD, PERIOD / 300, seed=5)
+    cycle = noise.limit_cycle(t, three_phase(t, 0.5, PERIOD), capacitance=CAPACITANCE, lifetime=1e-10,
+                              period_slope=1e-9)
+    # phase 0 is the first node's rising crossing, so its peak comes a quarter period later
+    peak = np.argmin(np.abs(cycle.phase - 0.25))
+    assert noise.amplitude_error(cycle)[peak, 0] == pytest.approx(1 / (CAPACITANCE * math.sqrt(1.5)), rel=0.01)
+    assert noise.total_delay(cycle)[peak, 0] > 0
+    assert noise.direct_delay(cycle)[0, 0] < 0
+    assert abs(noise.direct_delay(cycle)[peak, 0]) < 0.01 * abs(noise.direct_delay(cycle)[0, 0])
+
+
+def test_cyclostationary_source_weights_the_projection():
+    t = sampled(6 * PERIOD, PERIOD / 300, seed=6)
+    cycle = noise.limit_cycle(t, three_phase(t, 0.5, PERIOD), capacitance=CAPACITANCE)
+    phase = np.arange(48) / 48
+    on = np.where(np.abs(np.mod(phase + 0.5, 1) - 0.5) < 0.1, 2e-23, 0.0)
+    source = Source("x", "out", phase, np.array([1e3, 1e9]), np.column_stack([on, on]))
+    cycle = cycle.with_amplitude(1e-10, 0.0)
+    direct, amplitude = noise.source_rates(cycle, source)
+    assert amplitude == 0
+    # noise only around the rising edge, where the projection peaks, beats the same mean intensity spread out
+    assert direct > noise.direct_rate(cycle, "out", np.mean(on)) * 1.5
+
+
+# bias term
+
+def test_bias_rate_closed_form():
+    assert noise.bias_rate(1e9, 1e-16, 1e9) == pytest.approx(5e-17, rel=1e-12)
+    assert noise.bias_rate(-2e9, 1e-16, 1e9) == pytest.approx(4 * 5e-17, rel=1e-12)
+
+
+def test_bias_rate_against_a_random_walk():
+    sensitivity, psd, frequency = 8e8, 4e-16, 1e9
+    step, samples, runs = 1e-9, 4000, 400
+    rng = np.random.default_rng(7)
+    # white noise of one-sided PSD S has variance S / (2 dt) per sample of length dt
+    voltage = rng.normal(0, math.sqrt(psd / (2 * step)), (runs, samples))
+    delay = -np.cumsum(sensitivity * voltage / frequency, axis=1) * step
+    times = step * np.arange(1, samples + 1)
+    slope = np.polyfit(times, np.var(delay, axis=0), 1)[0]
+    assert slope == pytest.approx(noise.bias_rate(sensitivity, psd, frequency), rel=0.1)
+
+
+# flicker
+
+def test_flicker_gives_thirty_db_a_decade():
+    t = sampled(6 * PERIOD, PERIOD / 300, seed=8)
+    cycle = noise.limit_cycle(t, three_phase(t, 0.5, PERIOD), capacitance=CAPACITANCE, lifetime=1e-10,
+                              period_slope=1e-9)
+    phase = np.arange(32) / 32
+    frequency = np.geomspace(1e3, 1e10, 29)
+    weight = 1 + 0.5 * np.cos(2 * np.pi * phase)
+    psd = np.outer(weight, 1e-24 * (1 + 1e7 / frequency))
+    source = Source("m", "out", phase, frequency, psd)
+    offsets = np.array([1e4, 1e5])
+    level = noise.phase_noise_dbc(1e9, offsets, noise.flicker_delay_rate_psd(cycle, source, offsets))
+    assert level[0] - level[1] == pytest.approx(30, abs=0.2)
+    assert np.allclose(source.flicker(offsets)[:, 0], weight * 1e-24 * 1e7 / 1e4, rtol=1e-3)
+
+
+# phase noise and jitter integration
+
+def test_white_phase_noise_level():
+    # c = 1e-17 s^2/s at 1 GHz gives L = f0^2 c / f^2 = -110 dBc/Hz at 1 MHz
+    level = noise.phase_noise_dbc(1e9, 1e6, 2e-17)
+    assert level == pytest.approx(-110, abs=1e-9)
+    assert noise.phase_noise_dbc(1e9, 1e7, 2e-17) == pytest.approx(-130, abs=1e-9)
+
+
+def test_flat_spectrum_jitter():
+    f = np.geomspace(1e3, 1e8, 501)
+    jitter = noise.integrated_jitter(f, np.full(f.size, 1e-30))
+    assert jitter == pytest.approx(math.sqrt(1e-30 * (25e6 - 10e3)), rel=1e-3)
+
+
+def test_falling_spectrum_through_a_first_order_loop():
+    f = np.geomspace(1e3, 1e8, 2001)
+    corner = 2e6
+    free = 1e-27 * (1e6 / f) ** 2
+    shaped = noise.closed_loop(f, lambda x: corner / (1j * x), ring=free)
+    assert noise.integrated_jitter(f, free) == pytest.approx(math.sqrt(1e-15 * (1 / 10e3 - 1 / 25e6)), rel=1e-3)
+    expected = 1e-15 / corner * (math.atan(25e6 / corner) - math.atan(10e3 / corner))
+    assert noise.integrated_jitter(f, shaped) == pytest.approx(math.sqrt(expected), rel=2e-3)
+    # a flat reference-side spectrum passes below the corner only
+    passed = noise.closed_loop(f, lambda x: corner / (1j * x), reference=np.full(f.size, 1e-30))
+    expected = 1e-30 * corner * (math.atan(25e6 / corner) - math.atan(10e3 / corner))
+    assert noise.integrated_jitter(f, passed) == pytest.approx(math.sqrt(expected), rel=2e-3)
+
+
+def test_jitter_band_must_be_covered():
+    f = np.geomspace(1e5, 1e8, 100)
+    with pytest.raises(NoiseError):
+        noise.integrated_jitter(f, np.ones(f.size) * 1e-30)
+
+
+# amplitude error from kicks
+
+def test_lifetime_and_slope_from_kicks():
+    t = grid(14e-9, seed=9, marks=[KICK, KICK + 25e-12])
+    reference = ring(t)
+    raised = ring(t, 0.03, 0.2 * PERIOD, 1e-12, 1.2e-9)
+    lowered = ring(t, -0.03, 0.2 * PERIOD, -1e-12, 1.2e-9)
+    lifetime, slope = noise.amplitude_from_kicks(t, reference, raised, lowered, KICK, KICK + 25e-12)
+    assert lifetime == pytest.approx(0.2 * PERIOD, rel=0.05)
+    assert slope == pytest.approx(1.2e-9, rel=0.05)
+
+
+def test_kick_delays_in_both_orders():
+    t = sampled(40 * PERIOD, PERIOD / 200, seed=10)
+    kicks = np.array([3.1, 5.2, 7.3, 9.4]) * PERIOD
+    steps = np.array([2e-12, -1e-12, 3e-12, 0.5e-12])
+    for order in (steps, steps[::-1]):
+        delay = np.sum(order[None, :] * (t[:, None] >= kicks[None, :]), axis=1)
+        found = noise.kick_delays(t, ring(t)[:, 0], ring(t - delay)[:, 0], kicks)
+        assert np.allclose(found, order, atol=1e-14)
+
+
+# truncated, garbled and missing input
+
+def test_truncated_waveform_raises():
+    t = sampled(0.9 * PERIOD, PERIOD / 300, seed=11)
+    with pytest.raises(NoiseError, match="whole cycles"):
+        noise.limit_cycle(t, three_phase(t, 0.5, PERIOD))
+    t = sampled(1.6 * PERIOD, PERIOD / 300, seed=11)
+    with pytest.raises(NoiseError, match="whole cycles"):
+        noise.limit_cycle(t, three_phase(t, 0.5, PERIOD))
+    # the last cycle cut short by a flat end, as a run that stops oscillating
+    t = sampled(6 * PERIOD, PERIOD / 300, seed=12)
+    wave = three_phase(t, 0.5, PERIOD)
+    wave[t > 5.6 * PERIOD] = wave[np.argmax(t > 5.6 * PERIOD)]
+    with pytest.raises(NoiseError):
+        noise.limit_cycle(t, wave)
+
+
+def test_settling_waveform_raises():
+    t = sampled(6 * PERIOD, PERIOD / 300, seed=13)
+    growing = three_phase(t, 0.5, PERIOD) * (0.5 + 0.5 * t / t[-1])[:, None]
+    with pytest.raises(NoiseError, match="close"):
+        noise.limit_cycle(t, growing)
+
+
+def test_garbled_input_raises():
+    t = sampled(6 * PERIOD, PERIOD / 300, seed=14)
+    wave = three_phase(t, 0.5, PERIOD)
+    with pytest.raises(NoiseError):
+        noise.limit_cycle(None, wave)
+    with pytest.raises(NoiseError):
+        noise.limit_cycle(t, wave[:, :2])
+    with pytest.raises(NoiseError):
+        noise.limit_cycle(t, {"out": wave[:, 0], "a": wave[:, 1]})
+    broken = wave.copy()
+    broken[50, 1] = np.nan
+    with pytest.raises(NoiseError):
+        noise.limit_cycle(t, broken)
+    with pytest.raises(NoiseError):
+        noise.limit_cycle(t[::-1], wave)
+    with pytest.raises(NoiseError):
+        noise.limit_cycle(t, wave, capacitance=[50e-15, -1e-15, 50e-15])
+
+    cycle = noise.limit_cycle(t, {"out": wave[:, 0], "a": wave[:, 1], "b": wave[:, 2]})
+    with pytest.raises(NoiseError, match="capacitance"):
+        noise.injected_rate(cycle, "out", 1e-23)
+    cycle = cycle.with_capacitance(CAPACITANCE)
+    with pytest.raises(NoiseError, match="lifetime"):
+        noise.injected_rate(cycle, "out", 1e-23)
+    cycle = cycle.with_amplitude(1e-10, 1e-9)
+    with pytest.raises(NoiseError):
+        noise.injected_rate(cycle, "c", 1e-23)
+    with pytest.raises(NoiseError):
+        noise.injected_rate(cycle, "out", -1e-23)
+    with pytest.raises(NoiseError):
+        noise.injected_rate(cycle, "out", np.ones(7))
+    with pytest.raises(NoiseError):
+        noise.bias_rate("fast", 1e-16, 1e9)
+    with pytest.raises(NoiseError):
+        noise.bias_rate(1e9, 1e-16, 0.0)
+    with pytest.raises(NoiseError):
+        noise.phase_noise_dbc(1e9, 1e6, 0.0)
