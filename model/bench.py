@@ -3,7 +3,7 @@
 import sys
 import time
 
-from model import metrics, sampled
+from model import metrics, noise_runs, sampled
 from model.fit import fit_corner
 from model.logic import LogicError, lock_runs
 from model.parameters import RATIOS, FitError
@@ -59,6 +59,16 @@ def main():
     for name, place in (("bandwidth_min", worst.bandwidth_min_at), ("bandwidth_max", worst.bandwidth_max_at),
                         ("phase_margin", worst.phase_margin_at)):
         print(f"# {name} at N = {place.ratio}, band {place.band}, vctrl {place.vctrl:.3f} V")
+
+    # phase noise and jitter at the lock point of N = 20
+    locked = runs[noise_runs.RATIO]
+    if locked["calibration_failed"] or locked["lock_time_s"] is None:
+        print(f"# no jitter_ps or phase_noise_dbc: the loop did not lock at N = {noise_runs.RATIO}")
+    else:
+        estimate = noise_runs.estimate(corner, folder / "noise", fit, locked["band"], locked["vctrl"])
+        noise_runs.save(estimate, folder / "noise" / "noise.json")
+        for line in noise_runs.report_lines(estimate):
+            print(line)
 
     # temperature ramps from the band chosen at 25 C
     chosen = lock_runs(fit, folder / "lock_25c", ratios=(DRIFT_RATIO,), temp_c=DRIFT_START_C)[DRIFT_RATIO]

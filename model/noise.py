@@ -32,8 +32,9 @@ class NoiseError(ValueError):
 class Cycle:
     """One period of the ring's limit cycle on a uniform grid, with what the projections need.
 
-    capacitance holds each node's capacitance (F), lifetime the amplitude error's lifetime (s) and period_slope
-    dT/dA (s per volt of amplitude error); a rate that needs one of them raises while it is None.
+    capacitance holds each node's capacitance (F), one a node or one a node and grid point, lifetime the amplitude
+    error's lifetime (s) and period_slope dT/dA (s per volt of amplitude error). A rate that needs one of them
+    raises while it is None.
     """
 
     nodes: tuple
@@ -74,8 +75,8 @@ class Cycle:
                      period_slope)
 
     def with_capacitance(self, capacitance):
-        return Cycle(self.nodes, self.period, self.voltage, self.velocity, _capacitances(capacitance, self.nodes),
-                     self.lifetime, self.period_slope)
+        return Cycle(self.nodes, self.period, self.voltage, self.velocity,
+                     _capacitances(capacitance, self.nodes, self.points), self.lifetime, self.period_slope)
 
 
 class Source(NamedTuple):
@@ -136,7 +137,8 @@ def _psd(value, name, points=None):
     return array
 
 
-def _capacitances(capacitance, nodes):
+def _capacitances(capacitance, nodes, points=None):
+    """Node capacitances as one value a node, or with points, one a node and point of the cycle's grid."""
     if capacitance is None:
         return None
     if isinstance(capacitance, dict):
@@ -144,7 +146,18 @@ def _capacitances(capacitance, nodes):
         if missing:
             raise NoiseError(f"no capacitance for {', '.join(missing)}")
         capacitance = [capacitance[node] for node in nodes]
-    values = np.broadcast_to(np.asarray(capacitance, dtype=float), (len(nodes),)).copy()
+        columns = [np.asarray(value, dtype=float) for value in capacitance]
+        if points is not None and any(column.ndim == 1 for column in columns):
+            capacitance = np.column_stack([np.broadcast_to(column, (points,)) for column in columns])
+    values = np.asarray(capacitance, dtype=float)
+    if values.ndim == 2:
+        if points is None or values.shape != (points, len(nodes)):
+            raise NoiseError(f"capacitance has shape {values.shape}, expected ({points}, {len(nodes)})")
+    else:
+        try:
+            values = np.broadcast_to(values, (len(nodes),)).copy()
+        except ValueError:
+            raise NoiseError(f"capacitance has shape {values.shape}, expected ({len(nodes)},)") from None
     if not np.all(np.isfinite(values)) or np.any(values <= 0):
         raise NoiseError("node capacitances must be positive")
     return values
@@ -206,7 +219,7 @@ def limit_cycle(time, voltages, nodes=NODES, capacitance=None, lifetime=None, pe
     periodic = CubicSpline(np.append(phase, 1.0) * period, np.vstack([folded, folded[:1]]), axis=0,
                            bc_type="periodic")
     velocity = periodic(phase * period, 1)
-    cycle = Cycle(nodes, period, folded, velocity, _capacitances(capacitance, nodes))
+    cycle = Cycle(nodes, period, folded, velocity, _capacitances(capacitance, nodes, points))
     if lifetime is not None or period_slope is not None:
         cycle = cycle.with_amplitude(lifetime, period_slope)
     return cycle
@@ -256,7 +269,7 @@ def total_delay(cycle):
 
 # diffusion rates
 
-def _on_grid(cycle, phase, values):
+def on_grid(cycle, phase, values):
     """Values at bias points spread over the cycle, interpolated onto the cycle's grid."""
     phase = np.asarray(phase, dtype=float)
     values = np.asarray(values, dtype=float)
@@ -289,7 +302,7 @@ def amplitude_rate(cycle, node, current_psd):
 
 def source_rates(cycle, source):
     """Direct and amplitude-to-phase rates of a source's white part."""
-    psd = _on_grid(cycle, source.phase, source.white)
+    psd = on_grid(cycle, source.phase, source.white)
     return direct_rate(cycle, source.node, psd), amplitude_rate(cycle, source.node, psd)
 
 
@@ -313,7 +326,7 @@ def flicker_delay_rate_psd(cycle, source, offset_hz):
     k = cycle.index(source.node)
     envelope = np.sqrt(source.flicker(offset_hz))
     weight = total_delay(cycle)[:, k]
-    coupling = np.array([np.mean(weight * _on_grid(cycle, source.phase, column)) for column in envelope.T])
+    coupling = np.array([np.mean(weight * on_grid(cycle, source.phase, column)) for column in envelope.T])
     return coupling ** 2
 
 
