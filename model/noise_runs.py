@@ -631,7 +631,7 @@ def report_lines(result):
                  f"K nbias {result.sensitivity_hz_per_v['nbias'] / 1e6:.1f} MHz/V")
     lines.append(f"# kick ratio ({note}): impulse sensitivity from {2 * SMALL_KICKS} kicks over direct plus "
                  f"amplitude-to-phase, mean square, node out: {result.kick_ratio:.3f}")
-    lines.append(f"# amplitude error: lifetime {result.lifetime * 1e12:.1f} ps, dT/dA "
+    lines.append(f"# amplitude error ({note}): lifetime {result.lifetime * 1e12:.1f} ps, dT/dA "
                  f"{result.period_slope * 1e9:.3f} ps/mV; node capacitance "
                  + ", ".join(f"{node} {np.mean(value) * 1e15:.1f} fF" for node, value in result.capacitance.items())
                  + " over the cycle")
@@ -639,7 +639,7 @@ def report_lines(result):
         lines.append(f"# phase noise at 1 MHz by source ({note}): {name} {result.phase_noise(name):.2f} dBc/Hz")
     for name, psd in result.loop_spectra.items():
         lines.append(f"# jitter by source ({note}): {name} {noise.integrated_jitter(OFFSETS, psd) * 1e12:.3f} ps")
-    lines.append(f"# pump duty {result.pump_duty * 100:.2f}%, reference-side edge jitter "
+    lines.append(f"# pump and edges ({note}): pump duty {result.pump_duty * 100:.2f}%, reference-side edge jitter "
                  f"{result.edge_jitter_s * 1e15:.0f} fs by kT/C of the wire loads over the ring's slew")
     lines.append(f"# noise runs took {result.seconds:.0f} s")
     return lines

@@ -1,10 +1,14 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from model import noise
+from model import noise, noise_runs
 from model.noise import NoiseError, Source
+from model.parameters import FitError
+from model.sampled import LoopGain
+from model.spice import SimulationError
 from tests.test_kick import KICK, PERIOD, grid, ring
 
 KT = noise.BOLTZMANN * 300.0
@@ -268,3 +272,100 @@ def test_garbled_input_raises():
         noise.bias_rate(1e9, 1e-16, 0.0)
     with pytest.raises(NoiseError):
         noise.phase_noise_dbc(1e9, 1e6, 0.0)
+
+
+# run parts
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_noise_table_squares_densities():
+    frequency, table = noise_runs.read_noise_table(CASES / "noise_table.dat")
+    assert frequency.tolist() == [1e3, 1e6]
+    assert table["onoise_spectrum"][1] == pytest.approx(25e-24)
+    totals = noise_runs.device_totals(table)
+    assert sorted(totals) == ["n.xcore.xs1_p.nsg13_lv_pmos", "n.xcore.xs1_ps.nsg13_lv_pmos",
+                              "n.xcore.xw0_out.nsg13_lv_nmos"]
+    assert sum(totals.values()) == pytest.approx(table["onoise_spectrum"], rel=1e-9)
+
+
+def test_noise_table_garbled_or_missing_raises(tmp_path):
+    with pytest.raises(SimulationError):
+        noise_runs.read_noise_table(CASES / "noise_table_ragged.dat")
+    with pytest.raises(SimulationError):
+        noise_runs.read_noise_table(tmp_path / "absent.dat")
+    (tmp_path / "nan.dat").write_text("frequency onoise_spectrum\n1e3 nan\n1e6 1e-12\n")
+    with pytest.raises(SimulationError):
+        noise_runs.read_noise_table(tmp_path / "nan.dat")
+
+
+def test_device_roles():
+    assert noise_runs.role("n.xcore.xs2_ps.nsg13_lv_pmos") == "starving devices"
+    assert noise_runs.role("n.xcore.xs3_ns.nsg13_lv_nmos") == "starving devices"
+    assert noise_runs.role("n.xcore.xs1_n.nsg13_lv_nmos") == "switching devices"
+    assert noise_runs.role("n.xcore.xw2_out.nsg13_lv_nmos") == "other ring devices"
+
+
+def test_ring_core_brings_out_inner_nodes(tmp_path):
+    text = noise_runs.ring_core_with_nodes(CASES / "ring_core_cells.spice")
+    assert text.splitlines()[0] == ".subckt ring_core_held vdd vss enable pbias nbias band2 band1 band0 out a b"
+    assert text.splitlines()[-1] == ".ends ring_core_held"
+    assert "xa a vss" not in text
+    broken = tmp_path / "cells.spice"
+    broken.write_text(".subckt ring_core vdd vss enable pbias nbias band2 band1 band0 out\n"
+                      "xs1_p a out s1p vdd sg13_lv_pmos w=18u l=0.13u\nxs2_p bb a s2p vdd sg13_lv_pmos w=18u l=0.13u\n"
+                      ".ends ring_core\n")
+    with pytest.raises(FitError, match="no net b"):
+        noise_runs.ring_core_with_nodes(broken)
+    broken.write_text(".subckt ring_core vdd vss out\nx1 out vss vdd vdd sg13_lv_pmos\n")
+    with pytest.raises(FitError):
+        noise_runs.ring_core_with_nodes(broken)
+
+
+def test_reset_duty():
+    t = np.linspace(0, 5e-9, 5001)
+    up = np.where((t > 2e-9) & (t < 2.3e-9), 1.2, 0.0)
+    dn = np.where((t > 2.1e-9) & (t < 2.3e-9), 1.2, 0.0)
+    assert noise_runs.reset_duty(t, up, dn, 1.2, 50e6) == pytest.approx(0.2e-9 * 50e6, rel=0.01)
+    assert noise_runs.reset_duty(t, dn, up, 1.2, 50e6) == pytest.approx(0.2e-9 * 50e6, rel=0.01)
+    with pytest.raises(NoiseError):
+        noise_runs.reset_duty(t, up, np.zeros(t.size), 1.2, 50e6)
+    twice = up + np.where((t > 4e-9) & (t < 4.2e-9), 1.2, 0.0)
+    with pytest.raises(NoiseError):
+        noise_runs.reset_duty(t, twice, twice, 1.2, 50e6)
+
+
+def test_resistor_noise_referred_to_the_detector():
+    loop = LoopGain(32e-6, 14e3, 24e-12, 1.2e-12, 800e6, 20, 1.7e-9, 50e6)
+    kelvin = 300.0
+    high = noise_runs.resistor_delay_psd(np.array([300e6]), loop, kelvin)[0]
+    # above the zero the resistor's noise reaches the pump's output as a current 4kT / R
+    assert high == pytest.approx(4 * noise.BOLTZMANN * kelvin / (14e3 * (32e-6 * 50e6) ** 2), rel=0.01)
+    low = noise_runs.resistor_delay_psd(np.array([1e3]), loop, kelvin)[0]
+    expected = 4 * noise.BOLTZMANN * kelvin * 14e3 * (2 * np.pi * 1e3 * 24e-12) ** 2 / (32e-6 * 50e6) ** 2
+    assert low == pytest.approx(expected, rel=0.01)
+
+
+def test_edge_jitter_from_wire_loads():
+    loads = noise_runs.wire_loads(CASES / "edge_loads.spice")
+    assert loads == pytest.approx({"ref": 10e-15, "fb": 10e-15, "prescaled": 5e-15, "up": 4e-15, "dn": 4e-15})
+    with pytest.raises(FitError):
+        noise_runs.wire_loads(CASES / "top_level.spice")
+
+
+def test_report_says_estimate():
+    offsets = noise_runs.OFFSETS
+    result = noise_runs.Estimate(1e9, 3, 0.6, {"out": np.full(8, 1e-13)}, 1.2e-10, 1.8e-9, 0.9, 1e-17, 2e-17,
+                                 {"pbias": -1.5e9, "nbias": 2.6e9})
+    result.ring_spectra = {"starving devices on out": np.full(offsets.size, 2e-17),
+                           "bias and ring_control": np.full(offsets.size, 2e-15)}
+    result.loop_spectra = {"ring": np.full(offsets.size, 1e-30)}
+    result.jitter_s, result.edge_jitter_s, result.pump_duty, result.seconds = 5e-12, 4e-13, 0.01, 100.0
+    lines = noise_runs.report_lines(result)
+    assert lines[0] == "phase_noise_dbc = -89.96"
+    assert lines[1] == "jitter_ps = 5.000"
+    assert all(line.startswith("#") for line in lines[2:])
+    assert all("estimate from simulated sensitivities and device noise" in line for line in lines[2:-1])
+    assert lines[-1] == "# noise runs took 100 s"
+    order = [line for line in lines if "by source" in line and "dBc" in line]
+    assert "bias and ring_control" in order[0]
