@@ -514,7 +514,7 @@ def estimate(corner, folder, fit, band, vctrl, temp_c=None):
     # loop
     loop = LoopGain.from_fit(fit, band, RATIO, vctrl, temp_c)
     ring_delay = sum(noise.delay_psd(OFFSETS, psd) for psd in result.ring_spectra.values())
-    result.loop_spectra["ring"] = noise.closed_loop(OFFSETS, loop.sampled, ring=ring_delay)
+    result.loop_spectra["ring, bias and ring_control"] = noise.closed_loop(OFFSETS, loop.sampled, ring=ring_delay)
 
     log = run_deck(folder, "pump", pump_deck(corner, vctrl))
     f, table = read_noise_table(folder / "pump_noise.dat")
