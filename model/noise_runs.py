@@ -1,5 +1,6 @@
 """ngspice runs for the ring's phase noise and the loop's jitter at one corner, and the estimate from them."""
 
+import json
 import math
 import re
 import sys
@@ -13,7 +14,7 @@ from model import noise
 from model.kick import crossings
 from model.fit import TOP_LEVEL, bench_parts, bits, pin_source, pin_step, top_level_part
 from model.noise import NoiseError, Source
-from model.parameters import FitError
+from model.parameters import FitError, LoopFit
 from model.sampled import LoopGain
 from model.spice import SimulationError, read_columns, run_deck, tagged_values
 
@@ -123,10 +124,11 @@ def ring_core_with_nodes(netlist, nodes=("a", "b")):
     return joined + "\n"
 
 
-def chain_copy(name, band, vctrl, vdd):
+def chain_copy(name, vctrl):
     """One running ring of the loop with its own filter, series sources on pbias and nbias, and bias loads."""
     return f"""
-xchain_{name} vdd 0 enable ring_enable band2 band1 band0 vctrl_{name} pbias_{name} pbias_ring_{name} nbias_{name} nbias_ring_{name} ring_out_{name} ipump_{name} iamp_{name} icomp_{name} clk_out_{name} noise_chain
+xchain_{name} vdd 0 enable ring_enable band2 band1 band0 vctrl_{name} pbias_{name} pbias_ring_{name} nbias_{name}
++ nbias_ring_{name} ring_out_{name} ipump_{name} iamp_{name} icomp_{name} clk_out_{name} noise_chain
 xpump_input_{name} ipump_{name} ipump_{name} vdd vdd sg13_lv_pmos w=80u l=4u ng=8
 xamp_input_{name} iamp_{name} iamp_{name} vdd vdd sg13_lv_pmos w=4u l=2u
 xcomp_input_{name} icomp_{name} icomp_{name} vdd vdd sg13_lv_pmos w=8u l=2u
@@ -138,6 +140,7 @@ xfilter_{name} vctrl_{name} 0 vcap_{name} loop_filter
 
 
 def chain_deck(corner, band, vctrl, copies, title):
+    """Copies of the running ring, each with the pwl sources in copies[name] in series with pbias and nbias."""
     vdd = corner["vdd"]
     text = f"* {title}\n" + bench_parts(corner)
     text += top_level_part("noise_chain", CHAIN_CELLS, CHAIN_PORTS,
@@ -145,11 +148,10 @@ def chain_deck(corner, band, vctrl, copies, title):
                                              "nbias": "nbias_ring"}})
     text += f"vsupply vdd 0 {{vdd}}\n"
     for name, steps in copies.items():
-        text += chain_copy(name, band, vctrl, vdd)
+        text += chain_copy(name, vctrl)
         text += f"vstep_p_{name} pbias_ring_{name} pbias_{name} {steps[0]}\n"
         text += f"vstep_n_{name} nbias_ring_{name} nbias_{name} {steps[1]}\n"
     text += _source_tail(vdd, band) + pin_step("ring_enable", 0, vdd, RELEASE)
-    # the ring's own start, from a tilted state, as the hold lets go
     return text + "\n.options method=trap klu\n"
 
 
@@ -328,7 +330,8 @@ xdnb bench_vdd 0 dnb_source dnb bench_pin
 
 * the pfd into a second pump, on the filter
 xdetector vdd 0 ref fb pfd_up pfd_upb pfd_dn pfd_dnb noise_detector
-xload_pump vdd 0 enable pfd_up pfd_upb pfd_dn pfd_dnb preset load_vctrl load_ipump load_iamp load_icomp load_iring noise_pump
+xload_pump vdd 0 enable pfd_up pfd_upb pfd_dn pfd_dnb preset load_vctrl load_ipump load_iamp load_icomp
++ load_iring noise_pump
 xload_comp load_icomp load_icomp vdd vdd sg13_lv_pmos w=8u l=2u
 xload_ring load_iring load_iring vdd vdd sg13_lv_pmos w=20u l=1u ng=10
 vload_set load_set 0 dc {vctrl:.6g}
@@ -398,7 +401,7 @@ def cycle_from_run(waves, marks):
     window = (time >= SETTLE) & (time <= marks[0])
     voltages = np.column_stack([waves[name][window] for name in
                                 ("v(ring_out_quiet)", "v(xchain_quiet.xring.a)", "v(xchain_quiet.xring.b)")])
-    return noise.limit_cycle(time[window], voltages, NODES), time[window]
+    return noise.limit_cycle(time[window], voltages, NODES)
 
 
 def segment_frequency(time, voltage, start, stop, level):
@@ -459,7 +462,7 @@ def estimate(corner, folder, fit, band, vctrl, temp_c=None):
 
     # running ring and its bias sensitivity
     waves, marks, stop = run_cycle(corner, folder, band, vctrl)
-    cycle, _ = cycle_from_run(waves, marks)
+    cycle = cycle_from_run(waves, marks)
     sensitivity = sensitivities(waves, marks, stop, vdd)
     window = (waves["time"] >= SETTLE) & (waves["time"] <= marks[0])
     pbias_wave, nbias_wave = waves["v(pbias_ring_quiet)"][window], waves["v(nbias_ring_quiet)"][window]
@@ -649,13 +652,11 @@ def save(result, path):
     data = {"frequency_hz": result.frequency_hz, "offsets": OFFSETS.tolist(),
             "ring": {name: psd.tolist() for name, psd in result.ring_spectra.items()},
             "loop": {name: psd.tolist() for name, psd in result.loop_spectra.items()}}
-    import json
     Path(path).write_text(json.dumps(data) + "\n")
 
 
 def main(argv=None):
     """Development entry: python -m model.noise_runs FOLDER HEADER NETLIST VDD TEMP FIT BAND VCTRL."""
-    from model.parameters import LoopFit
     argv = sys.argv[1:] if argv is None else argv
     folder, header, netlist, vdd, temp, fit_path, band, vctrl = argv
     corner = {"header": Path(header).resolve(), "netlist": Path(netlist).resolve(), "vdd": float(vdd),
