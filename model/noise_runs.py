@@ -7,6 +7,7 @@ import sys
 import time as clock
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -452,13 +453,20 @@ def ring_sources(folder, phases):
     return [Source(f"{group} on {node}", node, phases, frequency, psd) for (node, group), psd in grouped.items()]
 
 
-def estimate(corner, folder, fit, band, vctrl, temp_c=None):
-    """Ring phase noise by source and jitter at N = 20, from the runs at the lock point."""
-    started = clock.perf_counter()
+class RingRun(NamedTuple):
+    cycle: noise.Cycle
+    sources: list
+    sensitivity: dict
+    kick_ratio: float
+
+
+def ring_run(corner, folder, band, vctrl):
+    """The running ring at a band and vctrl: its cycle with node capacitances, lifetime and dT/dA, ready for
+    noise.injected_rate, its device noise sources, its frequency sensitivity to pbias and nbias, and the kicks'
+    ratio."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = corner["vdd"]
-    temp_c = float(corner["temp"]) if temp_c is None else temp_c
 
     # running ring and its bias sensitivity
     waves, marks, stop = run_cycle(corner, folder, band, vctrl)
@@ -484,8 +492,7 @@ def estimate(corner, folder, fit, band, vctrl, temp_c=None):
         raise SimulationError(f"{np.count_nonzero(np.isnan(held))} held capacitances missing from the log")
     if not np.all(held > 0):
         raise NoiseError("a held node reads no positive capacitance")
-    capacitance = {node: noise.on_grid(cycle, phases, held[:, k]) for k, node in enumerate(NODES)}
-    cycle = cycle.with_capacitance(capacitance)
+    cycle = cycle.with_capacitance({node: noise.on_grid(cycle, phases, held[:, k]) for k, node in enumerate(NODES)})
     sources = ring_sources(folder, phases)
 
     # amplitude error and impulse sensitivity
@@ -496,7 +503,18 @@ def estimate(corner, folder, fit, band, vctrl, temp_c=None):
                                                  copies["neg"][before], kick_start, kick_start + KICK_WIDTH,
                                                  vdd / 2)
     cycle = cycle.with_amplitude(lifetime, slope)
-    kick_ratio = impulse_ratio(cycle, time, copies, small, kick_start, vdd)
+    return RingRun(cycle, sources, sensitivity, impulse_ratio(cycle, time, copies, small, kick_start, vdd))
+
+
+def estimate(corner, folder, fit, band, vctrl, temp_c=None):
+    """Ring phase noise by source and jitter at N = 20, from the runs at the lock point."""
+    started = clock.perf_counter()
+    folder = Path(folder)
+    vdd = corner["vdd"]
+    temp_c = float(corner["temp"]) if temp_c is None else temp_c
+    cycle, sources, sensitivity, kick_ratio = ring_run(corner, folder, band, vctrl)
+    capacitance = {node: cycle.capacitance[:, k] for k, node in enumerate(cycle.nodes)}
+    lifetime, slope = cycle.lifetime, cycle.period_slope
 
     # ring spectra by source
     result = Estimate(cycle.frequency, band, vctrl, capacitance, lifetime, slope, kick_ratio, 0.0, 0.0,

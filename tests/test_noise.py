@@ -93,6 +93,18 @@ def test_amplitude_term_on_a_circle():
         expected + noise.direct_rate(cycle, "b", 1e-23), rel=1e-9)
 
 
+def test_capacitance_over_the_cycle():
+    t = sampled(6 * PERIOD, PERIOD / 300, seed=15)
+    cycle = noise.limit_cycle(t, three_phase(t, 0.5, PERIOD), lifetime=1e-10, period_slope=1e-9)
+    fixed = cycle.with_capacitance(CAPACITANCE)
+    spread = cycle.with_capacitance({node: np.full(cycle.points, CAPACITANCE) for node in noise.NODES})
+    assert noise.injected_rate(spread, "a", 1e-23) == pytest.approx(noise.injected_rate(fixed, "a", 1e-23), rel=1e-12)
+    doubled = cycle.with_capacitance({"out": 2 * CAPACITANCE, "a": 2 * CAPACITANCE, "b": 2 * CAPACITANCE})
+    assert noise.injected_rate(fixed, "a", 1e-23) / noise.injected_rate(doubled, "a", 1e-23) == pytest.approx(4)
+    with pytest.raises(NoiseError):
+        cycle.with_capacitance(np.full((7, 3), CAPACITANCE))
+
+
 def test_outward_kick_at_a_peak_adds_delay():
     t = sampled(6 * PERIOD, PERIOD / 300, seed=5)
     cycle = noise.limit_cycle(t, three_phase(t, 0.5, PERIOD), capacitance=CAPACITANCE, lifetime=1e-10,
