@@ -263,15 +263,17 @@ def held_ring_deck(corner, band, points, pbias, nbias):
     return text + ".endc\n.end\n"
 
 
-def bias_noise_deck(corner, vctrl, sensitivity):
-    """bias and ring_control at the lock's vctrl, with the ring's starving gates as load, and a frequency probe.
+def bias_noise_deck(corner, band, vctrl, sensitivity):
+    """bias and ring_control at the lock's vctrl, loaded by the netlist's ring core, and a frequency probe.
 
-    The probe is K_p v(pbias) + K_n v(nbias), whose PSD is the ring's frequency noise in Hz^2/Hz; it loads
-    nothing.
+    The ring core's nodes are held at mid supply, so its gates load pbias and nbias while its own noise goes
+    into the holds. The probe is K_p v(pbias) + K_n v(nbias), whose PSD is the ring's frequency noise in
+    Hz^2/Hz; it loads nothing.
     """
     vdd = corner["vdd"]
     text = "* Gyrex bias noise to the ring's frequency\n" + bench_parts(corner)
     text += top_level_part("noise_bias", BIAS_CELLS, BIAS_PORTS)
+    text += ring_core_with_nodes(corner["netlist"])
     text += f"""
 vsupply vdd 0 {{vdd}}
 xbias vdd 0 enable vctrl pbias nbias ipump iamp icomp noise_bias
@@ -279,13 +281,11 @@ xpump_input ipump ipump vdd vdd sg13_lv_pmos w=80u l=4u ng=8
 xamp_input iamp iamp vdd vdd sg13_lv_pmos w=4u l=2u
 xcomp_input icomp icomp vdd vdd sg13_lv_pmos w=8u l=2u
 vvctrl vctrl 0 dc {vctrl:.6g} ac 1
+xcore vdd 0 enable pbias nbias band2 band1 band0 out a b ring_core_held
 """
-    text += pin_source("enable", vdd)
-    for stage in (1, 2, 3):
-        # the ring's starving devices, their drains held near where the running ring keeps them
-        text += (f"xload_p{stage} load_p pbias vdd vdd sg13_lv_pmos w=25u l=0.26u ng=10\n"
-                 f"xload_n{stage} load_n nbias 0 0 sg13_lv_nmos w=10.8u l=0.26u ng=4\n")
-    text += f"vload_p load_p 0 dc {vdd - 0.1:.6g}\nvload_n load_n 0 dc 0.1\n"
+    for node in NODES:
+        text += f"vhold_{node} {node} 0 dc {vdd / 2:.6g}\n"
+    text += _source_tail(vdd, band)
     text += (f"efrequency frequency 0 poly(2) pbias 0 nbias 0 0 {sensitivity['pbias']:.6g} "
              f"{sensitivity['nbias']:.6g}\n")
     return text + f"""
@@ -527,7 +527,7 @@ def estimate(corner, folder, fit, band, vctrl, temp_c=None):
         result.ring_spectra[source.name] = white + noise.flicker_delay_rate_psd(cycle, source, OFFSETS)
 
     # bias term
-    log = run_deck(folder, "bias_noise", bias_noise_deck(corner, vctrl, sensitivity))
+    run_deck(folder, "bias_noise", bias_noise_deck(corner, band, vctrl, sensitivity))
     f, table = read_noise_table(folder / "bias_noise.dat")
     frequency_psd = _log_interp(OFFSETS, f, table["onoise_spectrum"])
     result.ring_spectra["bias and ring_control"] = frequency_psd / cycle.frequency ** 2
@@ -537,7 +537,7 @@ def estimate(corner, folder, fit, band, vctrl, temp_c=None):
     ring_delay = sum(noise.delay_psd(OFFSETS, psd) for psd in result.ring_spectra.values())
     result.loop_spectra["ring, bias and ring_control"] = noise.closed_loop(OFFSETS, loop.sampled, ring=ring_delay)
 
-    log = run_deck(folder, "pump", pump_deck(corner, vctrl))
+    run_deck(folder, "pump", pump_deck(corner, vctrl))
     f, table = read_noise_table(folder / "pump_noise.dat")
     reset = read_columns(folder / "reset.dat", ["time", "v(pfd_up)", "v(pfd_dn)"])
     duty = reset_duty(reset["time"], reset["v(pfd_up)"], reset["v(pfd_dn)"], vdd, fit.reference_hz)
