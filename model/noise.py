@@ -314,7 +314,8 @@ def bias_rate(sensitivity_hz_per_v, voltage_psd, frequency_hz):
     sensitivity = _finite(sensitivity_hz_per_v, "sensitivity_hz_per_v")
     psd = _psd(voltage_psd, "voltage_psd")
     frequency = _positive(frequency_hz, "frequency_hz")
-    return float(sensitivity ** 2 * np.asarray(psd) / (2 * frequency ** 2))
+    rate = sensitivity ** 2 * np.asarray(psd) / (2 * frequency ** 2)
+    return float(rate) if rate.ndim == 0 else rate
 
 
 def flicker_delay_rate_psd(cycle, source, offset_hz):
