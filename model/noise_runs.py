@@ -386,13 +386,37 @@ def device_totals(table):
             if name.startswith("onoise_") and name + "_flicker" in table}
 
 
-def role(device):
-    """Starving, switching or other, from a ring core device's instance name."""
-    parts = device.split(".")
-    instance = next((part for part in parts if re.fullmatch(r"xs\d_(ps|ns|p|n)", part)), None)
+def ring_terminals(netlist):
+    """Drain and gate of each transistor in the netlist's ring_core, by lower-case instance name."""
+    terminals, inside = {}, False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.lower().split()
+        if words[:2] == [".subckt", "ring_core"]:
+            inside = True
+        elif inside and words and words[0] == ".ends":
+            break
+        elif inside and len(words) >= 6 and words[0].startswith("x") and "mos" in words[5]:
+            terminals[words[0]] = (words[1], words[2])
+    if not terminals:
+        raise FitError(f"no ring_core transistors in {netlist}")
+    return terminals
+
+
+def role(device, terminals):
+    """Starving, switching or other, from where a ring core device's drain and gate sit.
+
+    The extracted ring names its devices by number, so the role comes from the nets: a gate on pbias or nbias
+    starves, and a gate and drain both on ring nodes switch.
+    """
+    instance = next((part for part in device.split(".")[1:] if part in terminals), None)
     if instance is None:
-        return "other ring devices"
-    return "starving devices" if instance.endswith("s") else "switching devices"
+        raise SimulationError(f"noise device {device} is not in the ring core")
+    drain, gate = terminals[instance]
+    if gate in ("pbias", "nbias"):
+        return "starving devices"
+    if gate in NODES and drain in NODES:
+        return "switching devices"
+    return "other ring devices"
 
 
 # estimate
@@ -429,7 +453,7 @@ def sensitivities(waves, marks, stop, vdd):
     return steps
 
 
-def ring_sources(folder, phases):
+def ring_sources(folder, phases, terminals):
     """Per node and role, the noise currents of the held ring at each bias point, as Sources."""
     frequency = None
     grouped = {}
@@ -445,7 +469,7 @@ def ring_sources(folder, phases):
                 raise SimulationError(f"no device contributions in held_{index}_{node}.dat")
             whole = table["onoise_spectrum"]
             for device, psd in totals.items():
-                key = (node, role(device))
+                key = (node, role(device, terminals))
                 grouped.setdefault(key, np.zeros((phases.size, frequency.size)))[index] += psd
             summed = sum(totals.values())
             if np.any(np.abs(summed - whole) > 0.02 * whole):
@@ -493,7 +517,7 @@ def ring_run(corner, folder, band, vctrl):
     if not np.all(held > 0):
         raise NoiseError("a held node reads no positive capacitance")
     cycle = cycle.with_capacitance({node: noise.on_grid(cycle, phases, held[:, k]) for k, node in enumerate(NODES)})
-    sources = ring_sources(folder, phases)
+    sources = ring_sources(folder, phases, ring_terminals(corner["netlist"]))
 
     # amplitude error and impulse sensitivity
     peak_time = start + 3 * cycle.period + cycle.phase[np.argmax(cycle.voltage[:, 0])] * cycle.period

@@ -311,11 +311,23 @@ def test_noise_table_garbled_or_missing_raises(tmp_path):
         noise_runs.read_noise_table(tmp_path / "nan.dat")
 
 
-def test_device_roles():
-    assert noise_runs.role("n.xcore.xs2_ps.nsg13_lv_pmos") == "starving devices"
-    assert noise_runs.role("n.xcore.xs3_ns.nsg13_lv_nmos") == "starving devices"
-    assert noise_runs.role("n.xcore.xs1_n.nsg13_lv_nmos") == "switching devices"
-    assert noise_runs.role("n.xcore.xw2_out.nsg13_lv_nmos") == "other ring devices"
+def test_device_roles_from_their_nets():
+    terminals = noise_runs.ring_terminals(CASES / "ring_core_extracted.spice")
+    assert "x7" not in terminals
+    assert noise_runs.role("n.xcore.x0.nsg13_lv_pmos", terminals) == "starving devices"
+    assert noise_runs.role("n.xcore.x4.nsg13_lv_nmos", terminals) == "starving devices"
+    assert noise_runs.role("n.xcore.x5.nsg13_lv_nmos", terminals) == "switching devices"
+    assert noise_runs.role("n.xcore.x19.nsg13_lv_pmos", terminals) == "switching devices"
+    assert noise_runs.role("n.xcore.x12.nsg13_lv_nmos", terminals) == "other ring devices"
+    assert noise_runs.role("n.xcore.x2.nsg13_lv_nmos", terminals) == "other ring devices"
+    with pytest.raises(SimulationError):
+        noise_runs.role("n.xcore.x99.nsg13_lv_nmos", terminals)
+
+
+def test_ring_terminals_need_a_ring_core(tmp_path):
+    (tmp_path / "empty.spice").write_text(".subckt other a\n.ends other\n")
+    with pytest.raises(FitError):
+        noise_runs.ring_terminals(tmp_path / "empty.spice")
 
 
 def test_ring_core_brings_out_inner_nodes(tmp_path):
