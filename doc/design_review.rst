@@ -43,7 +43,9 @@ Faults in the plan
      - breaks the jitter row
      - Ring budget -92 dBc/Hz at 1 MHz at slow after extraction, 4 mW of ring power, crossover at least 2 MHz
        at slow.
-     - not built yet (model and estimator).
+     - model bench, jitter_ps and the ring's phase noise by source at slow (estimate), drawn in
+       doc/phase_noise_slow.png; the estimator's tests in tests/test_noise.py (sinusoidal and triangle-wave
+       oscillators, truncated waveforms, lifetime from kicks, jitter integration).
    * - 5
      - Icp from the beta multiplier goes as 1/(mu R^2), so Icp R grows 1.34 to 1.57 times at slow, the
        crossover reaches 3.1 MHz and the sampled margin 49 degrees.
@@ -127,7 +129,9 @@ Cases from the second review
      - a binding row passes while the requirement is missed
      - .noise on bias and ring_control to pbias and nbias, times the measured frequency sensitivity, is added
        to the oscillator's phase noise; a test injects noise at the bias.
-     - not built yet (estimator).
+     - model bench, the bias term of jitter_ps and phase_noise_dbc; tests/test_noise.py
+       (test_bias_rate_closed_form, test_bias_rate_against_a_random_walk); walk bench, bias_slope_ratio with
+       noise injected at nbias.
    * - 15
      - select_vco reaches the mux's gating latch unsynchronised, so in a locked loop the same bad alignment can
        cut a pulse at every switch into or out of bypass.

@@ -222,3 +222,27 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - On the extracted ring the least loop bandwidth at slow fell from 1.23 to 1.22 MHz, still at the top of the outer
   window on band 0 (`signoff sim signoff/gyrex.toml model --corner slow` on 5356303). The bands moved down by about
   12% and code 0 now serves N = 20 at slow.
+
+## Phase-noise estimate
+
+- The first estimate of the schematic ring (`signoff sim signoff/gyrex.toml model` on the estimator's first
+  complete commit) gave 25.8 ps of jitter at typical and 27.7 ps at slow against 12 ps, and -76.1 dBc/Hz at 1 MHz
+  at typical against the -88 dBc/Hz stretch row. The ring core alone reads -97.4 dBc/Hz at typical and -94.9 at
+  slow, inside its -92 dBc/Hz budget. Noise of bias and ring_control on pbias and nbias sets the rest (review case
+  14): the bias core reaches the ring through iring unfiltered, and the small pbias and nbias diodes and mirrors
+  (2 um by 0.26 um) put their flicker straight on the starving gates. The fix belongs in bias and ring_control and
+  is recorded under Bias noise below.
+- The kicks' impulse sensitivity is 0.36 to 0.50 of the direct and amplitude-to-phase terms together. It agrees with
+  the direct term alone, and a kick's amplitude per charge is about 0.6 of q/C, most likely because the charge shares
+  into the starving devices' source nodes. The amplitude-to-phase term is therefore pessimistic by up to 4 dB of the
+  ring core's part. This is open, and the ratio is printed.
+- The node capacitance fitted as I = C dV/dt from the held points' DC currents gave a kick ratio of 0.48. The
+  capacitance now comes from the 1 GHz admittance at each held point.
+- The kick run took 109 s with four copies at 200 steps a cycle. Three copies at 100 steps a cycle take 71 s, and
+  lifetime and slope moved less than 0.5%.
+- The pump's 24 ns noise transient stopped with "Timestep too small" at its stop time. A 5 ns run with one edge
+  replaced it.
+- `wrdata ... all` after a noise run that holds resistors writes more names than columns. The reader refuses such
+  a file, and the runs write only the vectors they name.
+- The extracted ring names its devices by number, so the role of each noise source (starving, switching, other)
+  now comes from its drain and gate nets instead of its instance name.
