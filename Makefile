@@ -6,10 +6,10 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 CONFIG := signoff/gyrex.toml
 CORNER ?= typical
-BENCHES := osc buffer loop model logic reset bias pfd pump offset ring prescaler divider comparator
+BENCHES := osc buffer loop model logic reset bias pfd pump offset ring walk prescaler divider comparator
 LOGIC_MODULES := gyrex_fb_counter gyrex_sequencer gyrex_lock_detector gyrex_drift_monitor gyrex_registers gyrex_control
 
-.PHONY: all loop test unit signoff pending venv plots dev-swap logic-synth crossings $(addprefix bench-,$(BENCHES))
+.PHONY: all loop test unit signoff pending venv plots dev-swap logic-synth crossings walk-trnoise $(addprefix bench-,$(BENCHES))
 
 all: loop
 
@@ -56,6 +56,15 @@ pending:
 
 $(addprefix bench-,$(BENCHES)): bench-%: venv
 	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+# the walk bench once with ngspice's own trnoise in place of the seeded source, outside CI
+# trnoise cannot be seeded, so its figures differ from run to run and gate nothing.
+walk-trnoise: venv
+	@mkdir -p build
+	WALK_SOURCE=trnoise signoff sim $(CONFIG) walk --corner typical --out build/walk_trnoise \
+		| tee build/walk_trnoise.log
+	@grep -q "^# trnoise" build/walk_trnoise.log
+	@grep "slope_ratio" build/walk_trnoise.log
 
 plots: venv
 	$(VENV)/bin/python doc/plots.py
