@@ -3,7 +3,6 @@
 import os
 import sys
 import time as clock
-from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
@@ -43,11 +42,12 @@ NODE_FACTOR = 1000.0
 BIAS_FACTOR = 1000.0
 
 # walk runs
-# The noise source holds each value for a tenth of a cycle. Every new value is a breakpoint, so a shorter hold
-# costs steps, and the held noise stays white within 1% up to the third harmonic.
+# The noise source takes a new value every tenth of a cycle. Each new value is a breakpoint, so a shorter hold
+# costs steps. The held source's PSD falls as sinc^2 over the ring's harmonics, which takes about 4% off the
+# ring node's rate, and the prediction is weighted for it.
 HOLD_FRACTION = 0.1
 WARM_UP = 20e-9
-WALK_CYCLES = 250
+WALK_CYCLES = 300
 # The slope is fitted with an intercept over short lags, where the record holds the most independent steps, and
 # the intercept takes the part of each step that relaxes within a cycle or two. The exponent is read over longer
 # lags, where that part no longer shows.
@@ -251,7 +251,7 @@ def sizing_deck(corner, code):
 """
 
 
-def setup_deck(corner, code, kick_time, stop):
+def setup_deck(corner, code, kick_time, stop, step):
     """A reference copy, two copies kicked out and in at the ring node, and two with a DC offset into nbias."""
     text = "* Gyrex ring walk, kicks and bias offsets\n" + ring_parts(corner) + pin_source("enable", corner["vdd"])
     for name in ("reference", "raised", "lowered", "up", "down"):
@@ -263,8 +263,7 @@ def setup_deck(corner, code, kick_time, stop):
     text += f"ioffset_up 0 nbias_up dc {BIAS_OFFSET}\nioffset_down nbias_down 0 dc {BIAS_OFFSET}\n"
     saved = " ".join(ring_nodes("reference") + ring_nodes("raised") + ring_nodes("lowered")
                      + [f"v(out_{name})" for name in ("up", "down")]
-                     + [f"v(nbias_{name})" for name in ("reference", "up", "down")])
-    step = 1 / (TARGET_HZ * STEPS_PER_CYCLE)
+                     + [f"v(nbias_{name})" for name in ("up", "down")])
     return text + OPTIONS + f"""
 .control
 set wr_singlescale
@@ -277,11 +276,12 @@ wrdata setup.dat {saved}
 """
 
 
-def walk_deck(corner, code, target, psd, hold, stop, source="trrandom"):
+def walk_deck(corner, code, target, psd, hold, stop, step, source="trrandom"):
     """One copy with white noise current into its ring node or nbias.
 
     CI uses trrandom, which repeats under the seed that signoff sets. ngspice's trnoise cannot be seeded, so it
-    is only for the make target. Both hold values hold seconds apart, and are sized for a one-sided PSD psd.
+    serves only the make target. Either source takes a new value every hold seconds, sized for a one-sided PSD
+    psd at low frequency.
     """
     sigma = hold_sigma(psd, hold)
     if source == "trrandom":
@@ -295,7 +295,6 @@ def walk_deck(corner, code, target, psd, hold, stop, source="trrandom"):
     text += copy_lines(corner, "noisy", code)
     text += f"inoise 0 {node} {wave}\n"
     saved = " ".join(ring_nodes("noisy"))
-    step = 1 / (TARGET_HZ * STEPS_PER_CYCLE)
     return text + OPTIONS + f"""
 .control
 set wr_singlescale
@@ -371,7 +370,7 @@ def setup_run(corner, folder, code, period, peak):
     """Noiseless cycle with its node capacitances and amplitude terms, and the frequency sensitivity to nbias."""
     kick_time = peak + KICK_CYCLES * period - KICK_EDGE - KICK_WIDTH / 2
     stop = kick_time + KICK_TAIL_CYCLES * period
-    run_deck(folder, "setup", setup_deck(corner, code, kick_time, stop))
+    run_deck(folder, "setup", setup_deck(corner, code, kick_time, stop, period / STEPS_PER_CYCLE))
     names = ring_nodes("reference") + ring_nodes("raised") + ring_nodes("lowered")
     names += ["v(out_up)", "v(out_down)", "v(nbias_up)", "v(nbias_down)"]
     columns = read_columns(folder / "setup.dat", ["time"] + names)
@@ -405,9 +404,11 @@ def setup_run(corner, folder, code, period, peak):
     return Setup(cycle, (frequency["up"] - frequency["down"]) / swing, swing / (2 * BIAS_OFFSET))
 
 
-def walk_run(corner, folder, code, target, psd, hold, source):
-    stop = WARM_UP + (WALK_CYCLES + 2) / TARGET_HZ
-    run_deck(folder, f"walk_{target}", walk_deck(corner, code, target, psd, hold, stop, source))
+def walk_run(corner, folder, code, period, target, psd, source):
+    hold = HOLD_FRACTION * period
+    stop = WARM_UP + (WALK_CYCLES + 2) * period
+    run_deck(folder, f"walk_{target}", walk_deck(corner, code, target, psd, hold, stop, period / STEPS_PER_CYCLE,
+                                                 source))
     columns = read_columns(folder / f"walk_{target}.dat", ["time", "v(xnoisy.xchain.xring.b)"])
     voltage = columns["v(xnoisy.xchain.xring.b)"]
     return fit_walk(crossings(columns["time"], voltage, middle(voltage), "rise"))
@@ -417,6 +418,8 @@ def main():
     corner = corner_from_env()
     folder = corner["folder"]
     source = os.environ.get("WALK_SOURCE", "trrandom")
+    if source not in ("trrandom", "trnoise"):
+        raise WalkError(f"WALK_SOURCE must be trrandom or trnoise, not {source!r}")
     started = clock.perf_counter()
 
     # band, sizing and the noiseless cycle
@@ -434,7 +437,7 @@ def main():
           f"{bias_psd:.3e} A^2/Hz into nbias, {NODE_FACTOR:g} and {BIAS_FACTOR:g} times their own noise")
 
     # node injection
-    node = walk_run(corner, folder, code, "node", node_psd, hold, source)
+    node = walk_run(corner, folder, code, cycle.period, "node", node_psd, source)
     weight = held_weight(noise.total_delay(cycle)[:, cycle.index("out")], hold, cycle.period,
                          order=2 if source == "trrandom" else 4)
     predicted = noise.injected_rate(cycle, "out", node_psd) * weight
@@ -445,7 +448,7 @@ def main():
     print(f"walk.exponent = {node.exponent:.3f}")
 
     # bias injection
-    bias = walk_run(corner, folder, code, "bias", bias_psd, hold, source)
+    bias = walk_run(corner, folder, code, cycle.period, "bias", bias_psd, source)
     predicted = noise.bias_rate(setup.sensitivity_hz_per_v, bias_psd * setup.impedance_ohm ** 2, cycle.frequency)
     print(f"# bias walk: measured {bias.rate:.4e} s^2/s over {bias.count} edges, predicted {predicted:.4e} s^2/s")
     print(f"walk.bias_slope_ratio = {bias.rate / predicted:.4f}")

@@ -216,11 +216,11 @@ def test_kick_off_the_normal_fails():
 
 def test_walk_deck_sources():
     corner = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.2}
-    seeded = walk.walk_deck(corner, 3, "node", 1e-19, 20e-12, 100e-9)
+    seeded = walk.walk_deck(corner, 3, "node", 1e-19, 20e-12, 100e-9, 5e-12)
     assert f"inoise 0 out_noisy trrandom(2 2e-11 0 {walk.hold_sigma(1e-19, 20e-12)} 0)" in seeded
-    free = walk.walk_deck(corner, 3, "bias", 1e-19, 20e-12, 100e-9, source="trnoise")
+    free = walk.walk_deck(corner, 3, "bias", 1e-19, 20e-12, 100e-9, 5e-12, source="trnoise")
     assert "inoise 0 nbias_noisy dc 0 trnoise(" in free
     with pytest.raises(WalkError):
-        walk.walk_deck(corner, 3, "node", 1e-19, 20e-12, 100e-9, source="pwl")
+        walk.walk_deck(corner, 3, "node", 1e-19, 20e-12, 100e-9, 5e-12, source="pwl")
     with pytest.raises(KeyError):
-        walk.walk_deck(corner, 3, "vctrl", 1e-19, 20e-12, 100e-9)
+        walk.walk_deck(corner, 3, "vctrl", 1e-19, 20e-12, 100e-9, 5e-12)
