@@ -341,15 +341,23 @@ def pick_band(corner, folder):
 
 
 def noise_sizes(corner, folder, code):
-    log = run_deck(folder, "sizing", sizing_deck(corner, code))
+    return sizing_values(run_deck(folder, "sizing", sizing_deck(corner, code)))
+
+
+def sizing_values(log):
+    """Input-referred noise PSD (A^2/Hz) at the ring node and at nbias, from the sizing deck's log."""
     sizes = {}
     for line in log.splitlines():
         words = line.split()
-        if words[:1] == ["walk_sizing"]:
+        if words[:1] != ["walk_sizing"]:
+            continue
+        try:
             fields = dict(word.split("=", 1) for word in words[1:])
             sizes[fields["node"]] = float(fields["input"]) ** 2
-    if set(sizes) != {"out", "bias"} or not all(np.isfinite(v) and v > 0 for v in sizes.values()):
-        raise WalkError(f"noise sizing gave {sizes}")
+        except (KeyError, ValueError):
+            raise WalkError(f"unparsed sizing line '{line.strip()}'") from None
+    if sorted(sizes) != ["bias", "out"] or not all(np.isfinite(value) and value > 0 for value in sizes.values()):
+        raise WalkError(f"noise sizing gave {sizes}, not a positive PSD at out and at bias")
     return sizes
 
 

@@ -212,6 +212,25 @@ def test_kick_off_the_normal_fails():
         walk.capacitance_from_kick(cycle, Kick(0.01), 4e-15, 0.0)
 
 
+# sizing log
+
+def test_sizing_values():
+    log = "walk_sizing node=out input=8.1E-12\nnoise\nwalk_sizing node=bias input=6.6e-12\n"
+    sizes = walk.sizing_values(log)
+    assert sizes["out"] == pytest.approx(8.1e-12 ** 2)
+    assert sizes["bias"] == pytest.approx(6.6e-12 ** 2)
+
+
+@pytest.mark.parametrize("log", ["walk_sizing node=out input=8.1E-12\n",
+                                 "walk_sizing node=out input=\nwalk_sizing node=bias input=6.6e-12\n",
+                                 "walk_sizing node=out input=0\nwalk_sizing node=bias input=6.6e-12\n",
+                                 "walk_sizing out 8.1E-12\nwalk_sizing node=bias input=6.6e-12\n",
+                                 ""])
+def test_sizing_values_reject_missing_or_garbled(log):
+    with pytest.raises(WalkError):
+        walk.sizing_values(log)
+
+
 # decks
 
 def test_walk_deck_sources():
