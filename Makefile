@@ -63,8 +63,8 @@ walk-trnoise: venv
 	@mkdir -p build
 	WALK_SOURCE=trnoise signoff sim $(CONFIG) walk --corner typical --out build/walk_trnoise \
 		| tee build/walk_trnoise.log
-	@grep -q "^# trnoise" build/walk_trnoise.log
-	@grep "slope_ratio" build/walk_trnoise.log
+	@grep -q "^# trnoise" build/walk_trnoise/spec/walk/typical/command.log
+	@grep "slope_ratio" build/walk_trnoise/spec/walk/typical/command.log
 
 plots: venv
 	$(VENV)/bin/python doc/plots.py

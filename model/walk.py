@@ -452,15 +452,15 @@ def main():
     spread = slope_spread(node.count)
     print(f"# node walk: measured {node.rate:.4e} s^2/s over {node.count} edges (about {spread:.0%} spread), "
           f"predicted {predicted:.4e} s^2/s with {weight:.3f} of white for the source's hold")
-    print(f"walk.slope_ratio = {node.rate / predicted:.4f}")
-    print(f"walk.exponent = {node.exponent:.3f}")
+    print(f"slope_ratio = {node.rate / predicted:.4f}")
+    print(f"exponent = {node.exponent:.3f}")
 
     # bias injection
     bias = walk_run(corner, folder, code, cycle.period, "bias", bias_psd, source)
     predicted = noise.bias_rate(setup.sensitivity_hz_per_v, bias_psd * setup.impedance_ohm ** 2, cycle.frequency)
     print(f"# bias walk: measured {bias.rate:.4e} s^2/s over {bias.count} edges, predicted {predicted:.4e} s^2/s")
-    print(f"walk.bias_slope_ratio = {bias.rate / predicted:.4f}")
-    print(f"walk.bias_exponent = {bias.exponent:.3f}")
+    print(f"bias_slope_ratio = {bias.rate / predicted:.4f}")
+    print(f"bias_exponent = {bias.exponent:.3f}")
     print(f"# walk bench took {clock.perf_counter() - started:.0f} s")
     return 0
 
