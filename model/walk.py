@@ -403,9 +403,12 @@ def setup_run(corner, folder, code, period, peak):
                               period_slope=period_slope)
 
     # frequency and nbias against a DC current into nbias
+    # The voltage PSD and the sensitivity share the nbias swing, so the predicted rate rests on df/dI alone.
     settled = t > SETTLE
+    span = t[settled][-1] - t[settled][0]
     frequency = {name: 1 / settled_period(t, columns[f"v(out_{name})"], SETTLE) for name in ("up", "down")}
-    level = {name: float(np.mean(columns[f"v(nbias_{name})"][settled])) for name in ("up", "down")}
+    level = {name: float(np.trapezoid(columns[f"v(nbias_{name})"][settled], t[settled]) / span)
+             for name in ("up", "down")}
     swing = level["up"] - level["down"]
     if not swing > 0:
         raise WalkError("a current into nbias did not raise it")
