@@ -461,7 +461,8 @@ def main():
     # bias injection
     bias = walk_run(corner, folder, code, cycle.period, "bias", bias_psd, source)
     predicted = noise.bias_rate(setup.sensitivity_hz_per_v, bias_psd * setup.impedance_ohm ** 2, cycle.frequency)
-    print(f"# bias walk: measured {bias.rate:.4e} s^2/s over {bias.count} edges, predicted {predicted:.4e} s^2/s")
+    print(f"# bias walk: measured {bias.rate:.4e} s^2/s over {bias.count} edges (about "
+          f"{slope_spread(bias.count):.0%} spread), predicted {predicted:.4e} s^2/s")
     print(f"bias_slope_ratio = {bias.rate / predicted:.4f}")
     print(f"bias_exponent = {bias.exponent:.3f}")
     print(f"# walk bench took {clock.perf_counter() - started:.0f} s")
