@@ -1,6 +1,7 @@
 Gyrex clock buffer on the ring, duty and edge into the clock spine
 
-.option method=trap
+* The operating point at 0.65 vdd failed at ss, 1.14 V, -40 C with the default 100 iterations.
+.option method=trap itl1=500 itl2=500
 .param vtune={0.5*vdd}
 
 * supplies, buffer on its own for power
