@@ -9,7 +9,7 @@ CORNER ?= typical
 BENCHES := osc buffer loop model logic reset bias pfd pump offset ring walk prescaler divider comparator
 LOGIC_MODULES := gyrex_fb_counter gyrex_sequencer gyrex_lock_detector gyrex_drift_monitor gyrex_registers gyrex_control
 
-.PHONY: all loop test unit signoff pending venv plots dev-swap logic-synth crossings layout layout-picture walk-trnoise $(addprefix bench-,$(BENCHES))
+.PHONY: all loop test unit signoff pending venv plots dev-swap logic-synth crossings layout extracted layout-picture walk-trnoise $(addprefix bench-,$(BENCHES))
 
 all: loop
 
@@ -22,7 +22,7 @@ $(VENV)/.done: requirements.txt
 
 # main job: the closed loop on transistors at typical
 # signoff sim exits non-zero while any row of the bench is open, so the job passes on its own lock row.
-loop: venv layout
+loop: venv extracted
 	@mkdir -p build
 	signoff sim $(CONFIG) loop --corner $(CORNER) | tee build/loop.$(CORNER).log
 	@grep -q "row lock_$(if $(filter typical,$(CORNER)),typical,every_corner), met" build/loop.$(CORNER).log
@@ -50,13 +50,20 @@ build/layout/ring_core.gds: layout/ring_core.py
 	@mkdir -p build/layout
 	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -rd gds=$@ -r $<
 
+# the ring core's extraction with each transistor's fingers merged, which every bench of gyrex.toml simulates
+extracted: build/extracted/ring_core_merged.spice
+
+build/extracted/ring_core_merged.spice: build/layout/ring_core.gds layout/merge_fingers.py
+	signoff extract signoff/ring_core.toml ring_core
+	python3 layout/merge_fingers.py build/extracted/ring_core.spice $@
+
 # the committed picture in doc/, remade by hand after a change to the drawing
 layout-picture: build/layout/ring_core.gds
 	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -rd gds=$< \
 		-rd png=doc/ring_core_layout.png -r layout/render.py
 
 # every configuration in signoff/, whole
-signoff: venv layout
+signoff: venv layout extracted
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    signoff run $$config || exit 1; \
@@ -66,12 +73,12 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-$(addprefix bench-,$(BENCHES)): bench-%: venv layout
+$(addprefix bench-,$(BENCHES)): bench-%: venv extracted
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 # the walk bench once with ngspice's own trnoise in place of the seeded source, outside CI
 # trnoise cannot be seeded, so its figures differ from run to run and gate nothing.
-walk-trnoise: venv layout
+walk-trnoise: venv extracted
 	@mkdir -p build
 	WALK_SOURCE=trnoise signoff sim $(CONFIG) walk --corner typical --out build/walk_trnoise \
 		| tee build/walk_trnoise.log
@@ -92,7 +99,7 @@ CROSSINGS := slow_cold fast_hot slow_best_passives fast_worst_passives
 CROSSINGS_BENCHES := bias pfd pump ring prescaler divider comparator osc buffer loop
 CROSSINGS_RUNS := $(foreach bench,$(CROSSINGS_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench).$(corner).log))
 
-crossings: venv layout
+crossings: venv extracted
 	$(MAKE) -j3 $(CROSSINGS_RUNS)
 	@grep -H "^exit" $(CROSSINGS_RUNS)
 	@! grep -l "^exit [^0]" $(CROSSINGS_RUNS)
