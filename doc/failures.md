@@ -222,6 +222,12 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - On the extracted ring the least loop bandwidth at slow fell from 1.23 to 1.22 MHz, still at the top of the outer
   window on band 0 (`signoff sim signoff/gyrex.toml model --corner slow` on 5356303). The bands moved down by about
   12% and code 0 now serves N = 20 at slow.
+- Magic writes every drawn finger as its own transistor, so the extracted ring core has 105 instances against the
+  schematic's 30, and the fit's ring runs took about half as long again (model bench fit 516 s against about 390 s
+  before, at typical). layout/merge_fingers.py writes equal fingers once with m, 48 instances, and signoff's
+  extracted key points gyrex.toml at that netlist. The osc bench at slow read the same fmin, fmax and overlap to
+  the last digit with either netlist (372.201 MHz, 1219.87 MHz, 51.0096%). Merging the fingers as one device with
+  ng instead lost about a sixth of the drain capacitance in PSP and ran the ring 15% fast, so that was dropped.
 
 ## Phase-noise estimate
 
@@ -246,9 +252,3 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
   a file, and the runs write only the vectors they name.
 - The extracted ring names its devices by number, so the role of each noise source (starving, switching, other)
   now comes from its drain and gate nets instead of its instance name.
-- Magic writes every drawn finger as its own transistor, so the extracted ring core has 105 instances against the
-  schematic's 30, and the fit's ring runs took about half as long again (model bench fit 516 s against about 390 s
-  before, at typical). layout/merge_fingers.py writes equal fingers once with m, 48 instances, and signoff's
-  extracted key points gyrex.toml at that netlist. The osc bench at slow read the same fmin, fmax and overlap to
-  the last digit with either netlist (372.201 MHz, 1219.87 MHz, 51.0096%). Merging the fingers as one device with
-  ng instead lost about a sixth of the drain capacitance in PSP and ran the ring 15% fast, so that was dropped.
