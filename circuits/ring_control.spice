@@ -6,39 +6,60 @@
 xenable_n enable_n enable vss vss sg13_lv_nmos w=0.5u l=0.13u
 xenable_p enable_n enable vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* fixed part, iring 1:1
-* Both legs switch at the source, so the mirror stays matched and no leg draws current when disabled.
+* fixed part, iring 1:8
+* Both legs switch at the source, so the mirror stays matched and no leg draws current when disabled. The fixed and
+* tail legs take iring through a 28 kHz low-pass, which keeps the bias's noise out of the ring at 1 MHz.
 xiring_on iring_source enable_n vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4
 xiring iring iring iring_source vdd sg13_lv_pmos w=20u l=1u ng=10 $ low Vsg for the bias cascode's headroom
-xfixed_on fixed_source enable_n vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4
-xfixed nbias iring fixed_source vdd sg13_lv_pmos w=20u l=1u ng=10
+xiring_filter iring iring_filtered vss rppd w=0.5u l=1916u b=0 $ 1 MOhm
+xiring_hold vdd iring_filtered cap_cmim w=62u l=62u $ 5.6 pF, to vdd like the gates' sources
+xiring_start_n iring start iring_filtered vss sg13_lv_nmos w=1u l=0.13u
+xiring_start_p iring start_n iring_filtered vdd sg13_lv_pmos w=2u l=0.13u
+xfixed_on fixed_source enable_n vdd vdd sg13_lv_pmos w=80u l=0.13u ng=32
+xfixed nbias iring_filtered fixed_source vdd sg13_lv_pmos w=160u l=1u ng=80 $ 8 units, the sum runs at 8 times iring
 
-* tail current, iring 1:1
-xtail_on tail_source enable_n vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4
-xtail tail_bias iring tail_source vdd sg13_lv_pmos w=20u l=1u ng=10
-xtail_diode tail_bias tail_bias vss vss sg13_lv_nmos w=8u l=1u ng=4 $ near weak inversion, sinks saturate at 0.15 V
+* tail current, iring 3:1
+xtail_on tail_source enable_n vdd vdd sg13_lv_pmos w=30u l=0.13u ng=12
+xtail tail_bias iring_filtered tail_source vdd sg13_lv_pmos w=60u l=1u ng=30
+xtail_diode tail_bias tail_bias vss vss sg13_lv_nmos w=48u l=2u ng=24 $ near weak inversion, sinks saturate at 0.15 V
+xtail_filter tail_bias tail_filtered vss rppd w=0.5u l=1916u b=0
+xtail_hold tail_filtered vss cap_cmim w=62u l=62u
+xtail_start tail_bias start tail_filtered vss sg13_lv_nmos w=1u l=0.13u
+
+* start pulse
+* The low-pass filters settle in 6 us, so the switches across their resistors stay closed until a 0.3 uA copy of iring
+* has charged 0.25 pF past the inverter's threshold, about 0.5 us after iring appears.
+xstart_charge start_delay iring iring_source vdd sg13_lv_pmos w=0.5u l=4u $ 1/160 of iring
+xstart_delay start_delay vss cap_cmim w=13u l=13u
+xstart_clear start_delay enable_n vss vss sg13_lv_nmos w=1u l=0.13u
+xstart_inverter_n start start_delay vss vss sg13_lv_nmos w=0.5u l=0.13u
+xstart_inverter_p start start_delay vdd vdd sg13_lv_pmos w=1u l=0.13u
+xstart_n_n start_n start vss vss sg13_lv_nmos w=0.5u l=0.13u
+xstart_n_p start_n start vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * mid reference, vdd/2
-xreference_on reference_top enable_n vdd vdd sg13_lv_pmos w=1u l=0.13u
-xreference_upper reference_top reference vss rppd w=0.5u l=115u b=0 $ 60 kOhm
-xreference_lower reference vss vss rppd w=0.5u l=115u b=0
+xreference_on reference_top enable_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xreference_upper reference_top reference vss rppd w=0.5u l=29u b=0 $ 15 kOhm, low thermal noise at the pair's input
+xreference_lower reference vss vss rppd w=0.5u l=29u b=0
 xreference_filter reference vss cap_cmim w=18u l=18u
 
 * tuning part, degenerated pair
 * At vctrl = vdd/2 the pair splits the tail evenly whatever Vgs does, so the ring's drift at mid vctrl follows iring
 * alone. A single degenerated NMOS moved 800 ppm/K with its Vgs.
-xtune ptune vctrl tune_source vss sg13_lv_nmos w=32u l=0.5u ng=8 $ wide, stays saturated up to 0.8 vdd
-xtune_reference vdd reference reference_source vss sg13_lv_nmos w=32u l=0.5u ng=8
-xdegenerate tune_source reference_source vss rppd w=1u l=23u b=0 $ sets g
-xtune_sink tune_source tail_bias vss vss sg13_lv_nmos w=8u l=1u ng=4
-xreference_sink reference_source tail_bias vss vss sg13_lv_nmos w=8u l=1u ng=4
-xtune_diode ptune ptune vdd vdd sg13_lv_pmos w=64u l=0.26u ng=16 $ low Vsg, headroom for xtune up to 0.8 vdd at slow
-xtune_mirror nbias ptune vdd vdd sg13_lv_pmos w=64u l=0.26u ng=16
+xtune ptune vctrl tune_source vss sg13_lv_nmos w=96u l=0.5u ng=24 $ wide, stays saturated up to 0.8 vdd
+xtune_reference vdd reference reference_source vss sg13_lv_nmos w=96u l=0.5u ng=24
+xdegenerate tune_source reference_source vss rppd w=3u l=23u b=0 $ sets g
+xtune_sink tune_source tail_filtered vss vss sg13_lv_nmos w=48u l=2u ng=24
+xreference_sink reference_source tail_filtered vss vss sg13_lv_nmos w=48u l=2u ng=24
+xtune_diode ptune ptune vdd vdd sg13_lv_pmos w=384u l=0.52u ng=48 $ low Vsg for xtune's headroom, 2x min L for flicker
+xtune_mirror nbias ptune vdd vdd sg13_lv_pmos w=1024u l=0.52u ng=128 $ 8:3, the tuning part at the fixed part's scale
 
 * sum into the nbias diode, mirror to pbias
-xnbias_diode nbias nbias vss vss sg13_lv_nmos w=2u l=0.26u $ L of the starving devices
-xnbias_mirror pbias nbias vss vss sg13_lv_nmos w=2u l=0.26u
-xpbias_diode pbias pbias vdd vdd sg13_lv_pmos w=4u l=0.26u ng=2
+* Eight units of the earlier diodes at the same density, which keeps the ring's mirror ratios and cuts the
+* flicker power that these L = 0.26 um devices put on nbias and pbias by 8.
+xnbias_diode nbias nbias vss vss sg13_lv_nmos w=16u l=0.26u ng=8 $ L of the starving devices
+xnbias_mirror pbias nbias vss vss sg13_lv_nmos w=16u l=0.26u ng=8
+xpbias_diode pbias pbias vdd vdd sg13_lv_pmos w=32u l=0.26u ng=16
 
 * off state
 xpbias_off pbias enable vdd vdd sg13_lv_pmos w=1u l=0.13u
