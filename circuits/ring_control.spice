@@ -28,9 +28,9 @@ xtail_start tail_bias start tail_filtered vss sg13_lv_nmos w=1u l=0.13u
 
 * start pulse
 * The low-pass filters settle in 6 us, so the switches across their resistors stay closed until a 0.3 uA copy of iring
-* has charged 0.25 pF past the inverter's threshold, about 0.5 us after iring appears.
+* has charged 0.47 pF past the inverter's threshold, about 0.8 us after iring appears.
 xstart_charge start_delay iring iring_source vdd sg13_lv_pmos w=0.5u l=4u $ 1/160 of iring
-xstart_delay start_delay vss cap_cmim w=13u l=13u
+xstart_delay start_delay vss cap_cmim w=18u l=18u
 xstart_clear start_delay enable_n vss vss sg13_lv_nmos w=1u l=0.13u
 xstart_inverter_n start start_delay vss vss sg13_lv_nmos w=0.5u l=0.13u
 xstart_inverter_p start start_delay vdd vdd sg13_lv_pmos w=1u l=0.13u
