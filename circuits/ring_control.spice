@@ -6,7 +6,7 @@
 xenable_n enable_n enable vss vss sg13_lv_nmos w=0.5u l=0.13u
 xenable_p enable_n enable vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* fixed part, iring 1:8
+* fixed part, iring 1:10
 * Both legs switch at the source, so the mirror stays matched and no leg draws current when disabled. The fixed and
 * tail legs take iring through a 28 kHz low-pass, which keeps the bias's noise out of the ring at 1 MHz.
 xiring_on iring_source enable_n vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4
@@ -15,13 +15,13 @@ xiring_filter iring iring_filtered vss rppd w=0.5u l=1916u b=0 $ 1 MOhm
 xiring_hold vdd iring_filtered cap_cmim w=62u l=62u $ 5.6 pF, to vdd like the gates' sources
 xiring_start_n iring start iring_filtered vss sg13_lv_nmos w=1u l=0.13u
 xiring_start_p iring start_n iring_filtered vdd sg13_lv_pmos w=2u l=0.13u
-xfixed_on fixed_source enable_n vdd vdd sg13_lv_pmos w=80u l=0.13u ng=32
-xfixed nbias iring_filtered fixed_source vdd sg13_lv_pmos w=160u l=1u ng=80 $ 8 units, the sum runs at 8 times iring
+xfixed_on fixed_source enable_n vdd vdd sg13_lv_pmos w=100u l=0.13u ng=40
+xfixed nbias iring_filtered fixed_source vdd sg13_lv_pmos w=200u l=1u ng=100 $ 10 units, the sum runs at 10 times iring
 
-* tail current, iring 3:1
-xtail_on tail_source enable_n vdd vdd sg13_lv_pmos w=30u l=0.13u ng=12
-xtail tail_bias iring_filtered tail_source vdd sg13_lv_pmos w=60u l=1u ng=30
-xtail_diode tail_bias tail_bias vss vss sg13_lv_nmos w=48u l=2u ng=24 $ near weak inversion, sinks saturate at 0.15 V
+* tail current, iring 1:1
+xtail_on tail_source enable_n vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4
+xtail tail_bias iring_filtered tail_source vdd sg13_lv_pmos w=20u l=1u ng=10
+xtail_diode tail_bias tail_bias vss vss sg13_lv_nmos w=16u l=2u ng=8 $ near weak inversion, sinks saturate at 0.15 V
 xtail_filter tail_bias tail_filtered vss rppd w=0.5u l=1916u b=0
 xtail_hold tail_filtered vss cap_cmim w=62u l=62u
 xtail_start tail_bias start tail_filtered vss sg13_lv_nmos w=1u l=0.13u
@@ -46,24 +46,25 @@ xreference_filter reference vss cap_cmim w=18u l=18u
 * tuning part, degenerated pair
 * At vctrl = vdd/2 the pair splits the tail evenly whatever Vgs does, so the ring's drift at mid vctrl follows iring
 * alone. A single degenerated NMOS moved 800 ppm/K with its Vgs.
-xtune ptune vctrl tune_source vss sg13_lv_nmos w=96u l=0.5u ng=24 $ wide, stays saturated up to 0.8 vdd
-xtune_reference vdd reference reference_source vss sg13_lv_nmos w=96u l=0.5u ng=24
-xdegenerate tune_source reference_source vss rppd w=3u l=23u b=0 $ sets g
-xtune_sink tune_source tail_filtered vss vss sg13_lv_nmos w=48u l=2u ng=24
-xreference_sink reference_source tail_filtered vss vss sg13_lv_nmos w=48u l=2u ng=24
-xtune_diode ptune ptune vdd vdd sg13_lv_pmos w=384u l=0.52u ng=48 $ low Vsg for xtune's headroom, 2x min L for flicker
-xtune_mirror nbias ptune vdd vdd sg13_lv_pmos w=1024u l=0.52u ng=128 $ 8:3, the tuning part at the fixed part's scale
+xtune ptune vctrl tune_source vss sg13_lv_nmos w=128u l=0.5u ng=32 $ wide, stays saturated up to 0.8 vdd
+xtune_reference vdd reference reference_source vss sg13_lv_nmos w=128u l=0.5u ng=32
+xdegenerate tune_source reference_source vss rppd w=4u l=23u b=0 $ sets g
+xtune_sink tune_source tail_filtered vss vss sg13_lv_nmos w=64u l=2u ng=32 $ 4 tail units, the tail's own noise is filtered
+xreference_sink reference_source tail_filtered vss vss sg13_lv_nmos w=64u l=2u ng=32
+xtune_diode ptune ptune vdd vdd sg13_lv_pmos w=512u l=0.52u ng=64 $ low Vsg for xtune's headroom, 2x min L for flicker
+xtune_mirror nbias ptune vdd vdd sg13_lv_pmos w=1280u l=0.52u ng=160 $ 10:4, the tuning part at the fixed part's scale
 
 * sum into the nbias diode, mirror to pbias
-* Eight units of the earlier diodes at the same density, which keeps the ring's mirror ratios and cuts the
-* flicker power that these L = 0.26 um devices put on nbias and pbias by 8.
-xnbias_diode nbias nbias vss vss sg13_lv_nmos w=16u l=0.26u ng=8 $ L of the starving devices
-xnbias_mirror pbias nbias vss vss sg13_lv_nmos w=16u l=0.26u ng=8
-xpbias_diode pbias pbias vdd vdd sg13_lv_pmos w=32u l=0.26u ng=16
+* Ten units of the earlier diodes at the same density, which keeps the ring's mirror ratios and cuts the
+* flicker power that these L = 0.26 um devices put on nbias and pbias by 10.
+xnbias_diode nbias nbias vss vss sg13_lv_nmos w=20u l=0.26u ng=10 $ L of the starving devices
+xnbias_mirror pbias nbias vss vss sg13_lv_nmos w=20u l=0.26u ng=10
+xpbias_diode pbias pbias vdd vdd sg13_lv_pmos w=40u l=0.26u ng=20
 
 * off state
 xpbias_off pbias enable vdd vdd sg13_lv_pmos w=1u l=0.13u
 xnbias_off nbias enable_n vss vss sg13_lv_nmos w=1u l=0.13u
 xtail_off tail_bias enable_n vss vss sg13_lv_nmos w=1u l=0.13u
+xptune_off ptune enable vdd vdd sg13_lv_pmos w=1u l=0.13u $ the wide tuning mirror leaked 1 uA into nbias at 125 C
 
 .ends ring_control
