@@ -53,18 +53,19 @@ if pbias_final < 0.1 | nbias_final < 0.1
   quit 1
 end
 let error_mv = 1e3*max(abs(v(pbias) - pbias_final), abs(v(nbias) - nbias_final))
-let settle_2mv_us = -1
-let settle_05mv_us = -1
-meas tran settle_2mv_us when error_mv=2 fall=last
-meas tran settle_05mv_us when error_mv=0.5 fall=last
-if settle_2mv_us < 0 | settle_05mv_us < 0
+let settle_2mv_time = -1
+let settle_05mv_time = -1
+meas tran settle_2mv_time when error_mv=2 fall=last
+meas tran settle_05mv_time when error_mv=0.5 fall=last
+if settle_2mv_time < 0 | settle_05mv_time < 0
   echo "error: the ring bias did not settle"
   quit 1
 end
-let start_2mv_us = (settle_2mv_us - 0.5e-6)*1e6
-let start_05mv_us = (settle_05mv_us - 0.5e-6)*1e6
-let error_at_1us_mv = -1
-meas tran error_at_1us_mv find error_mv at=1.5u
+let start_2mv_us = (settle_2mv_time - 0.5e-6)*1e6
+let start_05mv_us = (settle_05mv_time - 0.5e-6)*1e6
+let error_1us = -1
+meas tran error_1us find error_mv at=1.5u
+let error_at_1us_mv = error_1us
 echo "start_2mv_us = $&start_2mv_us"
 echo "start_05mv_us = $&start_05mv_us"
 echo "error_at_1us_mv = $&error_at_1us_mv"
