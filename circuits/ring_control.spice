@@ -27,8 +27,8 @@ xtail_hold tail_filtered vss cap_cmim w=62u l=62u
 xtail_start tail_bias start tail_filtered vss sg13_lv_nmos w=1u l=0.13u
 
 * start pulse
-* The low-pass filters settle in 6 us, so the switches across their resistors stay closed until a 0.3 uA copy of iring
-* has charged 0.47 pF past the inverter's threshold, about 0.8 us after iring appears.
+* The low-pass filters have a 5.6 us time constant, so switches across their resistors stay closed until a 0.3 uA
+* copy of iring has charged 0.47 pF past the inverter's threshold, about 0.8 us after iring appears.
 xstart_charge start_delay iring iring_source vdd sg13_lv_pmos w=0.5u l=4u $ 1/160 of iring
 xstart_delay start_delay vss cap_cmim w=18u l=18u
 xstart_clear start_delay enable_n vss vss sg13_lv_nmos w=1u l=0.13u
@@ -48,15 +48,15 @@ xreference_filter reference vss cap_cmim w=18u l=18u
 * alone. A single degenerated NMOS moved 800 ppm/K with its Vgs.
 xtune ptune vctrl tune_source vss sg13_lv_nmos w=128u l=0.5u ng=32 $ wide, stays saturated up to 0.8 vdd
 xtune_reference vdd reference reference_source vss sg13_lv_nmos w=128u l=0.5u ng=32
-xdegenerate tune_source reference_source vss rppd w=4u l=21.5u b=0 $ sets g, 3% over the earlier pair, whose shorter tuning mirror gained from its Vds
-xtune_sink tune_source tail_filtered vss vss sg13_lv_nmos w=64u l=2u ng=32 $ 4 tail units, the tail's own noise is filtered
+xdegenerate tune_source reference_source vss rppd w=4u l=21.5u b=0 $ sets g, about 0.85 per volt at typical
+xtune_sink tune_source tail_filtered vss vss sg13_lv_nmos w=64u l=2u ng=32 $ 4 tail units, the tail's noise filtered
 xreference_sink reference_source tail_filtered vss vss sg13_lv_nmos w=64u l=2u ng=32
 xtune_diode ptune ptune vdd vdd sg13_lv_pmos w=512u l=0.52u ng=64 $ low Vsg for xtune's headroom, 2x min L for flicker
 xtune_mirror nbias ptune vdd vdd sg13_lv_pmos w=1280u l=0.52u ng=160 $ 10:4, the tuning part at the fixed part's scale
 
 * sum into the nbias diode, mirror to pbias
-* Ten units of the earlier diodes at the same density, which keeps the ring's mirror ratios and cuts the
-* flicker power that these L = 0.26 um devices put on nbias and pbias by 10.
+* Ten units at the starving devices' density keep the ring's mirror ratios and put a tenth of one unit's flicker
+* power on nbias and pbias.
 xnbias_diode nbias nbias vss vss sg13_lv_nmos w=20u l=0.26u ng=10 $ L of the starving devices
 xnbias_mirror pbias nbias vss vss sg13_lv_nmos w=20u l=0.26u ng=10
 xpbias_diode pbias pbias vdd vdd sg13_lv_pmos w=40u l=0.26u ng=20
@@ -65,6 +65,6 @@ xpbias_diode pbias pbias vdd vdd sg13_lv_pmos w=40u l=0.26u ng=20
 xpbias_off pbias enable vdd vdd sg13_lv_pmos w=1u l=0.13u
 xnbias_off nbias enable_n vss vss sg13_lv_nmos w=1u l=0.13u
 xtail_off tail_bias enable_n vss vss sg13_lv_nmos w=1u l=0.13u
-xptune_off ptune enable vdd vdd sg13_lv_pmos w=1u l=0.13u $ the wide tuning mirror leaked 1 uA into nbias at 125 C
+xptune_off ptune enable vdd vdd sg13_lv_pmos w=1u l=0.13u $ else the wide mirror leaks 1 uA into nbias at 125 C
 
 .ends ring_control
