@@ -63,9 +63,18 @@ if settle_2mv_time < 0 | settle_05mv_time < 0
 end
 let start_2mv_us = (settle_2mv_time - 0.5e-6)*1e6
 let start_05mv_us = (settle_05mv_time - 0.5e-6)*1e6
+let half_supply = v(vdd)[0]/2
+let pulse_end_time = -1
+meas tran pulse_end_time when v(xcontrol.start)=$&half_supply fall=1
+if pulse_end_time < 0
+  echo "error: the start pulse did not end"
+  quit 1
+end
+let start_pulse_us = (pulse_end_time - 0.5e-6)*1e6
 let error_1us = -1
 meas tran error_1us find error_mv at=1.5u
 let error_at_1us_mv = error_1us
+echo "start_pulse_us = $&start_pulse_us"
 echo "start_2mv_us = $&start_2mv_us"
 echo "start_05mv_us = $&start_05mv_us"
 echo "error_at_1us_mv = $&error_at_1us_mv"

@@ -48,7 +48,7 @@ xreference_filter reference vss cap_cmim w=18u l=18u
 * alone. A single degenerated NMOS moved 800 ppm/K with its Vgs.
 xtune ptune vctrl tune_source vss sg13_lv_nmos w=128u l=0.5u ng=32 $ wide, stays saturated up to 0.8 vdd
 xtune_reference vdd reference reference_source vss sg13_lv_nmos w=128u l=0.5u ng=32
-xdegenerate tune_source reference_source vss rppd w=4u l=21.5u b=0 $ sets g, about 0.85 per volt at typical
+xdegenerate tune_source reference_source vss rppd w=4u l=21.5u b=0 $ sets g, about 0.87 per volt at typical
 xtune_sink tune_source tail_filtered vss vss sg13_lv_nmos w=64u l=2u ng=32 $ 4 tail units, the tail's noise filtered
 xreference_sink reference_source tail_filtered vss vss sg13_lv_nmos w=64u l=2u ng=32
 xtune_diode ptune ptune vdd vdd sg13_lv_pmos w=512u l=0.52u ng=64 $ low Vsg for xtune's headroom, 2x min L for flicker
