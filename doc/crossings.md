@@ -12,6 +12,36 @@ is not part of CI because the closed loop alone takes about 40 minutes a corner 
 | slow_best_passives | ss | 1.14 V | 125 C | best (bcs) |
 | fast_worst_passives | ff | 1.26 V | -40 C | worst (wcs) |
 
+## The extracted ring core
+
+Once the ring core was drawn, the ring, osc and buffer benches were run again at the four crossings with every
+bench simulating the extracted ring core, from `make crossings` targets on commit 59d1909 (the buffer at slow_cold
+on dcea33e, after its operating-point fix). The loop was not rerun at the crossings on this design, because each
+run takes about 40 minutes on one core. Every figure below is from the extracted ring core with the other blocks
+as schematics. A figure in bold misses its row.
+
+| Bench | Row | Limit | slow_cold | fast_hot | slow_best_passives | fast_worst_passives |
+|---|---|---|---|---|---|---|
+| osc | range_low (MHz) | at most 800 | 325.6 | 575.2 | 479.7 | 361.6 |
+| osc | range_high (MHz) | at least 1000 | 1209.0 | 1771.7 | 1355.6 | 1672.2 |
+| osc | band_overlap (%) | at least 3 | 71.1 | 58.5 | 45.0 | 109.9 |
+| osc | ring_drift (ppm/K) | at most 500 | 438.1 | **517.8** | 294.9 | 380.9 |
+| osc | ring_range, code 0 over code 7 | at least 1.9 | 1.902 | **1.741** | **1.740** | 1.929 |
+| osc | ring_band_step (%) | at most 15 | 12.45 | 10.15 | 10.14 | 12.99 |
+| osc | ring_edge_over_bands (period) | at most 0.25 | 0.179 | 0.237 | 0.198 | 0.247 |
+| ring | ring_edge (period) | at most 0.25 | 0.167 | 0.194 | 0.176 | 0.207 |
+| ring | ring_lifetime (period) | at most 0.3 | 0.095 | 0.136 | 0.113 | 0.129 |
+| buffer | duty_cycle, worst of 10 samples (%) | 47 to 53 | SLOW_COLD_DUTY | 48.01 | 51.03 | 47.98 |
+| buffer | buffer_edge (ps) | at most 80 | SLOW_COLD_EDGE | 44.1 | 61.8 | 36.6 |
+
+The drawn wiring adds about 17 fF of fixed capacitance to each ring node, which narrows the range over the codes
+to 1.74 where the passives or the supply leave the band capacitance smallest against the transistors'. The band
+step improved for the same reason. At fast and hot the drift at fixed vctrl rose from 497 to 518 ppm/K. The
+buffer bench's operating point failed at slow_cold at 0.65 vdd in the first run, and the bench now allows it 500
+iterations. These misses stay open in signoff/pending.
+
+The sections below record the earlier sweep on the schematic ring.
+
 ## How it was run
 
 The configuration sweeps/crossings.toml has the sign-off configuration's library, SPICE options and benches, these
