@@ -252,3 +252,52 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
   a file, and the runs write only the vectors they name.
 - The extracted ring names its devices by number, so the role of each noise source (starving, switching, other)
   now comes from its drain and gate nets instead of its instance name.
+
+## Bias noise
+
+The bias term is the ring's frequency noise from bias and ring_control through pbias and nbias, at 1 MHz, from
+.noise decks of bias, ring_control and the held ring core with the ring's measured sensitivities (typical unless
+stated). It started at -76.1 dBc/Hz. Each attempt:
+
+1. A low-pass on the fixed leg only, 500 kOhm and 3 pF (106 kHz): -80.5 dBc/Hz. The filter resistor's own thermal
+   noise became the third largest term.
+2. The same filter at 2 MOhm: -80.8 dBc/Hz.
+3. Tuning diode and mirror at L = 0.52 um: -81.2 dBc/Hz. Only their flicker fell, and their weak-inversion thermal
+   noise stayed.
+4. Tail diode and sinks at L = 2 um: -81.3 dBc/Hz.
+5. The sum path at 2, 3 and 4 times iring, at the same current density: -83.5, -84.6 and -85.3 dBc/Hz.
+6. A second filter on the tail sinks' gate, with a start pulse that shorts both filter resistors until the bias
+   has settled: -86.0 to -88.7 dBc/Hz as the sum and tuning paths grew.
+7. Sum path at 8 times iring, tuning path at 3: -89.6 dBc/Hz, -90.6 at slow, 2.99 mW for ring and control.
+8. Sum path at 10 times, tuning path at 4, one tail unit: -90.6 dBc/Hz, -91.5 at slow. The least bandwidth at slow
+   fell to 1.200 MHz, on the limit, because the longer tuning mirror lost the output conductance that had raised
+   g at the top of the window.
+9. The degeneration resistor 5% shorter restored the gain, and the degeneration at 21.5 um is the design now:
+   -90.5 dBc/Hz at typical and -91.5 at slow, least bandwidth at slow 1.224 MHz, ring and control at 3.43 mW.
+
+The ring's own budget of -92 dBc/Hz at slow, ring core and bias together, is not reached yet. What is left is the
+flicker of the nbias and pbias diodes and mirrors at L = 0.26 um, which matches the starving devices', and the
+tuning path's weak-inversion thermal noise. A trial with the diodes and the starving devices at L = 0.52 um gave
+-91.6 and -92.3 dBc/Hz (not committed, because it changes the drawn ring core).
+
+Failures met on the way:
+- The model bench's temperature sweep of the held ring failed at slow twice ("Transient op failed", trouble with
+  node xchain.xbias.disable) while ring_out crossed the buffer's threshold near -20 C. Whether it converged changed
+  with small edits, and the degeneration at 21.5 um converges at every corner. The sweep stays fragile and is
+  listed as open.
+- The start switches were wired drain, gate, source in the wrong order and carried 16 uA, which moved iring by
+  4.7 mV. A 0.4 us start pulse let go before the bias had settled and left a 1 mV step that decayed over 5.6 us,
+  so the pulse is now about 0.8 us.
+- The wider tuning mirror leaked 1 uA into nbias while disabled at 125 C, so ptune is now held at vdd. The 15 kOhm
+  mid reference pulled off vdd/2 through its 1 um switch, which is now 8 um wide.
+
+## Walk bench
+
+- `.noise` at 100 MHz at the stalled ring's DC point read 7.3e-19 A^2/Hz into the ring node, because the stalled
+  ring's gain refers the other nodes' noise to it. The source is sized from the floor over 0.1 to 100 GHz,
+  6.6e-23 A^2/Hz.
+- Every new value of the noise source is a breakpoint, and a 5 ps hold cost 900 steps a ns. The source holds each
+  value a tenth of a period, and the prediction is weighted by the hold's sinc^2 (0.958).
+- A few thousand cycles did not fit in six minutes, so each walk run holds 300 cycles. An intercept fit over lags 1
+  to 20 spread by about 30%, and a lag-1 fit read low because part of each step relaxes a cycle late. The slope is
+  fitted with an intercept over lags 1 to 5, with about 18% spread.
