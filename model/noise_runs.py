@@ -153,7 +153,8 @@ def chain_deck(corner, band, vctrl, copies, title):
         text += f"vstep_p_{name} pbias_ring_{name} pbias_{name} {steps[0]}\n"
         text += f"vstep_n_{name} nbias_ring_{name} nbias_{name} {steps[1]}\n"
     text += _source_tail(vdd, band) + pin_step("ring_enable", 0, vdd, RELEASE)
-    return text + "\n.options method=trap klu\n"
+    # KLU stopped these decks at 0.2 ps at slow, with the step sources in series with pbias and nbias
+    return text + "\n.options method=trap\n"
 
 
 def _steps(times, levels):
