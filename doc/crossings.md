@@ -31,14 +31,15 @@ as schematics. A figure in bold misses its row.
 | osc | ring_edge_over_bands (period) | at most 0.25 | 0.179 | 0.237 | 0.198 | 0.247 |
 | ring | ring_edge (period) | at most 0.25 | 0.167 | 0.194 | 0.176 | 0.207 |
 | ring | ring_lifetime (period) | at most 0.3 | 0.095 | 0.136 | 0.113 | 0.129 |
-| buffer | duty_cycle, worst of 10 samples (%) | 47 to 53 | SLOW_COLD_DUTY | 48.01 | 51.03 | 47.98 |
-| buffer | buffer_edge (ps) | at most 80 | SLOW_COLD_EDGE | 44.1 | 61.8 | 36.6 |
+| buffer | duty_cycle, worst of 10 samples (%) | 47 to 53 | 51.27 | 48.01 | 51.03 | 47.98 |
+| buffer | buffer_edge (ps) | at most 80 | 60.4 | 44.1 | 61.8 | 36.6 |
 
 The drawn wiring adds about 17 fF of fixed capacitance to each ring node, which narrows the range over the codes
 to 1.74 where the passives or the supply leave the band capacitance smallest against the transistors'. The band
 step improved for the same reason. At fast and hot the drift at fixed vctrl rose from 497 to 518 ppm/K. The
-buffer bench's operating point failed at slow_cold at 0.65 vdd in the first run, and the bench now allows it 500
-iterations. These misses stay open in signoff/pending.
+buffer bench's operating point failed at slow_cold at 0.65 vdd in the first run, and with 500 iterations allowed
+the rerun gave every sample. The other misses stay open in signoff/pending. ring_control has changed since for
+its noise (a filtered fixed part and larger mirrors), and the crossings were not run again on it.
 
 The sections below record the earlier sweep on the schematic ring.
 
