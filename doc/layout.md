@@ -6,7 +6,10 @@ The ring core is drawn by layout/ring_core.py, a KLayout script that places the 
 with named sizes. `make layout` writes build/layout/ring_core.gds, and `make layout-picture` writes the picture
 above with layout/render.py. The drawing follows circuits/ring_core.spice device for device. The schematic lost its
 three estimated wire loads when the drawing took their place, and every bench of signoff/gyrex.toml simulates the
-extracted ring.
+extracted ring. Magic writes each drawn finger as its own transistor (105 in all), so `make extracted` writes the
+same netlist with equal fingers given once with m (48 instances, layout/merge_fingers.py), which is what
+gyrex.toml points its extracted key at. The osc bench gave the same figures to the last digit with either netlist.
+signoff/ring_core.toml signs the drawn cell off on Magic's own netlist.
 
 ## How it is drawn
 
