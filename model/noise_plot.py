@@ -1,6 +1,7 @@
 """Phase noise by source from a model bench run: python -m model.noise_plot RUN_FOLDER OUTPUT.png"""
 
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -63,7 +64,13 @@ def main(argv=None):
         return 1
     data = json.loads(source.read_text())
     corner = folder.name
-    draw(data, output, f"Ring phase noise by source, {corner}, schematic\n"
+    cells = folder / "cells.spice"
+    if not cells.exists():
+        print(f"noise_plot: missing {cells}", file=sys.stderr)
+        return 1
+    extracted = re.search(r"^\* ring_core, extracted", cells.read_text(), re.M)
+    ring = "extracted ring core" if extracted else "schematic ring core"
+    draw(data, output, f"Ring phase noise by source, {corner}, {ring}\n"
                        "estimate from simulated sensitivities and device noise")
     return 0
 
