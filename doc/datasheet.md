@@ -1,11 +1,12 @@
 # Gyrex datasheet
 
 Gyrex multiplies a 50 MHz reference by N = 16, 18 or 20 to give 800, 900 or 1000 MHz on a 150 fF clock spine.
-Transistor figures here are schematic figures, since no block is drawn yet, and model figures come from the loop
-model fitted from schematic block runs at the same corner. Each figure names the run that made it. Unless a row
-says otherwise, the run is the clean-clone CI run of commit 4fe0cf4 (`bash .ci/run`, which runs
-`signoff run signoff/gyrex.toml` whole), and `make bench-NAME` is `signoff sim signoff/gyrex.toml NAME --corner
-typical`. The closed-loop figures come from later loop runs, as that section says.
+The ring core is drawn, and every transistor figure here simulates its extraction (capacitance only) with the
+other blocks as schematics. Model figures come from the loop model fitted from those block runs at the same corner,
+and noise figures are estimates from simulated sensitivities and device noise. Unless a row says otherwise, the
+run is the clean-clone CI run of commit CI_COMMIT (`bash .ci/run`, which runs `signoff run` whole on
+signoff/gyrex.toml and signoff/ring_core.toml), and `make bench-NAME` is `signoff sim signoff/gyrex.toml NAME
+--corner typical`.
 
 ## Ports of the analog top level
 
@@ -38,51 +39,71 @@ time-step model, from the enabling register write, and the drift rows ramp the t
 
 | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| least bandwidth (MHz) | at least 1.2 | 1.99 | 1.23 | 2.68 |
-| greatest bandwidth (MHz) | at most 5 | 3.91 | 3.03 | 4.76 |
-| least phase margin, sampled loop (deg) | at least 50 | 57.9 | 59.4 | 57.0 |
-| lock time from enable, longest over N (us) | at most 10 | 4.64 | 4.64 | 4.56 |
-| bands left by the search for N = 16, 18, 20 | none | 5, 4, 3 | 3, 2, 1 | 7, 6, 5 |
-| slips through the temperature ramps | 0 at slow and fast | 0 | 0 | 0 |
-| least margin of vctrl inside the outer window (mV) | at least 0 at slow and fast | 308.9 | 291.0 | 306.5 |
-| PFD and pump gain near zero delay (uA) | none | 31.98 | 24.06 | 39.04 |
-| static offset, fb after ref, from the charge table (ps) | none | -6.2 | -4.8 | -10.6 |
-| filter R (kOhm) | 14.7 nominal | 14.70 | 16.49 | 13.12 |
+| least bandwidth (MHz) | at least 1.2 | {bandwidth_low@typical} | {bandwidth_low@slow} | {bandwidth_low@fast} |
+| greatest bandwidth (MHz) | at most 5 | {bandwidth_high@typical} | {bandwidth_high@slow} | {bandwidth_high@fast} |
+| least phase margin, sampled loop (deg) | at least 50 | {phase_margin@typical} | {phase_margin@slow} | {phase_margin@fast} |
+| lock time from enable, longest over N (us) | at most 10 | {lock_time@typical} | {lock_time@slow} | {lock_time@fast} |
+| bands left by the search for N = 16, 18, 20 | none | {bands@typical} | {bands@slow} | {bands@fast} |
+| slips through the temperature ramps | 0 at slow and fast | {drift_slips@typical} | {drift_slips@slow} | {drift_slips@fast} |
+| least margin of vctrl inside the outer window (mV) | at least 0 at slow and fast | {drift_window@typical} | {drift_window@slow} | {drift_window@fast} |
+| PFD and pump gain near zero delay (uA) | none | {detector_gain_ua@typical} | {detector_gain_ua@slow} | {detector_gain_ua@fast} |
+| static offset, fb after ref, from the charge table (ps) | none | {static_offset_ps@typical} | {static_offset_ps@slow} | {static_offset_ps@fast} |
+| filter R (kOhm) | 14.7 nominal | {resistor_kohm@typical} | {resistor_kohm@slow} | {resistor_kohm@fast} |
 
 The PFD and pump deliver about 1.25 times the pump current per unit of delay near zero at typical and fast
 (doc/failures.md explains the reset NOR behind it), and the model takes the measured slope. The least bandwidth
 sits at the top of the outer window at slow, where the ring's gain falls to about half its mid value.
 
-## Closed loop (schematic)
+## Closed loop (extracted ring core)
 
 The loop bench (model/loop.py) presets the band nearest 1 GHz at mid vctrl, starts vctrl where preset leaves it at
-the fitted lock voltage, and closes the loop at N = 20 from a phase error for 1.5 us. The figures are from
-`signoff sim signoff/gyrex.toml loop --corner CORNER` on commit 2ae0047, with the model error and the
-settled offset computed by the final bench's code from those runs' waveforms and fits. The first fb edge lands about 0.5 to 2 ns after the first reference edge, because the
-divider's first count after reset depends on the prescaler's phase. The same bench starts the time-step model from
-that first edge error and compares the two phase-error trajectories from the release of preset to the end.
+the fitted lock voltage, and closes the loop at N = 20 from a phase error for 1.5 us. The first fb edge lands about
+0.5 to 2 ns after the first reference edge, because the divider's first count after reset depends on the
+prescaler's phase. The same bench starts the time-step model from that first edge error and compares the two
+phase-error trajectories from the release of preset to the end.
 
 | Corner | Band | Ring at vmid | Gain | Edge error, last 10 cycles | Settled offset | Model error | Spur | Power | Steps |
 |---|---|---|---|---|---|---|---|---|---|
-| typical | 3 | 995.7 MHz | 0.873 /V | 13.6 ps | -7.5 ps | 11.4% | -64.4 dBc | 2.01 mW | 77,335 |
-| slow | 1 | 1031.7 MHz | 0.668 /V | 17.8 ps | -7.4 ps | 53.7% | -64.7 dBc | 1.71 mW | 76,186 |
-| fast | 5 | 1001.7 MHz | 1.039 /V | 7.1 ps | -7.1 ps | 27.4% | -73.0 dBc | 2.36 mW | 78,654 |
+| typical | LOOP_ROW_typical |
+| slow | LOOP_ROW_slow |
+| fast | LOOP_ROW_fast |
 
 The prescaler counted exactly 100 edges over the last ten reference cycles at every corner. The lock transient at
 typical is in doc/lock_typical.png, drawn by doc/plots.py from the typical run of this CI run.
 
-Duty cycle at the loaded buffer over 10 mismatch samples (buffer bench): worst sample 49.0 | 51.6 | 48.3 at
-typical, slow and fast.
+Duty cycle at the loaded buffer over 10 mismatch samples (buffer bench): worst sample {duty_cycle@typical},
+{duty_cycle@slow} and {duty_cycle@fast}% at typical, slow and fast.
 
-## Oscillator (schematic)
+## Oscillator (extracted ring core)
 
-| Corner | Slowest band at 0.2 vdd | Fastest band at 0.8 vdd | Least overlap | Range over codes | Largest step | Gain at the centre code | Drift at fixed vctrl | Ring power |
+| Corner | Slowest band at 0.2 vdd | Fastest band at 0.8 vdd | Least overlap | Range over codes | Largest step | Gain at the centre code | Drift at fixed vctrl | Ring and control power |
 |---|---|---|---|---|---|---|---|---|
-| typical | 435.7 MHz | 1743.9 MHz | 72.3% | 1.995 | 13.75% | 0.853 /V (code 3) | 483 ppm/K | 1.02 mW |
-| slow | 384.8 MHz | 1379.6 MHz | 47.3% | 2.078 | 14.61% | 0.655 /V (code 1) | 460 ppm/K | 0.82 mW |
-| fast | 495.8 MHz | 2146.7 MHz | 98.9% | 1.901 | 12.61% | 1.042 /V (code 5) | 385 ppm/K | 1.27 mW |
+| typical | OSC_ROW_typical |
+| slow | OSC_ROW_slow |
+| fast | OSC_ROW_fast |
 
-The tuning curves at typical are in doc/tuning_typical.png.
+The tuning curves at typical are in doc/tuning_typical.png. The drawn ring core alone, on Magic's own extraction
+in signoff/ring_core.toml, reaches RC_TYP, RC_SLOW and RC_FAST MHz on its fastest band at 0.8 vdd at typical, slow
+and fast. The extracted ring runs at 0.85 to 0.88 of the bare schematic's top frequency (doc/layout.md).
+
+## Phase noise and jitter (estimate)
+
+doc/noise.md describes the estimate and has the terms and runs. From the same CI run, at N = 20:
+
+| Figure | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|
+| integrated jitter, 10 kHz to 25 MHz (ps rms) | at most 12 at slow, stretch 9 | {jitter@typical} | {jitter@slow} | {jitter@fast} |
+| free-running phase noise at 1 MHz (dBc/Hz) | stretch -88 at typical | {phase_noise@typical} | {phase_noise@slow} | {phase_noise@fast} |
+| walk bench, measured over predicted diffusion, node and nbias | 0.7 to 1.3, at typical | {walk_slope@typical}, {walk_bias_slope@typical} | not run | not run |
+
+## Ring core layout
+
+| Figure | Value | Run |
+|---|---|---|
+| DRC, kit's KLayout deck | no error | CI run, signoff/ring_core.toml |
+| LVS | 54 devices and 9 ports match | CI run, signoff/ring_core.toml |
+| area | RC_AREA um^2 (28.2 um by 48.7 um) | CI run, signoff/ring_core.toml |
+| wiring capacitance, all nets | 139.6 fF, about 17 fF on each ring node | `signoff run signoff/ring_core.toml` on 969682e |
 
 ## Blocks at typical against their budgets
 
@@ -98,24 +119,28 @@ The tuning curves at typical are in doc/tuning_typical.png.
 | charge_pump | replica error, inner and outer window | 1.58, 2.86 mV | 10, 50 mV | make bench-pump on the new pump |
 | pfd, charge_pump | static offset, fb after ref | -2.0 ps | none | make bench-offset on the new pump and divider |
 | pfd, charge_pump | net charge at zero skew | 0.066 fC | none | make bench-offset on the new pump and divider |
-| ring_core | 20-80% edge over period | 0.185 | 0.25 | make bench-ring, first-cut blocks |
-| ring_core | amplitude-error lifetime over period | 0.121 | 0.3 | make bench-ring, first-cut blocks |
+| ring_control | bias term of the ring's phase noise at 1 MHz | -90.5 dBc/Hz (slow -91.5) | -92 dBc/Hz with the ring core, at slow | benches/control_noise.sp through the kit header, on a5f6775 |
+| ring_control | start pulse, and pbias and nbias within 2 mV, after enable | 0.77 us, 0.36 us | 1 us bias wait | benches/control_start.sp through the kit header, on a5f6775 |
+| ring_core | 20-80% edge over period | 0.189 (slow 0.182, fast 0.199) | 0.25 | make bench-ring at each corner on dcea33e, extracted ring |
+| ring_core | amplitude-error lifetime over period | 0.119 (slow 0.114, fast 0.124) | 0.3 | make bench-ring at each corner on dcea33e, extracted ring |
 | prescaler | highest counting frequency | 6.76 GHz | ring's highest plus 20% (2.9 GHz at fast) | make bench-prescaler, first-cut blocks |
 | divider | highest counting frequency, M = 8, 9, 10 | 3.1 GHz | prescaler's highest plus 20% | make bench-divider on the buffered fb |
 | divider | clock to out | 257 ps | none | make bench-divider on the buffered fb |
 
 The block benches carry no row, so signoff's CI run does not run them, and each figure here names its own run.
 Runs on the first-cut blocks predate the new pump switches, the buffered fb, the narrower starving devices and
-the longer filter resistor. The ring's edge over the period in the CI run's osc bench is 0.221 at typical, 0.207
-at slow and 0.237 at fast, against 0.25.
+the longer filter resistor, and the ring bench's runs predate ring_control's noise changes. ring_control now
+filters its fixed part at 28 kHz and runs its mirrors at ten times iring, which added about 2 mA at 1.2 V and
+11.7 pF of cap_cmim.
 
 The ring's highest reachable frequency was 2.45 GHz at fast (code 0, vctrl at vdd) in a development run of the
 first ring, which is not among the benches, so the prescaler needs 2.9 GHz and the divider 1.5 GHz.
 
 ## Not yet met or not yet measured
 
-signoff/pending lists every open item with its reason. Among the block budgets, the PFD's reset pulse runs long at
-the slow corner, the ring's gain falls at the top of the outer window at slow, and the loop run takes longer than
-its 15-minute target. The crossings in doc/crossings.md ran on the design before the last pump, divider and ring
-changes and left several misses open. The phase-noise estimator, the layout, the clock mux and the logic's flow
-are not built yet.
+signoff/pending lists every open item with its reason. The model does not yet follow the transistor loop within
+the 20% agreement row. Among the block budgets, the PFD's reset pulse runs long at the slow corner, the ring's gain
+falls at the top of the outer window at slow, the ring's phase noise at slow misses the plan's -92 dBc/Hz budget
+while the jitter row holds, and the loop run takes longer than its 15-minute target. The crossings in
+doc/crossings.md were rerun on the extracted ring for the ring, osc and buffer benches before ring_control's
+noise changes, and several misses stay open. The clock mux and the logic's flow are not built yet.

@@ -204,6 +204,15 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
   3. vcap from the start and vctrl held by preset: 54%. The transistor run keeps a slow tail from -71 to -15 ps
      over 1 us, because the fit places the lock point 3 mV above the transistors' (0.2% of ring frequency), and the
      model, started at its own lock point, has none. Open, on the pending list.
+- On the extracted ring the loop bench at typical read 72.9% (signoff sim loop on dcea33e). Offline, on that run's
+  waveform and fit: the tails agree within 1 to 2 ps from the 15th cycle on, but the model corrects the 371 ps
+  start about 30% harder in the first pulses. The transistors' error goes 371, 171, 44, -32, -69 and -82 ps, the
+  model's 371, 110, -93, -162, -169 and -153 ps, and that undershoot sets most of the RMS difference. In the first
+  cycle, still under preset, the model's fb gains 261 ps on the reference against the transistors' 200 ps, so the
+  fitted ring at the preset voltage runs about 0.3% faster than the ring in the loop. In the second, the first pump
+  pulse after preset moves the model 76 ps more. A pump that gives less charge in its first pulses after preset,
+  while its replica amplifier recovers, would do this, and the fit measures the pump's charge only in steady
+  state. This is the next thing to measure, with the pump's charge per pulse against the time since preset.
 
 ## Ring core layout
 
