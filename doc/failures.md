@@ -300,6 +300,11 @@ Failures met on the way:
 - The wider tuning mirror leaked 1 uA into nbias while disabled at 125 C, so ptune is now held at vdd. The 15 kOhm
   mid reference pulled off vdd/2 through its 1 um switch, which is now 8 um wide.
 
+- ring_control's tuning diode and mirror are now 512 um and 1280 um wide at L = 0.52 um, about 7 pF on ptune. An
+  AC run of the control's circuit at typical (vctrl to the ring's frequency through the measured sensitivities)
+  gives 1.8 deg of lag at 2 MHz and 4.4 deg at 5 MHz, a pole near 60 MHz. The model's phase margin leaves it out,
+  so the least margin of 57.3 deg is about 53 deg with it. Open, on the pending list.
+
 ## Walk bench
 
 - `.noise` at 100 MHz at the stalled ring's DC point read 7.3e-19 A^2/Hz into the ring node, because the stalled
