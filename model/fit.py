@@ -36,7 +36,7 @@ SKIP_TIME = 2e-9
 MEASURED_CYCLES = 1
 SETTLED_AFTER = 5e-9
 SETTLED_CYCLES = 4
-TEMP_STEP = 10.0
+TEMP_STEP = 2.5
 RELEASE = 0.1e-9
 RING_CELLS = ("bias", "ring_control", "ring_core", "clock_buffer", "prescaler", "divider")
 RING_PORTS = ("vdd", "vss", "enable", "ring_enable", "divider_reset", "band2", "band1", "band0",
@@ -752,14 +752,22 @@ def measure_rings(corner, folder):
     others = [temp for temp in temps if temp != corner_temp]
     sweeps = "".join(f"alter v{pin} dc = {bit * vdd}\n" for pin, bit in zip(("band2", "band1", "band0"),
                                                                         bits(code, 3)))
-    for column, value in enumerate(vctrl):
-        sweeps += f"alter vset dc = {value:.6g}\n"
-        for index, temp in enumerate(others):
-            step = (temp - corner_temp) / np.ceil(abs(temp - corner_temp) / TEMP_STEP)
-            sweeps += (f"dc temp {corner_temp:g} {temp:g} {step:.12g}\n"
-                       f"wrdata ring_sweep_{index}_{column}.dat all\ndestroy all\n")
-    controls = ".control\nset wr_singlescale\nset wr_vecnames\n" + sweeps + ".endc\n.end\n"
-    run_deck(folder, "ring_sweep", bench + nodeset(nodes) + controls)
+    def temperature_sweeps(largest_step):
+        text = sweeps
+        for column, value in enumerate(vctrl):
+            text += f"alter vset dc = {value:.6g}\n"
+            for index, temp in enumerate(others):
+                step = (temp - corner_temp) / np.ceil(abs(temp - corner_temp) / largest_step)
+                text += (f"dc temp {corner_temp:g} {temp:g} {step:.12g}\n"
+                         f"wrdata ring_sweep_{index}_{column}.dat all\ndestroy all\n")
+        return ".control\nset wr_singlescale\nset wr_vecnames\n" + text + ".endc\n.end\n"
+
+    # A sweep that loses the operating point (seen at ss near -20 C, in the bias's start-up) is run once more with
+    # steps a quarter as large, which converged where the first did not.
+    try:
+        run_deck(folder, "ring_sweep", bench + nodeset(nodes) + temperature_sweeps(TEMP_STEP))
+    except SimulationError:
+        run_deck(folder, "ring_sweep", bench + nodeset(nodes) + temperature_sweeps(TEMP_STEP / 4))
 
     ratios = {corner_temp: np.ones(count)}
     for index, temp in enumerate(others):
