@@ -42,7 +42,7 @@ def tuning_curves():
     axes.axhspan(800, 1000, color="0.9", zorder=0)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("ring frequency (MHz)")
-    axes.set_title("Tuning curves, typical, extracted ring core (osc bench)")
+    axes.set_title("Tuning curves, typical, extracted ring (osc bench)")
     axes.legend(fontsize=7, ncol=2)
     axes.grid(alpha=0.3)
     figure.tight_layout()
@@ -57,7 +57,7 @@ def lock_transient():
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.5, 4.6), dpi=100, sharex=True)
     upper.plot(time * 1e6, waves["v(vctrl)"], lw=0.8)
     upper.set_ylabel("vctrl (V)")
-    upper.set_title("Lock from preset, N = 20, typical, extracted ring core (loop bench)")
+    upper.set_title("Lock from preset, N = 20, typical, extracted ring")
     lower.plot(edges * 1e6, errors * 1e12, ".-", ms=3, lw=0.8, label="transistors")
     fit_file = LOOP_FOLDER / "fit" / "fit.json"
     if fit_file.exists():

@@ -18,41 +18,46 @@ blocks at each corner.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `bash .ci/run` on commit CI_COMMIT, which ran
-`signoff run` whole on signoff/gyrex.toml and signoff/ring_core.toml and took CI_MINUTES minutes on 8 cores. The ring
-core is drawn (doc/layout.md), and every bench simulates its extraction (capacitance only), with the other blocks
-as schematics. Model figures come from the loop model fitted in the same run from those block runs at the same
-corner, and the jitter and phase noise are estimates from simulated sensitivities and device noise (doc/noise.md).
+Every figure below comes from one clean-clone run of `bash .ci/run` on commit 76f9064 (81 minutes on 8 cores)
+unless its row says otherwise. That run ended SIGNOFF FAIL on signoff/gyrex.toml: every row was met or open, but
+the planted fault filter_resistor_length was not caught, because in the faulted copy the model bench's fit lost
+its operating point at slow in a temperature sweep and printed no figure. The sweep steps finer and retries since
+(doc/failures.md, Loop model fits), and signoff/ring_core.toml did not run in that CI run. The ring core is drawn
+(doc/layout.md), and every bench simulates its extraction (capacitance only), with the other blocks as schematics.
+Model figures come from the loop model fitted in the same run from those block runs at the same corner, and the
+jitter and phase noise are estimates from simulated sensitivities and device noise (doc/noise.md).
 
 | Row | Limit | Typical | Slow | Fast | Source, bench |
 |---|---|---|---|---|---|
-| range_low, slowest band at 0.2 vdd (MHz) | at most 800 | {range_low@typical} | {range_low@slow} | {range_low@fast} | extracted ring, osc |
-| range_high, fastest band at 0.8 vdd (MHz) | at least 1000 | {range_high@typical} | {range_high@slow} | {range_high@fast} | extracted ring, osc |
-| band_overlap (%) | at least 3 | {band_overlap@typical} | {band_overlap@slow} | {band_overlap@fast} | extracted ring, osc |
-| duty_cycle, worst of 10 mismatch samples (%) | 47 to 53 | {duty_cycle@typical} | {duty_cycle@slow} | {duty_cycle@fast} | extracted ring, buffer |
-| lock_typical and lock_every_corner, edge error at N = 20 (ps) | at most 50 | {lock_every_corner@typical} | {lock_every_corner@slow} | {lock_every_corner@fast} | extracted ring, loop |
-| model_agreement, phase-step response (%) | at most 20 | {model_agreement@typical} | {model_agreement@slow} | {model_agreement@fast} | model against transistors, loop |
-| reference_spur (judged at slow, dBc) | at most -35 | {reference_spur@typical} | {reference_spur@slow} | {reference_spur@fast} | extracted ring, loop |
-| analog_power at 1.0 GHz (judged at typical, mW) | at most 14 | {analog_power@typical} | {analog_power@slow} | {analog_power@fast} | extracted ring, loop |
-| bandwidth_low, least over N and the outer window (MHz) | at least 1.2 | {bandwidth_low@typical} | {bandwidth_low@slow} | {bandwidth_low@fast} | model |
-| bandwidth_high, greatest over N and the outer window (MHz) | at most 5 | {bandwidth_high@typical} | {bandwidth_high@slow} | {bandwidth_high@fast} | model |
-| phase_margin, least, sampled loop (deg) | at least 50 | {phase_margin@typical} | {phase_margin@slow} | {phase_margin@fast} | model |
-| lock_time from enable, search included (us) | at most 10 | {lock_time@typical} | {lock_time@slow} | {lock_time@fast} | model and RTL |
-| drift_slips through the 10 C/ms ramps (judged at slow and fast) | 0 | {drift_slips@typical} | {drift_slips@slow} | {drift_slips@fast} | model |
-| drift_window, least margin inside the outer window (mV) | at least 0 | {drift_window@typical} | {drift_window@slow} | {drift_window@fast} | model |
-| jitter, 10 kHz to 25 MHz at N = 20 (judged at slow, ps rms) | at most 12, stretch 9 | {jitter@typical} | {jitter@slow} | {jitter@fast} | estimate on the extracted ring, model |
-| phase_noise at 1 MHz, free-running (stretch, at typical, dBc/Hz) | at most -88 | {phase_noise@typical} | {phase_noise@slow} | {phase_noise@fast} | estimate on the extracted ring, model |
-| walk_slope and walk_bias_slope, measured over predicted diffusion | 0.7 to 1.3 | {walk_slope@typical}, {walk_bias_slope@typical} | not run | not run | extracted ring, walk |
-| ring_core range_high, on Magic's own extraction (MHz) | at least 1000 | RC_TYP | RC_SLOW | RC_FAST | extracted ring, ring_core.toml |
-| loop run length (steps) | 75,000 | STEPS_TYP | STEPS_SLOW | STEPS_FAST | loop |
+| range_low, slowest band at 0.2 vdd (MHz) | at most 800 | 418.1 | 367.0 | 479.4 | extracted ring, osc |
+| range_high, fastest band at 0.8 vdd (MHz) | at least 1000 | 1559.4 | 1222.6 | 1934.3 | extracted ring, osc |
+| band_overlap (%) | at least 3 | 77.2 | 52.5 | 101.9 | extracted ring, osc |
+| duty_cycle, worst of 10 mismatch samples (%) | 47 to 53 | 49.16 | 50.96 | 48.67 | extracted ring, buffer |
+| lock_typical and lock_every_corner, edge error at N = 20 (ps) | at most 50 | 3.1 | 17.3 | 6.8 | extracted ring, loop |
+| model_agreement, phase-step response (%) | at most 20 | 10.8 | 39.2 | 24.8 | model against transistors, loop |
+| reference_spur (judged at slow, dBc) | at most -35 | -74.6 | -65.6 | -73.5 | extracted ring, loop |
+| analog_power at 1.0 GHz (judged at typical, mW) | at most 14 | 4.40 | 3.65 | 5.11 | extracted ring, loop |
+| bandwidth_low, least over N and the outer window (MHz) | at least 1.2 | 2.058 | 1.224 | 2.704 | model |
+| bandwidth_high, greatest over N and the outer window (MHz) | at most 5 | 3.800 | 2.948 | 4.681 | model |
+| phase_margin, least, sampled loop (deg) | at least 50 | 58.4 | 59.8 | 57.3 | model |
+| lock_time from enable, search included (us) | at most 10 | 4.90 | 5.22 | 4.54 | model and RTL |
+| drift_slips through the 10 C/ms ramps (judged at slow and fast) | 0 | 0 | 0 | 0 | model |
+| drift_window, least margin inside the outer window (mV) | at least 0 | 299.6 | 289.9 | 307.0 | model |
+| jitter, 10 kHz to 25 MHz at N = 20 (judged at slow, ps rms) | at most 12, stretch 9 | 5.50 | 6.53 | 4.65 | estimate on the extracted ring, model |
+| phase_noise at 1 MHz, free-running (stretch, at typical, dBc/Hz) | at most -88 | -89.7 | -89.9 | -89.5 | estimate on the extracted ring, model |
+| walk_slope and walk_bias_slope, measured over predicted diffusion | 0.7 to 1.3 | 0.924, 1.147 | not run | not run | extracted ring, walk |
+| ring_core range_high, on Magic's own extraction (MHz) | at least 1000 | 1560.3 | 1217.2 | 1949.0 | extracted ring, `signoff run signoff/ring_core.toml` on 969682e |
+| loop run length (steps) | 75,000 | 77,347 | 76,191 | 78,781 | loop |
 
-The logic rows run once, at typical: the cocotb bench around the time-step model reports LOGIC_FAILURES failed
-checks (logic_bench), and the Icarus reset test RESET_UNKNOWN unknown outputs (logic_reset). signoff/ring_core.toml
-passes DRC, LVS and its row on the drawn ring core, and every planted fault is caught. The OpenROAD flow rows,
+The logic rows run once, at typical: the cocotb bench around the time-step model reports 0 failed
+checks (logic_bench), and the Icarus reset test 0 unknown outputs (logic_reset). signoff/ring_core.toml passes
+DRC, LVS and its row on the drawn ring core and catches its layout fault (`signoff run` on 5356303). In the CI
+run the faults pbias_diode_width and sync_rising_edge were caught and filter_resistor_length was not, as above. The OpenROAD flow rows,
 the clock mux and everything else still open are listed in signoff/pending, which `make test` prints.
 
 The closed loop locks on transistors at every corner from a preset band and control voltage with a phase error.
-The time-step model started the same way does not yet follow it within the 20% row, so model_agreement stays open.
+The time-step model started the same way follows it within the 20% row at typical (10.8%) but not at slow and
+fast, where it corrects the start harder than the transistors, so model_agreement stays open.
 The ring's phase noise is set by noise of bias and ring_control on the starving gates, which ring_control now
 filters, and the jitter row holds at slow with margin. doc/datasheet.md has every block's figures against its
 budget, doc/noise.md the phase-noise estimate, doc/layout.md the drawn ring core, doc/logic.md the control logic

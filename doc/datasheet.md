@@ -4,9 +4,9 @@ Gyrex multiplies a 50 MHz reference by N = 16, 18 or 20 to give 800, 900 or 1000
 The ring core is drawn, and every transistor figure here simulates its extraction (capacitance only) with the
 other blocks as schematics. Model figures come from the loop model fitted from those block runs at the same corner,
 and noise figures are estimates from simulated sensitivities and device noise. Unless a row says otherwise, the
-run is the clean-clone CI run of commit CI_COMMIT (`bash .ci/run`, which runs `signoff run` whole on
-signoff/gyrex.toml and signoff/ring_core.toml), and `make bench-NAME` is `signoff sim signoff/gyrex.toml NAME
---corner typical`.
+run is the clean-clone CI run of commit 76f9064 (`bash .ci/run`, which ran `signoff run` whole on
+signoff/gyrex.toml and ended SIGNOFF FAIL on one uncaught planted fault, as the README says), and `make bench-NAME`
+is `signoff sim signoff/gyrex.toml NAME --corner typical`.
 
 ## Ports of the analog top level
 
@@ -39,16 +39,16 @@ time-step model, from the enabling register write, and the drift rows ramp the t
 
 | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| least bandwidth (MHz) | at least 1.2 | {bandwidth_low@typical} | {bandwidth_low@slow} | {bandwidth_low@fast} |
-| greatest bandwidth (MHz) | at most 5 | {bandwidth_high@typical} | {bandwidth_high@slow} | {bandwidth_high@fast} |
-| least phase margin, sampled loop (deg) | at least 50 | {phase_margin@typical} | {phase_margin@slow} | {phase_margin@fast} |
-| lock time from enable, longest over N (us) | at most 10 | {lock_time@typical} | {lock_time@slow} | {lock_time@fast} |
-| bands left by the search for N = 16, 18, 20 | none | {bands@typical} | {bands@slow} | {bands@fast} |
-| slips through the temperature ramps | 0 at slow and fast | {drift_slips@typical} | {drift_slips@slow} | {drift_slips@fast} |
-| least margin of vctrl inside the outer window (mV) | at least 0 at slow and fast | {drift_window@typical} | {drift_window@slow} | {drift_window@fast} |
-| PFD and pump gain near zero delay (uA) | none | {detector_gain_ua@typical} | {detector_gain_ua@slow} | {detector_gain_ua@fast} |
-| static offset, fb after ref, from the charge table (ps) | none | {static_offset_ps@typical} | {static_offset_ps@slow} | {static_offset_ps@fast} |
-| filter R (kOhm) | 14.7 nominal | {resistor_kohm@typical} | {resistor_kohm@slow} | {resistor_kohm@fast} |
+| least bandwidth (MHz) | at least 1.2 | 2.058 | 1.224 | 2.704 |
+| greatest bandwidth (MHz) | at most 5 | 3.800 | 2.948 | 4.681 |
+| least phase margin, sampled loop (deg) | at least 50 | 58.4 | 59.8 | 57.3 |
+| lock time from enable, longest over N (us) | at most 10 | 4.90 | 5.22 | 4.54 |
+| bands left by the search for N = 16, 18, 20 | none | 4, 3, 2 | 2, 1, 0 | 7, 6, 4 |
+| slips through the temperature ramps | 0 at slow and fast | 0 | 0 | 0 |
+| least margin of vctrl inside the outer window (mV) | at least 0 at slow and fast | 299.6 | 289.9 | 307.0 |
+| PFD and pump gain near zero delay (uA) | none | 31.91 | 23.95 | 38.95 |
+| static offset, fb after ref, from the charge table (ps) | none | -6.0 | -4.9 | -10.7 |
+| filter R (kOhm) | 14.7 nominal | 14.70 | 16.49 | 13.12 |
 
 The PFD and pump deliver about 1.25 times the pump current per unit of delay near zero at typical and fast
 (doc/failures.md explains the reset NOR behind it), and the model takes the measured slope. The least bandwidth
@@ -64,26 +64,26 @@ phase-error trajectories from the release of preset to the end.
 
 | Corner | Band | Ring at vmid | Gain | Edge error, last 10 cycles | Settled offset | Model error | Spur | Power | Steps |
 |---|---|---|---|---|---|---|---|---|---|
-| typical | LOOP_ROW_typical |
-| slow | LOOP_ROW_slow |
-| fast | LOOP_ROW_fast |
+| typical | 2 | 1006.6 MHz | 0.896 /V | 3.1 ps | -3.6 ps | 10.8% | -74.6 dBc | 4.40 mW | 77,347 |
+| slow | 0 | 1041.7 MHz | 0.691 /V | 17.3 ps | -7.6 ps | 39.2% | -65.6 dBc | 3.65 mW | 76,191 |
+| fast | 4 | 1007.7 MHz | 1.068 /V | 6.8 ps | -7.5 ps | 24.8% | -73.5 dBc | 5.11 mW | 78,781 |
 
 The prescaler counted exactly 100 edges over the last ten reference cycles at every corner. The lock transient at
 typical is in doc/lock_typical.png, drawn by doc/plots.py from the typical run of this CI run.
 
-Duty cycle at the loaded buffer over 10 mismatch samples (buffer bench): worst sample {duty_cycle@typical},
-{duty_cycle@slow} and {duty_cycle@fast}% at typical, slow and fast.
+Duty cycle at the loaded buffer over 10 mismatch samples (buffer bench): worst sample 49.16,
+50.96 and 48.67% at typical, slow and fast.
 
 ## Oscillator (extracted ring core)
 
 | Corner | Slowest band at 0.2 vdd | Fastest band at 0.8 vdd | Least overlap | Range over codes | Largest step | Gain at the centre code | Drift at fixed vctrl | Ring and control power |
 |---|---|---|---|---|---|---|---|---|
-| typical | OSC_ROW_typical |
-| slow | OSC_ROW_slow |
-| fast | OSC_ROW_fast |
+| typical | 418.1 MHz | 1559.4 MHz | 77.2% | 1.845 | 11.61% | 0.873 /V (code 2) | 443 ppm/K | 3.43 mW |
+| slow | 367.0 MHz | 1222.6 MHz | 52.5% | 1.905 | 12.20% | 0.668 /V (code 0) | 406 ppm/K | 2.89 mW |
+| fast | 479.4 MHz | 1934.3 MHz | 101.9% | 1.776 | 10.79% | 1.073 /V (code 4) | 342 ppm/K | 4.05 mW |
 
 The tuning curves at typical are in doc/tuning_typical.png. The drawn ring core alone, on Magic's own extraction
-in signoff/ring_core.toml, reaches RC_TYP, RC_SLOW and RC_FAST MHz on its fastest band at 0.8 vdd at typical, slow
+in signoff/ring_core.toml (`signoff run` on 969682e), reaches 1560.3, 1217.2 and 1949.0 MHz on its fastest band at 0.8 vdd at typical, slow
 and fast. The extracted ring runs at 0.85 to 0.88 of the bare schematic's top frequency (doc/layout.md).
 
 ## Phase noise and jitter (estimate)
@@ -92,17 +92,17 @@ doc/noise.md describes the estimate and has the terms and runs. From the same CI
 
 | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| integrated jitter, 10 kHz to 25 MHz (ps rms) | at most 12 at slow, stretch 9 | {jitter@typical} | {jitter@slow} | {jitter@fast} |
-| free-running phase noise at 1 MHz (dBc/Hz) | stretch -88 at typical | {phase_noise@typical} | {phase_noise@slow} | {phase_noise@fast} |
-| walk bench, measured over predicted diffusion, node and nbias | 0.7 to 1.3, at typical | {walk_slope@typical}, {walk_bias_slope@typical} | not run | not run |
+| integrated jitter, 10 kHz to 25 MHz (ps rms) | at most 12 at slow, stretch 9 | 5.50 | 6.53 | 4.65 |
+| free-running phase noise at 1 MHz (dBc/Hz) | stretch -88 at typical | -89.7 | -89.9 | -89.5 |
+| walk bench, measured over predicted diffusion, node and nbias | 0.7 to 1.3, at typical | 0.924, 1.147 | not run | not run |
 
 ## Ring core layout
 
 | Figure | Value | Run |
 |---|---|---|
-| DRC, kit's KLayout deck | no error | CI run, signoff/ring_core.toml |
-| LVS | 54 devices and 9 ports match | CI run, signoff/ring_core.toml |
-| area | RC_AREA um^2 (28.2 um by 48.7 um) | CI run, signoff/ring_core.toml |
+| DRC, kit's KLayout deck | no error | `signoff run signoff/ring_core.toml` on 5356303 |
+| LVS | 54 devices and 9 ports match | `signoff run signoff/ring_core.toml` on 969682e |
+| area | 1371.9 um^2 (28.2 um by 48.7 um) | `signoff run signoff/ring_core.toml` on 5356303 |
 | wiring capacitance, all nets | 139.6 fF, about 17 fF on each ring node | `signoff run signoff/ring_core.toml` on 969682e |
 
 ## Blocks at typical against their budgets
@@ -138,8 +138,8 @@ first ring, which is not among the benches, so the prescaler needs 2.9 GHz and t
 
 ## Not yet met or not yet measured
 
-signoff/pending lists every open item with its reason. The model does not yet follow the transistor loop within
-the 20% agreement row. Among the block budgets, the PFD's reset pulse runs long at the slow corner, the ring's gain
+signoff/pending lists every open item with its reason. The model follows the transistor loop within the 20%
+agreement row at typical but not at slow and fast. Among the block budgets, the PFD's reset pulse runs long at the slow corner, the ring's gain
 falls at the top of the outer window at slow, the ring's phase noise at slow misses the plan's -92 dBc/Hz budget
 while the jitter row holds, and the loop run takes longer than its 15-minute target. The crossings in
 doc/crossings.md were rerun on the extracted ring for the ring, osc and buffer benches before ring_control's

@@ -141,6 +141,12 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
   current, which made the sampled loop fail at slow. Each delay is now held for two cycles and the last is kept,
   at reltol 1e-4 and steps of at most 100 ps, and the table is smooth.
 - KLU reported "out of memory" with the kit's compiled models and is not used.
+- In the clean-clone CI run on 76f9064 the planted fault filter_resistor_length was not caught: in the faulted
+  copy at slow, the fit's temperature sweep of the ring (125 C down to -40 C in 10 C steps) lost its operating point
+  near -20 C, in the bias's start-up node, and the model bench printed no figure. The same deck converged with 2.5 C
+  steps, in 8 s where the failing one spent 114 s in gmin and source stepping. The sweep now steps 2.5 C and runs
+  once more at a quarter of that if it still fails. The unfaulted benches had converged with the same 10 C steps,
+  so convergence there depends on small changes to the circuit.
 
 ## Control logic
 
