@@ -213,21 +213,27 @@ def ring_nodes(name):
     return [f"v(out_{name})", f"v(x{name}.xchain.xring.a)", f"v(x{name}.xchain.xring.b)"]
 
 
+def transient_tail(saved, step, stop, output):
+    """Options and the control block of a transient that saves and writes the named vectors."""
+    names = " ".join(saved)
+    return OPTIONS + f"""
+.control
+set wr_singlescale
+set wr_vecnames
+save {names}
+tran {step} {stop} 0 {step}
+wrdata {output} {names}
+.endc
+.end
+"""
+
+
 def search_deck(corner):
     text = "* Gyrex ring walk, band pick\n" + ring_parts(corner) + pin_source("enable", corner["vdd"])
     for code in CODES:
         text += copy_lines(corner, f"code{code}", code)
-    saved = " ".join(f"v(out_code{code})" for code in CODES)
-    return text + OPTIONS + f"""
-.control
-set wr_singlescale
-set wr_vecnames
-save {saved}
-tran {SEARCH_STEP} {SEARCH_STOP} 0 {SEARCH_STEP}
-wrdata search.dat {saved}
-.endc
-.end
-"""
+    saved = [f"v(out_code{code})" for code in CODES]
+    return text + transient_tail(saved, SEARCH_STEP, SEARCH_STOP, "search.dat")
 
 
 def sizing_deck(corner, code):
@@ -261,19 +267,9 @@ def setup_deck(corner, code, kick_time, stop, step):
     text += (f"ikick_lowered out_lowered 0 pulse(0 {KICK_CURRENT} {kick_time} {KICK_EDGE} {KICK_EDGE} "
              f"{KICK_WIDTH} 1)\n")
     text += f"ioffset_up 0 nbias_up dc {BIAS_OFFSET}\nioffset_down nbias_down 0 dc {BIAS_OFFSET}\n"
-    saved = " ".join(ring_nodes("reference") + ring_nodes("raised") + ring_nodes("lowered")
-                     + [f"v(out_{name})" for name in ("up", "down")]
-                     + [f"v(nbias_{name})" for name in ("up", "down")])
-    return text + OPTIONS + f"""
-.control
-set wr_singlescale
-set wr_vecnames
-save {saved}
-tran {step} {stop} 0 {step}
-wrdata setup.dat {saved}
-.endc
-.end
-"""
+    saved = (ring_nodes("reference") + ring_nodes("raised") + ring_nodes("lowered")
+             + [f"v(out_{name})" for name in ("up", "down")] + [f"v(nbias_{name})" for name in ("up", "down")])
+    return text + transient_tail(saved, step, stop, "setup.dat")
 
 
 def walk_deck(corner, code, target, psd, hold, stop, step, source="trrandom"):
