@@ -33,7 +33,9 @@ xw_ring ring_out 0 cparasitic c=5f
 xw_tap tap 0 cparasitic c=15f
 xw_prescaled prescaled 0 cparasitic c=5f
 
-.tran 5p 85n
+* At most 10 ps a step: against 5 ps the duty moved by 0.006% and the edge by 0.9 ps at typical and fast, in 60%
+* of the time.
+.tran 10p 85n
 .control
 set cycles = 25
 
@@ -59,7 +61,7 @@ while k < 3
     alterparam vtune = $level
     reset
   end
-  tran 5p 30n
+  tran 10p 30n
   if k = 0
     let supply = v(vdd)[0]
     set supply = "$&supply"

@@ -2,8 +2,8 @@
 
 .subckt loop_filter vctrl vss vcap
 
-* series resistor, 14.7 kOhm
-xr vctrl vcap vss rppd w=1u l=56.95u b=0 $ 5% over the first cut, which centres the loop bandwidth between the corners
+* series resistor, 14.0 kOhm
+xr vctrl vcap vss rppd w=1u l=54.22u b=0 $ centres the least (slow) and greatest (fast) loop bandwidth between 1.2 and 5 MHz
 
 * integrating capacitor, 24 pF in eight plates
 xc1a vcap vss cap_cmim w=44.67u l=44.67u

@@ -30,7 +30,10 @@ PERIOD = 1 / REFERENCE_HZ
 # still 0.3%, against 0.1% at the lock code. A longer run at the lock point scales the table to its settled
 # frequency, and once settled, periods differ by less than 0.01%.
 RING_TEMPS = (-40.0, 25.0, 125.0)
-VCTRL_FRACTIONS = (0.2, 0.35, 0.5, 0.65, 0.8)
+# Seven points: against 25 points of code 0 at slow, a cubic spline through five was up to 1.7% off in frequency
+# and PCHIP through five 2.2% off with a gain 17% off; a spline through seven is within 0.27%, and within 0.02%
+# above 0.4 vdd.
+VCTRL_FRACTIONS = (0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8)
 STEPS_PER_CYCLE = 50
 SKIP_TIME = 2e-9
 MEASURED_CYCLES = 1
@@ -675,9 +678,10 @@ def read_filter(path):
                         column["transfer_re"] + 1j * column["transfer_im"])
 
 
-def measure_rings(corner, folder):
+def measure_rings(corner, folder, temperatures=True):
     """Ring frequency over codes and vctrl at the corner's temperature, one long run at the lock point for the
-    divider delay and the settled frequency, then the lock code over vctrl at the other temperatures."""
+    divider delay and the settled frequency, then, with temperatures, the lock code over vctrl at the other
+    temperatures."""
     vdd, corner_temp = corner["vdd"], float(corner["temp"])
     bench = "* Gyrex ring for the loop fit\n" + ring_bench(corner)
     nodes = operating_point(folder, "ring_op", bench)
@@ -748,7 +752,7 @@ def measure_rings(corner, folder):
     # at mid vctrl. Each run starts from its own operating point, found by sweeping the temperature from the
     # corner's at its vctrl, since at ss and -40 C neither source stepping nor the corner's operating point
     # finds it.
-    temps = sorted(set(RING_TEMPS) | {corner_temp})
+    temps = sorted(set(RING_TEMPS) | {corner_temp}) if temperatures else [corner_temp]
     others = [temp for temp in temps if temp != corner_temp]
     sweeps = "".join(f"alter v{pin} dc = {bit * vdd}\n" for pin, bit in zip(("band2", "band1", "band0"),
                                                                         bits(code, 3)))
@@ -764,6 +768,10 @@ def measure_rings(corner, folder):
 
     # A sweep that loses the operating point (seen at ss near -20 C, in the bias's start-up) is run once more with
     # steps a quarter as large, which converged where the first did not.
+    if not others:
+        return {"temps": temps, "vctrl": vctrl, "hz": [(correction * table).tolist()], "code": code,
+                "lock_v": lock_v, "correction": correction, "divider_delay": delay, "fb_rise": fb_rise,
+                "fewest_steps": int(min(fewest))}
     try:
         run_deck(folder, "ring_sweep", bench + nodeset(nodes) + temperature_sweeps(TEMP_STEP))
     except SimulationError:
@@ -790,13 +798,17 @@ def measure_rings(corner, folder):
             "divider_delay": delay, "fb_rise": fb_rise, "fewest_steps": int(min(fewest))}
 
 
-def fit_corner(corner, folder):
-    """Run every block fit at the corner given by corner_from_env(), with decks and logs in folder."""
+def fit_corner(corner, folder, temperatures=True):
+    """Run every block fit at the corner given by corner_from_env(), with decks and logs in folder.
+
+    Without temperatures the ring is measured at the corner's temperature alone, which is all that a run at a
+    fixed temperature (the loop bench) reads.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = corner["vdd"]
 
-    rings = measure_rings(corner, folder)
+    rings = measure_rings(corner, folder, temperatures)
 
     # fb rises as slowly as the divider drives it, since the pfd answers a slow edge later
     # Its source is offset from the reference's so that the two cross mid-rail together at the pfd, by the
@@ -823,8 +835,9 @@ def fit_corner(corner, folder):
                  f"{rings['correction']:.5f} to the frequency of {SETTLED_CYCLES} periods from "
                  f"{SETTLED_AFTER * 1e9:g} ns in a longer run at code {rings['code']}, mid vctrl; at least "
                  f"{rings['fewest_steps']} steps a measured period"),
-        "ring_temperature": (f"code {rings['code']} measured at every vctrl point at each other temperature; "
-                             "other codes take its frequency ratio to the corner's temperature at the same vctrl"),
+        "ring_temperature": ((f"code {rings['code']} measured at every vctrl point at each other temperature; "
+                              "other codes take its frequency ratio to the corner's temperature at the same vctrl")
+                             if temperatures else f"not measured: the ring is fitted at {corner['temp']:g} C alone"),
         "divider": ("first fb edge after reset, back through prescaler and tap to the ring's rising edge, "
                     "M = 10, fb loaded by the pfd"),
         "detector": (f"net charge through ammeters at the pump output and the comparators' vcap input over one "

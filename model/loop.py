@@ -138,8 +138,9 @@ def model_trajectory(fit, code, cycles, first_error=PHASE_ERROR, start_v=None):
     The divider is released one reference edge ahead with vcap at start_v (on the preset voltage if None) and vctrl
     held on the preset voltage by the preset switch, and
     that period is cut so that the first reference edge comes first_error ahead of fb's first edge. Preset holds
-    the pump through the first edge pair, as it does in the transistor run, where it is released 2 ns after that
-    edge.
+    the pump through the first edge pair and lets go PRESET_DELAY after the first reference edge, as in the
+    transistor run: the model's period from that edge is cut there into two steps, the second with no reference
+    edge at its start.
     """
     loop = TimeStepLoop(fit, ratio=RATIO, band=code)
     loop.enable = loop.preset = loop.divider_reset = True
@@ -151,12 +152,20 @@ def model_trajectory(fit, code, cycles, first_error=PHASE_ERROR, start_v=None):
     loop.divider_reset = False
     loop.period_s = RATIO / fit.ring_frequency(code, loop.vctrl) + fit.divider_delay_s - first_error
     loop.step()
+    period = 1 / fit.reference_hz
     loop.reference = True
-    loop.period_s = 1 / fit.reference_hz
+    loop.period_s = PRESET_DELAY
     origin = loop.time_s
-    times, errors = [], []
-    for index in range(cycles):
-        loop.preset = index == 0
+    first = loop.step()
+    times, errors = [first.start_s - origin], [first.phase_error_s]
+    loop.preset = loop.reference = False
+    loop.period_s = period - PRESET_DELAY
+    rest = loop.step()
+    if rest.phase_error_s is not None:
+        errors[0] = rest.phase_error_s
+    loop.reference = True
+    loop.period_s = period
+    for _ in range(cycles - 1):
         cycle = loop.step()
         times.append(cycle.start_s - origin)
         errors.append(cycle.phase_error_s)
@@ -193,7 +202,8 @@ def main(argv=None):
     vdd = corner["vdd"]
     vmid = vdd / 2
 
-    fit = fit_corner(corner, corner["folder"] / "fit")
+    # the run holds the corner's temperature, so the fit leaves out the ring's other temperatures
+    fit = fit_corner(corner, corner["folder"] / "fit", temperatures=False)
 
     # band nearest the target and gain from the fit, latency from reset at that band
     code = choose_band({(band, vmid): (fit.ring_frequency(band, vmid), None) for band in CODES}, vmid)

@@ -5,9 +5,8 @@ import math
 from typing import NamedTuple, Optional
 
 import numpy as np
-from scipy.interpolate import PchipInterpolator
 
-from model.parameters import CODES, RATIOS, FitError
+from model.parameters import CODES, RATIOS, FitError, ring_curve
 
 IDLE, UP, DOWN = 0, 1, -1
 
@@ -62,7 +61,7 @@ class RingTable:
         self.ends = {}
         for code in CODES:
             rows = np.asarray(fit.ring_hz, dtype=float)[:, code, :]
-            cubic = [PchipInterpolator(points, row).c.T.ravel() for row in rows]
+            cubic = [ring_curve(points, row).c.T.ravel() for row in rows]
             ends = [(float(row[0]), float((row[1] - row[0]) / (points[1] - points[0])),
                      float(row[-1]), float((row[-1] - row[-2]) / (points[-1] - points[-2]))) for row in rows]
             for index in range(max(len(rows) - 1, 1)):

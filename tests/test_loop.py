@@ -84,6 +84,26 @@ def test_model_trajectory_takes_the_measured_first_error(first):
     assert loop.model_error(typical_fit(), 4, edges, np.array(errors)) < 0.5
 
 
+def test_model_trajectory_lets_preset_go_two_nanoseconds_after_the_first_edge():
+    """vctrl starts on the preset voltage and vcap on the lock voltage. Let go PRESET_DELAY after the first edge,
+    vctrl falls onto the joint level of the two capacitors with the filter's pole, and fb gains on the reference
+    by the ring's excess over that, about 1.27 ns here; held a whole period it would gain about 1.9 ns."""
+    from synthetic import typical_fit
+    fit = typical_fit()
+    code = 3
+    lock_v = loop.lock_voltage(fit, code)
+    _, errors = loop.model_trajectory(fit, code, 3, loop.PHASE_ERROR, lock_v)
+    period = 1 / fit.reference_hz
+    c1, c2 = fit.c1_f, fit.c2_f
+    tau = fit.resistor_ohm * c1 * c2 / (c1 + c2)
+    joint = (c2 * fit.preset_v + c1 * lock_v) / (c1 + c2)
+    relative_gain = fit.ring_gain(code, lock_v) / fit.ring_frequency(code, lock_v)
+    free = period - loop.PRESET_DELAY
+    excess = ((fit.preset_v - lock_v) * loop.PRESET_DELAY + (fit.preset_v - joint) * tau * (1 - np.exp(-free / tau))
+              + (joint - lock_v) * free)
+    assert errors[1] - errors[0] == pytest.approx(-relative_gain * excess, rel=0.1)
+
+
 def test_lock_voltage_and_start_voltage_on_the_synthetic_fit():
     from synthetic import typical_fit
     fit = typical_fit()

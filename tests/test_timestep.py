@@ -39,6 +39,30 @@ def test_ring_table_matches_the_fit():
                 assert table(vctrl) == pytest.approx(fit.ring_frequency(code, vctrl, temp), rel=1e-12)
 
 
+def test_ring_curve_passes_a_cubic_tuning_curve_exactly():
+    """A cubic through the seven fitted points comes back exactly, gain included, in the fit and in the time-step
+    model's table; PCHIP, the interpolant before, puts the gain up to 2.7% off on this curve."""
+    vdd = 1.2
+    points = np.linspace(0.2 * vdd, 0.8 * vdd, 7)
+
+    def curve(v):
+        x = v - 0.6
+        return 1e9 * (1 + 1.1 * x - 1.4 * x * x + 0.5 * x * x * x)
+
+    def slope(v):
+        x = v - 0.6
+        return 1e9 * (1.1 - 2.8 * x + 1.5 * x * x)
+
+    fit = dataclasses.replace(typical_fit(), ring_temps_c=[25.0],
+                              ring_hz=[[[curve(v) * 1.094 ** (4 - code) for v in points] for code in range(8)]])
+    table = RingTable(fit)
+    table.select(4, 25.0)
+    for vctrl in np.linspace(0.25, 0.95, 15):
+        assert fit.ring_frequency(4, vctrl) == pytest.approx(curve(vctrl), rel=1e-9)
+        assert table(vctrl) == pytest.approx(curve(vctrl), rel=1e-9)
+        assert fit.ring_gain(4, vctrl, delta=1e-4) == pytest.approx(slope(vctrl), rel=1e-4)
+
+
 # start-up and acquisition
 
 def test_acquires_from_preset_with_a_phase_error():

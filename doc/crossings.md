@@ -12,34 +12,70 @@ is not part of CI because the closed loop alone takes about 40 minutes a corner 
 | slow_best_passives | ss | 1.14 V | 125 C | best (bcs) |
 | fast_worst_passives | ff | 1.26 V | -40 C | worst (wcs) |
 
-## The extracted ring core
+## The current design
 
-Once the ring core was drawn, the ring, osc and buffer benches were run again at the four crossings with every
-bench simulating the extracted ring core, from `make crossings` targets on commit 59d1909 (the buffer at slow_cold
-on dcea33e, after its operating-point fix). The loop was not rerun at the crossings on this design, because each
-run takes about 40 minutes on one core. Every figure below is from the extracted ring core with the other blocks
-as schematics. A figure in bold misses its row.
+Every bench was run again at the four crossings with `make crossings` targets on commit 4685b3c: the extracted
+ring core with the other blocks as schematics, ring_control with its filtered fixed part, and the loop model with
+its five-point ring fit. Four runs at a time shared the machine with other jobs. A figure in bold misses its row.
 
 | Bench | Row | Limit | slow_cold | fast_hot | slow_best_passives | fast_worst_passives |
 |---|---|---|---|---|---|---|
-| osc | range_low (MHz) | at most 800 | 325.6 | 575.2 | 479.7 | 361.6 |
-| osc | range_high (MHz) | at least 1000 | 1209.0 | 1771.7 | 1355.6 | 1672.2 |
-| osc | band_overlap (%) | at least 3 | 71.1 | 58.5 | 45.0 | 109.9 |
-| osc | ring_drift (ppm/K) | at most 500 | 438.1 | **517.8** | 294.9 | 380.9 |
-| osc | ring_range, code 0 over code 7 | at least 1.9 | 1.902 | **1.741** | **1.740** | 1.929 |
-| osc | ring_band_step (%) | at most 15 | 12.45 | 10.15 | 10.14 | 12.99 |
-| osc | ring_edge_over_bands (period) | at most 0.25 | 0.179 | 0.237 | 0.198 | 0.247 |
-| ring | ring_edge (period) | at most 0.25 | 0.167 | 0.194 | 0.176 | 0.207 |
-| ring | ring_lifetime (period) | at most 0.3 | 0.095 | 0.136 | 0.113 | 0.129 |
-| buffer | duty_cycle, worst of 10 samples (%) | 47 to 53 | 51.27 | 48.01 | 51.03 | 47.98 |
-| buffer | buffer_edge (ps) | at most 80 | 60.4 | 44.1 | 61.8 | 36.6 |
+| osc | range_low (MHz) | at most 800 | 319.6 | 560.1 | 473.9 | 355.8 |
+| osc | range_high (MHz) | at least 1000 | 1221.7 | 1757.5 | 1360.4 | 1652.1 |
+| osc | band_overlap (%) | at least 3 | 74.2 | 60.7 | 46.6 | 108.7 |
+| osc | ring_drift (ppm/K) | at most 500 | 406.0 | 481.5 | 269.4 | 335.4 |
+| osc | ring_range, code 0 over code 7 | at least 1.9 | 1.913 | **1.747** | **1.744** | 1.947 |
+| osc | ring_band_step (%) | at most 15 | 12.56 | 10.23 | 10.19 | 13.24 |
+| osc | ring_edge_over_bands (period) | at most 0.25 | 0.183 | 0.239 | 0.200 | 0.249 |
+| ring | ring_edge (period) | at most 0.25 | 0.168 | 0.196 | 0.177 | 0.209 |
+| ring | ring_lifetime (period) | at most 0.3 | 0.090 | 0.132 | 0.110 | 0.117 |
+| buffer | duty_cycle, worst of 10 samples (%) | 47 to 53 | 51.40 | 48.56 | 51.20 | 48.79 |
+| buffer | buffer_edge (ps) | at most 80 | 60.4 | 44.0 | 61.8 | 36.6 |
+| loop | lock_every_corner (ps) | at most 50 | **no value** | 9.22 | 7.70 | 16.18 |
+| bias | bias_start (us) | at most 1 | 0.293 | 0.193 | 0.220 | 0.152 |
+| bias | bias_icp_r (V) | 0.3331 to 0.3681 | **0.3303** | 0.3355 | **0.3280** | **0.3709** |
+| bias | bias_icp_r_at_nominal_supply (V) | 0.3331 to 0.3681 | 0.3477 | 0.3532 | 0.3452 | 0.3532 |
+| pfd | pfd_reset_short and pfd_reset_long (ps) | 150 to 250 | **268.8** | 162.8 | 230.9 | 171.1 |
+| pfd | pfd_dead_zone, pfd_slow_feedback, pfd_fast_feedback | flags set | pass | pass | pass | pass |
+| pump | pump_mismatch (%) | at most 5 | 1.23 | 1.40 | 1.80 | 0.82 |
+| pump | pump_replica_inner (mV) | at most 10 | 1.77 | 1.72 | 2.25 | 1.19 |
+| pump | pump_replica_outer (mV) | at most 50 | 9.37 | 2.63 | 4.13 | 1.97 |
+| prescaler | prescaler_counts (GHz) | at least 2.94 | 4.52 | 7.8 | 4.74 | 9.4 |
+| divider | divider_counts (GHz) | at least 1.47 | 2.15 | 3.65 | 2.2 | 4.45 |
+| divider | divider_counts_at_500mhz, divider_counts_slowly, divider_self_start | flags set | pass | pass | pass | pass |
+| comparator | comparator_threshold (mV) | at most 10 | 2.49 | **no value** | 2.59 | **no value** |
+| comparator | comparator_kickback (fC) | at most 0.5 | 0.164 | **no value** | 0.287 | **no value** |
 
-The drawn wiring adds about 17 fF of fixed capacitance to each ring node, which narrows the range over the codes
-to 1.74 where the passives or the supply leave the band capacitance smallest against the transistors'. The band
-step improved for the same reason. At fast and hot the drift at fixed vctrl rose from 497 to 518 ppm/K. The
-buffer bench's operating point failed at slow_cold at 0.65 vdd in the first run, and with 500 iterations allowed
-the rerun gave every sample. The other misses stay open in signoff/pending. ring_control has changed since for
-its noise (a filtered fixed part and larger mirrors), and the crossings were not run again on it.
+The loop runs that finished, at N = 20 from a 0.5 ns phase step, gave these figures. The model error is that of
+the model of 4685b3c (five ring points through PCHIP, preset held through the whole first period), which has been
+replaced since (doc/failures.md, Ring curve between the fit's points).
+
+| Corner | Band | Ring at vmid | Gain | Edge error, last 10 cycles | Settled offset | Prescaler count | Spur | Power | Steps | Model error | Run time |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| fast_hot | 4 | 1018.8 MHz | 0.759 /V | 9.22 ps | -8.4 ps | 100 | -75.8 dBc | 4.49 mW | 77,048 | 176.3% | 1735 s |
+| slow_best_passives | 2 | 979.8 MHz | 0.633 /V | 7.70 ps | -1.3 ps | 100 | -70.4 dBc | 4.49 mW | 76,368 | 22.0% | 1689 s |
+| fast_worst_passives | 2 | 961.3 MHz | 1.153 /V | 16.18 ps | -11.1 ps | 100 | -64.4 dBc | 4.54 mW | 78,406 | 23.7% | 2456 s |
+
+What changed against the earlier sweeps:
+
+- The loop now locks at every crossing where it ran, within 16.2 ps, where the schematic sweep read 95.5 and
+  85.6 ps at slow_best_passives and fast_worst_passives. The bench now starts vctrl where preset leaves it at the
+  fitted lock voltage, so the loop no longer pulls in a frequency step of up to 5% with a long tail.
+- slow_cold gave no loop figure: the loop bench's model fit lost the operating point of its ring runs far from
+  mid vctrl, from the middle's operating point as from none, while a DC sweep of vctrl out from the middle in steps
+  of 0.01 vdd reached both ends. Two repairs were tried on the code with the seven-point fit and the shorter filter
+  resistor, and neither is kept. Running each point alone from that sweep needs the middle's operating point, and
+  that failed there too. With rshunt (1 TOhm to ground at every node) it converged at once, but the detector
+  deck's operating point then failed at every corner, and the fit at slow_cold stopped at the divider's delay.
+  The loop at slow_cold stays open in signoff/pending.
+- The drift at fast_hot is 481 ppm/K (518 before ring_control's filtered fixed part), inside the 500 row.
+- The misses of the ring's range over codes, the PFD's reset pulse at slow_cold, the window comparator at fast_hot
+  and fast_worst_passives, and ipump times R with the supply are those of the earlier sweeps, explained below, and
+  stay in signoff/pending.
+
+Run times on this sweep: bias 4 to 5 s, pfd 198 to 233 s, pump 247 to 284 s, ring 80 to 104 s, prescaler 55 to
+90 s, divider 233 to 381 s, comparator 660 to 744 s, osc 66 to 94 s, buffer with 10 samples 1722 to 2267 s (5 ps
+steps then; the bench takes 10 ps since), loop 1689 to 2456 s.
 
 The sections below record the earlier sweep on the schematic ring.
 

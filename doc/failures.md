@@ -321,3 +321,38 @@ Failures met on the way:
 - A few thousand cycles did not fit in six minutes, so each walk run holds 300 cycles. An intercept fit over lags 1
   to 20 spread by about 30%, and a lag-1 fit read low because part of each step relaxes a cycle late. The slope is
   fitted with an intercept over lags 1 to 5, with about 18% spread.
+
+## Ring curve between the fit's points
+
+- At slow the loop bench's transistors locked with vctrl at 0.5138 V where the fit put the lock at 0.5188 V, and
+  the ring in the loop, timed over 20 cycles on the prescaler's edges, ran 0.35 to 0.41% faster than the fitted
+  curve at the same vctrl from the divider's release on (typical and fast: within 0.03%). A ring run at 0.5138 V
+  on the fit's own bench read 998.9 MHz against the fit's 995.6, so the miss was the curve between the fit's
+  points, not the loop. Against 25 points of code 0 at slow (0.2 to 0.8 vdd), PCHIP through the fit's five points
+  was up to 2.2% off in frequency and 17% in gain, since it flattens the slope at every point, and the gain peaks
+  near 0.35 vdd at 1150 MHz/V against 384 MHz/V at 0.8 vdd. A not-a-knot cubic spline through seven points is
+  within 0.27% (0.02% above 0.4 vdd) and its gain within 3% inside the window.
+- With the spline through seven points the model's lock voltage at slow is 0.5147 V, and the loop bench at slow
+  (`signoff sim signoff/gyrex.toml loop --corner slow`, schematic blocks and extracted ring, before the filter
+  change below) read 7.66 ps of lock error against 17.29 in the CI run on 76f9064, which had started 4 mV off the
+  transistors' lock point and kept a slow tail.
+- The model bench then put the greatest bandwidth at the gain peak: 5.105 MHz at fast (N = 16, band 7, vctrl
+  0.441 V) against the 5 MHz row, with 1.258 MHz least at slow; the five-point fit had read 4.681 and 1.224,
+  with the greatest at the bottom of the window. The spread over the corners and the window, 4.06 to 1, fits
+  the rows' 4.17 to 1 only narrowly, so the filter resistor is centred between them (next section).
+
+## Filter resistor centred on the spline fit
+
+Model bench at slow, fast and typical (`signoff sim signoff/gyrex.toml model --corner C`), schematic blocks and
+the extracted ring, with the seven-point spline fit:
+
+| filter resistor | least bandwidth, slow | greatest bandwidth, fast | least phase margin (typical, slow, fast) |
+|---|---|---|---|
+| 14.7 kOhm, 56.95 um | 1.258 MHz | **5.105 MHz** | 54.8, 58.1, 55.8 deg |
+| 14.2 kOhm, 54.95 um | 1.231 MHz | 4.965 MHz | 55.8, 58.8, 56.7 deg |
+| 14.0 kOhm, 54.22 um | 1.219 MHz | 4.917 MHz | 56.2, 59.1, 57.0 deg |
+
+The last is kept: each bandwidth row is met by about 1.7%. The margin grew as the resistor shrank, since a
+shorter resistor lowers the crossover and raises the filter's third pole (R with C1 and C2 in series). Both bandwidth rows are met narrowly because
+the ring's gain over the outer window spans 3 to 1 at slow; a flatter tuning curve (ring_gain_spread on the open
+list) is what would widen them.
