@@ -50,7 +50,7 @@ def tuning_curves():
 
 
 def lock_transient():
-    waves = read_columns(LOOP_FOLDER / "loop.dat", ["time", "v(vctrl)", "v(ref)", "v(fb)"])
+    waves = read_columns(LOOP_FOLDER / "loop.dat", ["time", "v(vctrl)", "v(vcap)", "v(ref)", "v(fb)"])
     time = waves["time"]
     edges, errors = measure.edge_errors(time, waves["v(ref)"], waves["v(fb)"], 1.2)
 
@@ -64,11 +64,8 @@ def lock_transient():
         fit = LoopFit.load(fit_file)
         log = (LOOP_FOLDER / "command.log").read_text()
         code = int(re.search(r"band_code = (\d)", log).group(1))
-        start = re.search(r"start_v = ([-+.\deE]+)", log)
-        released = None
-        if start:
-            released = fit.preset_v + (float(start.group(1)) - fit.preset_v) * np.exp(-loop.DIVIDER_RELEASE
-                                                                                      / fit.preset_tau_s)
+        # the model starts from the transistors' vcap at the divider's release, as the loop bench starts it
+        released = float(np.interp(loop.DIVIDER_RELEASE, time, waves["v(vcap)"]))
         model_times, model_errors = loop.model_trajectory(fit, code, len(errors), errors[0], released)
         lower.plot((model_times + edges[0]) * 1e6, np.array(model_errors, dtype=float) * 1e12, lw=0.8,
                    label="time-step model")

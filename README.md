@@ -18,51 +18,52 @@ blocks at each corner.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `bash .ci/run` on commit 76f9064 (81 minutes on 8 cores)
-unless its row says otherwise. That run ended SIGNOFF FAIL on signoff/gyrex.toml: every row was met or open, but
-the planted fault filter_resistor_length was not caught, because in the faulted copy the model bench's fit lost
-its operating point at slow in a temperature sweep and printed no figure. The sweep steps finer and retries since
-(doc/failures.md, Loop model fits), and signoff/ring_core.toml did not run in that CI run. The ring core is drawn
-(doc/layout.md), and every bench simulates its extraction (capacitance only), with the other blocks as schematics.
-Model figures come from the loop model fitted in the same run from those block runs at the same corner, and the
-jitter and phase noise are estimates from simulated sensitivities and device noise (doc/noise.md).
+Every figure below comes from one clean-clone run of `bash .ci/run` on commit d126d76 (77 minutes on 8 cores)
+unless its row says otherwise. That run ended SIGNOFF OPEN on signoff/gyrex.toml and SIGNOFF PASS on
+signoff/ring_core.toml. The ring core is drawn (doc/layout.md), and every bench simulates its extraction
+(capacitance only), with the other blocks as schematics. Model figures come from the loop model fitted in the same
+run from those block runs at the same corner, and the jitter and phase noise are estimates from simulated
+sensitivities and device noise (doc/noise.md).
 
 | Row | Limit | Typical | Slow | Fast | Source, bench |
 |---|---|---|---|---|---|
 | range_low, slowest band at 0.2 vdd (MHz) | at most 800 | 418.1 | 367.0 | 479.4 | extracted ring, osc |
 | range_high, fastest band at 0.8 vdd (MHz) | at least 1000 | 1559.4 | 1222.6 | 1934.3 | extracted ring, osc |
 | band_overlap (%) | at least 3 | 77.2 | 52.5 | 101.9 | extracted ring, osc |
-| duty_cycle, worst of 10 mismatch samples (%) | 47 to 53 | 49.16 | 50.96 | 48.67 | extracted ring, buffer |
-| lock_typical and lock_every_corner, edge error at N = 20 (ps) | at most 50 | 3.1 | 17.3 | 6.8 | extracted ring, loop |
-| model_agreement, phase-step response (%) | at most 20 | 10.8 | 39.2 | 24.8 | model against transistors, loop |
-| reference_spur (judged at slow, dBc) | at most -35 | -74.6 | -65.6 | -73.5 | extracted ring, loop |
+| duty_cycle, worst of 10 mismatch samples (%) | 47 to 53 | 49.15 | 50.95 | 48.66 | extracted ring, buffer |
+| lock_typical and lock_every_corner, edge error at N = 20 (ps) | at most 50 | 4.2 | 8.1 | 6.8 | extracted ring, loop |
+| model_agreement, phase-step response (%) | at most 20 | 21.2 | 30.6 | 12.0 | model against transistors, loop |
+| reference_spur (judged at slow, dBc) | at most -35 | -74.2 | -71.8 | -73.7 | extracted ring, loop |
 | analog_power at 1.0 GHz (judged at typical, mW) | at most 14 | 4.40 | 3.65 | 5.11 | extracted ring, loop |
-| bandwidth_low, least over N and the outer window (MHz) | at least 1.2 | 2.058 | 1.224 | 2.704 | model |
-| bandwidth_high, greatest over N and the outer window (MHz) | at most 5 | 3.800 | 2.948 | 4.681 | model |
-| phase_margin, least, sampled loop (deg) | at least 50 | 58.4 | 59.8 | 57.3 | model |
-| lock_time from enable, search included (us) | at most 10 | 4.90 | 5.22 | 4.54 | model and RTL |
+| bandwidth_low, least over N and the outer window (MHz) | at least 1.2 | 1.942 | 1.219 | 2.444 | model |
+| bandwidth_high, greatest over N and the outer window (MHz) | at most 5 | 4.463 | 3.197 | 4.917 | model |
+| phase_margin, least, sampled loop (deg) | at least 50 | 56.1 | 59.1 | 57.0 | model |
+| lock_time from enable, search included (us) | at most 10 | 4.84 | 5.14 | 4.50 | model and RTL |
 | drift_slips through the 10 C/ms ramps (judged at slow and fast) | 0 | 0 | 0 | 0 | model |
-| drift_window, least margin inside the outer window (mV) | at least 0 | 299.6 | 289.9 | 307.0 | model |
-| jitter, 10 kHz to 25 MHz at N = 20 (judged at slow, ps rms) | at most 12, stretch 9 | 5.50 | 6.53 | 4.65 | estimate on the extracted ring, model |
+| drift_window, least margin inside the outer window (mV) | at least 0 | 297.0 | 285.8 | 306.6 | model |
+| jitter, 10 kHz to 25 MHz at N = 20 (judged at slow, ps rms) | at most 12, stretch 9 | 5.71 | 6.78 | 4.73 | estimate on the extracted ring, model |
 | phase_noise at 1 MHz, free-running (stretch, at typical, dBc/Hz) | at most -88 | -89.7 | -89.9 | -89.5 | estimate on the extracted ring, model |
 | walk_slope and walk_bias_slope, measured over predicted diffusion | 0.7 to 1.3 | 0.924, 1.147 | not run | not run | extracted ring, walk |
-| ring_core range_high, on Magic's own extraction (MHz) | at least 1000 | 1560.3 | 1217.2 | 1949.0 | extracted ring, `signoff run signoff/ring_core.toml` on 969682e |
-| loop run length (steps) | 75,000 | 77,347 | 76,191 | 78,781 | loop |
+| ring_core range_high, on Magic's own extraction (MHz) | at least 1000 | 1558.8 | 1219.9 | 1933.2 | extracted ring, `signoff run signoff/ring_core.toml` |
+| loop run length (steps) | 75,000 | 77,343 | 76,321 | 78,741 | loop |
 
 The logic rows run once, at typical: the cocotb bench around the time-step model reports 0 failed
-checks (logic_bench), and the Icarus reset test 0 unknown outputs (logic_reset). signoff/ring_core.toml passes
-DRC, LVS and its row on the drawn ring core and catches its layout fault (`signoff run` on 5356303). In the CI
-run the faults pbias_diode_width and sync_rising_edge were caught and filter_resistor_length was not, as above. The OpenROAD flow rows,
-the clock mux and everything else still open are listed in signoff/pending, which `make test` prints.
+checks (logic_bench), and the Icarus reset test 0 unknown outputs (logic_reset). signoff/ring_core.toml
+passes DRC, LVS and its row on the drawn ring core, and all four planted faults were caught in the same run
+(pbias_diode_width, filter_resistor_length and sync_rising_edge in signoff/gyrex.toml, plate_stack_short in
+signoff/ring_core.toml). The OpenROAD flow rows, the clock mux and everything else still open are listed in
+signoff/pending, which `make test` prints.
 
-The closed loop locks on transistors at every corner from a preset band and control voltage with a phase error.
-The time-step model started the same way follows it within the 20% row at typical (10.8%) but not at slow and
-fast, where it corrects the start harder than the transistors, so model_agreement stays open.
-The ring's phase noise is set by noise of bias and ring_control on the starving gates, which ring_control now
-filters, and the jitter row holds at slow with margin. doc/datasheet.md has every block's figures against its
-budget, doc/noise.md the phase-noise estimate, doc/layout.md the drawn ring core, doc/logic.md the control logic
-and its registers, doc/design_review.rst the review of the plan, doc/crossings.md the crossing corners, and
-doc/failures.md the design failures met so far.
+The closed loop locks on transistors at every corner from a preset band and control voltage with a phase error. The
+loop model fits the ring through seven control voltages on a spline, which put the greatest bandwidth at the ring's
+gain peak near 0.35 vdd, and the filter resistor (14.0 kOhm) centres the least and greatest bandwidth between their
+rows, each met by about 1.7%. The time-step model started the same way follows the transistors within the 20% row
+at fast (12.0%) but not at typical (21.2%) and slow (30.6%): after the first excursion the transistors overshoot
+further than the model, so model_agreement stays open. The ring's phase noise is set by noise of bias and
+ring_control on the starving gates, and the jitter row holds at slow with margin. doc/datasheet.md has every
+block's figures against its budget, doc/noise.md the phase-noise estimate, doc/layout.md the drawn ring core,
+doc/logic.md the control logic and its registers, doc/design_review.rst the review of the plan, doc/crossings.md
+the crossing corners, and doc/failures.md the design failures met so far.
 
 ![lock](doc/lock_typical.png) ![tuning](doc/tuning_typical.png)
 ![phase noise](doc/phase_noise_slow.png) ![layout](doc/ring_core_layout.png)
@@ -80,7 +81,7 @@ Two commands do all the set-up and the work (each makes the Python environment i
 
 | Command | What it does |
 |---|---|
-| `make loop` | the main job: the drawn ring core and its extraction, then the closed loop on transistors at typical with its model fit, printing its figures (about 45 minutes on one core) |
+| `make loop` | the main job: the drawn ring core and its extraction, then the closed loop on transistors at typical with its model fit, printing its figures (about 40 minutes on one core of a loaded machine) |
 | `make test` | synthesis of each logic module with no latch, the unit tests, the drawn ring core, `signoff run` whole on each configuration in signoff/, and the open list |
 
 `make bench-NAME` runs one bench at typical (`CORNER=slow` for another corner), with NAME one of osc, buffer,

@@ -4,9 +4,8 @@ Gyrex multiplies a 50 MHz reference by N = 16, 18 or 20 to give 800, 900 or 1000
 The ring core is drawn, and every transistor figure here simulates its extraction (capacitance only) with the
 other blocks as schematics. Model figures come from the loop model fitted from those block runs at the same corner,
 and noise figures are estimates from simulated sensitivities and device noise. Unless a row says otherwise, the
-run is the clean-clone CI run of commit 76f9064 (`bash .ci/run`, which ran `signoff run` whole on
-signoff/gyrex.toml and ended SIGNOFF FAIL on one uncaught planted fault, as the README says), and `make bench-NAME`
-is `signoff sim signoff/gyrex.toml NAME --corner typical`.
+run is the clean-clone CI run of commit d126d76 (`bash .ci/run`, which ran `signoff run` whole on each
+configuration in signoff/), and `make bench-NAME` is `signoff sim signoff/gyrex.toml NAME --corner typical`.
 
 ## Ports of the analog top level
 
@@ -30,8 +29,9 @@ fb and the window flags. Its ports, register map and sequences are in doc/logic.
 ## Loop dynamics and start-up (model)
 
 The model bench fits the loop at each corner from its own block runs: the ring's frequency over band, vctrl and
-temperature with its loop loads, the PFD and pump's net charge per cycle against the fb delay, the pump current
-over vctrl, the filter's R, C1 and C2 from an AC run of loop_filter, the divider's delay and the preset voltage
+temperature with its loop loads (seven vctrl points from 0.2 to 0.8 vdd, a cubic spline between them), the PFD
+and pump's net charge per cycle against the fb delay, the pump current over vctrl, the filter's R, C1 and C2 from
+an AC run of loop_filter, the divider's delay and the preset voltage
 with the real ladder and pump. The sampled loop gives the bandwidth and margin on the bands that the RTL's own
 search leaves, worst over N = 16, 18 and 20 and over the outer window. Lock time runs the RTL in cocotb around the
 time-step model, from the enabling register write, and the drift rows ramp the time-step model at 10 C/ms from
@@ -39,20 +39,21 @@ time-step model, from the enabling register write, and the drift rows ramp the t
 
 | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| least bandwidth (MHz) | at least 1.2 | 2.058 | 1.224 | 2.704 |
-| greatest bandwidth (MHz) | at most 5 | 3.800 | 2.948 | 4.681 |
-| least phase margin, sampled loop (deg) | at least 50 | 58.4 | 59.8 | 57.3 |
-| lock time from enable, longest over N (us) | at most 10 | 4.90 | 5.22 | 4.54 |
+| least bandwidth (MHz) | at least 1.2 | 1.942 | 1.219 | 2.444 |
+| greatest bandwidth (MHz) | at most 5 | 4.463 | 3.197 | 4.917 |
+| least phase margin, sampled loop (deg) | at least 50 | 56.1 | 59.1 | 57.0 |
+| lock time from enable, longest over N (us) | at most 10 | 4.84 | 5.14 | 4.50 |
 | bands left by the search for N = 16, 18, 20 | none | 4, 3, 2 | 2, 1, 0 | 7, 6, 4 |
 | slips through the temperature ramps | 0 at slow and fast | 0 | 0 | 0 |
-| least margin of vctrl inside the outer window (mV) | at least 0 at slow and fast | 299.6 | 289.9 | 307.0 |
-| PFD and pump gain near zero delay (uA) | none | 31.91 | 23.95 | 38.95 |
-| static offset, fb after ref, from the charge table (ps) | none | -6.0 | -4.9 | -10.7 |
-| filter R (kOhm) | 14.7 nominal | 14.70 | 16.49 | 13.12 |
+| least margin of vctrl inside the outer window (mV) | at least 0 at slow and fast | 297.0 | 285.8 | 306.6 |
+| PFD and pump gain near zero delay (uA) | none | 31.89 | 24.05 | 38.93 |
+| static offset, fb after ref, from the charge table (ps) | none | -6.1 | -5.0 | -10.7 |
+| filter R (kOhm) | 14.0 nominal | 13.99 | 15.70 | 12.49 |
 
 The PFD and pump deliver about 1.25 times the pump current per unit of delay near zero at typical and fast
 (doc/failures.md explains the reset NOR behind it), and the model takes the measured slope. The least bandwidth
-sits at the top of the outer window at slow, where the ring's gain falls to about half its mid value.
+sits at the top of the outer window, where the ring's gain falls to about a third of its peak near 0.35 vdd, and
+the greatest at that peak with N = 16 at fast.
 
 ## Closed loop (extracted ring core)
 
@@ -60,19 +61,20 @@ The loop bench (model/loop.py) presets the band nearest 1 GHz at mid vctrl, star
 the fitted lock voltage, and closes the loop at N = 20 from a phase error for 1.5 us. The first fb edge lands about
 0.5 to 2 ns after the first reference edge, because the divider's first count after reset depends on the
 prescaler's phase. The same bench starts the time-step model from that first edge error and compares the two
-phase-error trajectories from the release of preset to the end.
+phase-error trajectories from the release of preset to the end, with preset let go 2 ns after the first
+reference edge in both.
 
 | Corner | Band | Ring at vmid | Gain | Edge error, last 10 cycles | Settled offset | Model error | Spur | Power | Steps |
 |---|---|---|---|---|---|---|---|---|---|
-| typical | 2 | 1006.6 MHz | 0.896 /V | 3.1 ps | -3.6 ps | 10.8% | -74.6 dBc | 4.40 mW | 77,347 |
-| slow | 0 | 1041.7 MHz | 0.691 /V | 17.3 ps | -7.6 ps | 39.2% | -65.6 dBc | 3.65 mW | 76,191 |
-| fast | 4 | 1007.7 MHz | 1.068 /V | 6.8 ps | -7.5 ps | 24.8% | -73.5 dBc | 5.11 mW | 78,781 |
+| typical | 2 | 1006.6 MHz | 0.847 /V | 4.2 ps | -4.3 ps | 21.2% | -74.2 dBc | 4.40 mW | 77,343 |
+| slow | 0 | 1041.7 MHz | 0.666 /V | 8.1 ps | -8.6 ps | 30.6% | -71.8 dBc | 3.65 mW | 76,321 |
+| fast | 4 | 1007.7 MHz | 1.059 /V | 6.8 ps | -7.4 ps | 12.0% | -73.7 dBc | 5.11 mW | 78,741 |
 
 The prescaler counted exactly 100 edges over the last ten reference cycles at every corner. The lock transient at
 typical is in doc/lock_typical.png, drawn by doc/plots.py from the typical run of this CI run.
 
-Duty cycle at the loaded buffer over 10 mismatch samples (buffer bench): worst sample 49.16,
-50.96 and 48.67% at typical, slow and fast.
+Duty cycle at the loaded buffer over 10 mismatch samples (buffer bench): worst sample 49.15,
+50.95 and 48.66% at typical, slow and fast.
 
 ## Oscillator (extracted ring core)
 
@@ -83,8 +85,8 @@ Duty cycle at the loaded buffer over 10 mismatch samples (buffer bench): worst s
 | fast | 479.4 MHz | 1934.3 MHz | 101.9% | 1.776 | 10.79% | 1.073 /V (code 4) | 342 ppm/K | 4.05 mW |
 
 The tuning curves at typical are in doc/tuning_typical.png. The drawn ring core alone, on Magic's own extraction
-in signoff/ring_core.toml (`signoff run` on 969682e), reaches 1560.3, 1217.2 and 1949.0 MHz on its fastest band at 0.8 vdd at typical, slow
-and fast. The extracted ring runs at 0.85 to 0.88 of the bare schematic's top frequency (doc/layout.md).
+in signoff/ring_core.toml (same CI run), reaches 1558.8, 1219.9 and 1933.2 MHz on its fastest band at 0.8 vdd
+at typical, slow and fast. The extracted ring runs at 0.85 to 0.88 of the bare schematic's top frequency (doc/layout.md).
 
 ## Phase noise and jitter (estimate)
 
@@ -92,7 +94,7 @@ doc/noise.md describes the estimate and has the terms and runs. From the same CI
 
 | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| integrated jitter, 10 kHz to 25 MHz (ps rms) | at most 12 at slow, stretch 9 | 5.50 | 6.53 | 4.65 |
+| integrated jitter, 10 kHz to 25 MHz (ps rms) | at most 12 at slow, stretch 9 | 5.71 | 6.78 | 4.73 |
 | free-running phase noise at 1 MHz (dBc/Hz) | stretch -88 at typical | -89.7 | -89.9 | -89.5 |
 | walk bench, measured over predicted diffusion, node and nbias | 0.7 to 1.3, at typical | 0.924, 1.147 | not run | not run |
 
@@ -129,7 +131,7 @@ doc/noise.md describes the estimate and has the terms and runs. From the same CI
 
 The block benches carry no row, so signoff's CI run does not run them, and each figure here names its own run.
 Runs on the first-cut blocks predate the new pump switches, the buffered fb, the narrower starving devices and
-the longer filter resistor, and the ring bench's runs predate ring_control's noise changes. ring_control now
+the filter resistor's changes, and the ring bench's runs predate ring_control's noise changes. ring_control now
 filters its fixed part at 28 kHz and runs its mirrors at ten times iring, which added about 2 mA at 1.2 V and
 11.7 pF of cap_cmim.
 
@@ -139,8 +141,9 @@ first ring, which is not among the benches, so the prescaler needs 2.9 GHz and t
 ## Not yet met or not yet measured
 
 signoff/pending lists every open item with its reason. The model follows the transistor loop within the 20%
-agreement row at typical but not at slow and fast. Among the block budgets, the PFD's reset pulse runs long at the slow corner, the ring's gain
-falls at the top of the outer window at slow, the ring's phase noise at slow misses the plan's -92 dBc/Hz budget
-while the jitter row holds, and the loop run takes longer than its 15-minute target. The crossings in
-doc/crossings.md were rerun on the extracted ring for the ring, osc and buffer benches before ring_control's
-noise changes, and several misses stay open. The clock mux and the logic's flow are not built yet.
+agreement row at fast (12.0%) but not at typical (21.2%) and slow (30.6%). Among the block budgets, the PFD's reset pulse runs long at the slow corner, the
+ring's gain falls to a third of its peak across the outer window at slow, which leaves the bandwidth rows met by
+about 1.7%, the ring's phase noise at slow misses the plan's -92 dBc/Hz budget while the jitter row holds, and the
+loop run takes longer than its 15-minute target. The crossings in doc/crossings.md were rerun on 4685b3c for every
+bench; the loop gave no figure at slow and cold, and several block misses stay open. The clock mux and the logic's
+flow are not built yet.

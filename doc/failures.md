@@ -353,6 +353,49 @@ the extracted ring, with the seven-point spline fit:
 | 14.0 kOhm, 54.22 um | 1.219 MHz | 4.917 MHz | 56.2, 59.1, 57.0 deg |
 
 The last is kept: each bandwidth row is met by about 1.7%. The margin grew as the resistor shrank, since a
-shorter resistor lowers the crossover and raises the filter's third pole (R with C1 and C2 in series). Both bandwidth rows are met narrowly because
-the ring's gain over the outer window spans 3 to 1 at slow; a flatter tuning curve (ring_gain_spread on the open
-list) is what would widen them.
+shorter resistor lowers the crossover and raises the filter's third pole (R with C1 and C2 in series). Both
+bandwidth rows are met narrowly because the ring's gain over the outer window spans 3 to 1 at slow; a flatter
+tuning curve (ring_gain_spread on the open list) is what would widen them.
+
+## Model agreement after the spline fit
+
+Recomputed offline by model/loop.py's own comparison on saved transistor waveforms, with the fits named:
+
+1. Spline fit alone, on the loop run at slow with that fit (lock error 7.66 ps): 71.1%, worse than the 39.2% of
+   the CI run on 76f9064. The tail now agrees within a few ps from 300 ns on, but the model's first excursion
+   reached -1.50 ns against the transistors' -0.99 ns.
+2. The time-step model reads its controls once a reference period, so preset held its vctrl for the whole first
+   period, where the bench lets go 2 ns after the first edge and vctrl falls onto vcap with the filter's pole.
+   With that period cut in two at the release (model_trajectory), the same waveforms give 29.8% at slow, and the
+   CI run's waveforms of 76f9064 with the spline fits of the model bench give 13.7% at typical and 12.6% at fast
+   (24.8% before).
+3. The 0.26 pF that ring_control and the pump add on vctrl (an AC run of the top level driven at vctrl, at
+   typical) added to C2: 36.0% at slow, worse, so the fit still measures loop_filter alone.
+
+What is left at slow: from the third cycle the transistors turn the 1 ns excursion round faster and overshoot to
++148 ps, where the model creeps back without overshoot, as if the transistor loop had about 20% more gain for
+long pulses (offline, the charge table times 1.2 gives 22.7%, the resistor times 1.15 gives 22.8%). The charge
+table's slope from 200 to 400 ps (21.0 uA) matches the pump's DC current.
+
+The clean-clone CI run on d126d76, with the 14.0 kOhm resistor, read 21.2% at typical, 30.6% at slow and 12.0% at
+fast. The same turn shows at every corner: after the first excursion the transistors overshoot to +41 ps at
+typical (model +11 ps), +119 ps at slow (the model stays below zero) and +141 ps at fast (model +96 ps). At typical the first edge
+pair was only 278 ps apart, against 735 ps in the run on 76f9064, so the transistors' own RMS error, the
+denominator, is small there. At typical the pulses stay inside the charge table's 400 ps, so the missing gain is
+not only in long pulses. The table is measured with each delay held for two cycles and the second kept, while in
+the loop the pulses keep one sign for about seven cycles; the pump's charge after several pulses of one sign, and
+the vctrl node's own loading, are the next measurements.
+
+## Loop at slow_cold
+
+The loop bench's model fit at ss, 1.14 V and -40 C lost the operating point of its ring runs at vctrl far from
+the middle (make crossings on 4685b3c). Tried, on the seven-point fit and the shorter filter resistor:
+
+1. Each such point run alone, from node voltages of a DC sweep of vctrl out from the middle in 0.01 vdd steps:
+   the sweep reached both ends in 3 s, but the ring deck's operating point at the middle then failed as well, so
+   the points had no start. Not kept.
+2. rshunt = 1e12 in the configurations: the ring deck converged at once at slow_cold, but the detector deck's
+   operating point failed at typical, slow and fast, and the fit at slow_cold stopped at the divider's delay with
+   no prescaler edge before fb. Not kept.
+
+Open in signoff/pending (crossings).

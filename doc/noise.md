@@ -68,6 +68,9 @@ sensitivities and device noise.
 
 ![phase noise by source, slow](phase_noise_slow.png)
 
+The plot is drawn from the model bench at slow in the clean-clone CI run on d126d76, whose filter resistor is
+14.0 kOhm (14.7 above); that run's jitter_ps is 5.71, 6.78 and 4.73 ps at typical, slow and fast.
+
 The bias term was -76 dBc/Hz on the first design, which gave 26 to 28 ps. ring_control now filters its fixed part
 at 28 kHz, with a start pulse that shorts the filter until the bias has settled, and runs its mirrors at ten times
 iring at the same current density (doc/failures.md, Bias noise). What is left is the flicker of the nbias and pbias
