@@ -383,8 +383,13 @@ typical (model +11 ps), +119 ps at slow (the model stays below zero) and +141 ps
 pair was only 278 ps apart, against 735 ps in the run on 76f9064, so the transistors' own RMS error, the
 denominator, is small there. At typical the pulses stay inside the charge table's 400 ps, so the missing gain is
 not only in long pulses. The table is measured with each delay held for two cycles and the second kept, while in
-the loop the pulses keep one sign for about seven cycles; the pump's charge after several pulses of one sign, and
-the vctrl node's own loading, are the next measurements.
+the loop the pulses keep one sign for about seven cycles. A run of the fit's detector bench at typical (from the
+CI run's fit on d126d76, through model/fit.py's own bench functions, in a script written for the check and not
+kept) with eight cycles at +300 ps, three at zero and eight at -300 ps read 7.87 to 8.25 fC a cycle against the
+table's 8.03, and -7.56 to -7.98 against -7.97; the first cycle after a change of sign carried up to 0.44 fC of
+the train before it. So the pump's charge is within 5% of the table and is not where the missing 20% lies. The
+next suspect is the ring's response to vctrl at megahertz rates, with ring_control's 28 kHz filtered legs unable
+to follow, against the static runs that the fit takes its gain from.
 
 ## Loop at slow_cold
 
