@@ -387,9 +387,12 @@ the loop the pulses keep one sign for about seven cycles. A run of the fit's det
 CI run's fit on d126d76, through model/fit.py's own bench functions, in a script written for the check and not
 kept) with eight cycles at +300 ps, three at zero and eight at -300 ps read 7.87 to 8.25 fC a cycle against the
 table's 8.03, and -7.56 to -7.98 against -7.97; the first cycle after a change of sign carried up to 0.44 fC of
-the train before it. So the pump's charge is within 5% of the table and is not where the missing 20% lies. The
-next suspect is the ring's response to vctrl at megahertz rates, with ring_control's 28 kHz filtered legs unable
-to follow, against the static runs that the fit takes its gain from.
+the train before it. So the pump's charge is within 5% of the table and is not where the missing 20% lies. Nor is
+the ring's response to fast moves of vctrl, with ring_control's 28 kHz filtered legs unable to follow: a 10 mV step
+of vctrl through 1 kOhm onto 1.2 pF, on the fit's ring bench at typical with code 2 at 0.593 V (another script
+written for the check and not kept), raised the ring by 868 to 892 MHz/V over 5 to 120 ns after the step, against
+the fit's static 853 MHz/V, 2 to 5% more. The two together give less than half of the missing gain, which stays
+unexplained.
 
 ## Loop at slow_cold
 
