@@ -20,7 +20,9 @@ blocks at each corner.
 
 Every figure below comes from one clean-clone run of `bash .ci/run` on commit d126d76 (77 minutes on 8 cores)
 unless its row says otherwise. That run ended SIGNOFF OPEN on signoff/gyrex.toml and SIGNOFF PASS on
-signoff/ring_core.toml. The ring core is drawn (doc/layout.md), and every bench simulates its extraction
+signoff/ring_core.toml. A second clean-clone run, on 3acc2ae (docs only changed), ended SIGNOFF FAIL after 83
+minutes with the same figures where it gave them, because the model bench at fast ran past its 20-minute time-out;
+that time-out is 30 minutes since, which no CI run has tried yet. The ring core is drawn (doc/layout.md), and every bench simulates its extraction
 (capacitance only), with the other blocks as schematics. Model figures come from the loop model fitted in the same
 run from those block runs at the same corner, and the jitter and phase noise are estimates from simulated
 sensitivities and device noise (doc/noise.md).
