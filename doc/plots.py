@@ -64,8 +64,7 @@ def lock_transient():
         fit = LoopFit.load(fit_file)
         log = (LOOP_FOLDER / "command.log").read_text()
         code = int(re.search(r"band_code = (\d)", log).group(1))
-        # the model starts from the transistors' vcap at the divider's release, as the loop bench starts it
-        released = float(np.interp(loop.DIVIDER_RELEASE, time, waves["v(vcap)"]))
+        released = loop.released_vcap(time, waves["v(vcap)"])
         model_times, model_errors = loop.model_trajectory(fit, code, len(errors), errors[0], released)
         lower.plot((model_times + edges[0]) * 1e6, np.array(model_errors, dtype=float) * 1e12, lw=0.8,
                    label="time-step model")

@@ -768,14 +768,11 @@ def measure_rings(corner, folder, temperatures=True):
 
     # A sweep that loses the operating point (seen at ss near -20 C, in the bias's start-up) is run once more with
     # steps a quarter as large, which converged where the first did not.
-    if not others:
-        return {"temps": temps, "vctrl": vctrl, "hz": [(correction * table).tolist()], "code": code,
-                "lock_v": lock_v, "correction": correction, "divider_delay": delay, "fb_rise": fb_rise,
-                "fewest_steps": int(min(fewest))}
-    try:
-        run_deck(folder, "ring_sweep", bench + nodeset(nodes) + temperature_sweeps(TEMP_STEP))
-    except SimulationError:
-        run_deck(folder, "ring_sweep", bench + nodeset(nodes) + temperature_sweeps(TEMP_STEP / 4))
+    if others:
+        try:
+            run_deck(folder, "ring_sweep", bench + nodeset(nodes) + temperature_sweeps(TEMP_STEP))
+        except SimulationError:
+            run_deck(folder, "ring_sweep", bench + nodeset(nodes) + temperature_sweeps(TEMP_STEP / 4))
 
     ratios = {corner_temp: np.ones(count)}
     for index, temp in enumerate(others):

@@ -172,6 +172,15 @@ def model_trajectory(fit, code, cycles, first_error=PHASE_ERROR, start_v=None):
     return np.array(times), errors
 
 
+def released_vcap(time, vcap):
+    """vcap of the transistor run at the divider's release, where the model starts.
+
+    Preset holds vctrl near vmid through the switch, while vcap on C1 carries the start, so the model starts from
+    vcap.
+    """
+    return float(np.interp(DIVIDER_RELEASE, time, vcap))
+
+
 def model_error(fit, code, edges, errors, start_v=None):
     """model_error_pct over the transistor run from the release of preset to its end.
 
@@ -233,9 +242,7 @@ def main(argv=None):
     print(f"steps = {steps}")
 
     edges, errors = measure.edge_errors(time, waves["v(ref)"], waves["v(fb)"], vdd)
-    # Preset holds vctrl near vmid through the switch, while vcap on C1 carries the start, so the model starts
-    # from vcap.
-    released = float(np.interp(DIVIDER_RELEASE, time, waves["v(vcap)"]))
+    released = released_vcap(time, waves["v(vcap)"])
     print(f"model_error_pct = {model_error(fit, code, edges, errors, released):.2f}")
 
     # static offset, fitted last so that a trace which does not settle leaves the figures above printed
