@@ -61,7 +61,8 @@ while k < 3
     alterparam vtune = $level
     reset
   end
-  tran 10p 30n
+  * 20 ps holds 50 steps a cycle up to 1 GHz, enough for the search's frequencies
+  tran 20p 30n
   if k = 0
     let supply = v(vdd)[0]
     set supply = "$&supply"

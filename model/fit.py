@@ -55,6 +55,11 @@ DELAY_REPEATS = 2
 # The ring chain's DC temperature sweeps from 125 C toward -40 C at ss ran out of the default 50 iterations a
 # point at the bias's start-up, and a raised limit carries them through.
 OPTIONS = "\n.options method=trap itl1=500 itl2=500\n"
+# The held divider's dynamic nodes have no DC path. At ff direct Newton failed at 15 of the 56 grid points,
+# each falling back to about 13 s of gmin stepping, so the frequency runs put 1 TOhm on every node, which
+# moves the ring's frequency by under 50 ppm. Runs that read fb after the divider's reset go without it,
+# because a shunted dynamic node starts the divider from another count.
+SHUNT = ".options rshunt=1e12\n"
 DETECTOR_STEP = 100e-12
 DETECTOR_CELLS = ("bias", "pfd", "charge_pump", "loop_filter", "window_comparator")
 DETECTOR_PORTS = ("vdd", "vss", "enable", "ref", "fb", "preset", "vctrl", "vcap", "pump_vctrl", "window_vcap",
@@ -150,11 +155,11 @@ def top_level_part(name, cells, ports, rename=None, path=TOP_LEVEL):
     return "\n".join([f".subckt {name} {' '.join(ports)}"] + body + [f".ends {name}", ""])
 
 
-def ring_bench(corner, detector=False, release=RELEASE, divider_release=RELEASE):
+def ring_bench(corner, detector=False, release=RELEASE, divider_release=RELEASE, shunt=False):
     """The loop's ring from bias to divider at M = 10, as the top level connects it.
 
     The ring core's hold goes at release and the divider's reset at divider_release. With detector, the real pfd
-    loads fb.
+    loads fb. With shunt, every node has SHUNT to ground, for runs that read the ring's frequency alone.
     """
     vdd = corner["vdd"]
     cells = RING_CELLS + (("pfd",) if detector else ())
@@ -185,7 +190,7 @@ xfilter vctrl 0 vcap loop_filter
         text += pin_source(name, bit * vdd)
     if detector:
         text += pin_source("ref", 0)
-    return text + OPTIONS
+    return text + OPTIONS + (SHUNT if shunt else "")
 
 
 def ring_deck(corner, points):
@@ -197,7 +202,7 @@ def ring_deck(corner, points):
         for name, bit in zip(("band2", "band1", "band0"), bits(code, 3)):
             text += f"alter v{name} dc = {bit * vdd}\n"
         text += f"alter vset dc = {vctrl}\n"
-        text += "tran 10p 50n\n"
+        text += "tran 10p 30n\n"
         text += f"meas tran first_{index} when v(xchain.tap)={vdd / 2} rise=6\n"
         text += f"meas tran last_{index} when v(xchain.tap)={vdd / 2} rise=18\n"
         text += f"meas tran fb_{index} when v(fb)={vdd / 2} rise=1\n"
@@ -373,8 +378,39 @@ def read_nodes(path):
     return nodes
 
 
+def sweep_plan(start, temps, largest_step):
+    """DC temperature sweeps from start that pass through every one of temps, as (end, step, temps reached).
+
+    Temperatures on one side of start share the sweep to the farthest of them, with the largest step of at most
+    largest_step that lands on each of them. One that no such step lands on within four times the points gets a
+    sweep of its own.
+    """
+    if not largest_step > 0:
+        raise ValueError(f"temperature step {largest_step} must be positive")
+    if start in temps:
+        raise ValueError(f"{start:g} C is the sweep's own start")
+    plan = []
+    for side in (-1, 1):
+        reached = sorted((temp for temp in temps if (temp - start) * side > 0), key=lambda temp: abs(temp - start))
+        while reached:
+            far = reached[-1]
+            least = int(np.ceil(abs(far - start) / largest_step))
+            for count in range(least, 4 * least + 1):
+                step = (far - start) / count
+                on_grid = [temp for temp in reached
+                           if abs((temp - start) / step - round((temp - start) / step)) < 1e-9]
+                if len(on_grid) == len(reached):
+                    break
+            else:
+                step = (far - start) / least
+                on_grid = [far]
+            plan.append((far, step, on_grid))
+            reached = [temp for temp in reached if temp not in on_grid]
+    return plan
+
+
 def read_sweep(path, temp):
-    """Node voltages at the last point of a temperature sweep written by 'wrdata ... all', which must be temp."""
+    """Node voltages at the point temp of a temperature sweep written by 'wrdata ... all'."""
     path = Path(path)
     if not path.exists():
         raise SimulationError(f"missing temperature sweep file {path}")
@@ -386,9 +422,11 @@ def read_sweep(path, temp):
             raise SimulationError(f"garbled temperature sweep file {path}") from None
     if not names or names[0] != "temp-sweep" or data.shape[0] < 1 or data.shape[1] != len(names):
         raise SimulationError(f"garbled temperature sweep file {path}")
-    if abs(data[-1, 0] - temp) > 1e-6:
-        raise SimulationError(f"temperature sweep in {path} ends at {data[-1, 0]:g} C, not {temp:g} C")
-    return {name: float(value) for name, value in zip(names, data[-1])
+    at = np.flatnonzero(np.abs(data[:, 0] - temp) <= 1e-6)
+    if at.size != 1:
+        raise SimulationError(f"temperature sweep in {path} runs from {data[0, 0]:g} to {data[-1, 0]:g} C "
+                              f"and has no single point at {temp:g} C")
+    return {name: float(value) for name, value in zip(names, data[at[0]])
             if "sweep" not in name and _circuit_node(name)}
 
 
@@ -678,30 +716,31 @@ def read_filter(path):
                         column["transfer_re"] + 1j * column["transfer_im"])
 
 
-def measure_rings(corner, folder, temperatures=True):
-    """Ring frequency over codes and vctrl at the corner's temperature, one long run at the lock point for the
-    divider delay and the settled frequency, then, with temperatures, the lock code over vctrl at the other
-    temperatures."""
-    vdd, corner_temp = corner["vdd"], float(corner["temp"])
-    bench = "* Gyrex ring for the loop fit\n" + ring_bench(corner)
-    nodes = operating_point(folder, "ring_op", bench)
-    vctrl = [fraction * vdd for fraction in VCTRL_FRACTIONS]
-    count, middle = len(vctrl), VCTRL_FRACTIONS.index(0.5)
-    # the first crossing after the skip comes within half a period
-    cycles = MEASURED_CYCLES + 0.6
+def nearest_code(frequencies, target):
+    """The code whose frequency lies nearest the target, as the band search leaves it."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.shape != (len(CODES),) or not np.all(np.isfinite(frequencies)):
+        raise FitError(f"need one finite frequency for each of the {len(CODES)} codes")
+    return int(np.argmin(np.abs(frequencies - target)))
 
-    # every code at the corner's temperature
-    # vctrl runs up and down in turn, since a large step between runs sends the operating point into gmin
-    # stepping. The guesses extrapolate the first code straight along vctrl, then each code from the two before
-    # it, as the band steps are close to geometric.
+
+def ring_grid(corner, folder, bench, vctrl, cycles, first_guess=1.2e9):
+    """Every code at each vctrl point at the corner's temperature: a table [code][point] and the fewest steps of
+    each measured period.
+
+    vctrl runs up and down in turn, since a large step between runs sends the operating point into gmin
+    stepping. The guesses extrapolate the first code straight along vctrl, then each code from the two before
+    it, as the band steps are close to geometric.
+    """
+    vdd, count = corner["vdd"], len(vctrl)
     order = [(code, column) for code in CODES
              for column in (range(count) if code % 2 == 0 else reversed(range(count)))]
     position = {point: index for index, point in enumerate(order)}
     points = []
     for index, (code, column) in enumerate(order):
         if index == 0:
-            guess, margin = "1.2e9", 2.0
-        elif index == 1:
+            guess, margin = f"{first_guess:.6g}", 2.0
+        elif code == 0 and index == 1:
             guess, margin = "1.3*table[0]", 1.25
         elif code == 0:
             guess, margin = f"2*table[{index - 1}]-table[{index - 2}]", 1.08
@@ -710,8 +749,8 @@ def measure_rings(corner, folder, temperatures=True):
         else:
             last, before = position[(code - 1, column)], position[(code - 2, column)]
             guess, margin = f"table[{last}]*table[{last}]/table[{before}]", 1.08
-        points.append((code, vctrl[column], corner_temp, guess, margin, cycles))
-    run_deck(folder, "ring", bench + nodeset(nodes) + ring_runs(corner, points, "ring"))
+        points.append((code, vctrl[column], float(corner["temp"]), guess, margin, cycles))
+    run_deck(folder, "ring", bench + ring_runs(corner, points, "ring"))
     table = np.zeros((len(CODES), count))
     fewest = []
     for index, (code, column) in enumerate(order):
@@ -719,15 +758,81 @@ def measure_rings(corner, folder, temperatures=True):
         hz, steps = ring_frequency(waves["time"], waves["v(xchain.ring_out)"], vdd / 2)
         table[code, column] = hz
         fewest.append(steps)
+    return table, fewest
+
+
+def ring_curve_runs(corner, folder, bench, code, vctrl, middle, middle_hz, cycles):
+    """One code along vctrl from its measured middle point, up to the top and then down to the bottom: a table
+    [1][point] with middle_hz in its place, and the fewest steps of each measured period.
+
+    Up the curve each guess extrapolates straight from the two points below it, and the first step, which has
+    only the middle, takes a wide margin. Down it each guess is the ratio of the two points above it, 5% high:
+    the curve flattens towards 0.2 vdd, where a straight guess read 9% low and left 43 steps a period.
+    """
+    vdd = corner["vdd"]
+    order = list(range(middle + 1, len(vctrl))) + list(range(middle - 1, -1, -1))
+    position = {column: index for index, column in enumerate(order)}
+
+    def known(column):
+        return f"{middle_hz:.8g}" if column == middle else f"table[{position[column]}]"
+
+    points = []
+    for column in order:
+        if column == middle + 1:
+            guess, margin = f"1.15*{middle_hz:.8g}", 1.25
+        elif column > middle:
+            guess, margin = f"2*{known(column - 1)}-{known(column - 2)}", 1.08
+        else:
+            guess = f"1.05*{known(column + 1)}*{known(column + 1)}/{known(column + 2)}"
+            margin = 1.3 if column == 0 else 1.15
+        points.append((code, vctrl[column], float(corner["temp"]), guess, margin, cycles))
+    run_deck(folder, "ring_code", bench + ring_runs(corner, points, "ring_code"))
+    table = np.zeros((1, len(vctrl)))
+    table[0, middle] = middle_hz
+    fewest = []
+    for index, column in enumerate(order):
+        waves = read_ring(folder, "ring_code", index)
+        hz, steps = ring_frequency(waves["time"], waves["v(xchain.ring_out)"], vdd / 2)
+        table[0, column] = hz
+        fewest.append(steps)
+    return table, fewest
+
+
+def measure_rings(corner, folder, temperatures=True, every_code=True):
+    """Ring frequency over codes and vctrl at the corner's temperature, one long run at the lock point for the
+    divider delay and the settled frequency, then, with temperatures, the lock code over vctrl at the other
+    temperatures.
+
+    Without every_code only the lock code is measured along vctrl, after every code at mid vctrl to find it.
+    """
+    vdd, corner_temp = corner["vdd"], float(corner["temp"])
+    bench = "* Gyrex ring for the loop fit\n" + ring_bench(corner, shunt=True)
+    nodes = operating_point(folder, "ring_op", bench)
+    vctrl = [fraction * vdd for fraction in VCTRL_FRACTIONS]
+    count, middle = len(vctrl), VCTRL_FRACTIONS.index(0.5)
+    # the first crossing after the skip comes within half a period
+    cycles = MEASURED_CYCLES + 0.6
+
+    target = RATIO * REFERENCE_HZ
+    fewest = []
+    if every_code:
+        codes = list(CODES)
+        table, steps = ring_grid(corner, folder, bench + nodeset(nodes), vctrl, cycles)
+        code = nearest_code(table[:, middle], target)
+    else:
+        # code 0 runs near 1.5 GHz at mid vctrl at fast, so the first guess is higher than the grid's at 0.2 vdd
+        middles, steps = ring_grid(corner, folder, bench + nodeset(nodes), [vctrl[middle]], cycles, 1.6e9)
+        code = nearest_code(middles[:, 0], target)
+        codes = [code]
+        table, more = ring_curve_runs(corner, folder, bench + nodeset(nodes), code, vctrl, middle,
+                                      float(middles[code, 0]), cycles)
+        steps += more
+    fewest += steps
     if np.any(np.diff(table, axis=1) <= 0):
         raise FitError("ring frequency does not rise with vctrl at every code")
 
-    # lock code, nearest the target at mid vctrl
-    target = RATIO * REFERENCE_HZ
-    code = int(np.argmin(np.abs(table[:, middle] - target)))
-
     # longer run at the lock point, with the pfd on fb, past the divider's first edge after reset
-    row = table[code]
+    row = table[codes.index(code)]
     points = [(code, vctrl[middle], corner_temp, f"{row[middle]:.8g}", 1.05, 8)]
     locked = "* Gyrex ring at the lock point\n" + ring_bench(corner, detector=True)
     run_deck(folder, "ring_lock", locked + nodeset(nodes) + ring_runs(corner, points, "ring_lock"))
@@ -760,9 +865,8 @@ def measure_rings(corner, folder, temperatures=True):
         text = sweeps
         for column, value in enumerate(vctrl):
             text += f"alter vset dc = {value:.6g}\n"
-            for index, temp in enumerate(others):
-                step = (temp - corner_temp) / np.ceil(abs(temp - corner_temp) / largest_step)
-                text += (f"dc temp {corner_temp:g} {temp:g} {step:.12g}\n"
+            for index, (end, step, _) in enumerate(sweep_plan(corner_temp, others, largest_step)):
+                text += (f"dc temp {corner_temp:g} {end:g} {step:.12g}\n"
                          f"wrdata ring_sweep_{index}_{column}.dat all\ndestroy all\n")
         return ".control\nset wr_singlescale\nset wr_vecnames\n" + text + ".endc\n.end\n"
 
@@ -771,8 +875,11 @@ def measure_rings(corner, folder, temperatures=True):
     if others:
         try:
             run_deck(folder, "ring_sweep", bench + nodeset(nodes) + temperature_sweeps(TEMP_STEP))
+            plan = sweep_plan(corner_temp, others, TEMP_STEP)
         except SimulationError:
             run_deck(folder, "ring_sweep", bench + nodeset(nodes) + temperature_sweeps(TEMP_STEP / 4))
+            plan = sweep_plan(corner_temp, others, TEMP_STEP / 4)
+        holder = {temp: index for index, (_, _, reached) in enumerate(plan) for temp in reached}
 
     ratios = {corner_temp: np.ones(count)}
     for index, temp in enumerate(others):
@@ -780,7 +887,7 @@ def measure_rings(corner, folder, temperatures=True):
         measured = []
         for column, value in enumerate(vctrl):
             name = f"ring_temp_{index}_{column}"
-            swept = read_sweep(Path(folder) / f"ring_sweep_{index}_{column}.dat", temp)
+            swept = read_sweep(Path(folder) / f"ring_sweep_{holder[temp]}_{column}.dat", temp)
             margin = 1.3 if column == 0 else 1.08
             point = (code, value, temp, f"{ratio * row[column]:.8g}", margin, cycles)
             run_deck(folder, name, bench + nodeset(swept) + ring_runs(corner, [point], name))
@@ -791,21 +898,21 @@ def measure_rings(corner, folder, temperatures=True):
             ratio = hz / row[column]
         ratios[temp] = np.array(measured) / row
     hz = [(correction * table * ratios[temp][None, :]).tolist() for temp in temps]
-    return {"temps": temps, "vctrl": vctrl, "hz": hz, "code": code, "lock_v": lock_v, "correction": correction,
-            "divider_delay": delay, "fb_rise": fb_rise, "fewest_steps": int(min(fewest))}
+    return {"temps": temps, "vctrl": vctrl, "hz": hz, "codes": codes, "code": code, "lock_v": lock_v,
+            "correction": correction, "divider_delay": delay, "fb_rise": fb_rise, "fewest_steps": int(min(fewest))}
 
 
-def fit_corner(corner, folder, temperatures=True):
+def fit_corner(corner, folder, temperatures=True, every_code=True):
     """Run every block fit at the corner given by corner_from_env(), with decks and logs in folder.
 
-    Without temperatures the ring is measured at the corner's temperature alone, which is all that a run at a
-    fixed temperature (the loop bench) reads.
+    Without temperatures the ring is measured at the corner's temperature alone, and without every_code on the
+    lock code alone, which is all that a run at a fixed temperature and band (the loop bench) reads.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = corner["vdd"]
 
-    rings = measure_rings(corner, folder, temperatures)
+    rings = measure_rings(corner, folder, temperatures, every_code)
 
     # fb rises as slowly as the divider drives it, since the pfd answers a slow edge later
     # Its source is offset from the reference's so that the two cross mid-rail together at the pfd, by the
@@ -826,8 +933,10 @@ def fit_corner(corner, folder, temperatures=True):
     resistor, c1, c2 = measure_filter(corner, folder)
 
     source = {
-        "runs": "model/fit.py: ring, ring_lock, ring_sweep, ring_temp, detector, preset, static and filter decks",
-        "ring": (f"codes 0 to 7 at {len(VCTRL_FRACTIONS)} vctrl points at {corner['temp']:g} C, "
+        "runs": ("model/fit.py: ring, ring_code, ring_lock, ring_sweep, ring_temp, detector, preset, static and "
+                 "filter decks"),
+        "ring": (f"{'codes 0 to 7' if every_code else 'code ' + str(rings['code'])} at {len(VCTRL_FRACTIONS)} "
+                 f"vctrl points at {corner['temp']:g} C, "
                  f"{MEASURED_CYCLES} period from {SKIP_TIME * 1e9:g} ns after the hold's release, scaled by "
                  f"{rings['correction']:.5f} to the frequency of {SETTLED_CYCLES} periods from "
                  f"{SETTLED_AFTER * 1e9:g} ns in a longer run at code {rings['code']}, mid vctrl; at least "
@@ -854,7 +963,7 @@ def fit_corner(corner, folder, temperatures=True):
                   charge_c=charge.tolist(), icp_vctrl_v=points.tolist(), icp_up_a=up.tolist(),
                   icp_down_a=down.tolist(), resistor_ohm=resistor, c1_f=c1, c2_f=c2,
                   divider_delay_s=rings["divider_delay"], preset_v=preset_v, preset_tau_s=preset_tau,
-                  window_v=window, source=source)
+                  window_v=window, source=source, ring_codes=rings["codes"])
     fit.save(folder / "fit.json")
     return fit
 

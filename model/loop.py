@@ -1,7 +1,7 @@
 """Closed-loop transistor run of Gyrex at one corner.
 
 signoff runs this as the command bench `loop`. It fits the loop model from its own block runs, presets the band
-nearest the target, closes the loop at N = 20 from a phase error, prints the lock figures and compares the edge
+nearest the target at mid vctrl, closes the loop at N = 20 from a phase error, prints the lock figures and compares the edge
 errors with the time-step model started the same way.
 """
 
@@ -21,7 +21,6 @@ from model.spice import SimulationError, corner_from_env, read_columns, run_deck
 REFERENCE_HZ = 50e6
 RATIO = 20
 TARGET_HZ = REFERENCE_HZ * RATIO
-CODES = range(8)
 
 # loop run timing
 # The reference stays low until the divider is released, because reference edges against a stopped divider leave
@@ -45,11 +44,6 @@ def measure_ring(corner, points):
     if len(rows) != len(points):
         raise SimulationError(f"ring gain run gave {len(rows)} of {len(points)} frequencies")
     return {(int(row["code"]), row["vctrl"]): (row["hz"], row["latency"]) for row in rows}
-
-
-def choose_band(frequencies, vmid):
-    """The code that the band search would leave: nearest the target at vmid."""
-    return min(CODES, key=lambda code: abs(frequencies[(code, vmid)][0] - TARGET_HZ))
 
 
 def preset_release(latency):
@@ -211,11 +205,14 @@ def main(argv=None):
     vdd = corner["vdd"]
     vmid = vdd / 2
 
-    # the run holds the corner's temperature, so the fit leaves out the ring's other temperatures
-    fit = fit_corner(corner, corner["folder"] / "fit", temperatures=False)
+    # the run holds the corner's temperature and the band nearest the target at vmid, which the fit finds and
+    # measures alone
+    fit = fit_corner(corner, corner["folder"] / "fit", temperatures=False, every_code=False)
+    if len(fit.ring_codes) != 1:
+        raise FitError(f"the loop's fit measured codes {fit.ring_codes}, not the lock code alone")
+    code = fit.ring_codes[0]
 
-    # band nearest the target and gain from the fit, latency from reset at that band
-    code = choose_band({(band, vmid): (fit.ring_frequency(band, vmid), None) for band in CODES}, vmid)
+    # gain from the fit, latency from reset at that band
     ring_hz, latency = measure_ring(corner, [(code, vmid)])[(code, vmid)]
     gain = fit.ring_gain(code, vmid)
     print(f"band_code = {code}")

@@ -48,6 +48,7 @@ class LoopFit:
     window_v: dict
     reference_hz: float = REFERENCE_HZ
     source: dict = field(default_factory=dict)   # run names and notes, for the reports
+    ring_codes: list = field(default_factory=lambda: list(CODES))   # the codes of ring_hz's second index
 
     def __post_init__(self):
         self.check()
@@ -73,9 +74,12 @@ class LoopFit:
 
         temps = finite("ring_temps_c", self.ring_temps_c)
         vctrl = finite("ring_vctrl_v", self.ring_vctrl_v)
+        codes = list(self.ring_codes)
+        if not codes or any(code not in CODES for code in codes) or sorted(set(codes)) != codes:
+            raise FitError(f"ring_codes {codes} must be rising codes of {list(CODES)}")
         hz = finite("ring_hz", self.ring_hz, positive=True)
-        if hz.shape != (temps.size, len(CODES), vctrl.size):
-            raise FitError(f"ring_hz has shape {hz.shape}, expected {(temps.size, len(CODES), vctrl.size)}")
+        if hz.shape != (temps.size, len(codes), vctrl.size):
+            raise FitError(f"ring_hz has shape {hz.shape}, expected {(temps.size, len(codes), vctrl.size)}")
         if np.any(np.diff(temps) <= 0) or np.any(np.diff(vctrl) <= 0) or vctrl.size < 3:
             raise FitError("ring temperatures and vctrl points must rise, with at least three vctrl points")
 
@@ -101,11 +105,17 @@ class LoopFit:
             raise FitError("window thresholds are out of order")
 
     # ring
+    def code_row(self, code):
+        """Index of code in ring_hz."""
+        if code not in self.ring_codes:
+            raise FitError(f"code {code} was not measured in this fit, which has codes {list(self.ring_codes)}")
+        return list(self.ring_codes).index(code)
+
     def ring_frequency(self, code, vctrl, temp_c=None):
         """Ring frequency, a cubic spline along vctrl, linear in temperature, straight on outside the table."""
         temp_c = self.temp_c if temp_c is None else temp_c
         temps = np.asarray(self.ring_temps_c, dtype=float)
-        table = np.asarray(self.ring_hz, dtype=float)[:, int(code), :]
+        table = np.asarray(self.ring_hz, dtype=float)[:, self.code_row(code), :]
         points = np.asarray(self.ring_vctrl_v, dtype=float)
         at_temps = np.array([_extend(points, row, vctrl) for row in table])
         if temps.size == 1:

@@ -59,8 +59,9 @@ class RingTable:
         points = self.points
         self.cubic = {}
         self.ends = {}
-        for code in CODES:
-            rows = np.asarray(fit.ring_hz, dtype=float)[:, code, :]
+        self.codes = list(fit.ring_codes)
+        for code in self.codes:
+            rows = np.asarray(fit.ring_hz, dtype=float)[:, fit.code_row(code), :]
             cubic = [ring_curve(points, row).c.T.ravel() for row in rows]
             ends = [(float(row[0]), float((row[1] - row[0]) / (points[1] - points[0])),
                      float(row[-1]), float((row[-1] - row[-2]) / (points[-1] - points[-2]))) for row in rows]
@@ -68,9 +69,11 @@ class RingTable:
                 upper = min(index + 1, len(rows) - 1)
                 self.cubic[code, index] = (cubic[index].tolist(), (cubic[upper] - cubic[index]).tolist())
                 self.ends[code, index] = (ends[index], ends[upper])
-        self.select(CODES[0], fit.temp_c)
+        self.select(self.codes[0], fit.temp_c)
 
     def select(self, code, temp_c):
+        if code not in self.codes:
+            raise FitError(f"code {code} was not measured in this fit, which has codes {self.codes}")
         temps = self.temps
         if len(temps) == 1:
             index, self.share = 0, 0.0

@@ -1,6 +1,7 @@
 import os
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -8,6 +9,7 @@ import pytest
 
 from model import fit
 from model.parameters import FitError
+from model.timestep import TimeStepLoop
 from model.spice import SimulationError
 from tests.synthetic import typical_fit
 
@@ -370,15 +372,93 @@ def test_main_fails_outside_signoff():
     assert "not run by signoff" in result.stderr
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_nearest_code_in_either_order(order):
+    hz = [1.30e9, 1.17e9, 1.06e9, 0.98e9, 0.90e9, 0.83e9, 0.77e9, 0.72e9][::order]
+    assert fit.nearest_code(hz, 1e9) == (3 if order == 1 else 4)
+
+
+def test_nearest_code_refuses_a_short_or_garbled_column():
+    with pytest.raises(FitError):
+        fit.nearest_code([1.0e9] * 7, 1e9)
+    with pytest.raises(FitError):
+        fit.nearest_code([1.0e9] * 7 + [float("nan")], 1e9)
+
+
+def lock_code_fit(code):
+    """The synthetic fit cut down to one code, as the loop bench's fit keeps it."""
+    whole = typical_fit()
+    ring = [[table[code]] for table in whole.ring_hz]
+    return whole, replace(whole, ring_hz=ring, ring_codes=[code])
+
+
+def test_a_fit_of_one_code_reads_that_code_alone():
+    whole, single = lock_code_fit(3)
+    assert single.ring_frequency(3, 0.55) == pytest.approx(whole.ring_frequency(3, 0.55), rel=1e-12)
+    assert single.ring_gain(3, 0.7, -40.0) == pytest.approx(whole.ring_gain(3, 0.7, -40.0), rel=1e-12)
+    for other in (2, 4):
+        with pytest.raises(FitError):
+            single.ring_frequency(other, 0.6)
+
+
+def test_the_time_step_loop_runs_on_a_fit_of_one_code():
+    whole, single = lock_code_fit(3)
+    runs = []
+    for each in (whole, single):
+        loop = TimeStepLoop(each, ratio=20, band=3)
+        loop.enable = True
+        runs.append([loop.step().start_s for _ in range(5)] + [loop.vctrl])
+    assert runs[1] == pytest.approx(runs[0], rel=1e-12)
+    loop = TimeStepLoop(single, ratio=20, band=4)
+    loop.enable = True
+    with pytest.raises(FitError):
+        loop.step()
+
+
+@pytest.mark.parametrize("codes", [[], [3, 2], [3, 3], [8], [0, 1]])
+def test_a_fit_refuses_codes_that_do_not_match_its_table(codes):
+    whole = typical_fit()
+    ring = [[table[0]] for table in whole.ring_hz]
+    with pytest.raises(FitError):
+        replace(whole, ring_hz=ring, ring_codes=codes)
+
+
 def sweep_file(path, temps):
     lines = ["temp-sweep vdd xchain.core n.xchain.xm1.nsg13_lv_nmos#gp vsupply#branch"]
     lines += [f"{temp:.8e} 1.14 {0.3 + 0.001 * temp:.8e} 0.2 -1e-3" for temp in temps]
     path.write_text("\n".join(lines) + "\n")
 
 
-def test_read_sweep_takes_the_last_point(tmp_path):
+@pytest.mark.parametrize("temp", [95, 110])
+def test_read_sweep_takes_the_point_at_its_temperature(tmp_path, temp):
     sweep_file(tmp_path / "sweep.dat", [125, 110, 95])
-    assert fit.read_sweep(tmp_path / "sweep.dat", 95) == pytest.approx({"vdd": 1.14, "xchain.core": 0.395})
+    assert fit.read_sweep(tmp_path / "sweep.dat", temp) == pytest.approx({"vdd": 1.14,
+                                                                          "xchain.core": 0.3 + 0.001 * temp})
+
+
+@pytest.mark.parametrize("start, temps, ends", [(125.0, [-40.0, 25.0], [-40.0]), (-40.0, [25.0, 125.0], [125.0]),
+                                                (25.0, [-40.0, 125.0], [-40.0, 125.0])])
+def test_sweep_plan_shares_one_sweep_on_each_side(start, temps, ends):
+    plan = fit.sweep_plan(start, temps, 2.5)
+    assert [end for end, _, _ in plan] == ends
+    assert sorted(temp for _, _, reached in plan for temp in reached) == sorted(temps)
+    for end, step, reached in plan:
+        assert 0 < abs(step) <= 2.5 and step * (end - start) > 0
+        for temp in reached:
+            assert (temp - start) / step == pytest.approx(round((temp - start) / step), abs=1e-9)
+
+
+def test_sweep_plan_gives_an_awkward_temperature_its_own_sweep():
+    plan = fit.sweep_plan(0.0, [10.0, 10.0 * 2 ** 0.5], 2.5)
+    assert sorted(temp for _, _, reached in plan for temp in reached) == pytest.approx([10.0, 10.0 * 2 ** 0.5])
+    assert len(plan) == 2
+
+
+def test_sweep_plan_refuses_its_own_start_or_a_bad_step():
+    with pytest.raises(ValueError):
+        fit.sweep_plan(25.0, [25.0, 125.0], 2.5)
+    with pytest.raises(ValueError):
+        fit.sweep_plan(25.0, [125.0], 0)
 
 
 def test_read_sweep_refuses_short_missing_or_garbled_sweeps(tmp_path):

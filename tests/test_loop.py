@@ -40,14 +40,6 @@ def test_tagged_values():
         tagged_values("gyrex_ring code=3 hz=$&frequency_3\n", "gyrex_ring")
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_choose_band_nearest_target_in_either_order(order):
-    vmid = 0.6
-    hz = [1.30e9, 1.17e9, 1.06e9, 0.98e9, 0.90e9, 0.83e9, 0.77e9, 0.72e9][::order]
-    frequencies = {(code, vmid): (value, 21e-9) for code, value in enumerate(hz)}
-    assert loop.choose_band(frequencies, vmid) == (3 if order == 1 else 4)
-
-
 def test_supply_power_averages_after_start():
     time = np.linspace(0, 2e-6, 2001)
     current = np.where(time < 1e-6, -5e-3, -2e-3)
