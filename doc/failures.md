@@ -407,3 +407,34 @@ the middle (make crossings on 4685b3c). Tried, on the seven-point fit and the sh
    no prescaler edge before fb. Not kept.
 
 Open in signoff/pending (crossings).
+
+## Fit run time
+
+The fits are the larger part of the model bench and of the loop bench's start, and the planted fault on the model
+bench reruns it at every corner after the rest of CI. Timed by the benches' own clocks with
+`signoff sim signoff/gyrex.toml model --corner C` on a machine running two to six other simulations.
+
+- At ff, 15 of the 56 grid points of the ring ran out of direct Newton iterations at their operating point and
+  spent 10 to 19 s each in gmin stepping, about 200 s of the grid's 285 s. The held divider's dynamic nodes have
+  no DC path. Every ring deck that reads frequency alone now carries rshunt = 1e12, which took the grid to 98 s
+  with no gmin stepping and moved the 56 frequencies by at most 41 ppm. The fit at fast went from 596 to 304 s and
+  the model bench from 750 to 420 s, with the same figures but for the least bandwidth at fast (2.444 to 2.443
+  MHz). The runs that read fb after the divider's reset (ring_lock and the loop bench's latency run) go without the
+  shunt, because the shunted divider once started from another count and its first fb edge had no prescaler edge
+  before it.
+- At ss and 125 C the DC temperature sweeps took 431 s of a 644 s fit, with 17 gmin steppings. Both sweeps ran from
+  125 C, one to 25 C and one on to -40 C through the same points. One sweep a side now serves every temperature on
+  it, which took the fit to 400 s and the bench from 747 to 487 s with the ring table unchanged to the last digit.
+- The loop bench needs the lock code alone. Its fit now measures every code at mid vctrl, picks the one nearest the
+  target, and runs that code along vctrl, 14 runs for 56. At ff that fit took 132 s against 244 s, with frequencies
+  within 200 ppm of the whole grid's and the lock voltage within 10 uV. The first try guessed each point below the
+  middle straight down from the two above it and read the point at 0.2 vdd 9% low, which left 43 steps in a
+  period, and started code 0 at mid vctrl from the grid's 1.2 GHz guess where it runs at 1.47 GHz; the guesses now
+  keep at least 49 steps a period.
+- With the shunt the ring grid converges at ss, 1.14 V and -40 C, where it failed before, but the ring_lock run's
+  operating point there still fails in gmin, true gmin and source stepping (`signoff sim sweeps/crossings.toml
+  loop --corner slow_cold` on ad5be60), so the loop gives no figure at slow_cold yet. The floating nodes are the
+  dynamic divider's, which the specification's static-CMOS counter would give a DC path.
+- The buffer bench's vctrl search ran at 10 ps steps. It reads only frequency, and at 20 ps (50 steps a cycle at
+  1 GHz) a sample took about 55 s against 80 s at slow. At typical the search landed 1.4 mV higher and the duty
+  moved by 0.005%.
