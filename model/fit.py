@@ -814,20 +814,18 @@ def measure_rings(corner, folder, temperatures=True, every_code=True):
     cycles = MEASURED_CYCLES + 0.6
 
     target = RATIO * REFERENCE_HZ
-    fewest = []
     if every_code:
         codes = list(CODES)
-        table, steps = ring_grid(corner, folder, bench + nodeset(nodes), vctrl, cycles)
+        table, fewest = ring_grid(corner, folder, bench + nodeset(nodes), vctrl, cycles)
         code = nearest_code(table[:, middle], target)
     else:
         # code 0 runs near 1.5 GHz at mid vctrl at fast, so the first guess is higher than the grid's at 0.2 vdd
-        middles, steps = ring_grid(corner, folder, bench + nodeset(nodes), [vctrl[middle]], cycles, 1.6e9)
+        middles, fewest = ring_grid(corner, folder, bench + nodeset(nodes), [vctrl[middle]], cycles, 1.6e9)
         code = nearest_code(middles[:, 0], target)
         codes = [code]
         table, more = ring_curve_runs(corner, folder, bench + nodeset(nodes), code, vctrl, middle,
                                       float(middles[code, 0]), cycles)
-        steps += more
-    fewest += steps
+        fewest += more
     if np.any(np.diff(table, axis=1) <= 0):
         raise FitError("ring frequency does not rise with vctrl at every code")
 
