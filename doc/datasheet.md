@@ -4,7 +4,7 @@ Gyrex multiplies a 50 MHz reference by N = 16, 18 or 20 to give 800, 900 or 1000
 The ring core is drawn, and every transistor figure here simulates its extraction (capacitance only) with the
 other blocks as schematics. Model figures come from the loop model fitted from those block runs at the same corner,
 and noise figures are estimates from simulated sensitivities and device noise. Unless a row says otherwise, the
-run is the clean-clone CI run of commit d126d76 (`bash .ci/run`, which ran `signoff run` whole on each
+run is the clean-clone CI run of commit bc122a1 (`bash .ci/run`, which ran `signoff run` whole on each
 configuration in signoff/), and `make bench-NAME` is `signoff sim signoff/gyrex.toml NAME --corner typical`.
 
 ## Ports of the analog top level
@@ -39,16 +39,16 @@ time-step model, from the enabling register write, and the drift rows ramp the t
 
 | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| least bandwidth (MHz) | at least 1.2 | 1.942 | 1.219 | 2.444 |
-| greatest bandwidth (MHz) | at most 5 | 4.463 | 3.197 | 4.917 |
-| least phase margin, sampled loop (deg) | at least 50 | 56.1 | 59.1 | 57.0 |
+| least bandwidth (MHz) | at least 1.2 | 1.939 | 1.219 | 2.443 |
+| greatest bandwidth (MHz) | at most 5 | 4.455 | 3.198 | 4.917 |
+| least phase margin, sampled loop (deg) | at least 50 | 56.2 | 59.1 | 57.0 |
 | lock time from enable, longest over N (us) | at most 10 | 4.84 | 5.14 | 4.50 |
 | bands left by the search for N = 16, 18, 20 | none | 4, 3, 2 | 2, 1, 0 | 7, 6, 4 |
 | slips through the temperature ramps | 0 at slow and fast | 0 | 0 | 0 |
 | least margin of vctrl inside the outer window (mV) | at least 0 at slow and fast | 297.0 | 285.8 | 306.6 |
-| PFD and pump gain near zero delay (uA) | none | 31.89 | 24.05 | 38.93 |
-| static offset, fb after ref, from the charge table (ps) | none | -6.1 | -5.0 | -10.7 |
-| filter R (kOhm) | 14.0 nominal | 13.99 | 15.70 | 12.49 |
+| PFD and pump gain near zero delay (uA) | none | 31.83 | 24.05 | 38.93 |
+| static offset, fb after ref, from the charge table (ps) | none | -6.2 | -5.0 | -10.7 |
+| filter R (kOhm) | 14.0 nominal | 14.00 | 15.70 | 12.49 |
 
 The PFD and pump deliver about 1.25 times the pump current per unit of delay near zero at typical and fast
 (doc/failures.md explains the reset NOR behind it), and the model takes the measured slope. The least bandwidth
@@ -57,18 +57,19 @@ the greatest at that peak with N = 16 at fast.
 
 ## Closed loop (extracted ring core)
 
-The loop bench (model/loop.py) presets the band nearest 1 GHz at mid vctrl, starts vctrl where preset leaves it at
-the fitted lock voltage, and closes the loop at N = 20 from a phase error for 1.5 us. The first fb edge lands about
-0.5 to 2 ns after the first reference edge, because the divider's first count after reset depends on the
-prescaler's phase. The same bench starts the time-step model from that first edge error and compares the two
-phase-error trajectories from the release of preset to the end, with preset let go 2 ns after the first
-reference edge in both.
+The loop bench (model/loop.py) fits its own model at the corner's temperature from every band at mid vctrl and the
+lock band along vctrl, presets the band nearest 1 GHz at mid vctrl, starts vctrl where preset leaves it at the
+fitted lock voltage, and closes the loop at N = 20 from a phase error for 1.5 us. The bench aims the first fb edge
+0.5 ns after the first reference edge, but the divider's first count after reset depends on the prescaler's phase:
+in this run the first fb edge came 277, 195 and 916 ps ahead of it at typical, slow and fast. The same bench starts
+the time-step model from that first edge error and compares the two phase-error trajectories from the release of
+preset to the end, with preset let go 2 ns after the first reference edge in both.
 
 | Corner | Band | Ring at vmid | Gain | Edge error, last 10 cycles | Settled offset | Model error | Spur | Power | Steps |
 |---|---|---|---|---|---|---|---|---|---|
-| typical | 2 | 1006.6 MHz | 0.847 /V | 4.2 ps | -4.3 ps | 21.2% | -74.2 dBc | 4.40 mW | 77,343 |
-| slow | 0 | 1041.7 MHz | 0.666 /V | 8.1 ps | -8.6 ps | 30.6% | -71.8 dBc | 3.65 mW | 76,321 |
-| fast | 4 | 1007.7 MHz | 1.059 /V | 6.8 ps | -7.4 ps | 12.0% | -73.7 dBc | 5.11 mW | 78,741 |
+| typical | 2 | 1006.6 MHz | 0.847 /V | 4.2 ps | -4.3 ps | 21.3% | -74.2 dBc | 4.40 mW | 77,342 |
+| slow | 0 | 1041.7 MHz | 0.665 /V | 7.0 ps | -7.7 ps | 36.8% | -73.0 dBc | 3.65 mW | 76,307 |
+| fast | 4 | 1007.7 MHz | 1.059 /V | 6.8 ps | -7.4 ps | 12.0% | -73.7 dBc | 5.11 mW | 78,737 |
 
 The prescaler counted exactly 100 edges over the last ten reference cycles at every corner. The lock transient at
 typical is in doc/lock_typical.png, drawn by doc/plots.py from the typical run of this CI run.
@@ -94,7 +95,7 @@ doc/noise.md describes the estimate and has the terms and runs. From the same CI
 
 | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| integrated jitter, 10 kHz to 25 MHz (ps rms) | at most 12 at slow, stretch 9 | 5.71 | 6.78 | 4.73 |
+| integrated jitter, 10 kHz to 25 MHz (ps rms) | at most 12 at slow, stretch 9 | 5.72 | 6.78 | 4.73 |
 | free-running phase noise at 1 MHz (dBc/Hz) | stretch -88 at typical | -89.7 | -89.9 | -89.5 |
 | walk bench, measured over predicted diffusion, node and nbias | 0.7 to 1.3, at typical | 0.924, 1.147 | not run | not run |
 

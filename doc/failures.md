@@ -394,6 +394,12 @@ written for the check and not kept), raised the ring by 868 to 892 MHz/V over 5 
 the fit's static 853 MHz/V, 2 to 5% more. The two together give less than half of the missing gain, which stays
 unexplained.
 
+The clean-clone CI run on bc122a1, where the loop bench's fit measured the lock band alone (see Fit run time), read
+21.3% at typical, 36.8% at slow and 12.0% at fast. At slow the first edge pair was 195 ps apart (fb first), the
+transistors ran out to -954 ps and overshot to +146 ps, with vctrl started at 0.5022 V for a fitted lock voltage of
+0.5140 V. The run on d126d76 left no record of its first edge at slow, so whether the fit or the start moved the
+figure from 30.6% was not found; either way the row stays open on the same turn after the first excursion.
+
 ## Loop at slow_cold
 
 The loop bench's model fit at ss, 1.14 V and -40 C lost the operating point of its ring runs at vctrl far from
@@ -438,3 +444,9 @@ bench reruns it at every corner after the rest of CI. Timed by the benches' own 
 - The buffer bench's vctrl search ran at 10 ps steps. It reads only frequency, and at 20 ps (50 steps a cycle at
   1 GHz) a sample took about 55 s against 80 s at slow. At typical the search landed 1.4 mV higher and the duty
   moved by 0.005%.
+- The clean-clone CI run on bc122a1 with all of the above took 33 minutes on 8 cores (1999 s): the spec stage 23.5
+  minutes and the planted faults 8.9. The loop bench's fits of the lock band took 1.7 to 2.1 minutes and the loops
+  16.3, 15.6 and 17.4 minutes in all at typical, slow and fast; the typical and fast loops started 6 minutes in,
+  behind the osc and model benches and the buffer's 30 samples. The model bench took 387, 411 and 293 s. The transistor runs
+  themselves took 14 to 15 minutes against 28 to 32 in the run on d126d76, which ran on another machine, so part of
+  that gain is the machine's.
