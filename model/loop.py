@@ -1,8 +1,8 @@
 """Closed-loop transistor run of Gyrex at one corner.
 
 signoff runs this as the command bench `loop`. It fits the loop model from its own block runs, presets the band
-nearest the target at mid vctrl, closes the loop at N = 20 from a phase error, prints the lock figures and compares the edge
-errors with the time-step model started the same way.
+nearest the target at mid vctrl, closes the loop at N = 20 from a phase error, prints the lock figures and
+compares the edge errors with the time-step model started the same way.
 """
 
 import argparse
