@@ -490,6 +490,14 @@ def read_ring(folder, name, index):
     return read_columns(Path(folder) / f"{name}_{index}.dat", names)
 
 
+def ring_periods(folder, name, count, vdd):
+    """Frequency and fewest steps a period of each of a deck's count ring runs, in run order."""
+    measured = []
+    for index in range(count):
+        waves = read_ring(folder, name, index)
+        measured.append(ring_frequency(waves["time"], waves["v(xchain.ring_out)"], vdd / 2))
+    return [hz for hz, _ in measured], [steps for _, steps in measured]
+
 
 def detector_bench(corner, ref_source, fb_source, preset, start_v):
     """pfd, charge_pump, loop_filter, bias and window_comparator as the top level connects them.
@@ -752,12 +760,9 @@ def ring_grid(corner, folder, bench, vctrl, cycles, first_guess=1.2e9):
         points.append((code, vctrl[column], float(corner["temp"]), guess, margin, cycles))
     run_deck(folder, "ring", bench + ring_runs(corner, points, "ring"))
     table = np.zeros((len(CODES), count))
-    fewest = []
-    for index, (code, column) in enumerate(order):
-        waves = read_ring(folder, "ring", index)
-        hz, steps = ring_frequency(waves["time"], waves["v(xchain.ring_out)"], vdd / 2)
+    frequencies, fewest = ring_periods(folder, "ring", len(order), vdd)
+    for (code, column), hz in zip(order, frequencies):
         table[code, column] = hz
-        fewest.append(steps)
     return table, fewest
 
 
@@ -789,12 +794,8 @@ def ring_curve_runs(corner, folder, bench, code, vctrl, middle, middle_hz, cycle
     run_deck(folder, "ring_code", bench + ring_runs(corner, points, "ring_code"))
     table = np.zeros((1, len(vctrl)))
     table[0, middle] = middle_hz
-    fewest = []
-    for index, column in enumerate(order):
-        waves = read_ring(folder, "ring_code", index)
-        hz, steps = ring_frequency(waves["time"], waves["v(xchain.ring_out)"], vdd / 2)
-        table[0, column] = hz
-        fewest.append(steps)
+    frequencies, fewest = ring_periods(folder, "ring_code", len(order), vdd)
+    table[0, order] = frequencies
     return table, fewest
 
 

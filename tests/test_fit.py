@@ -55,6 +55,31 @@ def test_ring_frequency_skips_the_start():
     assert hz == pytest.approx(1e9, rel=2e-4)
 
 
+def ring_file(path, period, step):
+    t = grid(8e-9, step)
+    ring = 0.6 + 0.5 * np.sin(2 * np.pi * t / period)
+    columns = [t, ring, ring, ring, np.zeros_like(t)]
+    lines = ["time v(xchain.ring_out) v(xchain.tap) v(xchain.prescaled) v(fb)"]
+    lines += [" ".join(f"{value:.10e}" for value in row) for row in zip(*columns)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_ring_periods_keep_the_run_order(tmp_path):
+    # a slow ring on fine steps first, a fast one on coarse steps second
+    ring_file(tmp_path / "ring_0.dat", 1.25e-9, 10e-12)
+    ring_file(tmp_path / "ring_1.dat", 0.8e-9, 20e-12)
+    frequencies, fewest = fit.ring_periods(tmp_path, "ring", 2, VDD)
+    assert frequencies == pytest.approx([0.8e9, 1.25e9], rel=2e-4)
+    # one period of uneven steps: about 125 and 40
+    assert 100 <= fewest[0] <= 150 and 30 <= fewest[1] <= 50
+
+
+def test_ring_periods_fail_on_a_missing_run(tmp_path):
+    ring_file(tmp_path / "ring_0.dat", 1e-9, 20e-12)
+    with pytest.raises(SimulationError):
+        fit.ring_periods(tmp_path, "ring", 2, VDD)
+
+
 def test_ring_frequency_needs_enough_crossings():
     t = grid(3.5e-9, 20e-12)
     v = 0.6 + 0.5 * np.sin(2 * np.pi * t / 1e-9)
