@@ -55,10 +55,13 @@ DELAY_REPEATS = 2
 # The ring chain's DC temperature sweeps from 125 C toward -40 C at ss ran out of the default 50 iterations a
 # point at the bias's start-up, and a raised limit carries them through.
 OPTIONS = "\n.options method=trap itl1=500 itl2=500\n"
-# The held divider's dynamic nodes have no DC path. At ff direct Newton failed at 15 of the 56 grid points,
-# each falling back to about 13 s of gmin stepping, so the frequency runs put 1 TOhm on every node, which
-# moves the ring's frequency by under 50 ppm. Runs that read fb after the divider's reset go without it,
-# because a shunted dynamic node starts the divider from another count.
+# Some nodes have no DC path: the dynamic divider's and prescaler's while their clock is stopped, and nodes
+# between two off devices in the pfd's reset gate, the pump's switches and the window comparator's latches. At
+# ff direct Newton failed at 15 of the 56 grid points, each falling back to about 13 s of gmin stepping, and at
+# ss, 1.14 V and -40 C the operating points of the lock point's run and of the closed loop failed in gmin, true
+# gmin and source stepping (slow_cold crossing). So the ring decks and the closed loop put 1 TOhm from every
+# node to ground, which moves the ring's frequency by under 50 ppm. The detector deck goes without it: its
+# operating point failed with the shunt at every corner.
 SHUNT = ".options rshunt=1e12\n"
 DETECTOR_STEP = 100e-12
 DETECTOR_CELLS = ("bias", "pfd", "charge_pump", "loop_filter", "window_comparator")
@@ -70,8 +73,11 @@ PRESET_SETTLE = 2
 PUMP_FRACTIONS = (0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8)
 QUIET_STEP = 1e-9
 
-# latency run of the loop bench
+# Runs that read fb release the divider's reset 10 ns after the ring's hold, so that the running clock resets
+# every flop whatever state the operating point left it in; the lock point's run lasts 30 ns, as the latency
+# run does, which takes it past the first fb edge after the reset.
 LATENCY_RELEASE = 10e-9
+FB_RUN = 30e-9
 
 
 def bits(value, width):
@@ -155,11 +161,11 @@ def top_level_part(name, cells, ports, rename=None, path=TOP_LEVEL):
     return "\n".join([f".subckt {name} {' '.join(ports)}"] + body + [f".ends {name}", ""])
 
 
-def ring_bench(corner, detector=False, release=RELEASE, divider_release=RELEASE, shunt=False):
+def ring_bench(corner, detector=False, release=RELEASE, divider_release=RELEASE):
     """The loop's ring from bias to divider at M = 10, as the top level connects it.
 
     The ring core's hold goes at release and the divider's reset at divider_release. With detector, the real pfd
-    loads fb. With shunt, every node has SHUNT to ground, for runs that read the ring's frequency alone.
+    loads fb. Every node has SHUNT to ground.
     """
     vdd = corner["vdd"]
     cells = RING_CELLS + (("pfd",) if detector else ())
@@ -190,7 +196,7 @@ xfilter vctrl 0 vcap loop_filter
         text += pin_source(name, bit * vdd)
     if detector:
         text += pin_source("ref", 0)
-    return text + OPTIONS + (SHUNT if shunt else "")
+    return text + OPTIONS + SHUNT
 
 
 def ring_deck(corner, points):
@@ -807,7 +813,7 @@ def measure_rings(corner, folder, temperatures=True, every_code=True):
     Without every_code only the lock code is measured along vctrl, after every code at mid vctrl to find it.
     """
     vdd, corner_temp = corner["vdd"], float(corner["temp"])
-    bench = "* Gyrex ring for the loop fit\n" + ring_bench(corner, shunt=True)
+    bench = "* Gyrex ring for the loop fit\n" + ring_bench(corner)
     nodes = operating_point(folder, "ring_op", bench)
     vctrl = [fraction * vdd for fraction in VCTRL_FRACTIONS]
     count, middle = len(vctrl), VCTRL_FRACTIONS.index(0.5)
@@ -832,8 +838,9 @@ def measure_rings(corner, folder, temperatures=True, every_code=True):
 
     # longer run at the lock point, with the pfd on fb, past the divider's first edge after reset
     row = table[codes.index(code)]
-    points = [(code, vctrl[middle], corner_temp, f"{row[middle]:.8g}", 1.05, 8)]
-    locked = "* Gyrex ring at the lock point\n" + ring_bench(corner, detector=True)
+    points = [(code, vctrl[middle], corner_temp, f"{row[middle]:.8g}", 1.0,
+               int(np.ceil((FB_RUN - SKIP_TIME) * row[middle])))]
+    locked = "* Gyrex ring at the lock point\n" + ring_bench(corner, detector=True, divider_release=LATENCY_RELEASE)
     run_deck(folder, "ring_lock", locked + nodeset(nodes) + ring_runs(corner, points, "ring_lock"))
 
     waves = read_ring(folder, "ring_lock", 0)

@@ -13,7 +13,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from model import measure, metrics
-from model.fit import bench_parts, bits, fit_corner, pin_source, ring_deck
+from model.fit import SHUNT, bench_parts, bits, fit_corner, pin_source, ring_deck
 from model.parameters import FitError
 from model.timestep import TimeStepLoop
 from model.spice import SimulationError, corner_from_env, read_columns, run_deck, tagged_values
@@ -102,7 +102,7 @@ xflag4 outer_low 0 cparasitic c=5f
 .ic v(vctrl)={start_v:.6f} v(vcap)={start_v:.6f}
 * KLU took 300 ns of the loop in 293 s where the default solver took 373 s, at typical
 .options method=trap klu
-.save v(ref) v(fb) v(xtop.prescaled) v(vctrl) v(vcap) i(vsupply)
+{SHUNT}.save v(ref) v(fb) v(xtop.prescaled) v(vctrl) v(vcap) i(vsupply)
 .tran {STEP} {STOP}
 .control
 set wr_singlescale

@@ -524,6 +524,7 @@ def test_ring_deck_for_the_loop_bench_carries_the_top_level_loads():
     assert "xw_ring ring_out vss cparasitic c=5f" in deck
     assert "xw_tap tap vss cparasitic c=15f" in deck
     assert f"pwl(0 1.2 {fit.LATENCY_RELEASE} 1.2" in deck
+    assert deck.count(fit.SHUNT) == 1
     assert deck.count("gyrex_ring code=") == 2
     assert "alter vband2 dc = 1.2\nalter vband1 dc = 0.0\nalter vband0 dc = 0.0\nalter vset dc = 0.6" in deck
 

@@ -108,3 +108,10 @@ def test_lock_voltage_and_start_voltage_on_the_synthetic_fit():
     assert start < lock_v
     with pytest.raises(SimulationError):
         loop.lock_voltage(typical_fit(gain_per_v=0.01), 0)
+
+
+def test_loop_deck_shunts_every_node_and_starts_vctrl_and_vcap():
+    corner = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.2}
+    deck = loop.loop_deck(corner, 4, 1.7e-9, 0.55)
+    assert deck.count(".options rshunt=1e12\n") == 1
+    assert ".ic v(vctrl)=0.550000 v(vcap)=0.550000\n" in deck
