@@ -3,7 +3,8 @@
 The sign-off corners pair slow transistors with a hot die, low supply and worst resistors and capacitors, and fast
 transistors with a cold die, high supply and best passives. The specification's ranges also allow the crossings
 below, so every block bench and the closed loop were run once at each of them before the corners close. The sweep
-is not part of CI because the closed loop alone takes about 40 minutes a corner on a loaded machine.
+is not part of CI: the closed loop alone took 15 to 17 minutes a corner on 3006f97, and the whole sweep is 40
+runs.
 
 | Corner | Transistors | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -14,9 +15,12 @@ is not part of CI because the closed loop alone takes about 40 minutes a corner 
 
 ## The current design
 
-Every bench was run again at the four crossings with `make crossings` targets on commit 4685b3c: the extracted
-ring core with the other blocks as schematics, ring_control with its filtered fixed part, and the loop model with
-its five-point ring fit. Four runs at a time shared the machine with other jobs. A figure in bold misses its row.
+Every block bench was run again at the four crossings with `make crossings` targets on commit 4685b3c: the
+extracted ring core with the other blocks as schematics, and ring_control with its filtered fixed part. The
+Makefile runs three at a time. No block has changed since but the loop filter's resistor (14.7 to 14.0 kOhm), so
+only the loop was run again, at all four crossings, on commit 3006f97 with the loop model's seven-point ring fit
+(`make -j4` of the four build/crossings/loop.*.log targets, four runs at once on the 8-core machine with nothing
+else running). A figure in bold misses its row.
 
 | Bench | Row | Limit | slow_cold | fast_hot | slow_best_passives | fast_worst_passives |
 |---|---|---|---|---|---|---|
@@ -31,7 +35,7 @@ its five-point ring fit. Four runs at a time shared the machine with other jobs.
 | ring | ring_lifetime (period) | at most 0.3 | 0.090 | 0.132 | 0.110 | 0.117 |
 | buffer | duty_cycle, worst of 10 samples (%) | 47 to 53 | 51.40 | 48.56 | 51.20 | 48.79 |
 | buffer | buffer_edge (ps) | at most 80 | 60.4 | 44.0 | 61.8 | 36.6 |
-| loop | lock_every_corner (ps) | at most 50 | **no value** | 9.22 | 7.70 | 16.18 |
+| loop | lock_every_corner (ps) | at most 50 | 15.11 | 8.80 | 4.61 | 15.86 |
 | bias | bias_start (us) | at most 1 | 0.293 | 0.193 | 0.220 | 0.152 |
 | bias | bias_icp_r (V) | 0.3331 to 0.3681 | **0.3303** | 0.3355 | **0.3280** | **0.3709** |
 | bias | bias_icp_r_at_nominal_supply (V) | 0.3331 to 0.3681 | 0.3477 | 0.3532 | 0.3452 | 0.3532 |
@@ -46,36 +50,37 @@ its five-point ring fit. Four runs at a time shared the machine with other jobs.
 | comparator | comparator_threshold (mV) | at most 10 | 2.49 | **no value** | 2.59 | **no value** |
 | comparator | comparator_kickback (fC) | at most 0.5 | 0.164 | **no value** | 0.287 | **no value** |
 
-The loop runs that finished, at N = 20 from a 0.5 ns phase step, gave these figures. The model error is that of
-the model of 4685b3c (five ring points through PCHIP, preset held through the whole first period), which has been
-replaced since (doc/failures.md, Ring curve between the fit's points).
+The loop runs, at N = 20 from a 0.5 ns phase step after preset, gave these figures on 3006f97 (the model error is
+printed by the bench at every corner, but the row judges it only at typical, slow and fast):
 
 | Corner | Band | Ring at vmid | Gain | Edge error, last 10 cycles | Settled offset | Prescaler count | Spur | Power | Steps | Model error | Run time |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| fast_hot | 4 | 1018.8 MHz | 0.759 /V | 9.22 ps | -8.4 ps | 100 | -75.8 dBc | 4.49 mW | 77,048 | 176.3% | 1735 s |
-| slow_best_passives | 2 | 979.8 MHz | 0.633 /V | 7.70 ps | -1.3 ps | 100 | -70.4 dBc | 4.49 mW | 76,368 | 22.0% | 1689 s |
-| fast_worst_passives | 2 | 961.3 MHz | 1.153 /V | 16.18 ps | -11.1 ps | 100 | -64.4 dBc | 4.54 mW | 78,406 | 23.7% | 2456 s |
+| slow_cold | 0 | 976.3 MHz | 1.060 /V | 15.11 ps | -7.0 ps | 100 | -68.4 dBc | 3.74 mW | 76,884 | 245.2% | 910 s |
+| fast_hot | 4 | 1018.8 MHz | 0.752 /V | 8.80 ps | -8.5 ps | 100 | -76.1 dBc | 4.49 mW | 77,043 | 114.7% | 888 s |
+| slow_best_passives | 2 | 979.8 MHz | 0.624 /V | 4.61 ps | 2.1 ps | 100 | -73.3 dBc | 4.49 mW | 76,412 | 10.0% | 889 s |
+| fast_worst_passives | 2 | 961.3 MHz | 1.151 /V | 15.86 ps | -11.3 ps | 100 | -64.9 dBc | 4.54 mW | 78,395 | 8.6% | 1018 s |
 
 What changed against the earlier sweeps:
 
-- The loop now locks at every crossing where it ran, within 16.2 ps, where the schematic sweep read 95.5 and
-  85.6 ps at slow_best_passives and fast_worst_passives. The bench now starts vctrl where preset leaves it at the
-  fitted lock voltage, so the loop no longer pulls in a frequency step of up to 5% with a long tail.
-- slow_cold gave no loop figure: the loop bench's model fit lost the operating point of its ring runs far from
-  mid vctrl, from the middle's operating point as from none, while a DC sweep of vctrl out from the middle in steps
-  of 0.01 vdd reached both ends. Two repairs were tried on the code with the seven-point fit and the shorter filter
-  resistor, and neither is kept. Running each point alone from that sweep needs the middle's operating point, and
-  that failed there too. With rshunt (1 TOhm to ground at every node) it converged at once, but the detector
-  deck's operating point then failed at every corner, and the fit at slow_cold stopped at the divider's delay.
-  The loop at slow_cold stays open in signoff/pending.
+- The loop now locks at every crossing, slow_cold included, within 15.9 ps. At slow_cold the operating points of
+  the fit's lock-point run and then of the closed loop itself had failed in gmin, true gmin and source stepping:
+  at ss and -40 C the leakage that holds nodes between two off devices (the pfd's reset gate, the pump's
+  switches, the window comparator's latches) and the dynamic divider's and prescaler's nodes with their clock
+  stopped is too small. Since 3006f97 every ring deck and the closed loop put 1 TOhm from every node to ground,
+  and the runs that read fb release the divider's reset 10 ns after the ring under a running clock
+  (doc/failures.md, Loop at slow_cold).
+- The model error at slow_cold (245%) and fast_hot (115%, 176% on 4685b3c) is far over the 20% of the row that
+  judges it at typical, slow and fast. These two runs were not analysed further; the agreement itself stays open
+  in signoff/pending (model_agreement) and its stimulus is to be replaced by a defined phase step after settling.
 - The drift at fast_hot is 481 ppm/K (518 before ring_control's filtered fixed part), inside the 500 row.
 - The misses of the ring's range over codes, the PFD's reset pulse at slow_cold, the window comparator at fast_hot
   and fast_worst_passives, and ipump times R with the supply are those of the earlier sweeps, explained below, and
   stay in signoff/pending.
 
-Run times on this sweep: bias 4 to 5 s, pfd 198 to 233 s, pump 247 to 284 s, ring 80 to 104 s, prescaler 55 to
-90 s, divider 233 to 381 s, comparator 660 to 744 s, osc 66 to 94 s, buffer with 10 samples 1722 to 2267 s (5 ps
-steps then; the bench takes 10 ps since), loop 1689 to 2456 s.
+Run times of the block sweep on 4685b3c: bias 4 to 5 s, pfd 198 to 233 s, pump 247 to 284 s, ring 80 to 104 s,
+prescaler 55 to 90 s, divider 233 to 381 s, comparator 660 to 744 s, osc 66 to 94 s, buffer with 10 samples 1722
+to 2267 s (5 ps steps then; the bench's search takes 20 ps steps since ad5be60), loop 1689 to 2456 s on a loaded
+machine. The loop runs on 3006f97 took 888 to 1018 s.
 
 The sections below record the earlier sweep on the schematic ring.
 

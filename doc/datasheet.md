@@ -146,5 +146,5 @@ agreement row at fast (12.0%) but not at typical (21.2%) and slow (30.6%). Among
 ring's gain falls to a third of its peak across the outer window at slow, which leaves the bandwidth rows met by
 about 1.7%, the ring's phase noise at slow misses the plan's -92 dBc/Hz budget while the jitter row holds, and the
 loop run takes longer than its 15-minute target. The crossings in doc/crossings.md were rerun on 4685b3c for every
-bench; the loop gave no figure at slow and cold, and several block misses stay open. The clock mux and the logic's
+block bench and on 3006f97 for the loop, which locks at all four within 15.9 ps; several block misses stay open. The clock mux and the logic's
 flow are not built yet.

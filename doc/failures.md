@@ -412,7 +412,25 @@ the middle (make crossings on 4685b3c). Tried, on the seven-point fit and the sh
    operating point failed at typical, slow and fast, and the fit at slow_cold stopped at the divider's delay with
    no prescaler edge before fb. Not kept.
 
-Open in signoff/pending (crossings).
+With the frequency runs shunted since ad5be60 the grid converged at slow_cold, and the lock point's run (ring held
+at the start, pfd on fb, no shunt) failed next, as did the closed loop once the fit got past it. On 2e5e683:
+
+3. .ic of the divider's nodes at their values in the shunted operating point, on the lock point's run: its
+   operating point converged or failed with the tenth digit of those values. .ic of every node made it converge,
+   and the fit finished, but the closed loop's operating point then failed in the same way, and its KLU solver
+   refuses .ic on a node that touches only resistors and sources ("KLU mode cannot create a new element"; the
+   bench pins and the bias's and window's resistor dividers). Not kept.
+4. The closed loop's operating point with rshunt at 1 and at 3 TOhm showed which nodes the shunt sets: the dynamic
+   divider's and the prescaler's, and also nodes between two off devices in the pfd's reset gate, the pump's
+   switches and the window comparator's latches, which a static divider would leave as they are. At 10 and 100
+   TOhm it failed again. Kept: every ring deck and the closed loop carry rshunt = 1e12, which takes 0.6 pA from
+   vcap against the pump's 25 uA, and the runs that read fb (the lock point's run and the loop bench's latency
+   run) release the divider's reset 10 ns after the ring, under a running clock, so that the count no longer
+   depends on the operating point. The lock point's run lasts 30 ns to reach the first fb edge after that reset.
+   A 10.6 ns run had ended without one when the divider started from the shunted state.
+
+On 3006f97 the loop locked at all four crossings (doc/crossings.md): 15.11 ps at slow_cold, 8.80 at fast_hot, 4.61
+at slow_best_passives and 15.86 at fast_worst_passives.
 
 ## Fit run time
 
