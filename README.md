@@ -18,7 +18,7 @@ blocks at each corner.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `bash .ci/run` on commit bc122a1 (33 minutes on 8 cores)
+Every figure below comes from one clean-clone run of `bash .ci/run` on commit 22de289 (30.5 minutes on 8 cores)
 unless its row says otherwise. That run ended SIGNOFF OPEN on signoff/gyrex.toml and SIGNOFF PASS on
 signoff/ring_core.toml. The ring core is drawn (doc/layout.md), and every bench simulates its extraction
 (capacitance only), with the other blocks as schematics. Model figures come from the loop model fitted in the same
@@ -31,13 +31,13 @@ sensitivities and device noise (doc/noise.md).
 | range_high, fastest band at 0.8 vdd (MHz) | at least 1000 | 1559.4 | 1222.6 | 1934.3 | extracted ring, osc |
 | band_overlap (%) | at least 3 | 77.2 | 52.5 | 101.9 | extracted ring, osc |
 | duty_cycle, worst of 10 mismatch samples (%) | 47 to 53 | 49.15 | 50.95 | 48.66 | extracted ring, buffer |
-| lock_typical and lock_every_corner, edge error at N = 20 (ps) | at most 50 | 4.2 | 7.0 | 6.8 | extracted ring, loop |
-| model_agreement, phase-step response (%) | at most 20 | 21.3 | 36.8 | 12.0 | model against transistors, loop |
-| reference_spur (judged at slow, dBc) | at most -35 | -74.2 | -73.0 | -73.7 | extracted ring, loop |
+| lock_typical and lock_every_corner, edge error at N = 20 (ps) | at most 50 | 3.1 | 7.0 | 6.8 | extracted ring, loop |
+| model_agreement, phase-step response (%) | at most 20 | 13.5 | 36.6 | 12.0 | model against transistors, loop |
+| reference_spur (judged at slow, dBc) | at most -35 | -75.1 | -73.2 | -73.7 | extracted ring, loop |
 | analog_power at 1.0 GHz (judged at typical, mW) | at most 14 | 4.40 | 3.65 | 5.11 | extracted ring, loop |
-| bandwidth_low, least over N and the outer window (MHz) | at least 1.2 | 1.939 | 1.219 | 2.443 | model |
-| bandwidth_high, greatest over N and the outer window (MHz) | at most 5 | 4.455 | 3.198 | 4.917 | model |
-| phase_margin, least, sampled loop (deg) | at least 50 | 56.2 | 59.1 | 57.0 | model |
+| bandwidth_low, least over N and the outer window (MHz) | at least 1.2 | 1.936 | 1.217 | 2.449 | model |
+| bandwidth_high, greatest over N and the outer window (MHz) | at most 5 | 4.450 | 3.192 | 4.928 | model |
+| phase_margin, least, sampled loop (deg) | at least 50 | 56.2 | 59.2 | 56.9 | model |
 | lock_time from enable, search included (us) | at most 10 | 4.84 | 5.14 | 4.50 | model and RTL |
 | drift_slips through the 10 C/ms ramps (judged at slow and fast) | 0 | 0 | 0 | 0 | model |
 | drift_window, least margin inside the outer window (mV) | at least 0 | 297.0 | 285.8 | 306.6 | model |
@@ -45,7 +45,7 @@ sensitivities and device noise (doc/noise.md).
 | phase_noise at 1 MHz, free-running (stretch, at typical, dBc/Hz) | at most -88 | -89.7 | -89.9 | -89.5 | estimate on the extracted ring, model |
 | walk_slope and walk_bias_slope, measured over predicted diffusion | 0.7 to 1.3 | 0.924, 1.147 | not run | not run | extracted ring, walk |
 | ring_core range_high, on Magic's own extraction (MHz) | at least 1000 | 1558.8 | 1219.9 | 1933.2 | extracted ring, `signoff run signoff/ring_core.toml` |
-| loop run length (steps) | 75,000 | 77,342 | 76,307 | 78,737 | loop |
+| loop run length, 1.5 us at 20 ps steps (steps; a size, not a row) | none | 77,351 | 76,309 | 78,732 | loop |
 
 The logic rows run once, at typical: the cocotb bench around the time-step model reports 0 failed
 checks (logic_bench), and the Icarus reset test 0 unknown outputs (logic_reset). signoff/ring_core.toml
@@ -57,11 +57,12 @@ signoff/pending, which `make test` prints.
 The closed loop locks on transistors at every corner from a preset band and control voltage with a phase error. The
 loop model fits the ring through seven control voltages on a spline, which put the greatest bandwidth at the ring's
 gain peak near 0.35 vdd, and the filter resistor (14.0 kOhm) centres the least and greatest bandwidth between their
-rows, each met by about 1.7%. The loop bench fits its own copy of the model from the lock band alone (the band
+rows, met by 1.4% at slow (1.217 MHz) and at fast (4.928 MHz). The loop bench fits its own copy of the model from the lock band alone (the band
 nearest 1 GHz at mid vctrl, at the corner's temperature), and its time-step model started the same way follows the
-transistors within the 20% row at fast (12.0%) but not at typical (21.3%) and slow (36.8%, against 30.6% in the CI
-run on d126d76 before the fit of the lock band alone): after the first excursion the transistors overshoot further
-than the model, so model_agreement stays open. The ring's phase noise is set by noise of bias and ring_control on
+transistors within the 20% row at typical (13.5%) and fast (12.0%) but not at slow (36.6%): after the first
+excursion the transistors overshoot further than the model. Typical read 21.3% in the CI run on bc122a1, where its
+first fb edge came 277 ps ahead against 726 ps here, so the figure still rests on the start's phase, and
+model_agreement stays open. The ring's phase noise is set by noise of bias and ring_control on
 the starving gates, and the jitter row holds at slow with margin. doc/datasheet.md has every block's figures
 against its budget, doc/noise.md the phase-noise estimate, doc/layout.md the drawn ring core, doc/logic.md the
 control logic and its registers, doc/design_review.rst the review of the plan, doc/crossings.md the crossing
@@ -83,7 +84,7 @@ Two commands do all the set-up and the work (each makes the Python environment i
 
 | Command | What it does |
 |---|---|
-| `make loop` | the main job: the drawn ring core and its extraction, then the closed loop on transistors at typical with its model fit, printing its figures (16 minutes at typical in the CI run on bc122a1, on a machine running eight simulations: a 2-minute fit of the lock band, then the 1.5 us transistor run) |
+| `make loop` | the main job: the drawn ring core and its extraction, then the closed loop on transistors at typical with its model fit, printing its figures (14.6 minutes at typical in the CI run on 22de289, on a machine running eight simulations: a 2-minute fit of the lock band, then the 1.5 us transistor run) |
 | `make test` | synthesis of each logic module with no latch, the unit tests, the drawn ring core, `signoff run` whole on each configuration in signoff/, and the open list |
 
 `make bench-NAME` runs one bench at typical (`CORNER=slow` for another corner), with NAME one of osc, buffer,

@@ -4,7 +4,7 @@ Gyrex multiplies a 50 MHz reference by N = 16, 18 or 20 to give 800, 900 or 1000
 The ring core is drawn, and every transistor figure here simulates its extraction (capacitance only) with the
 other blocks as schematics. Model figures come from the loop model fitted from those block runs at the same corner,
 and noise figures are estimates from simulated sensitivities and device noise. Unless a row says otherwise, the
-run is the clean-clone CI run of commit bc122a1 (`bash .ci/run`, which ran `signoff run` whole on each
+run is the clean-clone CI run of commit 22de289 (`bash .ci/run`, which ran `signoff run` whole on each
 configuration in signoff/), and `make bench-NAME` is `signoff sim signoff/gyrex.toml NAME --corner typical`.
 
 ## Ports of the analog top level
@@ -39,9 +39,9 @@ time-step model, from the enabling register write, and the drift rows ramp the t
 
 | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| least bandwidth (MHz) | at least 1.2 | 1.939 | 1.219 | 2.443 |
-| greatest bandwidth (MHz) | at most 5 | 4.455 | 3.198 | 4.917 |
-| least phase margin, sampled loop (deg) | at least 50 | 56.2 | 59.1 | 57.0 |
+| least bandwidth (MHz) | at least 1.2 | 1.936 | 1.217 | 2.449 |
+| greatest bandwidth (MHz) | at most 5 | 4.450 | 3.192 | 4.928 |
+| least phase margin, sampled loop (deg) | at least 50 | 56.2 | 59.2 | 56.9 |
 | lock time from enable, longest over N (us) | at most 10 | 4.84 | 5.14 | 4.50 |
 | bands left by the search for N = 16, 18, 20 | none | 4, 3, 2 | 2, 1, 0 | 7, 6, 4 |
 | slips through the temperature ramps | 0 at slow and fast | 0 | 0 | 0 |
@@ -61,15 +61,15 @@ The loop bench (model/loop.py) fits its own model at the corner's temperature fr
 lock band along vctrl, presets the band nearest 1 GHz at mid vctrl, starts vctrl where preset leaves it at the
 fitted lock voltage, and closes the loop at N = 20 from a phase error for 1.5 us. The bench aims the first fb edge
 0.5 ns after the first reference edge, but the divider's first count after reset depends on the prescaler's phase:
-in this run the first fb edge came 277, 195 and 916 ps ahead of it at typical, slow and fast. The same bench starts
+in this run the first fb edge came 726, 195 and 916 ps ahead of it at typical, slow and fast. The same bench starts
 the time-step model from that first edge error and compares the two phase-error trajectories from the release of
 preset to the end, with preset let go 2 ns after the first reference edge in both.
 
 | Corner | Band | Ring at vmid | Gain | Edge error, last 10 cycles | Settled offset | Model error | Spur | Power | Steps |
 |---|---|---|---|---|---|---|---|---|---|
-| typical | 2 | 1006.6 MHz | 0.847 /V | 4.2 ps | -4.3 ps | 21.3% | -74.2 dBc | 4.40 mW | 77,342 |
-| slow | 0 | 1041.7 MHz | 0.665 /V | 7.0 ps | -7.7 ps | 36.8% | -73.0 dBc | 3.65 mW | 76,307 |
-| fast | 4 | 1007.7 MHz | 1.059 /V | 6.8 ps | -7.4 ps | 12.0% | -73.7 dBc | 5.11 mW | 78,737 |
+| typical | 2 | 1006.6 MHz | 0.847 /V | 3.1 ps | -3.8 ps | 13.5% | -75.1 dBc | 4.40 mW | 77,351 |
+| slow | 0 | 1041.7 MHz | 0.665 /V | 7.0 ps | -7.8 ps | 36.6% | -73.2 dBc | 3.65 mW | 76,309 |
+| fast | 4 | 1007.7 MHz | 1.059 /V | 6.8 ps | -7.3 ps | 12.0% | -73.7 dBc | 5.11 mW | 78,732 |
 
 The prescaler counted exactly 100 edges over the last ten reference cycles at every corner. The lock transient at
 typical is in doc/lock_typical.png, drawn by doc/plots.py from the typical run of this CI run.
@@ -142,9 +142,11 @@ first ring, which is not among the benches, so the prescaler needs 2.9 GHz and t
 ## Not yet met or not yet measured
 
 signoff/pending lists every open item with its reason. The model follows the transistor loop within the 20%
-agreement row at fast (12.0%) but not at typical (21.2%) and slow (30.6%). Among the block budgets, the PFD's reset pulse runs long at the slow corner, the
+agreement row at typical (13.5%) and fast (12.0%) but not at slow (36.6%), and typical read 21.3% in the run on
+bc122a1 with another first-edge phase, so the row still rests on the start's phase until the loop run settles and
+then takes a defined phase step. Among the block budgets, the PFD's reset pulse runs long at the slow corner, the
 ring's gain falls to a third of its peak across the outer window at slow, which leaves the bandwidth rows met by
-about 1.7%, the ring's phase noise at slow misses the plan's -92 dBc/Hz budget while the jitter row holds, and the
-loop run takes longer than its 15-minute target. The crossings in doc/crossings.md were rerun on 4685b3c for every
-block bench and on 3006f97 for the loop, which locks at all four within 15.9 ps; several block misses stay open. The clock mux and the logic's
-flow are not built yet.
+1.4%, and the ring's phase noise at slow misses the plan's -92 dBc/Hz budget while the jitter row holds. The loop
+bench took 13.8 to 15.9 minutes a corner, fit included, in this run. The crossings in doc/crossings.md were rerun
+on 4685b3c for every block bench and on 3006f97 for the loop, which locks at all four within 15.9 ps; several block
+misses stay open. The clock mux and the logic's flow are not built yet.

@@ -430,7 +430,11 @@ at the start, pfd on fb, no shunt) failed next, as did the closed loop once the 
    A 10.6 ns run had ended without one when the divider started from the shunted state.
 
 On 3006f97 the loop locked at all four crossings (doc/crossings.md): 15.11 ps at slow_cold, 8.80 at fast_hot, 4.61
-at slow_best_passives and 15.86 at fast_worst_passives.
+at slow_best_passives and 15.86 at fast_worst_passives. In the clean-clone CI run on 22de289 the shunt changed the
+closed loop's start at typical: its first fb edge came 726 ps ahead of the reference against 277 ps on bc122a1, and
+the model error there went from 21.3 to 13.5% with every other loop figure within 1.1 ps and 0.9 dB. The least and
+greatest bandwidth moved from 1.219 to 1.217 MHz at slow and from 4.917 to 4.928 MHz at fast with the fit's new
+lock-point run, each still met by 1.4%.
 
 ## Fit run time
 
