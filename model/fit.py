@@ -74,8 +74,8 @@ PUMP_FRACTIONS = (0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8)
 QUIET_STEP = 1e-9
 
 # Runs that read fb release the divider's reset 10 ns after the ring's hold, so that the running clock resets
-# every flop whatever state the operating point left it in; the lock point's run lasts 30 ns, as the latency
-# run does, which takes it past the first fb edge after the reset.
+# every flop whatever state the operating point left it in; both runs last 30 ns, which takes them past the first
+# fb edge after the reset.
 LATENCY_RELEASE = 10e-9
 FB_RUN = 30e-9
 
@@ -161,10 +161,10 @@ def top_level_part(name, cells, ports, rename=None, path=TOP_LEVEL):
     return "\n".join([f".subckt {name} {' '.join(ports)}"] + body + [f".ends {name}", ""])
 
 
-def ring_bench(corner, detector=False, release=RELEASE, divider_release=RELEASE):
+def ring_bench(corner, detector=False, divider_release=RELEASE):
     """The loop's ring from bias to divider at M = 10, as the top level connects it.
 
-    The ring core's hold goes at release and the divider's reset at divider_release. With detector, the real pfd
+    The ring core's hold goes at RELEASE and the divider's reset at divider_release. With detector, the real pfd
     loads fb. Every node has SHUNT to ground.
     """
     vdd = corner["vdd"]
@@ -188,7 +188,7 @@ xsource set vctrl 0 rppd w=0.5u l=26.5u
 xfilter vctrl 0 vcap loop_filter
 """
     text += pin_source("enable", vdd)
-    text += pin_step("ring_enable", 0, vdd, release)
+    text += pin_step("ring_enable", 0, vdd, RELEASE)
     text += pin_step("divider_reset", vdd, 0, divider_release)
     for name in ("band2", "band1", "band0"):
         text += pin_source(name, 0)
@@ -208,7 +208,7 @@ def ring_deck(corner, points):
         for name, bit in zip(("band2", "band1", "band0"), bits(code, 3)):
             text += f"alter v{name} dc = {bit * vdd}\n"
         text += f"alter vset dc = {vctrl}\n"
-        text += "tran 10p 30n\n"
+        text += f"tran 10p {FB_RUN}\n"
         text += f"meas tran first_{index} when v(xchain.tap)={vdd / 2} rise=6\n"
         text += f"meas tran last_{index} when v(xchain.tap)={vdd / 2} rise=18\n"
         text += f"meas tran fb_{index} when v(fb)={vdd / 2} rise=1\n"
