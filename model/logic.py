@@ -1,6 +1,7 @@
 """Benches of the control logic in Icarus: the reset test and the cocotb cases around the time-step model."""
 
 import argparse
+import bisect
 import json
 import math
 import os
@@ -21,7 +22,7 @@ RTL = sorted((ROOT / "rtl").glob("*.sv"))
 TOP = "gyrex_control"
 RESET_BENCH = ROOT / "benches" / "gyrex_reset_tb.sv"
 CASES = ("lock", "ratio_change", "slow_reference", "fb_offset", "wake_ratio", "wake_hot", "wake_mid_search",
-         "drift_ramp", "refused_writes")
+         "drift_ramp", "refused_writes", "slip_slow", "fb_edges", "mode_order")
 RESET_OUTPUTS = ("bus_read_data", "analog_enable", "preset", "divider_reset", "band", "m", "select_vco",
                  "select_ref")
 
@@ -29,6 +30,7 @@ RESET_OUTPUTS = ("bus_read_data", "analog_enable", "preset", "divider_reset", "b
 # limits of the checks
 EDGE_LIMIT_S = 50e-12
 SETTLED_HOLD_S = 1e-6
+SELECT_GAP_CYCLES = 2
 
 # ramp test margins, volts
 RAMP_MARGIN_V = 0.02
@@ -109,6 +111,72 @@ def settle_time(times_s, errors_s, limit_s=EDGE_LIMIT_S, hold_s=SETTLED_HOLD_S):
     return settled
 
 
+def first_empty_period(starts_ps, period_ps, rises_ps):
+    """Start of the first reference period, of those starting at starts_ps, that holds no fb rise, or None."""
+    starts = list(starts_ps)
+    rises = sorted(rises_ps)
+    if not starts or period_ps <= 0:
+        raise LogicError("no reference periods to search")
+    if any(later - earlier != period_ps for earlier, later in zip(starts, starts[1:])):
+        raise LogicError("the reference periods are not one period apart")
+    for start in starts:
+        index = bisect.bisect_left(rises, start)
+        if index == len(rises) or rises[index] >= start + period_ps:
+            return start
+    return None
+
+
+def mode_order_faults(samples, period_ps, since_ps=None, gap_cycles=SELECT_GAP_CYCLES):
+    """Break-before-make faults of the clock mux selects and analog_enable, by rule.
+
+    samples are (time_ps, select_vco, select_ref, analog_enable) just after each rising reference edge, one a
+    period. Changes before since_ps are not judged but still count as the last fall of a select. Returns
+    {"selects_apart", "break_before_make", "enable_after_selects", "vco_with_enable"}, each a list of faults.
+    """
+    samples = [tuple(sample) for sample in samples]
+    if len(samples) < 2:
+        raise LogicError("fewer than two samples of the selects")
+    for earlier, later in zip(samples, samples[1:]):
+        if later[0] - earlier[0] != period_ps:
+            raise LogicError(f"samples at {earlier[0]} and {later[0]} ps are not one period apart")
+    if any(len(sample) != 4 or any(value not in (0, 1) for value in sample[1:]) for sample in samples):
+        raise LogicError("a sample is not a time and three logic levels")
+
+    faults = {"selects_apart": [], "break_before_make": [], "enable_after_selects": [], "vco_with_enable": []}
+    gap = gap_cycles * period_ps
+    names = ("select_vco", "select_ref")
+    fell = {name: None for name in names}
+    for (_, *before), (time, *after) in zip(samples, samples[1:]):
+        for index, name in enumerate(names):
+            if before[index] and not after[index]:
+                fell[name] = time
+        if since_ps is not None and time < since_ps:
+            continue
+
+        vco, ref, enable = after
+        if vco and ref:
+            faults["selects_apart"].append(f"both selects high at {time} ps")
+        for index, name in enumerate(names):
+            other = names[1 - index]
+            if not after[index] or before[index]:
+                continue
+            if before[1 - index]:
+                faults["break_before_make"].append(f"{name} rose at {time} ps with {other} high")
+            elif fell[other] is not None and time - fell[other] < gap:
+                faults["break_before_make"].append(f"{name} rose at {time} ps, {time - fell[other]} ps after "
+                                                   f"{other} fell")
+        if before[2] and not enable:
+            last = max((fall for fall in fell.values() if fall is not None), default=None)
+            if vco or ref:
+                faults["enable_after_selects"].append(f"analog_enable fell at {time} ps with a select high")
+            elif last is not None and time - last < gap:
+                faults["enable_after_selects"].append(f"analog_enable fell at {time} ps, {time - last} ps after "
+                                                      f"a select fell")
+        if vco and not before[0] and not (before[2] and enable):
+            faults["vco_with_enable"].append(f"select_vco rose at {time} ps with analog_enable low")
+    return faults
+
+
 def tool(name):
     path = shutil.which(name)
     if path is None:
@@ -173,12 +241,18 @@ def run_reset(folder, sources=None, limit_seconds=120):
 
 
 # cocotb cases
-def run_cases(fit, folder, cases=CASES, environment=None):
-    """Run cocotb cases on Icarus, return their saved results by case name."""
+def run_cases(fit, folder, cases=CASES, environment=None, sources=None):
+    """Run cocotb cases on Icarus, return their saved results by case name. sources replaces the RTL."""
     from cocotb_tools.runner import get_results, get_runner
 
     tool("iverilog")
     tool("vvp")
+    sources = list(RTL if sources is None else sources)
+    if not sources:
+        raise LogicError("no RTL sources")
+    unknown = [case for case in cases if case not in CASES]
+    if unknown:
+        raise LogicError(f"no such cases: {unknown}")
     folder = Path(folder)
     results = folder / "results"
     shutil.rmtree(results, ignore_errors=True)
@@ -188,7 +262,7 @@ def run_cases(fit, folder, cases=CASES, environment=None):
 
     runner = get_runner("icarus")
     build = folder / "sim_build"
-    runner.build(sources=RTL, hdl_toplevel=TOP, build_dir=build, timescale=("1ns", "1ps"), always=True,
+    runner.build(sources=sources, hdl_toplevel=TOP, build_dir=build, timescale=("1ns", "1ps"), always=True,
                  log_file=folder / "build.log")
     env = {"GYREX_LOGIC_FIT": str(fit_path), "GYREX_LOGIC_RESULTS": str(results),
            "PYTHONPATH": os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))}
@@ -235,6 +309,24 @@ def print_figures(results):
     ramp = results["drift_ramp"]["figures"]
     if ramp.get("reband_s") is not None:
         print(f"reband_after_ramp_start_us = {ramp['reband_s'] * 1e6:.3f}")
+
+    # loss of lock, in reference periods
+    slip = results["slip_slow"]["figures"]
+    for name, key in (("slip_first_empty_period", "empty_after_cycles"),
+                      ("slip_lock_lost_period", "lost_after_cycles")):
+        if slip.get(key) is not None:
+            print(f"{name} = {slip[key]}")
+    for edit in ("dropped", "added"):
+        figures = results["fb_edges"]["figures"].get(edit) or {}
+        if figures.get("lost_cycles") is not None:
+            print(f"edge_{edit}_lock_lost_periods = {figures['lost_cycles']}")
+        if figures.get("relocked_s") is not None:
+            print(f"edge_{edit}_relocked_us = {figures['relocked_s'] * 1e6:.3f}")
+
+    # mode changes, in reference periods from the control write
+    for change, changes in results["mode_order"]["figures"].items():
+        if isinstance(changes, list):
+            print(f"# {change}: {', '.join(changes)}")
 
 
 # entry points

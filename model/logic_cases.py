@@ -13,8 +13,8 @@ from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
-from model.logic import (EDGE_LIMIT_S, RAMP_TEMPS_C, LogicError, period_ps, ramp_setup, settle_time,
-                         slow_reference_fit)
+from model.logic import (EDGE_LIMIT_S, RAMP_TEMPS_C, LogicError, first_empty_period, mode_order_faults,
+                         period_ps, ramp_setup, settle_time, slow_reference_fit)
 from model.parameters import RATIOS, LoopFit
 from model.timestep import TimeStepLoop
 
@@ -30,6 +30,19 @@ RATIO_CODES = {16: 0, 18: 1, 20: 2}
 LOCK_LIMIT_S = 10e-6
 AFTER_LOCK_S = 2e-6
 OFFSET_LIMIT_S = 0.5e-9
+WINDOW_CYCLES = 32
+MODE_CHANGE_S = 1e-6
+
+# lock_lost shows in the status register at most a window and four periods after the start of the reference
+# period that holds a missing or extra fb edge. An edge late in the period takes five periods through the
+# synchroniser, the edge difference, the detector and the sticky status bit, and its window may end 31 later.
+LOSS_LATENCY_CYCLES = 4
+
+# fb edits
+SLOW_FB_SHARE = 65 / 66
+SLIP_CYCLES = 200
+PULSE_WIDTH_PS = 2000
+PULSE_CLEARANCE_PS = 1000
 
 # The PHY's bus flops and the comparators switch this long after the reference edge that clocks them.
 BUS_DELAY_PS = 1000
@@ -83,6 +96,9 @@ class Harness:
         self.jitter = None
         self.temperature = None
         self.clock = None
+        self.fb_edit = None
+        self.fb_level = 0
+        self.fb_rises = []
 
     # set-up
     async def start(self):
@@ -177,12 +193,18 @@ class Harness:
         start = round(step.start_s * 1e12) + self.origin_ps
         if start != now:
             raise LogicError(f"model period starts at {start} ps, expected {now}")
-        for edges, level in ((step.fb_rise_s, 1), (step.fb_fall_s, 0)):
-            for edge in edges:
+        edges = []
+        for times in (step.fb_rise_s, step.fb_fall_s):
+            edges.append([])
+            for edge in times:
                 if not step.start_s <= edge < step.start_s + self.loop.period_s:
                     raise LogicError(f"fb edge at {edge} s lies outside the step from {step.start_s} s")
                 delay = 0.0 if self.jitter is None else self.jitter()
-                time_ps = round((edge + delay) * 1e12) + self.origin_ps
+                edges[-1].append(round((edge + delay) * 1e12) + self.origin_ps)
+        if self.fb_edit is not None:
+            edges = self.fb_edit(now, *edges)
+        for times, level in zip(edges, (1, 0)):
+            for time_ps in times:
                 # An edge on the very picosecond of a clock edge is a simulator race, so it goes 1 ps later.
                 if (time_ps - now) % (period // 2) == 0:
                     time_ps += 1
@@ -204,11 +226,14 @@ class Harness:
             if time_ps > time:
                 await Timer(time_ps - time, unit="ps")
                 time = time_ps
-            self.apply(kind, value)
+            self.apply(kind, value, time_ps)
 
-    def apply(self, kind, value):
+    def apply(self, kind, value, time_ps):
         dut = self.dut
         if kind == "fb":
+            if value and not self.fb_level:
+                self.fb_rises.append(time_ps)
+            self.fb_level = value
             dut.fb.value = value
         elif kind == "flags":
             if value is None:
@@ -624,3 +649,244 @@ async def refused_writes(dut):
     harness.check("bypass_lock_held", not dropped and last.select_vco and not last.select_ref,
                   f"locked low at {dropped[:3]}, select_vco {last.select_vco}")
     save("refused_writes", harness.checks, figures)
+
+
+# fb edits: each takes the period's start and its fb rise and fall times, and returns them edited
+class SlowFb:
+    """A free-running fb at share of the reference frequency whose first rise is one of its periods after last_rise,
+    in place of the model's edges."""
+
+    def __init__(self, last_rise_ps, period_ps, share):
+        self.origin = last_rise_ps
+        self.fb_period = period_ps / share
+        self.period = period_ps
+
+    def __call__(self, now, rises, falls):
+        end = now + self.period
+        first = max(math.floor((now - self.origin) / self.fb_period) - 1, 0)
+        rises, falls = [], []
+        for n in range(first, first + 4):
+            rise = round(self.origin + n * self.fb_period)
+            fall = round(self.origin + (n + 0.5) * self.fb_period)
+            if n >= 1 and now <= rise < end:
+                rises.append(rise)
+            if now <= fall < end:
+                falls.append(fall)
+        return rises, falls
+
+
+class DropEdge:
+    """Removes the first fb rise at or after start_ps and the fall that follows it."""
+
+    def __init__(self, start_ps):
+        self.start_ps = start_ps
+        self.time_ps = None
+        self.fall_ps = None
+
+    def __call__(self, now, rises, falls):
+        if self.time_ps is None:
+            later = [rise for rise in rises if rise >= self.start_ps]
+            if later:
+                self.time_ps = later[0]
+                rises = [rise for rise in rises if rise != self.time_ps]
+        if self.time_ps is not None and self.fall_ps is None:
+            later = [fall for fall in falls if fall > self.time_ps]
+            if later:
+                self.fall_ps = later[0]
+                falls = [fall for fall in falls if fall != self.fall_ps]
+        return rises, falls
+
+
+class ExtraPulse:
+    """Adds one fb pulse centred three quarters into the first period from start_ps in which fb stays low around
+    it. That is fb's low half, a quarter period from the falling and the next rising reference edge."""
+
+    def __init__(self, harness, start_ps):
+        self.harness = harness
+        self.start_ps = start_ps
+        self.time_ps = None
+
+    def __call__(self, now, rises, falls):
+        if self.time_ps is not None or now < self.start_ps:
+            return rises, falls
+        period = self.harness.period_ps
+        rise = now + 3 * period // 4 - PULSE_WIDTH_PS // 2
+        fall = rise + PULSE_WIDTH_PS
+        level = self.harness.fb_level
+        for time_ps, value in sorted([(time_ps, 1) for time_ps in rises] + [(time_ps, 0) for time_ps in falls]):
+            if time_ps >= rise - PULSE_CLEARANCE_PS:
+                if time_ps <= fall + PULSE_CLEARANCE_PS:
+                    return rises, falls
+                break
+            level = value
+        if level:
+            return rises, falls
+        self.time_ps = rise
+        return sorted(rises + [rise]), sorted(falls + [fall])
+
+
+async def lose_and_relock(harness, name, edit):
+    """Run an fb edit while locked, check lock_lost within a window and the latency, clear it and lock again."""
+    period = harness.period_ps
+    since = harness.records[-1].time_ps + period
+    harness.fb_edit = edit
+    await harness.run((WINDOW_CYCLES + LOSS_LATENCY_CYCLES + 4) * period * 1e-12)
+    harness.fb_edit = None
+    if edit.time_ps is None:
+        harness.check(f"{name}_made", False, f"no period after {since} ps took the edit")
+        return {}
+
+    held = since + (edit.time_ps - since) // period * period
+    lost = harness.first_status("lock_lost", since)
+    cycles = None if lost is None else (lost - held) // period
+    limit = WINDOW_CYCLES + LOSS_LATENCY_CYCLES
+    harness.check(f"{name}_lock_lost", cycles is not None and 0 < cycles <= limit,
+                  f"lock_lost seen {cycles} periods after the period that holds the edit at {edit.time_ps} ps, "
+                  f"limit {limit}" if lost is not None else f"lock_lost never seen after the edit at {edit.time_ps} ps")
+
+    harness.write(STATUS, 1 << STATUS_BITS["lock_lost"])
+    await harness.run(LOCK_LIMIT_S + 4e-6, stop=locked_after(since))
+    cleared = harness.last_write_time(STATUS)
+    rose = harness.rise("locked", since)
+    relocked_s = None if rose is None else (rose - held) * 1e-12
+    again = harness.first_status("lock_lost", cleared + period)
+    harness.check(f"{name}_relocked", relocked_s is not None and relocked_s <= LOCK_LIMIT_S,
+                  f"locked rose again {relocked_s} s after the edit, limit {LOCK_LIMIT_S} s" if rose is not None
+                  else f"locked did not fall and rise again within {(LOCK_LIMIT_S + 4e-6) * 1e6:.0f} us of the edit")
+    harness.check(f"{name}_single_loss", again is None, f"lock_lost again at {again} ps")
+    return {"edge_ps": edit.time_ps - held, "lost_cycles": cycles, "relocked_s": relocked_s}
+
+
+@cocotb.test()
+async def slip_slow(dut):
+    """Loss of lock on an fb that slips slowly.
+
+    Once locked has held 2 us, the fb that the logic sees is no longer the model's. The harness replaces it by a
+    free-running fb at 65/66 of the reference frequency, whose first rise comes one of its periods after the last
+    fb rise that the logic saw, as from a ring running 1/66 slow that the loop cannot pull back. The model loop
+    runs on undisturbed and its window flags are still replayed.
+    """
+    fit = load_fit()
+    harness = Harness(dut, fit, ratio=20)
+    await harness.start()
+    harness.write(CONTROL, ENABLE)
+    await harness.run(3 * harness.period_ps * 1e-12)
+    enabled = harness.last_write_time(CONTROL, ENABLE)
+    figures = {"lock": await lock_from(harness, "start", enabled, 20)}
+    if harness.rise("locked", enabled) is None:
+        save("slip_slow", harness.checks, figures)
+        return
+
+    period = harness.period_ps
+    slowed = harness.records[-1].time_ps + period
+    harness.fb_edit = SlowFb(harness.fb_rises[-1], period, SLOW_FB_SHARE)
+    await harness.run(SLIP_CYCLES * period * 1e-12)
+
+    # A locked fb that rose a few picoseconds ahead of its reference edge leaves the first period of the slow fb
+    # empty with no slip, so the search starts at the period of the slow fb's first rise.
+    rises = [rise for rise in harness.fb_rises if rise >= slowed]
+    first = slowed if not rises else slowed + (rises[0] - slowed) // period * period
+    starts = [record.time_ps for record in harness.records if record.time_ps >= first]
+    empty = first_empty_period(starts[:-1], period, rises)
+    lost = harness.first_status("lock_lost", slowed)
+    limit = 2 * WINDOW_CYCLES + LOSS_LATENCY_CYCLES
+    cycles = None if lost is None or empty is None else (lost - empty) // period
+    harness.check("fb_period_missed", empty is not None, f"every period from {slowed} ps held an fb rise")
+    harness.check("lock_lost_within_two_windows", cycles is not None and cycles <= limit,
+                  f"lock_lost seen {cycles} periods after the first period with no fb rise, limit {limit}"
+                  if lost is not None else f"lock_lost never seen in {SLIP_CYCLES} periods of the slow fb")
+    claimed = [time_ps for time_ps, status in harness.statuses(lost or slowed) if bit(status, "locked")]
+    harness.check("locked_stays_low", lost is not None and not claimed,
+                  f"locked high at {claimed[:3]} ps after lock_lost at {lost} ps" if lost is not None
+                  else f"lock_lost never seen, locked high at {claimed[:3]} ps of the slow fb")
+    figures.update({"slowed_ps": slowed, "empty_after_cycles": None if empty is None else (empty - slowed) // period,
+                    "lost_after_cycles": None if lost is None else (lost - slowed) // period,
+                    "lost_after_empty_cycles": cycles})
+    save("slip_slow", harness.checks, figures)
+
+
+@cocotb.test()
+async def fb_edges(dut):
+    """One fb edge dropped and, after a new lock, one added, each while locked has held 2 us.
+
+    The harness edits the fb that the logic sees. It removes one rise and the fall after it, and later adds one
+    2 ns pulse three quarters into a reference period, where fb is low. The model loop runs on undisturbed.
+    """
+    fit = load_fit()
+    harness = Harness(dut, fit, ratio=20)
+    await harness.start()
+    harness.write(CONTROL, ENABLE)
+    await harness.run(3 * harness.period_ps * 1e-12)
+    enabled = harness.last_write_time(CONTROL, ENABLE)
+    figures = {"lock": await lock_from(harness, "start", enabled, 20)}
+    if harness.rise("locked", enabled) is None:
+        save("fb_edges", harness.checks, figures)
+        return
+
+    start = harness.records[-1].time_ps + harness.period_ps
+    figures["dropped"] = await lose_and_relock(harness, "dropped", DropEdge(start))
+    start = harness.records[-1].time_ps + harness.period_ps
+    figures["added"] = await lose_and_relock(harness, "added", ExtraPulse(harness, start))
+    save("fb_edges", harness.checks, figures)
+
+
+async def mode_change(harness, name, control, wanted, seconds=MODE_CHANGE_S):
+    since = harness.records[-1].time_ps
+    harness.write(CONTROL, control)
+    await harness.run(seconds)
+    return judge_order(harness, name, since, wanted)
+
+
+def judge_order(harness, name, since, wanted):
+    """Break-before-make checks on the changes after since, and the selects and analog_enable reached.
+
+    Returns each change of the three as text, timed in periods from the edge that took the control write.
+    """
+    samples = [(record.time_ps, record.select_vco, record.select_ref, record.analog_enable)
+               for record in harness.records]
+    faults = mode_order_faults(samples, harness.period_ps, since_ps=since + harness.period_ps)
+    for rule, found in faults.items():
+        harness.check(f"{name}_{rule}", not found, "; ".join(found[:3]))
+    last = harness.records[-1]
+    reached = (last.select_vco, last.select_ref, last.analog_enable)
+    harness.check(f"{name}_reached", reached == wanted,
+                  f"select_vco, select_ref and analog_enable {reached}, wanted {wanted}")
+
+    written = harness.last_write_time(CONTROL)
+    changes = []
+    for before, after in zip(harness.records, harness.records[1:]):
+        if after.time_ps <= since:
+            continue
+        for signal in ("select_vco", "select_ref", "analog_enable"):
+            if getattr(before, signal) != getattr(after, signal):
+                changes.append(f"{signal} {'rose' if getattr(after, signal) else 'fell'} "
+                               f"{(after.time_ps - written) // harness.period_ps}")
+    return changes
+
+
+@cocotb.test()
+async def mode_order(dut):
+    """Bypass in and out, power-down from lock, wake, bypass in and power-down from bypass, each breaking the
+    clock mux before it makes."""
+    fit = load_fit()
+    harness = Harness(dut, fit, ratio=20)
+    await harness.start()
+    harness.write(CONTROL, ENABLE)
+    await harness.run(3 * harness.period_ps * 1e-12)
+    enabled = harness.last_write_time(CONTROL, ENABLE)
+    figures = {"lock": await lock_from(harness, "start", enabled, 20)}
+
+    figures["bypass_in"] = await mode_change(harness, "bypass_in", ENABLE | BYPASS, (0, 1, 1))
+    figures["bypass_out"] = await mode_change(harness, "bypass_out", ENABLE, (1, 0, 1))
+    figures["powerdown"] = await mode_change(harness, "powerdown", ENABLE | POWERDOWN, (0, 0, 0))
+
+    since = harness.records[-1].time_ps
+    harness.write(CONTROL, ENABLE)
+    await harness.run(3 * harness.period_ps * 1e-12)
+    figures["wake_lock"] = await lock_from(harness, "wake", harness.last_write_time(CONTROL, ENABLE), 20)
+    figures["wake"] = judge_order(harness, "wake", since, (1, 0, 1))
+
+    figures["bypass_again"] = await mode_change(harness, "bypass_again", ENABLE | BYPASS, (0, 1, 1))
+    figures["powerdown_bypass"] = await mode_change(harness, "powerdown_bypass", ENABLE | BYPASS | POWERDOWN,
+                                                    (0, 0, 0))
+    save("mode_order", harness.checks, figures)

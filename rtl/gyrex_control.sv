@@ -90,6 +90,7 @@ module gyrex_control (
         .clk(clk),
         .reset_n(reset_n),
         .active(active),
+        .bypass(bypass),
         .recalibrate(recalibrate),
         .ratio_write(ratio_write),
         .override_write(override_write),
@@ -102,7 +103,9 @@ module gyrex_control (
         .band(band),
         .band_valid(band_valid),
         .running(running),
-        .calibration_failed(calibration_failed)
+        .calibration_failed(calibration_failed),
+        .select_vco(select_vco),
+        .select_ref(select_ref)
     );
 
     gyrex_lock_detector lock_detector (
@@ -122,16 +125,5 @@ module gyrex_control (
         .inner(flags[2] || flags[1]),
         .reband_needed(reband_needed)
     );
-
-    // clock mux selects, both low while powered down
-    always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n) begin
-            select_vco <= 1'b0;
-            select_ref <= 1'b0;
-        end else begin
-            select_vco <= running && !bypass;
-            select_ref <= active && bypass;
-        end
-    end
 
 endmodule

@@ -24,7 +24,6 @@ module gyrex_lock_detector #(
     logic       outer_seen;
     logic       outer_previous;
     logic [2:0] good_windows;
-    logic       missed;
     logic       lose;
 
     assign sum = {1'b0, count} + {5'b0, fb_edges};
@@ -32,8 +31,9 @@ module gyrex_lock_detector #(
     assign window_end = cycle == 5'(WINDOW_CYCLES - 1);
     assign window_good = window_count == TARGET && !outer_seen && !outer;
 
-    // two samples in a row, so one stray read or flag does not drop lock
-    assign lose = locked && ((outer && outer_previous) || (window_end && window_count != TARGET && missed));
+    // The falling-edge read of the Gray count cannot miscount a locked fb, so a single window off 32 is a real
+    // slip or a lost or extra edge and drops lock at once. An outer flag still needs two samples in a row.
+    assign lose = locked && ((outer && outer_previous) || (window_end && window_count != TARGET));
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -42,7 +42,6 @@ module gyrex_lock_detector #(
             outer_seen <= 1'b0;
             outer_previous <= 1'b0;
             good_windows <= '0;
-            missed <= 1'b0;
             locked <= 1'b0;
             lock_lost <= 1'b0;
         end else if (!running) begin
@@ -51,7 +50,6 @@ module gyrex_lock_detector #(
             outer_seen <= 1'b0;
             outer_previous <= 1'b0;
             good_windows <= '0;
-            missed <= 1'b0;
             locked <= 1'b0;
             lock_lost <= 1'b0;
         end else begin
@@ -71,18 +69,12 @@ module gyrex_lock_detector #(
             if (lose) begin
                 locked <= 1'b0;
                 good_windows <= '0;
-                missed <= 1'b0;
-            end else if (locked) begin
-                if (window_end) begin
-                    missed <= window_count != TARGET;
-                end
-            end else if (window_end) begin
+            end else if (!locked && window_end) begin
                 if (!window_good) begin
                     good_windows <= '0;
                 end else if (good_windows == 3'(LOCK_WINDOWS - 1)) begin
                     locked <= 1'b1;
                     good_windows <= '0;
-                    missed <= 1'b0;
                 end else begin
                     good_windows <= good_windows + 3'd1;
                 end

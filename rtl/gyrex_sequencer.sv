@@ -1,9 +1,10 @@
 // Start-up sequencer and band search
 //
-// On enable the sequencer starts the bias, waits for it, and holds vctrl at vmid through preset with the divider
-// in reset. A valid band code is then checked by one fb count, and the binary search runs over the three band
-// bits when the code is invalid or the check misses. Each count takes 32 reference cycles after 4 settling
-// cycles, and the search ends by keeping whichever of the two nearest codes counted closest to 32.
+// On enable the sequencer starts the bias, holds vctrl at vmid through preset with the divider in reset, and then
+// checks a valid band code by one fb count or runs a binary search over the three band bits. Each count takes 32
+// reference cycles after 4 settling cycles, and the search keeps whichever of the two nearest codes counted closest
+// to 32. The sequencer also drives the clock mux selects and breaks before it makes. A select drops at once, while
+// the other select or the stop of the analog side waits until both selects have been low for two reference cycles.
 
 module gyrex_sequencer #(
     parameter int BIAS_CYCLES = 50,
@@ -16,6 +17,7 @@ module gyrex_sequencer #(
     input  logic       clk,
     input  logic       reset_n,
     input  logic       active,
+    input  logic       bypass,
     input  logic       recalibrate,
     input  logic       ratio_write,
     input  logic       override_write,
@@ -28,7 +30,9 @@ module gyrex_sequencer #(
     output logic [2:0] band,
     output logic       band_valid,
     output logic       running,
-    output logic       calibration_failed
+    output logic       calibration_failed,
+    output logic       select_vco,
+    output logic       select_ref
 );
 
     typedef enum logic [2:0] {
@@ -38,7 +42,8 @@ module gyrex_sequencer #(
         CHECK,
         SEARCH,
         RUN,
-        FAILED
+        FAILED,
+        STOP
     } state_t;
 
     localparam logic [7:0] TARGET = 8'(COUNT_CYCLES);
@@ -66,12 +71,21 @@ module gyrex_sequencer #(
     logic [7:0] slow_distance;
     logic [7:0] measured_distance;
     logic       keep_slow;
+    logic       selects_low;
+    logic       selects_were_low;
+    logic       selects_closed;
+    logic       select_vco_next;
+    logic       select_ref_next;
 
     // count with saturation
     assign sum = {1'b0, count} + {5'b0, fb_edges};
     assign measured = sum[8] ? 8'hff : sum[7:0];
     assign measure_done = timer == MEASURE_END;
     assign measured_distance = measured >= TARGET ? measured - TARGET : TARGET - measured;
+
+    // both selects low over the last two reference cycles
+    assign selects_low = !select_vco && !select_ref;
+    assign selects_closed = selects_low && selects_were_low;
 
     always_comb begin
         state_next = state;
@@ -163,6 +177,14 @@ module gyrex_sequencer #(
                 end
             end
 
+            STOP: begin
+                timer_next = timer;
+                if (selects_closed) begin
+                    state_next = OFF;
+                    timer_next = '0;
+                end
+            end
+
             default: begin
                 timer_next = timer;
             end
@@ -207,16 +229,26 @@ module gyrex_sequencer #(
         end
         if (recalibrate) begin
             band_valid_next = 1'b0;
-            if (state != OFF && state != BIAS) begin
+            if (state != OFF && state != BIAS && state != STOP) begin
                 state_next = PRESET;
                 timer_next = '0;
             end
         end
+        // The analog side keeps running until the clock mux has let go of the ring.
         if (!active) begin
-            state_next = OFF;
-            timer_next = '0;
             failed_next = 1'b0;
+            if (state == OFF || selects_closed) begin
+                state_next = OFF;
+                timer_next = '0;
+            end else begin
+                state_next = STOP;
+                timer_next = timer;
+            end
         end
+
+        // clock mux selects, break before make
+        select_vco_next = state_next == RUN && !bypass && (select_vco || selects_closed);
+        select_ref_next = active && bypass && state != STOP && (select_ref || selects_closed);
     end
 
     always_ff @(posedge clk or negedge reset_n) begin
@@ -238,6 +270,9 @@ module gyrex_sequencer #(
             divider_reset <= 1'b1;
             running <= 1'b0;
             calibration_failed <= 1'b0;
+            select_vco <= 1'b0;
+            select_ref <= 1'b0;
+            selects_were_low <= 1'b1;
         end else begin
             state <= state_next;
             timer <= timer_next;
@@ -252,10 +287,17 @@ module gyrex_sequencer #(
             slow_measured <= slow_measured_next;
             last_step <= last_step_next;
             analog_enable <= state_next != OFF;
-            preset <= state_next != RUN;
-            divider_reset <= state_next == OFF || state_next == BIAS || state_next == PRESET;
             running <= state_next == RUN;
             calibration_failed <= failed_next;
+            select_vco <= select_vco_next;
+            select_ref <= select_ref_next;
+            selects_were_low <= selects_low;
+
+            // held as they were while the selects close
+            if (state_next != STOP) begin
+                preset <= state_next != RUN;
+                divider_reset <= state_next == OFF || state_next == BIAS || state_next == PRESET;
+            end
         end
     end
 

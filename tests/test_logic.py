@@ -1,4 +1,6 @@
 import shutil
+import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -32,11 +34,11 @@ def test_reset_bench_passes_the_logic_and_catches_a_missing_reset(tmp_path):
     broken.mkdir()
     for source in logic.RTL:
         shutil.copy(source, broken / source.name)
-    control = broken / "gyrex_control.sv"
-    text = control.read_text()
+    sequencer = broken / "gyrex_sequencer.sv"
+    text = sequencer.read_text()
     reset = "            select_vco <= 1'b0;\n            select_ref <= 1'b0;\n"
-    assert reset in text
-    control.write_text(text.replace(reset, "            select_vco <= 1'b0;\n"))
+    assert text.count(reset) == 1
+    sequencer.write_text(text.replace(reset, "            select_vco <= 1'b0;\n"))
     assert logic.run_reset(broken, sorted(broken.glob("*.sv"))) == ["select_ref"]
 
 
@@ -119,3 +121,140 @@ def test_ramp_setup_crosses_an_inner_threshold_in_either_temperature_order():
 
 def test_ramp_setup_none_when_the_drift_is_too_small():
     assert logic.ramp_setup(typical_fit(drift_ppm_per_k=-50)) is None
+
+
+# first period with no fb rise
+def test_first_empty_period_known_answer():
+    starts = [1000 + 20000 * index for index in range(6)]
+    rises = [1003, 21500, 41000, 81999, 101000]
+    assert logic.first_empty_period(starts, 20000, rises) == 61000
+    assert logic.first_empty_period(starts, 20000, reversed(rises)) == 61000
+
+    # a rise on a period's first picosecond belongs to that period
+    assert logic.first_empty_period(starts[:2], 20000, [1000, 41000]) == 21000
+    assert logic.first_empty_period(starts[:3], 20000, [1000, 21000, 41000]) is None
+
+
+@pytest.mark.parametrize("starts, period", [([], 20000), ([0, 20000, 50000], 20000), ([0, 20000], 0)])
+def test_first_empty_period_refuses_missing_or_uneven_periods(starts, period):
+    with pytest.raises(LogicError):
+        logic.first_empty_period(starts, period, [0])
+
+
+# clock mux order
+def samples(vco, ref, enable, period=20000):
+    return [(period * index, int(v), int(r), int(e)) for index, (v, r, e) in enumerate(zip(vco, ref, enable))]
+
+
+def faults(vco, ref, enable, **options):
+    return {rule: len(found) for rule, found in logic.mode_order_faults(samples(vco, ref, enable), 20000,
+                                                                         **options).items() if found}
+
+
+def test_mode_order_passes_a_two_cycle_break_either_way():
+    assert faults("1100000", "0000111", "1111111") == {}
+    assert faults("0000111", "1100000", "1111111") == {}
+    assert faults("1100000", "0000000", "1111000") == {}
+    assert faults("0000000", "0011000", "1111111") == {}
+
+
+def test_mode_order_catches_a_short_break_or_a_swap_either_way():
+    assert faults("1110000", "0000111", "1111111") == {"break_before_make": 1}
+    assert faults("0000111", "1110000", "1111111") == {"break_before_make": 1}
+    assert faults("1110000", "0001111", "1111111") == {"break_before_make": 1}
+    assert faults("0001111", "1110000", "1111111") == {"break_before_make": 1}
+    assert faults("1111000", "0001111", "1111111") == {"selects_apart": 1, "break_before_make": 1}
+
+
+def test_mode_order_catches_analog_enable_stopping_early():
+    # the select still high, dropping on the same edge, and one period after it
+    assert faults("1111000", "0000000", "1110000") == {"enable_after_selects": 1}
+    assert faults("0000000", "1110000", "1110000") == {"enable_after_selects": 1}
+    assert faults("1100000", "0000000", "1110000") == {"enable_after_selects": 1}
+    assert faults("0000000", "1100000", "1110000") == {"enable_after_selects": 1}
+
+
+def test_mode_order_catches_select_vco_without_analog_enable():
+    assert faults("0011", "0000", "0011") == {"vco_with_enable": 1}
+    assert faults("0011", "0000", "0111") == {}
+    assert faults("0011", "0000", "1001") == {"vco_with_enable": 1}
+
+
+def test_mode_order_judges_only_from_since_but_remembers_earlier_falls():
+    assert faults("1110000", "0001111", "1111111", since_ps=4 * 20000) == {}
+    assert faults("1100000", "0001111", "1111111", since_ps=3 * 20000) == {"break_before_make": 1}
+
+
+@pytest.mark.parametrize("rows", [[], [(0, 1, 0, 1)], [(0, 1, 0, 1), (30000, 1, 0, 1)],
+                                  [(0, 1, 0, 1), (20000, 1, 0)], [(0, 1, 0, 1), (20000, 2, 0, 1)],
+                                  [(0, 1, 0, 1), (20000, None, 0, 1)]])
+def test_mode_order_refuses_short_uneven_or_garbled_samples(rows):
+    with pytest.raises(LogicError):
+        logic.mode_order_faults(rows, 20000)
+
+
+# cocotb cases on the hand-made fit
+NEW_CASES = ("slip_slow", "fb_edges", "fb_offset", "mode_order")
+CASES_FOLDER = Path(__file__).resolve().parent / "cases"
+
+
+def patched_rtl(folder, *patches):
+    """A copy of rtl/ with the patches applied, as its sources."""
+    shutil.copytree(logic.ROOT / "rtl", folder / "rtl")
+    for patch in patches:
+        subprocess.run(["patch", "-p1", "--quiet", "-d", str(folder), "-i", str(patch)], check=True)
+    return sorted((folder / "rtl").glob("*.sv"))
+
+
+def failed_names(results):
+    return {f"{case}/{check['name']}" for case, check in logic.failed_checks(results)}
+
+
+def test_new_cases_pass_on_the_rtl(tmp_path):
+    results = logic.run_cases(typical_fit(), tmp_path, cases=NEW_CASES)
+    assert failed_names(results) == set()
+    assert len(results["mode_order"]["checks"]) >= 40
+
+    # the slow fb misses a period about 65 periods in, and lock_lost comes within two windows of it
+    slip = results["slip_slow"]["figures"]
+    assert 60 <= slip["empty_after_cycles"] <= 66
+    assert slip["lost_after_cycles"] <= slip["empty_after_cycles"] + 2 * 32 + 4
+    edges = results["fb_edges"]["figures"]
+    assert all(4 <= edges[edit]["lost_cycles"] <= 36 for edit in ("dropped", "added"))
+    figures = results["mode_order"]["figures"]
+    assert figures["bypass_in"] == ["select_vco fell 1", "select_ref rose 3"]
+    assert figures["bypass_out"] == ["select_ref fell 1", "select_vco rose 3"]
+    assert figures["powerdown"] == ["select_vco fell 1", "analog_enable fell 3"]
+    assert figures["powerdown_bypass"] == ["select_ref fell 1", "analog_enable fell 3"]
+
+
+def test_two_window_loss_rule_lets_slips_and_single_edges_through(tmp_path):
+    sources = patched_rtl(tmp_path, CASES_FOLDER / "two_window_loss.patch")
+    results = logic.run_cases(typical_fit(), tmp_path / "bench", cases=("slip_slow", "fb_edges"), sources=sources)
+    failed = failed_names(results)
+    assert {"slip_slow/lock_lost_within_two_windows", "slip_slow/locked_stays_low", "fb_edges/dropped_lock_lost",
+            "fb_edges/added_lock_lost"} <= failed
+    assert not any(name.split("/")[1].startswith("start_") for name in failed)
+
+
+def test_select_order_without_a_break_fails_every_mode_change(tmp_path):
+    sources = patched_rtl(tmp_path, CASES_FOLDER / "select_order.patch")
+    results = logic.run_cases(typical_fit(), tmp_path / "bench", cases=("mode_order",), sources=sources)
+    assert failed_names(results) == {"mode_order/bypass_in_break_before_make",
+                                     "mode_order/bypass_out_break_before_make",
+                                     "mode_order/powerdown_enable_after_selects",
+                                     "mode_order/bypass_again_break_before_make",
+                                     "mode_order/powerdown_bypass_enable_after_selects"}
+
+
+def test_rising_edge_synchroniser_fault_fails_the_offset_case(tmp_path):
+    sources = patched_rtl(tmp_path, logic.ROOT / "tests" / "faults" / "sync_rising_edge.patch")
+    results = logic.run_cases(typical_fit(), tmp_path / "bench", cases=("fb_offset",), sources=sources)
+    assert "fb_offset/offset_no_lock_lost" in failed_names(results)
+
+
+def test_run_cases_refuses_unknown_cases_and_missing_sources(tmp_path):
+    with pytest.raises(LogicError):
+        logic.run_cases(typical_fit(), tmp_path, cases=("slip_fast",))
+    with pytest.raises(LogicError):
+        logic.run_cases(typical_fit(), tmp_path, cases=("slip_slow",), sources=[])

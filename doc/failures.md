@@ -472,3 +472,20 @@ bench reruns it at every corner after the rest of CI. Timed by the benches' own 
   behind the osc and model benches and the buffer's 30 samples. The model bench took 387, 411 and 293 s. The transistor runs
   themselves took 14 to 15 minutes against 28 to 32 in the run on d126d76, which ran on another machine, so part of
   that gain is the machine's.
+
+## Loss of lock and mode changes
+
+- Loss of lock needed two 32-cycle windows in a row that did not count 32. An fb that slips slowly, such as one at
+  65/66 of the reference, reads 31 in one window out of about two and 32 in between, so locked stayed high while
+  the loop slipped cycle after cycle, and a single dropped or extra fb edge was never reported. The rule guarded
+  against a misread count, which the read of the Gray count on the falling reference edge cannot give in lock.
+  The logic bench's slip_slow and fb_edges cases fail on it, with no lock_lost in 200 periods of the slow fb. One
+  window that does not count 32 now drops locked and sets lock_lost at once, while the outer flag keeps its two
+  samples in a row. At typical lock_lost now comes 58 cycles after fb slows, and 26 and 28 cycles after a dropped
+  edge and an added pulse.
+- Power-down stopped bias, ring and pump one reference cycle before select_vco dropped, so the ring stopped before
+  the clock mux was asked to close its VCO gate, and bypass in and out dropped one select and raised the other on
+  the same edge. The selects came from the top module one edge after running and active, and the sequencer went
+  to OFF as soon as active fell. The mode_order case fails on that order at bypass in, bypass out and both
+  power-downs. The sequencer now makes both selects. It drops the open one at once, and it raises the other, or
+  stops the analog side from a new STOP state, only once both selects have been low for two reference cycles.

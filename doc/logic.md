@@ -7,9 +7,9 @@ the reference clock.
 
 | Module | Function |
 |---|---|
-| gyrex_control | top level, window flag register and clock mux selects |
+| gyrex_control | top level and window flag register |
 | gyrex_registers | register block |
-| gyrex_sequencer | start-up, band check and band search |
+| gyrex_sequencer | start-up, band check, band search and clock mux selects |
 | gyrex_fb_counter | Gray-coded fb counter and its synchroniser |
 | gyrex_lock_detector | lock and loss of lock |
 | gyrex_drift_monitor | re-band request |
@@ -38,8 +38,16 @@ across. In lock fb rises with the reference, so this sampling edge is half a per
 The count is then differenced once a reference cycle.
 
 Lock is asserted after four consecutive 32-cycle windows that each count exactly 32 fb edges with no outer window
-flag. Loss of lock needs two samples in a row, either two windows that do not count 32 or two cycles with an outer
-flag. It clears locked and sets the sticky lock_lost bit, and the detector starts counting good windows again.
+flag. While locked, a single window that does not count 32 drops locked at once and sets the sticky lock_lost bit.
+The falling-edge read cannot miscount a locked fb, so such a window means a real slip or a lost or extra fb edge.
+An outer flag drops lock only when it is seen at two rising edges in a row. After a loss the detector counts good
+windows again from zero.
+
+An fb edge reaches the detector three to four cycles after the start of the reference period that holds it,
+through the synchroniser and the edge difference, and the status register takes one more. lock_lost therefore
+shows at most one window and four cycles (36 cycles, 0.72 us) after the period with a missing or extra edge. A
+slowly slipping fb first loses a count where its edges cross the falling reference edge, half a slip before a
+whole reference period goes by without an fb edge.
 
 The window flags are taken on the rising edge, half a period after the comparators resolve them. While locked, an
 inner flag held for 16 consecutive cycles sets the sticky reband_needed bit. The logic never re-bands by itself,
@@ -60,7 +68,7 @@ because a re-band moves the clock and must be timed by the system between refres
 | divider_reset | out | divider held loaded with fb low |
 | band[2:0] | out | band code, 0 fastest and 7 slowest |
 | m[3:0] | out | divider ratio M = N/2 (8, 9 or 10) |
-| select_vco, select_ref | out | clock mux selects, both low while powered down |
+| select_vco, select_ref | out | clock mux selects, never high together, both low while powered down |
 
 ## Registers
 
@@ -91,6 +99,29 @@ it clear.
 Power-down stops bias, ring and pump, holds the output low and keeps the band code. A ratio written while powered
 down clears band_valid, so the next wake runs the full search.
 
+## Mode order
+
+The sequencer drives both clock mux selects and breaks before it makes. select_vco is wanted while the loop runs
+with bypass clear, and select_ref while the logic is active (enable set, powerdown clear) with bypass set. A select
+that is no longer wanted drops at the next edge. A wanted select rises only once both selects have been low for
+two whole reference cycles, so after a fall on edge k the other select rises on edge k + 2 at the earliest. After
+reset or a long idle it rises at once.
+
+On power-down the open select drops first. The sequencer then waits in its STOP state, with analog_enable high
+and preset and divider_reset as they were, until both selects have been low for two cycles, and only then goes to
+OFF and stops bias, ring and pump. With no select open for two cycles it goes to OFF at the next edge. Power-down
+keeps the band code. Recalibrate and ratio writes behave as before, and select_vco drops together with running.
+
+| Change | Control write | select_vco | select_ref | analog_enable |
+|---|---|---|---|---|
+| bypass in | enable, bypass | falls at 1 | rises at 3 | high |
+| bypass out | enable | rises at 3 | falls at 1 | high |
+| power-down from lock | enable, powerdown | falls at 1 | low | falls at 3 |
+| power-down from bypass | enable, bypass, powerdown | low | falls at 1 | falls at 3 |
+| wake | enable | rises with the loop's release | low | rises at 1 |
+
+Edges count from the one that takes the control write. The figures are from the mode_order case.
+
 ## Verification
 
 | Command | What it runs |
@@ -117,6 +148,16 @@ replayed into the logic. Each case checks itself and the bench prints the number
 | wake_mid_search | power-down during the search, then a plain wake that keeps its code |
 | drift_ramp | a temperature ramp over 30 us raises reband_needed while lock holds |
 | refused_writes | ratio codes 3 and up set bad_write and leave every register as it was, idle and locked, and bypass in and out keeps lock |
+| slip_slow | after lock, fb at 65/66 of the reference, lock_lost within two windows and four cycles of the first period with no fb edge, and locked never claimed again |
+| fb_edges | one fb edge dropped while locked, then after a new lock one 2 ns fb pulse added, each giving lock_lost within one window and four cycles and a new lock within 10 us |
+| mode_order | bypass in and out, power-down from lock, wake, bypass in and power-down from bypass, with the selects never high together, two cycles from one select's fall to the other's rise or to the fall of analog_enable, and select_vco rising only with analog_enable high |
+
+The slip_slow and fb_edges cases edit the fb that the logic sees in the harness, while the model loop runs on in
+lock. slip_slow replaces it with a free-running fb at 65/66 of the reference, continuing from the last fb edge, as
+from a ring running 1/66 slow that the loop cannot pull back. A locked fb that rises a few picoseconds ahead of its
+reference edge leaves the first period of the slow fb empty with no slip, so the search for the first period with
+no fb edge starts at the slow fb's first rise. fb_edges removes one rise and its fall, and later adds a pulse three
+quarters into a reference period, where fb is low, a quarter period from either reference edge.
 
 The drift ramp runs at 5.5 C/us, about 550 times the specification's 10 C/ms, so that it fits a short run. It
 starts from a band override whose lock point lies inside the inner window and crosses an inner threshold over
@@ -124,21 +165,31 @@ the ramp, chosen from the fit.
 
 ## Results
 
-The logic bench was run by `signoff sim signoff/gyrex.toml logic --corner typical` on the typical fit of the
-schematic blocks. All 130 checks of the nine cases passed. The fit took 289 s of CPU and the cases 15 s.
+The figures below come from the logic bench at typical, on the model fitted to schematic blocks and the extracted
+ring core, run on 8d05e03 plus the loss-of-lock and mode-order changes described here, by
+`signoff sim signoff/gyrex.toml logic --corner typical`. All 193 checks of the twelve cases passed. The fit took
+283 s of CPU and the cases 6 s.
 
 | Ratio | Band | Edge error within 50 ps from | locked from |
 |---|---|---|---|
-| 16 | 6 | 4.66 us | 6.68 us |
-| 18 | 5 | 4.44 us | 6.04 us |
-| 20 | 4 | 4.96 us | 6.68 us |
+| 16 | 4 | 4.84 us | 6.04 us |
+| 18 | 3 | 4.24 us | 6.04 us |
+| 20 | 2 | 4.80 us | 6.68 us |
 
 Times run from the enabling write and include the bias wait, preset and search. locked rises at least four
-32-cycle windows after preset is released, so it trails the edge error by 1.3 to 2 us. The ramp case locked at
-code 2 and N = 20 at -40 C with vctrl at 0.469 V, and reband_needed rose 13 us into the ramp to 125 C as vctrl
-passed 0.42 V. The reset test reads 0 unknown outputs.
+32-cycle windows after preset is released, so it trails the edge error by 1.2 to 1.9 us. The ramp case locked at
+code 1 and N = 18 at -40 C with vctrl at 0.449 V, and reband_needed rose 10.5 us into the ramp to 125 C, after
+vctrl had fallen below the inner_low threshold at 0.420 V. The reset test reads 0 unknown outputs.
+
+| Case | lock_lost seen | Locked again |
+|---|---|---|
+| slip_slow | 58 cycles after fb slowed, 8 before the first period with no fb edge (66) | never, as intended |
+| fb_edges, edge dropped | 26 cycles after the period that held the edge | 3.06 us after it |
+| fb_edges, pulse added | 28 cycles after the period that held the pulse | 3.10 us after it |
+
+The fb_offset case held lock for 34 us with no lock_lost, and the mode changes came on the edges given in the
+table of the mode order section.
 
 The ramp case needs a ring drift large enough for some code to cross an inner threshold between -40 and 125 C
-with 20 mV to spare. The typical fit's ring drifts +432 ppm/K and its best code leaves 49 mV. With that drift
-scaled to one half the best code still leaves 27 mV, but at 0.35 of it no code is left, and the case then fails
-its set-up check.
+with 20 mV to spare. The typical fit's ring drifts about +430 ppm/K and its best code leaves 29 mV. With that
+drift scaled to one half no code is left, and the case then fails its set-up check.
