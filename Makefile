@@ -9,11 +9,17 @@ CORNER ?= typical
 BENCHES := osc buffer loop model logic reset bias pfd pump offset ring walk prescaler divider comparator
 LOGIC_MODULES := gyrex_fb_counter gyrex_sequencer gyrex_lock_detector gyrex_drift_monitor gyrex_registers gyrex_control
 
-.PHONY: all loop test unit signoff pending venv plots dev-swap logic-synth crossings layout extracted layout-picture walk-trnoise $(addprefix bench-,$(BENCHES))
+.PHONY: all kit loop loop-corners test unit signoff pending venv plots dev-swap logic-synth crossings layout extracted \
+	layout-picture walk-trnoise $(addprefix bench-,$(BENCHES))
 
 all: loop
 
 venv: $(VENV)/.done
+
+# the kit comes from PDK_ROOT alone, with no fallback path
+kit:
+	@[ -n "$$PDK_ROOT" ] || { echo "PDK_ROOT is not set; point it at the folder that holds ihp-sg13g2" >&2; exit 1; }
+	@[ -d "$$PDK_ROOT/ihp-sg13g2" ] || { echo "PDK_ROOT=$$PDK_ROOT holds no ihp-sg13g2 kit" >&2; exit 1; }
 
 $(VENV)/.done: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -27,9 +33,26 @@ loop: venv extracted
 	signoff sim $(CONFIG) loop --corner $(CORNER) | tee build/loop.$(CORNER).log
 	@grep -q "row lock_$(if $(filter typical,$(CORNER)),typical,every_corner), met" build/loop.$(CORNER).log
 
+# the same run at every corner, three at a time, with its figures written to doc/loop_corners.md
+# signoff sim exits non-zero while a row of the bench is open, so the table, which needs every figure, judges the runs.
+LOOP_CORNERS := typical slow fast
+LOOP_RUN ?= make loop-corners on $(shell git describe --always --dirty)
+
+loop-corners: venv extracted
+	$(MAKE) -j3 $(foreach corner,$(LOOP_CORNERS),build/loop_corners/$(corner).log)
+	$(VENV)/bin/python doc/loop_table.py --run "$(LOOP_RUN)" \
+		$(foreach corner,$(LOOP_CORNERS),build/loop_corners/$(corner)/spec) > doc/loop_corners.md.part
+	mv doc/loop_corners.md.part doc/loop_corners.md
+
+build/loop_corners/%.log: $(wildcard circuits/*.spice model/*.py) $(CONFIG) | kit
+	@mkdir -p build/loop_corners
+	@start=$$(date +%s); \
+	signoff sim $(CONFIG) loop --corner $* -j 1 --out build/loop_corners/$* > $@.part 2>&1; \
+	status=$$?; echo "exit $$status after $$(( $$(date +%s) - start )) s" >> $@.part; mv $@.part $@
+
 test: logic-synth unit layout signoff pending
 
-unit: venv
+unit: kit venv
 	$(VENV)/bin/python -m pytest -q tests
 
 # each logic module synthesised alone, failing on any latch, loop or error
@@ -46,24 +69,24 @@ logic-synth:
 # the drawn ring core
 layout: build/layout/ring_core.gds
 
-build/layout/ring_core.gds: layout/ring_core.py
+build/layout/ring_core.gds: layout/ring_core.py | kit
 	@mkdir -p build/layout
-	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -rd gds=$@ -r $<
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -rd gds=$@ -r $<
 
 # the ring core's extraction with each transistor's fingers merged, which every bench of gyrex.toml simulates
 extracted: build/extracted/ring_core_merged.spice
 
-build/extracted/ring_core_merged.spice: build/layout/ring_core.gds layout/merge_fingers.py
+build/extracted/ring_core_merged.spice: build/layout/ring_core.gds layout/merge_fingers.py | kit
 	signoff extract signoff/ring_core.toml ring_core
 	python3 layout/merge_fingers.py build/extracted/ring_core.spice $@
 
 # the committed picture in doc/, remade by hand after a change to the drawing
-layout-picture: build/layout/ring_core.gds
-	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -rd gds=$< \
+layout-picture: build/layout/ring_core.gds | kit
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -rd gds=$< \
 		-rd png=doc/ring_core_layout.png -r layout/render.py
 
 # every configuration in signoff/, whole
-signoff: venv layout extracted
+signoff: kit venv layout extracted
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    signoff run $$config || exit 1; \

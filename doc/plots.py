@@ -57,7 +57,8 @@ def lock_transient():
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.5, 4.6), dpi=100, sharex=True)
     upper.plot(time * 1e6, waves["v(vctrl)"], lw=0.8)
     upper.set_ylabel("vctrl (V)")
-    upper.set_title("Lock from preset, N = 20, typical, extracted ring")
+    upper.set_title(f"Lock from preset and a {loop.PHASE_STEP * 1e9:.1f} ns phase step, N = 20, typical, "
+                    "extracted ring", fontsize=9)
     lower.plot(edges * 1e6, errors * 1e12, ".-", ms=3, lw=0.8, label="transistors")
     fit_file = LOOP_FOLDER / "fit" / "fit.json"
     if fit_file.exists():

@@ -1,8 +1,9 @@
 """Closed-loop transistor run of Gyrex at one corner.
 
 signoff runs this as the command bench `loop`. It fits the loop model from its own block runs, presets the band
-nearest the target at mid vctrl, closes the loop at N = 20 from a phase error, prints the lock figures and
-compares the edge errors with the time-step model started the same way.
+nearest the target at mid vctrl, closes the loop at N = 20 from a phase error, lets it settle, stretches one
+reference period by a fixed phase step, prints the lock figures from the last ten reference cycles and compares
+the step's response with the time-step model run the same way.
 """
 
 import argparse
@@ -30,12 +31,21 @@ TARGET_HZ = REFERENCE_HZ * RATIO
 # at the fitted lock voltage when preset lets go: the chosen band can sit a few percent off 1 GHz at vmid, and a
 # frequency step of 3% at slow left the loop still settling at the end of the run.
 STEP = 20e-12
-STOP = 1.5e-6
+STOP = 1.6e-6
 DIVIDER_RELEASE = 100e-9
 PHASE_ERROR = 0.5e-9
 PRESET_DELAY = 2e-9
-SETTLED = 1.3e-6
 PRESET_SETTLE_PERIODS = 20
+LOCK_CYCLES = 10
+OFFSET_CYCLES = 25
+
+# phase step
+# The period that starts on reference edge STEP_EDGE, about 0.8 us in, is PHASE_STEP longer, so every later
+# reference edge comes that much late. By then the start has settled to within about 10 ps, and the step has
+# about 0.6 us to decay before the lock rows read the last ten cycles.
+STEP_EDGE = 35
+PHASE_STEP = 0.4e-9
+EDGE_TOLERANCE = 5e-12
 
 
 def measure_ring(corner, points):
@@ -68,17 +78,48 @@ def start_voltage(fit, lock_v, release):
     return float(np.clip(start, fit.window_v["outer_low"], fit.window_v["outer_high"]))
 
 
+def reference_edges(first_edge, stop=STOP, step_edge=STEP_EDGE, phase_step=PHASE_STEP):
+    """Rising reference edges from first_edge to stop, with the period from edge step_edge stretched."""
+    period = 1 / REFERENCE_HZ
+    count = int(np.floor((stop - first_edge) / period)) + 1
+    edges = first_edge + period * np.arange(count)
+    edges[step_edge + 1:] += phase_step
+    return edges[edges < stop]
+
+
+def reference_source(edges, vdd, ramp=50e-12):
+    """The reference's PWL source: a 50 ps ramp at each edge and the fall half a period after each rise."""
+    half = 0.5 / REFERENCE_HZ
+    points = ["0 0"]
+    for edge in edges:
+        points += [f"{edge:.12g} 0", f"{edge + ramp:.12g} {vdd}", f"{edge + half:.12g} {vdd}",
+                   f"{edge + half + ramp:.12g} 0"]
+    lines = [" ".join(points[index:index + 4]) for index in range(0, len(points), 4)]
+    return "vreference reference_source 0 pwl(\n+ " + "\n+ ".join(lines) + ")\n"
+
+
+def stretched_period(edges, step_edge=STEP_EDGE, phase_step=PHASE_STEP, tolerance=EDGE_TOLERANCE):
+    """Check that the reference edges of a run are one period apart except for the stretched one."""
+    periods = np.diff(np.asarray(edges, dtype=float))
+    if periods.size <= step_edge:
+        raise SimulationError(f"the run has {periods.size + 1} reference edges, the step needs {step_edge + 2}")
+    expected = np.full(periods.size, 1 / REFERENCE_HZ)
+    expected[step_edge] += phase_step
+    worst = int(np.argmax(np.abs(periods - expected)))
+    if abs(periods[worst] - expected[worst]) > tolerance:
+        raise SimulationError(f"reference period {worst} is {periods[worst] * 1e12:.1f} ps, expected "
+                              f"{expected[worst] * 1e12:.1f} ps")
+
+
 def loop_deck(corner, code, latency, start_v):
     vdd = corner["vdd"]
-    period = 1 / REFERENCE_HZ
     divider_release = DIVIDER_RELEASE
     first_edge = divider_release + latency - PHASE_ERROR
     release = preset_release(latency)
     text = "* Gyrex closed loop\n" + bench_parts(corner)
     text += f"""
 vsupply vdd 0 {{vdd}}
-vreference reference_source 0 pulse(0 {vdd} {first_edge} 50p 50p {period / 2 - 50e-12} {period})
-xreference1 bench_vdd 0 reference_source reference_mid bench_inverter
+{reference_source(reference_edges(first_edge), vdd)}xreference1 bench_vdd 0 reference_source reference_mid bench_inverter
 xreference2 bench_vdd 0 reference_mid ref bench_inverter
 vpreset preset_source 0 pwl(0 {vdd} {release} {vdd} {release + 50e-12} 0)
 xpreset bench_vdd 0 preset_source preset bench_pin
@@ -126,7 +167,8 @@ def run_loop(corner, code, latency, start_v):
     return read_columns(Path(corner["folder"]) / "loop.dat", names), int(steps[0]["count"])
 
 
-def model_trajectory(fit, code, cycles, first_error=PHASE_ERROR, start_v=None):
+def model_trajectory(fit, code, cycles, first_error=PHASE_ERROR, start_v=None, step_edge=STEP_EDGE,
+                     phase_step=PHASE_STEP):
     """Edge errors of the time-step model started as the transistor run is, times from the first reference edge.
 
     The divider is released one reference edge ahead with vcap at start_v (on the preset voltage if None) and vctrl
@@ -134,8 +176,10 @@ def model_trajectory(fit, code, cycles, first_error=PHASE_ERROR, start_v=None):
     that period is cut so that the first reference edge comes first_error ahead of fb's first edge. Preset holds
     the pump through the first edge pair and lets go PRESET_DELAY after the first reference edge, as in the
     transistor run: the model's period from that edge is cut there into two steps, the second with no reference
-    edge at its start.
+    edge at its start. The period from reference edge step_edge is phase_step longer.
     """
+    if step_edge < 1:
+        raise ValueError(f"the stretched period starts on edge {step_edge}, which must follow the first")
     loop = TimeStepLoop(fit, ratio=RATIO, band=code)
     loop.enable = loop.preset = loop.divider_reset = True
     loop.reference = False
@@ -158,8 +202,8 @@ def model_trajectory(fit, code, cycles, first_error=PHASE_ERROR, start_v=None):
     if rest.phase_error_s is not None:
         errors[0] = rest.phase_error_s
     loop.reference = True
-    loop.period_s = period
-    for _ in range(cycles - 1):
+    for edge in range(1, cycles):
+        loop.period_s = period + (phase_step if edge == step_edge else 0.0)
         cycle = loop.step()
         times.append(cycle.start_s - origin)
         errors.append(cycle.phase_error_s)
@@ -175,19 +219,38 @@ def released_vcap(time, vcap):
     return float(np.interp(DIVIDER_RELEASE, time, vcap))
 
 
-def model_error(fit, code, edges, errors, start_v=None):
-    """model_error_pct over the transistor run from the release of preset to its end.
+def model_error(fit, code, edges, errors, start_v=None, step_edge=STEP_EDGE, phase_step=PHASE_STEP):
+    """model_error_pct over the response to the phase step, from the first stretched edge to the run's end.
 
-    The model starts from the transistor run's own first edge error. The bench aims at PHASE_ERROR, but the
-    divider's first count after reset depends on the prescaler's phase at the release, which moves the first fb
-    edge by up to a prescaler period, early or late. Preset holds the pump through that first pair either way.
+    The model runs from preset as the transistors do, from the transistor run's own first edge error, since the
+    divider's first count after reset depends on the prescaler's phase at the release and moves the first fb
+    edge by up to a prescaler period. Only the edges after the stretched period are compared.
     """
     times = edges - edges[0]
-    if not abs(errors[0]) < 0.25 / fit.reference_hz:
+    period = 1 / fit.reference_hz
+    if not abs(errors[0]) < 0.25 * period:
         raise SimulationError(f"the first edge pair is {errors[0] * 1e12:.0f} ps apart, more than a quarter "
                               "period")
-    model_times, model_errors = model_trajectory(fit, code, len(times) + 2, errors[0], start_v)
-    return metrics.model_error_pct(model_times, model_errors, times, errors, times[1], times[-1])
+    stepped = (step_edge + 1) * period + phase_step
+    if times[-1] < stepped + 10 * period:
+        raise SimulationError(f"the run ends {(times[-1] - stepped) * 1e9:.0f} ns after the phase step, "
+                              "ten reference periods needed")
+    model_times, model_errors = model_trajectory(fit, code, len(times) + 2, errors[0], start_v, step_edge,
+                                                 phase_step)
+    return metrics.model_error_pct(model_times, model_errors, times, errors, stepped - period / 4, times[-1])
+
+
+def step_error(fit, edges, errors, step_edge=STEP_EDGE, phase_step=PHASE_STEP):
+    """The edge error at the first stretched reference edge less the one before, which the step sets to about
+    -phase_step."""
+    period = 1 / fit.reference_hz
+    times = edges - edges[0]
+    stepped = (step_edge + 1) * period + phase_step
+    after = np.flatnonzero(np.abs(times - stepped) < period / 4)
+    before = np.flatnonzero(np.abs(times - stepped + period + phase_step) < period / 4)
+    if after.size != 1 or before.size != 1:
+        raise SimulationError("the run has no edge pair on each side of the stretched period")
+    return float(errors[after[0]] - errors[before[0]])
 
 
 def supply_power(time, current, vdd, start):
@@ -228,22 +291,30 @@ def main(argv=None):
 
     waves, steps = run_loop(corner, code, latency, start_v)
     time = waves["time"]
+    stretched_period(measure.crossings(time, waves["v(ref)"], vdd / 2))
+    edges, errors = measure.edge_errors(time, waves["v(ref)"], waves["v(fb)"], vdd)
+    jump = step_error(fit, edges, errors)
+    print(f"phase_step_ps = {jump * 1e12:.2f}")
+    if abs(jump + PHASE_STEP) > 0.1 * PHASE_STEP:
+        raise SimulationError(f"the edge error moved {jump * 1e12:.1f} ps over the stretched period, not about "
+                              f"{-PHASE_STEP * 1e12:.0f} ps")
+
+    # lock figures over the last ten reference cycles
     lock = measure.lock_error_ps(time, waves["v(ref)"], waves["v(fb)"], waves["v(xtop.prescaled)"],
-                                 RATIO, vdd, cycles=10)
+                                 RATIO, vdd, cycles=LOCK_CYCLES)
     print(f"lock_error_ps = {lock.error_ps:.2f}")
     print(f"prescaler_count = {lock.count}")
-    spur = measure.spur_dbc(time[time >= SETTLED], waves["v(vctrl)"][time >= SETTLED], gain,
-                            REFERENCE_HZ, TARGET_HZ)
+    settled = STOP - LOCK_CYCLES / REFERENCE_HZ
+    spur = measure.spur_dbc(time, waves["v(vctrl)"], gain, REFERENCE_HZ, TARGET_HZ, periods=LOCK_CYCLES)
     print(f"spur_dbc = {spur:.2f}")
-    print(f"power_mw = {supply_power(time, waves['i(vsupply)'], vdd, SETTLED) * 1e3:.3f}")
+    print(f"power_mw = {supply_power(time, waves['i(vsupply)'], vdd, settled) * 1e3:.3f}")
     print(f"steps = {steps}")
 
-    edges, errors = measure.edge_errors(time, waves["v(ref)"], waves["v(fb)"], vdd)
     released = released_vcap(time, waves["v(vcap)"])
     print(f"model_error_pct = {model_error(fit, code, edges, errors, released):.2f}")
 
     # static offset, fitted last so that a trace which does not settle leaves the figures above printed
-    print(f"offset_ps = {measure.settled_offset_ps(edges, errors, cycles=40):.2f}")
+    print(f"offset_ps = {measure.settled_offset_ps(edges, errors, cycles=OFFSET_CYCLES):.2f}")
     return 0
 
 
