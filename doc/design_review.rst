@@ -139,3 +139,117 @@ Cases from the second review
      - select_vco is synchronised by two flip-flops on the VCO's falling edge, the gate closes before the ring
        stops, and it clears asynchronously while the ring is off.
      - not built yet (clock_mux, logic).
+
+Cases from the review of the landed design
+------------------------------------------
+
+The landed design was reviewed block by block, with testbenches and short checks of the reviewers' own. Cases
+that name no test or run below are not built yet and stand on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - The divider is a twisted ring of dynamic TSPC flops, not a static-CMOS programmable counter. With enable
+       low its dynamic nodes float, and m3 and m2 are unused.
+     - a block is not the one specified
+     - A static-CMOS down counter loading M, behind the TSPC divide-by-2.
+     - not built yet (divider).
+   * - 17
+     - Loss of lock needed two missed windows in a row. With fb at 65/66 of the reference, 303 cycles slipped
+       while locked stayed high, since an error under 1/64 gives isolated 31-count windows.
+     - wrong lock indication
+     - While locked, one window whose count is not exactly 32 drops lock and raises lock_lost. The outer flag
+       keeps its two samples.
+     - logic bench, slip_slow (fb at 65/66 of the reference) and fb_edges (one fb edge dropped, then one
+       added), with fb_offset still holding lock; tests/test_logic.py, test_new_cases_pass_on_the_rtl and
+       test_two_window_loss_rule_lets_slips_and_single_edges_through.
+   * - 18
+     - Power-down dropped analog_enable one reference cycle before select_vco, and leaving bypass dropped
+       select_ref and raised select_vco on the same edge, which gives a 0.3 ns runt through the planned mux.
+     - runt clock in a mode
+     - The sequencer drops the active select, waits two reference cycles, then raises the other select or
+       stops bias, ring and pump. clock_mux interlocks its two gates.
+     - logic bench, mode_order (bypass in and out, power-down from lock and from bypass, wake);
+       tests/test_logic.py, test_select_order_without_a_break_fails_every_mode_change and the
+       test_mode_order tests. The transistor run of the mode changes and clock_mux's interlock: not built
+       yet (clock_mux).
+   * - 19
+     - The duty bench always ran band 3, which at slow cannot reach 1 GHz, so duty was read at 894 MHz.
+     - a binding figure from an unused operating point
+     - Band and vctrl as the loop picks them at 800, 900 and 1000 MHz, failing when more than 1% off.
+     - not built yet (buffer bench).
+   * - 20
+     - The comparator bench found each threshold in either direction, so swapped inputs passed, and it ran no
+       mismatch samples.
+     - a check that cannot fail on a swapped flag
+     - Each flag's edge in its expected direction, its level checked around each ramp, mismatch samples.
+     - not built yet (comparator bench).
+   * - 21
+     - At the top of the outer window the ring's gain came half from the extension line of the table.
+     - a binding row passes on an overstated gain
+     - Gain from the spline's own derivative, one-sided at the table's ends.
+     - not built yet (model).
+   * - 22
+     - The detector gain was held at its lock-point value over the whole window, while the pump current at
+       0.8 vdd is 2.5% lower at slow. With 21 the least bandwidth at slow falls to about 1.15 MHz.
+     - a binding row passes that would fail
+     - Detector gain scaled by the pump current at each vctrl, the spread printed, and the spread itself made
+       to shrink.
+     - not built yet (model, ring or pump).
+   * - 23
+     - The agreement run's stimulus was the preset release and a first-edge error set by the prescaler's phase,
+       so the row could pass or fail on the start.
+     - a binding row that is not reproducible
+     - Once settled from preset, the run stretches one reference period by a fixed step, and the model is
+       compared on that step alone against the run with every block as transistors.
+     - loop bench (phase_step_ps, model_error_pct); tests/test_loop.py, test_model_error_reads_the_step_alone
+       and test_stretched_period_refuses_a_run_without_the_planned_step. The offline split of the saved run:
+       not built yet.
+   * - 24
+     - Flicker of separate devices was summed into one group per node and role, so the starving PMOS cancelled
+       the starving NMOS.
+     - the phase-noise and jitter rows can pass while missed
+     - Each device projects on its own and powers add over devices.
+     - not built yet (noise estimator).
+   * - 25
+     - The kicks carried 3 fC and 1.5 fC where the estimator divided by 4 and 2.
+     - an estimator figure wrong by a factor
+     - The charge is the integral of the pulse applied.
+     - not built yet (noise estimator).
+   * - 26
+     - The white rate dropped the cross term of the direct and amplitude terms.
+     - estimator wrong for cyclostationary noise
+     - Rate from the total delay, cross term printed.
+     - not built yet (noise estimator).
+   * - 27
+     - The walk check took the node capacitance from the kick itself, so its amplitude term matched by
+       construction.
+     - a check that cannot fail on what it guards
+     - The walk predicted through the model bench's own estimator path at the walk's band.
+     - not built yet (walk bench).
+   * - 28
+     - The bandwidth rows gave the open-loop crossover without saying so.
+     - a reader misreads a binding figure
+     - Called the crossover everywhere, with the closed-loop -3 dB and peaking beside it in the datasheet.
+     - not built yet (model bench figures, datasheet).
+   * - 29
+     - Clean-clone CI took 77 and 83 minutes: long loop corners, loop corners starting late and a planted
+       fault rerunning the model bench at three corners after the rest.
+     - landings at risk
+     - Each loop corner within 30 minutes with its fit, fits cut to what each bench needs, faults aimed at the
+       shortest bench that moves their row.
+     - the loop bench's 30-minute time-out in signoff/gyrex.toml; CI wall time in each closing note.
+   * - 30
+     - Mode changes were held to no pulse shorter than half a period, but ordinary VCO pulses at the landed
+       duty are 490 ps, so a correct mux fails that bound.
+     - a row that fails a correct design
+     - Shortest output pulse, high or low, at least 0.465 of the VCO's period.
+     - The bound of 0.465 of the VCO's period stands for that run in the clock_mux row of signoff/pending.
+       The transistor run of the mode changes that prints it: not built yet (clock_mux).
