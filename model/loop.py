@@ -95,7 +95,7 @@ def reference_source(edges, vdd, ramp=50e-12):
         points += [f"{edge:.12g} 0", f"{edge + ramp:.12g} {vdd}", f"{edge + half:.12g} {vdd}",
                    f"{edge + half + ramp:.12g} 0"]
     lines = [" ".join(points[index:index + 4]) for index in range(0, len(points), 4)]
-    return "vreference reference_source 0 pwl(\n+ " + "\n+ ".join(lines) + ")\n"
+    return "vreference reference_source 0 pwl(\n+ " + "\n+ ".join(lines) + ")"
 
 
 def stretched_period(edges, step_edge=STEP_EDGE, phase_step=PHASE_STEP, tolerance=EDGE_TOLERANCE):
@@ -116,10 +116,12 @@ def loop_deck(corner, code, latency, start_v):
     divider_release = DIVIDER_RELEASE
     first_edge = divider_release + latency - PHASE_ERROR
     release = preset_release(latency)
+    reference = reference_source(reference_edges(first_edge), vdd)
     text = "* Gyrex closed loop\n" + bench_parts(corner)
     text += f"""
 vsupply vdd 0 {{vdd}}
-{reference_source(reference_edges(first_edge), vdd)}xreference1 bench_vdd 0 reference_source reference_mid bench_inverter
+{reference}
+xreference1 bench_vdd 0 reference_source reference_mid bench_inverter
 xreference2 bench_vdd 0 reference_mid ref bench_inverter
 vpreset preset_source 0 pwl(0 {vdd} {release} {vdd} {release + 50e-12} 0)
 xpreset bench_vdd 0 preset_source preset bench_pin

@@ -29,7 +29,7 @@ def test_table_puts_each_corner_in_its_column(tmp_path):
     text = loop_table.table("a run", loop_table.find_logs([tmp_path]))
     row = next(line for line in text.splitlines() if line.startswith("| largest ref to fb"))
     assert row.split(" | ")[2:] == ["3.13", "4.13", "5.13 |"]
-    assert "from the loop bench's logs of a run" in text
+    assert "Run: a run." in text
 
 
 def test_corners_may_come_from_separate_folders(tmp_path):

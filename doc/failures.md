@@ -489,3 +489,20 @@ bench reruns it at every corner after the rest of CI. Timed by the benches' own 
   to OFF as soon as active fell. The mode_order case fails on that order at bypass in, bypass out and both
   power-downs. The sequencer now makes both selects. It drops the open one at once, and it raises the other, or
   stops the analog side from a new STOP state, only once both selects have been low for two reference cycles.
+
+## Agreement read on the start
+
+The loop bench compared the model with the transistors over the whole start from preset. That stimulus was mostly
+the preset release (a frequency step of 4.2% at slow and under 0.8% at typical and fast) plus a first-edge error
+of 0.2 to 0.9 ns that the prescaler's phase at the divider's release sets, so the row moved with the start's phase.
+It read 21.3% at typical on bc122a1 with the first fb edge 277 ps off and 13.5% on 22de289 with it 726 ps off, and
+36.6% at slow on 22de289. The large-signal turn after the first excursion, where the transistors overshoot further
+than the model, carried most of the difference.
+
+The run now settles from preset for 0.8 us and then stretches the reference period from edge 35 by 0.4 ns, and
+the model, run through the same start and the same stretched period, is compared on the 38 edges after it. With
+`make loop-corners` on 7ae75de the row reads 6.96% at typical, 8.09% at slow and 8.18% at fast, and the edge error
+falls by 400.7, 400.9 and 399.6 ps over the stretched period. Two side effects: the lock rows and the spur now read
+the last ten cycles about 0.6 us after the step, where the step's tail still leaves 5 to 11 ps of edge error, so
+the spur reads -65 to -69 dBc against -73 to -75 dBc on the settled tail of the old run. The large-signal start
+itself is still not checked against the model, and the crossings have not been rerun on the step.
