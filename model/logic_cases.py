@@ -725,6 +725,17 @@ class ExtraPulse:
         return sorted(rises + [rise]), sorted(falls + [fall])
 
 
+async def locked_at_20(dut):
+    """A harness enabled at N = 20 and run until locked has held, its lock figures, and whether locked rose."""
+    harness = Harness(dut, load_fit(), ratio=20)
+    await harness.start()
+    harness.write(CONTROL, ENABLE)
+    await harness.run(3 * harness.period_ps * 1e-12)
+    enabled = harness.last_write_time(CONTROL, ENABLE)
+    figures = {"lock": await lock_from(harness, "start", enabled, 20)}
+    return harness, figures, harness.rise("locked", enabled) is not None
+
+
 async def lose_and_relock(harness, name, edit):
     """Run an fb edit while locked, check lock_lost within a window and the latency, clear it and lock again."""
     period = harness.period_ps
@@ -766,14 +777,8 @@ async def slip_slow(dut):
     fb rise that the logic saw, as from a ring running 1/66 slow that the loop cannot pull back. The model loop
     runs on undisturbed and its window flags are still replayed.
     """
-    fit = load_fit()
-    harness = Harness(dut, fit, ratio=20)
-    await harness.start()
-    harness.write(CONTROL, ENABLE)
-    await harness.run(3 * harness.period_ps * 1e-12)
-    enabled = harness.last_write_time(CONTROL, ENABLE)
-    figures = {"lock": await lock_from(harness, "start", enabled, 20)}
-    if harness.rise("locked", enabled) is None:
+    harness, figures, locked = await locked_at_20(dut)
+    if not locked:
         save("slip_slow", harness.checks, figures)
         return
 
@@ -812,14 +817,8 @@ async def fb_edges(dut):
     The harness edits the fb that the logic sees. It removes one rise and the fall after it, and later adds one
     2 ns pulse three quarters into a reference period, where fb is low. The model loop runs on undisturbed.
     """
-    fit = load_fit()
-    harness = Harness(dut, fit, ratio=20)
-    await harness.start()
-    harness.write(CONTROL, ENABLE)
-    await harness.run(3 * harness.period_ps * 1e-12)
-    enabled = harness.last_write_time(CONTROL, ENABLE)
-    figures = {"lock": await lock_from(harness, "start", enabled, 20)}
-    if harness.rise("locked", enabled) is None:
+    harness, figures, locked = await locked_at_20(dut)
+    if not locked:
         save("fb_edges", harness.checks, figures)
         return
 
@@ -868,13 +867,7 @@ def judge_order(harness, name, since, wanted):
 async def mode_order(dut):
     """Bypass in and out, power-down from lock, wake, bypass in and power-down from bypass, each breaking the
     clock mux before it makes."""
-    fit = load_fit()
-    harness = Harness(dut, fit, ratio=20)
-    await harness.start()
-    harness.write(CONTROL, ENABLE)
-    await harness.run(3 * harness.period_ps * 1e-12)
-    enabled = harness.last_write_time(CONTROL, ENABLE)
-    figures = {"lock": await lock_from(harness, "start", enabled, 20)}
+    harness, figures, _ = await locked_at_20(dut)
 
     figures["bypass_in"] = await mode_change(harness, "bypass_in", ENABLE | BYPASS, (0, 1, 1))
     figures["bypass_out"] = await mode_change(harness, "bypass_out", ENABLE, (1, 0, 1))
