@@ -18,7 +18,7 @@ blocks at each corner.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `bash .ci/run` on commit 22de289 (30.5 minutes on 8 cores)
+Every figure below comes from one clean-clone run of `bash .ci/run` on commit 5eabbe1 (37.5 minutes on 8 cores)
 unless its row says otherwise. That run ended SIGNOFF OPEN on signoff/gyrex.toml and SIGNOFF PASS on
 signoff/ring_core.toml. The ring core is drawn (doc/layout.md), and every bench simulates its extraction
 (capacitance only), with the other blocks as schematics. Model figures come from the loop model fitted in the same
@@ -31,9 +31,9 @@ sensitivities and device noise (doc/noise.md).
 | range_high, fastest band at 0.8 vdd (MHz) | at least 1000 | 1559.4 | 1222.6 | 1934.3 | extracted ring, osc |
 | band_overlap (%) | at least 3 | 77.2 | 52.5 | 101.9 | extracted ring, osc |
 | duty_cycle, worst of 10 mismatch samples (%) | 47 to 53 | 49.15 | 50.95 | 48.66 | extracted ring, buffer |
-| lock_typical and lock_every_corner, edge error at N = 20 (ps) | at most 50 | 3.1 | 7.0 | 6.8 | extracted ring, loop |
-| model_agreement, phase-step response (%) | at most 20 | 13.5 | 36.6 | 12.0 | model against transistors, loop |
-| reference_spur (judged at slow, dBc) | at most -35 | -75.1 | -73.2 | -73.7 | extracted ring, loop |
+| lock_typical and lock_every_corner, edge error at N = 20, last ten cycles (ps) | at most 50 | 10.8 | 10.5 | 4.5 | extracted ring, loop |
+| model_agreement, response to a 0.4 ns phase step (%) | at most 20 | 7.0 | 8.1 | 8.2 | model against transistors, loop |
+| reference_spur (judged at slow, dBc) | at most -35 | -65.0 | -69.2 | -65.4 | extracted ring, loop |
 | analog_power at 1.0 GHz (judged at typical, mW) | at most 14 | 4.40 | 3.65 | 5.11 | extracted ring, loop |
 | bandwidth_low, least over N and the outer window (MHz) | at least 1.2 | 1.936 | 1.217 | 2.449 | model |
 | bandwidth_high, greatest over N and the outer window (MHz) | at most 5 | 4.450 | 3.192 | 4.928 | model |
@@ -45,7 +45,7 @@ sensitivities and device noise (doc/noise.md).
 | phase_noise at 1 MHz, free-running (stretch, at typical, dBc/Hz) | at most -88 | -89.7 | -89.9 | -89.5 | estimate on the extracted ring, model |
 | walk_slope and walk_bias_slope, measured over predicted diffusion | 0.7 to 1.3 | 0.924, 1.147 | not run | not run | extracted ring, walk |
 | ring_core range_high, on Magic's own extraction (MHz) | at least 1000 | 1558.8 | 1219.9 | 1933.2 | extracted ring, `signoff run signoff/ring_core.toml` |
-| loop run length, 1.5 us at 20 ps steps (steps; a size, not a row) | none | 77,351 | 76,309 | 78,732 | loop |
+| loop run length, 1.6 us at 20 ps steps (steps; a size, not a row) | none | 82,486 | 81,267 | 83,985 | loop |
 
 The logic rows run once, at typical: the cocotb bench around the time-step model reports 0 failed
 checks (logic_bench), and the Icarus reset test 0 unknown outputs (logic_reset). signoff/ring_core.toml
@@ -54,19 +54,20 @@ passes DRC, LVS and its row on the drawn ring core, and all four planted faults 
 signoff/ring_core.toml). The OpenROAD flow rows, the clock mux and everything else still open are listed in
 signoff/pending, which `make test` prints.
 
-The closed loop locks on transistors at every corner from a preset band and control voltage with a phase error. The
-loop model fits the ring through seven control voltages on a spline, which put the greatest bandwidth at the ring's
-gain peak near 0.35 vdd, and the filter resistor (14.0 kOhm) centres the least and greatest bandwidth between their
-rows, met by 1.4% at slow (1.217 MHz) and at fast (4.928 MHz). The loop bench fits its own copy of the model from the lock band alone (the band
-nearest 1 GHz at mid vctrl, at the corner's temperature), and its time-step model started the same way follows the
-transistors within the 20% row at typical (13.5%) and fast (12.0%) but not at slow (36.6%): after the first
-excursion the transistors overshoot further than the model. Typical read 21.3% in the CI run on bc122a1, where its
-first fb edge came 277 ps ahead against 726 ps here, so the figure still rests on the start's phase, and
-model_agreement stays open. The ring's phase noise is set by noise of bias and ring_control on
+The closed loop locks on transistors at every corner from a preset band and control voltage with a phase error. It
+settles for 0.8 us, then one reference period is stretched by 0.4 ns, and the lock rows read the last ten
+reference cycles about 0.6 us later. The loop model fits the ring through seven control voltages on a spline, which
+put the greatest bandwidth at the ring's gain peak near 0.35 vdd, and the filter resistor (14.0 kOhm) centres the
+least and greatest bandwidth between their rows, met by 1.4% at slow (1.217 MHz) and at fast (4.928 MHz). The loop
+bench fits its own copy of the model from the lock band alone (the band nearest 1 GHz at mid vctrl, at the
+corner's temperature), and its time-step model, run through the same start and the same stretched period, follows
+the transistors' response to the step within 8.2% at every corner. The large-signal start from preset is not
+compared, and there the transistors still overshoot further than the model. doc/loop_corners.md has the loop's
+figures at each corner from `make loop-corners`. The ring's phase noise is set by noise of bias and ring_control on
 the starving gates, and the jitter row holds at slow with margin. doc/datasheet.md has every block's figures
 against its budget, doc/noise.md the phase-noise estimate, doc/layout.md the drawn ring core, doc/logic.md the
-control logic and its registers, doc/design_review.rst the review of the plan, doc/crossings.md the crossing
-corners, and doc/failures.md the design failures met so far.
+control logic, its registers and its mode order, doc/design_review.rst the reviews of the plan and of the landed
+design, doc/crossings.md the crossing corners, and doc/failures.md the design failures met so far.
 
 ![lock](doc/lock_typical.png) ![tuning](doc/tuning_typical.png)
 ![phase noise](doc/phase_noise_slow.png) ![layout](doc/ring_core_layout.png)
@@ -74,7 +75,7 @@ corners, and doc/failures.md the design failures met so far.
 ## Set-up and use
 
 The project needs these tools on the machine: ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under
-`$PDK_ROOT`, KLayout, Magic and Netgen, Icarus Verilog, Yosys with its built-in read_slang, Python 3.11, GNU make,
+`$PDK_ROOT` (which must be set, since make and CI stop with a message rather than guess a path), KLayout, Magic and Netgen, Icarus Verilog, Yosys with its built-in read_slang, Python 3.11, GNU make,
 and `signoff`, the
 project's sign-off tool. signoff runs every bench at the typical, slow and fast corners and holds each figure to
 the specification. Its last line is the verdict, and only `SIGNOFF PASS` means signed off: `SIGNOFF OPEN` means
@@ -84,7 +85,7 @@ Two commands do all the set-up and the work (each makes the Python environment i
 
 | Command | What it does |
 |---|---|
-| `make loop` | the main job: the drawn ring core and its extraction, then the closed loop on transistors at typical with its model fit, printing its figures (14.6 minutes at typical in the CI run on 22de289, on a machine running eight simulations: a 2-minute fit of the lock band, then the 1.5 us transistor run) |
+| `make loop` | the main job: the drawn ring core and its extraction, then the closed loop on transistors at typical with its model fit, printing its figures (18.0 minutes at typical in the CI run on 5eabbe1, on a machine running eight simulations: a 2-minute fit of the lock band, then the 1.6 us transistor run that settles from preset and takes a 0.4 ns phase step) |
 | `make test` | synthesis of each logic module with no latch, the unit tests, the drawn ring core, `signoff run` whole on each configuration in signoff/, and the open list |
 
 `make bench-NAME` runs one bench at typical (`CORNER=slow` for another corner), with NAME one of osc, buffer,
@@ -92,7 +93,9 @@ loop, model, logic, reset, walk, bias, pfd, pump, offset, ring, prescaler, divid
 draws the ring core into build/layout/, `make extracted` extracts it with its equal fingers merged, and `make
 walk-trnoise` runs the walk bench once with ngspice's unseeded trnoise. `make plots` redraws
 the two plots from the last typical runs of osc and loop, and `python3 doc/plots.py FOLDER` from a signoff run's
-spec folder. `make crossings` runs every bench at the four crossing corners of sweeps/crossings.toml, outside CI.
+spec folder. `make loop-corners` runs the loop bench at typical, slow and fast, three at once, and writes their
+figures to doc/loop_corners.md. `make crossings` runs every bench at the four crossing corners of
+sweeps/crossings.toml, outside CI.
 
 ## Layout of the project
 

@@ -4,7 +4,7 @@ Gyrex multiplies a 50 MHz reference by N = 16, 18 or 20 to give 800, 900 or 1000
 The ring core is drawn, and every transistor figure here simulates its extraction (capacitance only) with the
 other blocks as schematics. Model figures come from the loop model fitted from those block runs at the same corner,
 and noise figures are estimates from simulated sensitivities and device noise. Unless a row says otherwise, the
-run is the clean-clone CI run of commit 22de289 (`bash .ci/run`, which ran `signoff run` whole on each
+run is the clean-clone CI run of commit 5eabbe1 (`bash .ci/run`, which ran `signoff run` whole on each
 configuration in signoff/), and `make bench-NAME` is `signoff sim signoff/gyrex.toml NAME --corner typical`.
 
 ## Ports of the analog top level
@@ -59,17 +59,29 @@ the greatest at that peak with N = 16 at fast.
 
 The loop bench (model/loop.py) fits its own model at the corner's temperature from every band at mid vctrl and the
 lock band along vctrl, presets the band nearest 1 GHz at mid vctrl, starts vctrl where preset leaves it at the
-fitted lock voltage, and closes the loop at N = 20 from a phase error for 1.5 us. The bench aims the first fb edge
-0.5 ns after the first reference edge, but the divider's first count after reset depends on the prescaler's phase:
-in this run the first fb edge came 726, 195 and 916 ps ahead of it at typical, slow and fast. The same bench starts
-the time-step model from that first edge error and compares the two phase-error trajectories from the release of
-preset to the end, with preset let go 2 ns after the first reference edge in both.
+fitted lock voltage, and closes the loop at N = 20 from a phase error. The bench aims the first fb edge 0.5 ns
+after the first reference edge, but the divider's first count after reset depends on the prescaler's phase: in
+this run the first fb edge came 726, 195 and 916 ps ahead of it at typical, slow and fast. After 0.8 us, when the
+edge error is within 10 ps, the reference period from edge 35 is stretched by 0.4 ns, and the run ends 0.8 us
+later, 1.6 us in all. The edge error moves by the step over the stretched period (phase_step_ps, which the bench
+checks to within 10%), overshoots to about +64 ps and decays. The lock rows, the spur and the power read the last
+ten reference cycles, about 0.6 us after the step. The time-step model runs through the same start and the same
+stretched period from the transistor run's own first edge error, and model_agreement compares the two
+phase-error trajectories on the 38 edges after the step alone, divided by the RMS of the transistors' own error
+there. The whole run fits CI, so the two-run form (a behavioural settling run and a short transistor run started
+in lock) is not needed.
 
-| Corner | Band | Ring at vmid | Gain | Edge error, last 10 cycles | Settled offset | Model error | Spur | Power | Steps |
-|---|---|---|---|---|---|---|---|---|---|
-| typical | 2 | 1006.6 MHz | 0.847 /V | 3.1 ps | -3.8 ps | 13.5% | -75.1 dBc | 4.40 mW | 77,351 |
-| slow | 0 | 1041.7 MHz | 0.665 /V | 7.0 ps | -7.8 ps | 36.6% | -73.2 dBc | 3.65 mW | 76,309 |
-| fast | 4 | 1007.7 MHz | 1.059 /V | 6.8 ps | -7.3 ps | 12.0% | -73.7 dBc | 5.11 mW | 78,732 |
+| Corner | Band | Ring at vmid | Gain | Edge error, last 10 cycles | Settled offset | Step | Model error | Spur | Power | Steps |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 2 | 1006.6 MHz | 0.847 /V | 10.8 ps | -4.2 ps | -400.7 ps | 7.0% | -65.0 dBc | 4.40 mW | 82,486 |
+| slow | 0 | 1041.7 MHz | 0.665 /V | 10.5 ps | -5.2 ps | -400.9 ps | 8.1% | -69.2 dBc | 3.65 mW | 81,267 |
+| fast | 4 | 1007.7 MHz | 1.059 /V | 4.5 ps | -10.4 ps | -399.6 ps | 8.2% | -65.4 dBc | 5.11 mW | 83,985 |
+
+The step's tail still leaves 5 to 11 ps of edge error in the last ten cycles, which raises the spur to -65 to
+-69 dBc, against -73 to -75 dBc on the settled tail of the earlier 1.5 us run from preset (clean-clone CI run on
+22de289). The loop bench took 18.0, 18.4 and 18.3 minutes at typical, slow and fast in this run, fit included,
+against the 30-minute time-out that signoff/gyrex.toml sets. `make loop-corners` on 7ae75de gave the same
+figures (doc/loop_corners.md).
 
 The prescaler counted exactly 100 edges over the last ten reference cycles at every corner. The lock transient at
 typical is in doc/lock_typical.png, drawn by doc/plots.py from the typical run of this CI run.
@@ -141,12 +153,10 @@ first ring, which is not among the benches, so the prescaler needs 2.9 GHz and t
 
 ## Not yet met or not yet measured
 
-signoff/pending lists every open item with its reason. The model follows the transistor loop within the 20%
-agreement row at typical (13.5%) and fast (12.0%) but not at slow (36.6%), and typical read 21.3% in the run on
-bc122a1 with another first-edge phase, so the row still rests on the start's phase until the loop run settles and
-then takes a defined phase step. Among the block budgets, the PFD's reset pulse runs long at the slow corner, the
+signoff/pending lists every open item with its reason. The model follows the transistors' response to the phase
+step within the 20% agreement row at every corner (7.0, 8.1 and 8.2%), but the large-signal start from preset is
+not compared, and the crossings have not been rerun on the step. Among the block budgets, the PFD's reset pulse runs long at the slow corner, the
 ring's gain falls to a third of its peak across the outer window at slow, which leaves the bandwidth rows met by
-1.4%, and the ring's phase noise at slow misses the plan's -92 dBc/Hz budget while the jitter row holds. The loop
-bench took 13.8 to 15.9 minutes a corner, fit included, in this run. The crossings in doc/crossings.md were rerun
+1.4%, and the ring's phase noise at slow misses the plan's -92 dBc/Hz budget while the jitter row holds. The crossings in doc/crossings.md were rerun
 on 4685b3c for every block bench and on 3006f97 for the loop, which locks at all four within 15.9 ps; several block
 misses stay open. The clock mux and the logic's flow are not built yet.

@@ -165,10 +165,9 @@ the ramp, chosen from the fit.
 
 ## Results
 
-The figures below come from the logic bench at typical, on the model fitted to schematic blocks and the extracted
-ring core, run on 8d05e03 plus the loss-of-lock and mode-order changes described here, by
-`signoff sim signoff/gyrex.toml logic --corner typical`. All 193 checks of the twelve cases passed. The fit took
-283 s of CPU and the cases 6 s.
+The figures below come from the logic bench at typical in the clean-clone CI run on 5eabbe1, on the model fitted
+to schematic blocks and the extracted ring core. All 193 checks of the twelve cases passed. The fit took 302 s of
+CPU and the cases 5 s.
 
 | Ratio | Band | Edge error within 50 ps from | locked from |
 |---|---|---|---|
