@@ -9,6 +9,11 @@ import re
 import sys
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.loop import DIVIDER_RELEASE, PHASE_STEP, REFERENCE_HZ, STEP_EDGE, STOP  # noqa: E402
+
 CORNERS = ("typical", "slow", "fast")
 LINE = re.compile(r"([a-z_]+) = (-?\d+(?:\.\d+)?(?:e[-+]?\d+)?)")
 
@@ -17,7 +22,7 @@ FIGURES = (
     ("lock_error_ps", "largest ref to fb edge distance, last ten cycles (ps)", "at most 50"),
     ("prescaler_count", "prescaler edges over those cycles", "exactly 100"),
     ("offset_ps", "settled fb - ref offset (ps)", ""),
-    ("phase_step_ps", "edge error change over the stretched period (ps)", "about -400"),
+    ("phase_step_ps", "edge error change over the stretched period (ps)", f"about {-PHASE_STEP * 1e12:.0f}"),
     ("model_error_pct", "model against transistors after the step (%)", "at most 20"),
     ("spur_dbc", "reference spur from vctrl, last ten cycles (dBc)", "at most -35, slow"),
     ("power_mw", "supply power, last ten cycles (mW)", "at most 14, typical"),
@@ -72,6 +77,7 @@ def find_logs(folders):
 
 def table(run, logs):
     figures = {corner: read_log(logs[corner]) for corner in CORNERS}
+    stepped = DIVIDER_RELEASE + STEP_EDGE / REFERENCE_HZ
     lines = [
         "# Closed loop at each corner",
         "",
@@ -83,9 +89,10 @@ def table(run, logs):
         "Every figure comes from the transistor run of the whole loop (schematic blocks and the extracted ring",
         "core), except the model error, which compares the time-step model fitted at the same corner with that run.",
         "",
-        "The run starts from preset with the band nearest 1 GHz at mid vctrl and a first edge about 0.5 ns off,",
-        "settles for 0.8 us, and then the reference period from edge 35 is stretched by 0.4 ns. The lock figures",
-        "read the last ten reference cycles, about 0.6 us after the step.",
+        "The run starts from preset with the band nearest 1 GHz at mid vctrl and a first edge about 0.5 ns off.",
+        f"The reference period from edge {STEP_EDGE}, about {stepped * 1e6:.1f} us in, is then stretched by "
+        f"{PHASE_STEP * 1e9:.1f} ns,",
+        f"and the run ends at {STOP * 1e6:.1f} us. The lock figures read the last ten reference cycles.",
         "",
         "| Figure | Limit | " + " | ".join(CORNERS) + " |",
         "|---|---|" + "---|" * len(CORNERS),

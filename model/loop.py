@@ -30,7 +30,7 @@ TARGET_HZ = REFERENCE_HZ * RATIO
 # nanoseconds after the first reference edge. vctrl and vcap start where preset's pull towards vmid leaves them
 # at the fitted lock voltage when preset lets go: the chosen band can sit a few percent off 1 GHz at vmid, and a
 # frequency step of 3% at slow left the loop still settling at the end of the run.
-STEP = 20e-12
+TIME_STEP = 20e-12
 STOP = 1.6e-6
 DIVIDER_RELEASE = 100e-9
 PHASE_ERROR = 0.5e-9
@@ -146,7 +146,7 @@ xflag4 outer_low 0 cparasitic c=5f
 * KLU took 300 ns of the loop in 293 s where the default solver took 373 s, at typical
 .options method=trap klu
 {SHUNT}.save v(ref) v(fb) v(xtop.prescaled) v(vctrl) v(vcap) i(vsupply)
-.tran {STEP} {STOP}
+.tran {TIME_STEP} {STOP}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -221,6 +221,11 @@ def released_vcap(time, vcap):
     return float(np.interp(DIVIDER_RELEASE, time, vcap))
 
 
+def step_time(period, step_edge, phase_step):
+    """Time of the first stretched reference edge from the first edge."""
+    return (step_edge + 1) * period + phase_step
+
+
 def model_error(fit, code, edges, errors, start_v=None, step_edge=STEP_EDGE, phase_step=PHASE_STEP):
     """model_error_pct over the response to the phase step, from the first stretched edge to the run's end.
 
@@ -233,7 +238,7 @@ def model_error(fit, code, edges, errors, start_v=None, step_edge=STEP_EDGE, pha
     if not abs(errors[0]) < 0.25 * period:
         raise SimulationError(f"the first edge pair is {errors[0] * 1e12:.0f} ps apart, more than a quarter "
                               "period")
-    stepped = (step_edge + 1) * period + phase_step
+    stepped = step_time(period, step_edge, phase_step)
     if times[-1] < stepped + 10 * period:
         raise SimulationError(f"the run ends {(times[-1] - stepped) * 1e9:.0f} ns after the phase step, "
                               "ten reference periods needed")
@@ -247,7 +252,7 @@ def step_error(fit, edges, errors, step_edge=STEP_EDGE, phase_step=PHASE_STEP):
     -phase_step."""
     period = 1 / fit.reference_hz
     times = edges - edges[0]
-    stepped = (step_edge + 1) * period + phase_step
+    stepped = step_time(period, step_edge, phase_step)
     after = np.flatnonzero(np.abs(times - stepped) < period / 4)
     before = np.flatnonzero(np.abs(times - stepped + period + phase_step) < period / 4)
     if after.size != 1 or before.size != 1:

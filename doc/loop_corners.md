@@ -8,9 +8,9 @@ Run: make loop-corners on 7ae75de, three corners at once on the 8-core machine.
 Every figure comes from the transistor run of the whole loop (schematic blocks and the extracted ring
 core), except the model error, which compares the time-step model fitted at the same corner with that run.
 
-The run starts from preset with the band nearest 1 GHz at mid vctrl and a first edge about 0.5 ns off,
-settles for 0.8 us, and then the reference period from edge 35 is stretched by 0.4 ns. The lock figures
-read the last ten reference cycles, about 0.6 us after the step.
+The run starts from preset with the band nearest 1 GHz at mid vctrl and a first edge about 0.5 ns off.
+The reference period from edge 35, about 0.8 us in, is then stretched by 0.4 ns,
+and the run ends at 1.6 us. The lock figures read the last ten reference cycles.
 
 | Figure | Limit | typical | slow | fast |
 |---|---|---|---|---|
