@@ -22,7 +22,8 @@ RTL = sorted((ROOT / "rtl").glob("*.sv"))
 TOP = "gyrex_control"
 RESET_BENCH = ROOT / "benches" / "gyrex_reset_tb.sv"
 CASES = ("lock", "ratio_change", "slow_reference", "fb_offset", "wake_ratio", "wake_hot", "wake_mid_search",
-         "drift_ramp", "refused_writes", "slip_slow", "fb_edges", "mode_order")
+         "drift_ramp", "refused_writes", "slip_slow", "fb_edges", "mode_order", "mode_ratio", "mode_bypass",
+         "mode_powerdown")
 RESET_OUTPUTS = ("bus_read_data", "analog_enable", "preset", "divider_reset", "band", "m", "select_vco",
                  "select_ref")
 
@@ -31,6 +32,15 @@ RESET_OUTPUTS = ("bus_read_data", "analog_enable", "preset", "divider_reset", "b
 EDGE_LIMIT_S = 50e-12
 SETTLED_HOLD_S = 1e-6
 SELECT_GAP_CYCLES = 2
+
+# the sequencer's band check
+CHECK_SETTLE_CYCLES = 4
+CHECK_COUNT_CYCLES = 32
+CHECK_TOLERANCE = 2
+SEARCH_FIRST_CODE = 4
+
+# An fb rise sampled on the falling edge after reference edge k is in the edge difference from edge k + 2.
+FB_COUNT_LAG_CYCLES = 2
 
 # ramp test margins, volts
 RAMP_MARGIN_V = 0.02
@@ -124,6 +134,39 @@ def first_empty_period(starts_ps, period_ps, rises_ps):
         if index == len(rises) or rises[index] >= start + period_ps:
             return start
     return None
+
+
+def first_missed_count(starts_ps, period_ps, rises_ps):
+    """The first reference edge, of those at starts_ps, whose fb count takes no fb rise, or None.
+
+    The fb counter is sampled on the falling reference edge, so the count of the edge at t takes the rises from
+    half a period before t up to half a period after it.
+    """
+    if period_ps <= 0 or period_ps % 2:
+        raise LogicError(f"reference period {period_ps} ps is not a positive even number")
+    half = period_ps // 2
+    start = first_empty_period([start - half for start in starts_ps], period_ps, rises_ps)
+    return None if start is None else start + half
+
+
+def check_count(rises_ps, released_ps, period_ps):
+    """fb rises in the sequencer's band count after the divider's release on the reference edge at released_ps.
+
+    The count sums the fb edges of 32 reference cycles after 4 settling cycles, which are the rises from 1.5 to
+    33.5 periods after the release. Fails when no rise comes after the count, as the record may end before it.
+    """
+    if period_ps <= 0 or period_ps % 2:
+        raise LogicError(f"reference period {period_ps} ps is not a positive even number")
+    rises = sorted(rises_ps)
+    first = released_ps + (CHECK_SETTLE_CYCLES - FB_COUNT_LAG_CYCLES) * period_ps - period_ps // 2
+    end = first + CHECK_COUNT_CYCLES * period_ps
+    if not rises or rises[-1] < end:
+        raise LogicError(f"no fb rise at or after the end of the count at {end} ps")
+    return bisect.bisect_left(rises, end) - bisect.bisect_left(rises, first)
+
+
+def check_keeps_code(count):
+    return abs(count - CHECK_COUNT_CYCLES) <= CHECK_TOLERANCE
 
 
 def mode_order_faults(samples, period_ps, since_ps=None, gap_cycles=SELECT_GAP_CYCLES):
@@ -312,7 +355,8 @@ def print_figures(results):
 
     # loss of lock, in reference periods
     slip = results["slip_slow"]["figures"]
-    for name, key in (("slip_first_empty_period", "empty_after_cycles"),
+    for name, key in (("slip_first_missed_count_period", "missed_after_cycles"),
+                      ("slip_first_empty_period", "empty_after_cycles"),
                       ("slip_lock_lost_period", "lost_after_cycles")):
         if slip.get(key) is not None:
             print(f"{name} = {slip[key]}")
@@ -327,6 +371,29 @@ def print_figures(results):
     for change, changes in results["mode_order"]["figures"].items():
         if isinstance(changes, list):
             print(f"# {change}: {', '.join(changes)}")
+    for case in ("mode_bypass", "mode_powerdown"):
+        for change, changes in results[case]["figures"].items():
+            if isinstance(changes, list):
+                print(f"# {case} {change}: {', '.join(changes)}")
+
+    # ratio changes, from the ratio write
+    for ratio in RATIOS:
+        figures = results["mode_ratio"]["figures"].get(f"ratio_{ratio}") or {}
+        for name, key in (("lock_time", "lock_time_s"), ("locked", "locked_s")):
+            if figures.get(key) is not None:
+                print(f"mode_ratio_{ratio}_{name}_us = {figures[key] * 1e6:.3f}")
+
+    # wakes, with the check count in fb rises
+    powerdown = results["mode_powerdown"]["figures"]
+    for wake in ("first_wake", "second_wake"):
+        check = powerdown.get(wake) or {}
+        if check.get("count") is not None:
+            print(f"{wake}_check_count = {check['count']}")
+        if check.get("search_codes"):
+            print(f"# {wake} searched codes {', '.join(str(code) for code in check['search_codes'])}")
+        locked = (powerdown.get(f"{wake}_lock") or {}).get("locked_s")
+        if locked is not None:
+            print(f"{wake}_locked_us = {locked * 1e6:.3f}")
 
 
 # entry points

@@ -13,9 +13,11 @@ from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
-from model.logic import (EDGE_LIMIT_S, RAMP_TEMPS_C, LogicError, first_empty_period, mode_order_faults,
-                         period_ps, ramp_setup, settle_time, slow_reference_fit)
-from model.parameters import RATIOS, LoopFit
+from model.logic import (CHECK_COUNT_CYCLES, CHECK_SETTLE_CYCLES, CHECK_TOLERANCE, EDGE_LIMIT_S, RAMP_TEMPS_C,
+                         SEARCH_FIRST_CODE, LogicError, check_count, check_keeps_code, first_empty_period,
+                         first_missed_count, mode_order_faults, period_ps, ramp_setup, settle_time,
+                         slow_reference_fit)
+from model.parameters import CODES, RATIOS, LoopFit
 from model.timestep import TimeStepLoop
 
 # register map
@@ -25,6 +27,7 @@ OVERRIDE = 8
 STATUS_BITS = {"locked": 0, "lock_lost": 1, "reband_needed": 2, "calibration_failed": 3, "bad_write": 4,
                "band_valid": 5, "outer_low": 6, "inner_low": 7, "inner_high": 8, "outer_high": 9}
 RATIO_CODES = {16: 0, 18: 1, 20: 2}
+RESET_RATIO = 20
 
 # limits of the checks
 LOCK_LIMIT_S = 10e-6
@@ -37,6 +40,20 @@ MODE_CHANGE_S = 1e-6
 # period that holds a missing or extra fb edge. An edge late in the period takes five periods through the
 # synchroniser, the edge difference, the detector and the sticky status bit, and its window may end 31 later.
 LOSS_LATENCY_CYCLES = 4
+
+# Synchroniser, edge difference, detector and status bit put lock_lost four edges after the edge of a missed count.
+EARLIEST_LOSS_CYCLES = 4
+
+# break-before-make edges, in periods from the edge that takes the control write
+BYPASS_IN_EDGES = ["select_vco fell 1", "select_ref rose 3"]
+BYPASS_OUT_EDGES = ["select_ref fell 1", "select_vco rose 3"]
+POWERDOWN_EDGES = ["select_vco fell 1", "analog_enable fell 3"]
+
+# N = 18 keeps the typical fit's code 5, away from the reset and first search code 4.
+POWERDOWN_RATIO = 18
+
+# Two code steps from the kept code count far beyond the check's tolerance.
+RESTORED_CODE_STEP = 2
 
 # fb edits
 SLOW_FB_SHARE = 65 / 66
@@ -725,14 +742,16 @@ class ExtraPulse:
         return sorted(rises + [rise]), sorted(falls + [fall])
 
 
-async def locked_at_20(dut):
-    """A harness enabled at N = 20 and run until locked has held, its lock figures, and whether locked rose."""
-    harness = Harness(dut, load_fit(), ratio=20)
+async def locked_at(dut, ratio=RESET_RATIO):
+    """A harness enabled at ratio and run until locked has held, its lock figures, and whether locked rose."""
+    harness = Harness(dut, load_fit(), ratio=ratio)
     await harness.start()
+    if ratio != RESET_RATIO:
+        harness.write(RATIO, RATIO_CODES[ratio])
     harness.write(CONTROL, ENABLE)
     await harness.run(3 * harness.period_ps * 1e-12)
     enabled = harness.last_write_time(CONTROL, ENABLE)
-    figures = {"lock": await lock_from(harness, "start", enabled, 20)}
+    figures = {"lock": await lock_from(harness, "start", enabled, ratio)}
     return harness, figures, harness.rise("locked", enabled) is not None
 
 
@@ -777,7 +796,7 @@ async def slip_slow(dut):
     fb rise that the logic saw, as from a ring running 1/66 slow that the loop cannot pull back. The model loop
     runs on undisturbed and its window flags are still replayed.
     """
-    harness, figures, locked = await locked_at_20(dut)
+    harness, figures, locked = await locked_at(dut)
     if not locked:
         save("slip_slow", harness.checks, figures)
         return
@@ -800,11 +819,22 @@ async def slip_slow(dut):
     harness.check("lock_lost_within_two_windows", cycles is not None and cycles <= limit,
                   f"lock_lost seen {cycles} periods after the first period with no fb rise, limit {limit}"
                   if lost is not None else f"lock_lost never seen in {SLIP_CYCLES} periods of the slow fb")
+
+    # The slow fb's rise first leaves a count where it crosses a falling reference edge.
+    missed = first_missed_count([record.time_ps for record in harness.records if record.time_ps >= slowed][:-1],
+                                period, harness.fb_rises)
+    earliest = None if missed is None else missed + EARLIEST_LOSS_CYCLES * period
+    harness.check("fb_count_missed", missed is not None, f"every count from {slowed} ps took an fb rise")
+    harness.check("lock_lost_after_missed_count", lost is not None and earliest is not None and lost >= earliest,
+                  f"lock_lost seen at {lost} ps, the first count with no fb rise at {missed} ps, "
+                  f"earliest {earliest} ps")
     claimed = [time_ps for time_ps, status in harness.statuses(lost or slowed) if bit(status, "locked")]
     harness.check("locked_stays_low", lost is not None and not claimed,
                   f"locked high at {claimed[:3]} ps after lock_lost at {lost} ps" if lost is not None
                   else f"lock_lost never seen, locked high at {claimed[:3]} ps of the slow fb")
     figures.update({"slowed_ps": slowed, "empty_after_cycles": None if empty is None else (empty - slowed) // period,
+                    "missed_after_cycles": None if missed is None else (missed - slowed) // period,
+                    "lost_after_missed_cycles": None if lost is None or missed is None else (lost - missed) // period,
                     "lost_after_cycles": None if lost is None else (lost - slowed) // period,
                     "lost_after_empty_cycles": cycles})
     save("slip_slow", harness.checks, figures)
@@ -817,7 +847,7 @@ async def fb_edges(dut):
     The harness edits the fb that the logic sees. It removes one rise and the fall after it, and later adds one
     2 ns pulse three quarters into a reference period, where fb is low. The model loop runs on undisturbed.
     """
-    harness, figures, locked = await locked_at_20(dut)
+    harness, figures, locked = await locked_at(dut)
     if not locked:
         save("fb_edges", harness.checks, figures)
         return
@@ -867,7 +897,7 @@ def judge_order(harness, name, since, wanted):
 async def mode_order(dut):
     """Bypass in and out, power-down from lock, wake, bypass in and power-down from bypass, each breaking the
     clock mux before it makes."""
-    harness, figures, _ = await locked_at_20(dut)
+    harness, figures, _ = await locked_at(dut)
 
     figures["bypass_in"] = await mode_change(harness, "bypass_in", ENABLE | BYPASS, (0, 1, 1))
     figures["bypass_out"] = await mode_change(harness, "bypass_out", ENABLE, (1, 0, 1))
@@ -883,3 +913,183 @@ async def mode_order(dut):
     figures["powerdown_bypass"] = await mode_change(harness, "powerdown_bypass", ENABLE | BYPASS | POWERDOWN,
                                                     (0, 0, 0))
     save("mode_order", harness.checks, figures)
+
+
+async def ratio_mode(harness, ratio):
+    """A ratio write, then control = enable | recalibrate, and lock again at the new ratio. Returns the figures."""
+    name = f"ratio_{ratio}"
+    period = harness.period_ps
+
+    # One idle bus cycle between the writes gives a status sample that shows the ratio write's own clear.
+    harness.write(RATIO, RATIO_CODES[ratio])
+    await harness.run(2 * period * 1e-12)
+    harness.write(CONTROL, ENABLE | RECALIBRATE)
+    await harness.run(3 * period * 1e-12)
+    written = harness.last_write_time(RATIO)
+    recalibrated = harness.last_write_time(CONTROL, RECALIBRATE)
+    figures = await lock_from(harness, name, written, ratio)
+
+    wrong = [(record.time_ps, record.m) for record in harness.records
+             if record.time_ps >= written and 2 * record.m != ratio]
+    harness.check(f"{name}_m", not wrong, f"(time in ps, m) {wrong[:3]} after the write at {written} ps")
+
+    between = [status for time_ps, status in harness.statuses(written) if written < time_ps < recalibrated]
+    harness.check(f"{name}_band_valid_cleared", between and not any(bit(status, "band_valid") for status in between),
+                  f"band_valid {[bit(status, 'band_valid') for status in between]} between the ratio write at "
+                  f"{written} ps and the recalibrate at {recalibrated} ps")
+
+    released = next((record.time_ps for record in harness.records
+                     if record.time_ps > recalibrated and not record.preset), None)
+    wrong = [time_ps for time_ps, status in harness.statuses(recalibrated)
+             if bit(status, "band_valid") != (released is not None and time_ps >= released)]
+    harness.check(f"{name}_band_valid_search", released is not None and not wrong,
+                  f"band_valid wrong at {wrong[:3]} ps, search passed at {released} ps" if released is not None
+                  else "the preset was never released")
+    figures["released_s"] = None if released is None else (released - written) * 1e-12
+    return figures
+
+
+@cocotb.test()
+async def mode_ratio(dut):
+    """From lock at N = 20, a ratio change to 16, to 18 and to 20, each locking again."""
+    harness, figures, locked = await locked_at(dut)
+    if not locked:
+        save("mode_ratio", harness.checks, figures)
+        return
+
+    for ratio in (16, 18, 20):
+        figures[f"ratio_{ratio}"] = await ratio_mode(harness, ratio)
+    save("mode_ratio", harness.checks, figures)
+
+
+def lock_held(harness, name, since):
+    """Checks that locked held in every status sample from since, which must come before the last control write,
+    with no lock_lost and no slip of the model."""
+    samples = harness.statuses(since)
+    written = harness.last_write_time(CONTROL)
+    dropped = [time_ps for time_ps, status in samples if not bit(status, "locked")]
+    harness.check(f"{name}_locked_held", samples and samples[0][0] < written and not dropped,
+                  f"locked low at {dropped[:3]} ps" if samples and samples[0][0] < written
+                  else f"no status sample before the control write at {written} ps")
+    lost = harness.first_status("lock_lost", since)
+    harness.check(f"{name}_no_lock_lost", lost is None, f"lock_lost at {lost} ps")
+    slips = harness.slips(since)
+    harness.check(f"{name}_no_slip", slips == 0, f"the model slipped {slips} cycles")
+
+
+async def bypass_change(harness, name, control, wanted, edges):
+    since = harness.records[-1].time_ps
+    changes = await mode_change(harness, name, control, wanted, seconds=AFTER_LOCK_S)
+    harness.check(f"{name}_edges", changes == edges, f"{changes}, wanted {edges}")
+    lock_held(harness, name, since)
+    return changes
+
+
+@cocotb.test()
+async def mode_bypass(dut):
+    """Bypass in and out while locked, with lock held throughout."""
+    harness, figures, locked = await locked_at(dut)
+    if not locked:
+        save("mode_bypass", harness.checks, figures)
+        return
+
+    figures["bypass_in"] = await bypass_change(harness, "bypass_in", ENABLE | BYPASS, (0, 1, 1), BYPASS_IN_EDGES)
+    figures["bypass_out"] = await bypass_change(harness, "bypass_out", ENABLE, (1, 0, 1), BYPASS_OUT_EDGES)
+    save("mode_bypass", harness.checks, figures)
+
+
+async def power_down_kept(harness, name):
+    """Power-down from lock, with the selects falling before analog_enable and the band code kept valid."""
+    before = await harness.read_all()
+    since = harness.records[-1].time_ps
+    changes = await mode_change(harness, name, ENABLE | POWERDOWN, (0, 0, 0))
+    harness.check(f"{name}_edges", changes == POWERDOWN_EDGES, f"{changes}, wanted {POWERDOWN_EDGES}")
+    after = await harness.read_all()
+    bands = {record.band for record in harness.records if record.time_ps >= since}
+    harness.check(f"{name}_band_kept", bands == {before[BAND_USED]} and after[BAND_USED] == before[BAND_USED]
+                  and after[BAND] == before[BAND],
+                  f"bands {sorted(bands)}, band_used {before[BAND_USED]} to {after[BAND_USED]}, band register "
+                  f"{before[BAND]:#x} to {after[BAND]:#x}")
+    harness.check(f"{name}_band_valid_kept", bit(after[STATUS], "band_valid"), f"status {after[STATUS]:#x}")
+    return changes
+
+
+async def wake(harness, name, ratio):
+    harness.write(CONTROL, ENABLE)
+    await harness.run(3 * harness.period_ps * 1e-12)
+    woke = harness.last_write_time(CONTROL, ENABLE)
+    return woke, await lock_from(harness, name, woke, ratio)
+
+
+def judge_check(harness, name, woke, band, keeps):
+    """The wake's check count from the fb rises that the logic saw, and the sequencer's choice against the rule.
+
+    The code is kept when the preset is released on the edge that ends the count. keeps says whether the count
+    should pass, so that a wake meant to search fails when its count passes. The search counts each code for
+    one check's length, and its codes are read at those steps.
+    """
+    period = harness.period_ps
+    records = [record for record in harness.records if record.time_ps >= woke]
+    released = next((record.time_ps for record in records if not record.divider_reset), None)
+    try:
+        if released is None:
+            raise LogicError(f"the divider was not released after the wake at {woke} ps")
+        count = check_count(harness.fb_rises, released, period)
+    except LogicError as error:
+        harness.check(f"{name}_check_count", False, str(error))
+        return {}
+    harness.check(f"{name}_check_count", check_keeps_code(count) == keeps,
+                  f"count {count}, wanted {'within' if keeps else 'more than'} {CHECK_TOLERANCE} of "
+                  f"{CHECK_COUNT_CYCLES}")
+
+    step = (CHECK_SETTLE_CYCLES + CHECK_COUNT_CYCLES) * period
+    held = {record.band for record in records if released <= record.time_ps < released + step}
+    harness.check(f"{name}_check_band_held", held == {band}, f"bands {sorted(held)} during the count, was {band}")
+    preset = {record.time_ps: record.preset for record in records}
+    kept = preset.get(released + step) == 0
+    harness.check(f"{name}_check_rule", kept == check_keeps_code(count),
+                  f"count {count}, code {'kept' if kept else 'not kept'} at the end of the count")
+
+    # codes of the search, one a step, until the preset is released
+    bands = {record.time_ps: record.band for record in records}
+    ended = next((time_ps for time_ps in sorted(preset) if time_ps >= released + step and not preset[time_ps]), None)
+    codes = [] if ended is None else [bands[time_ps] for time_ps in range(released + step, ended, step)]
+    preset_periods = None if ended is None else (ended - released) // period
+    if keeps:
+        visited = {record.band for record in records}
+        harness.check(f"{name}_no_search", visited == {band}, f"bands {sorted(visited)} after the wake, was {band}")
+    else:
+        whole = ended is not None and (ended - released) % step == 0
+        harness.check(f"{name}_searched", whole and len(codes) in (3, 4) and codes[0] == SEARCH_FIRST_CODE,
+                      f"codes {codes} counted, preset released {preset_periods} periods after the divider")
+    return {"count": count, "kept": kept, "search_codes": codes, "released_periods": preset_periods}
+
+
+@cocotb.test()
+async def mode_powerdown(dut):
+    """Power-down from lock at N = 18, a wake that checks the kept code, and a second power-down whose wake meets
+    a restored code far from the kept one and runs the full search."""
+    harness, figures, locked = await locked_at(dut, POWERDOWN_RATIO)
+    if not locked:
+        save("mode_powerdown", harness.checks, figures)
+        return
+
+    band = harness.records[-1].band
+    figures["first_powerdown"] = await power_down_kept(harness, "first_powerdown")
+    woke, figures["first_wake_lock"] = await wake(harness, "first_wake", POWERDOWN_RATIO)
+    figures["first_wake"] = judge_check(harness, "first_wake", woke, band, keeps=True)
+
+    # A PHY restores a code with override set and then clears override, which leaves the code valid for the check.
+    figures["second_powerdown"] = await power_down_kept(harness, "second_powerdown")
+    restored = band + RESTORED_CODE_STEP if band + RESTORED_CODE_STEP in CODES else band - RESTORED_CODE_STEP
+    harness.write(BAND, OVERRIDE | restored)
+    harness.write(BAND, restored)
+    await harness.run(3 * harness.period_ps * 1e-12)
+    status = await harness.read(STATUS)
+    used = await harness.read(BAND_USED)
+    harness.check("restored_code", used == restored and bit(status, "band_valid"),
+                  f"band_used {used}, status {status:#x}, restored {restored}")
+    woke, figures["second_wake_lock"] = await wake(harness, "second_wake", POWERDOWN_RATIO)
+    figures["second_wake"] = judge_check(harness, "second_wake", woke, restored, keeps=False)
+    figures["restored_code"] = restored
+    save("mode_powerdown", harness.checks, figures)

@@ -141,6 +141,55 @@ def test_first_empty_period_refuses_missing_or_uneven_periods(starts, period):
         logic.first_empty_period(starts, period, [0])
 
 
+# first count with no fb rise
+def test_first_missed_count_known_answer_before_the_first_empty_period():
+    # a slowly slipping fb, whose rise passes the falling edge after the edge at 80000
+    starts = [20000 * index for index in range(1, 8)]
+    rises = [20003, 45000, 69000, 91000, 113000, 136000]
+    assert logic.first_missed_count(starts, 20000, rises) == 80000
+    assert logic.first_missed_count(starts, 20000, reversed(rises)) == 80000
+    assert logic.first_empty_period(starts, 20000, rises) == 140000
+
+
+def test_first_missed_count_takes_a_rise_on_a_falling_edge_into_the_next_count():
+    assert logic.first_missed_count([20000, 40000], 20000, [30000, 45000]) == 20000
+    assert logic.first_missed_count([20000, 40000], 20000, [10000, 30000]) is None
+
+
+@pytest.mark.parametrize("starts, period", [([], 20000), ([0, 20000], 0), ([0, 20001], 20001),
+                                            ([0, 30000], 20000)])
+def test_first_missed_count_refuses_missing_odd_or_uneven_periods(starts, period):
+    with pytest.raises(LogicError):
+        logic.first_missed_count(starts, period, [0])
+
+
+# band check count
+def test_check_count_known_answer():
+    released = 1_000_000
+    once = [released + index * 20000 + 3000 for index in range(40)]
+    twice = [released + index * 10000 + 3000 for index in range(80)]
+    assert logic.check_count(once, released, 20000) == 32
+    assert logic.check_count(reversed(once), released, 20000) == 32
+    assert logic.check_count(twice, released, 20000) == 64
+
+
+def test_check_count_runs_from_one_and_a_half_to_thirty_three_and_a_half_periods():
+    released = 1_000_000
+    rises = [released + offset for offset in (25000, 29999, 30000, 32000, 669999, 670000, 675000)]
+    assert logic.check_count(rises, released, 20000) == 3
+
+
+@pytest.mark.parametrize("rises, period", [([], 20000), ([1_000_000 + 669999], 20000),
+                                           ([1_000_000 + 700000], 0), ([1_000_000 + 700000], 20001)])
+def test_check_count_refuses_a_short_record_or_a_bad_period(rises, period):
+    with pytest.raises(LogicError):
+        logic.check_count(rises, 1_000_000, period)
+
+
+def test_check_keeps_code_within_two_of_32_either_side():
+    assert [count for count in range(28, 37) if logic.check_keeps_code(count)] == [30, 31, 32, 33, 34]
+
+
 # clock mux order
 def samples(vco, ref, enable, period=20000):
     return [(period * index, int(v), int(r), int(e)) for index, (v, r, e) in enumerate(zip(vco, ref, enable))]
@@ -215,10 +264,13 @@ def test_new_cases_pass_on_the_rtl(tmp_path):
     assert failed_names(results) == set()
     assert len(results["mode_order"]["checks"]) >= 40
 
-    # the slow fb misses a period about 65 periods in, and lock_lost comes within two windows of it
+    # The slow fb misses a period about 65 periods in and a count half as far in, where its rise crosses the
+    # falling edge. lock_lost comes within two windows of the period, and within a window of the count.
     slip = results["slip_slow"]["figures"]
     assert 60 <= slip["empty_after_cycles"] <= 66
+    assert 30 <= slip["missed_after_cycles"] <= 34
     assert slip["lost_after_cycles"] <= slip["empty_after_cycles"] + 2 * 32 + 4
+    assert 4 <= slip["lost_after_missed_cycles"] <= 32 + 3
     edges = results["fb_edges"]["figures"]
     assert all(4 <= edges[edit]["lost_cycles"] <= 36 for edit in ("dropped", "added"))
     figures = results["mode_order"]["figures"]
@@ -226,6 +278,12 @@ def test_new_cases_pass_on_the_rtl(tmp_path):
     assert figures["bypass_out"] == ["select_ref fell 1", "select_vco rose 3"]
     assert figures["powerdown"] == ["select_vco fell 1", "analog_enable fell 3"]
     assert figures["powerdown_bypass"] == ["select_ref fell 1", "analog_enable fell 3"]
+
+
+def test_early_loss_fails_the_slip_lower_bound(tmp_path):
+    sources = patched_rtl(tmp_path, CASES_FOLDER / "early_loss.patch")
+    results = logic.run_cases(typical_fit(), tmp_path / "bench", cases=("slip_slow",), sources=sources)
+    assert failed_names(results) == {"slip_slow/start_no_lock_lost", "slip_slow/lock_lost_after_missed_count"}
 
 
 def test_two_window_loss_rule_lets_slips_and_single_edges_through(tmp_path):
@@ -245,6 +303,50 @@ def test_select_order_without_a_break_fails_every_mode_change(tmp_path):
                                      "mode_order/powerdown_enable_after_selects",
                                      "mode_order/bypass_again_break_before_make",
                                      "mode_order/powerdown_bypass_enable_after_selects"}
+
+
+# mode cases
+MODE_CASES = ("mode_ratio", "mode_bypass", "mode_powerdown")
+
+
+def test_mode_cases_pass_on_the_rtl(tmp_path):
+    results = logic.run_cases(typical_fit(), tmp_path, cases=MODE_CASES)
+    assert failed_names(results) == set()
+    assert [len(results[case]["checks"]) for case in MODE_CASES] == [33, 24, 43]
+
+    # Preset from the third edge after the ratio write, for 15 cycles and three search counts of 36.
+    ratio = results["mode_ratio"]["figures"]
+    for n, band in ((16, 6), (18, 5), (20, 4)):
+        assert ratio[f"ratio_{n}"]["band"] == band
+        assert ratio[f"ratio_{n}"]["released_s"] == pytest.approx((3 + 15 + 3 * 36) * 20e-9)
+        assert 3e-6 < ratio[f"ratio_{n}"]["locked_s"] <= 10e-6
+
+    bypass = results["mode_bypass"]["figures"]
+    assert bypass["bypass_in"] == ["select_vco fell 1", "select_ref rose 3"]
+    assert bypass["bypass_out"] == ["select_ref fell 1", "select_vco rose 3"]
+
+    # Code 5 counts 32.45 at N = 18 and the restored code 7 counts 27.1, which the search replaces by 5.
+    powerdown = results["mode_powerdown"]["figures"]
+    assert powerdown["first_powerdown"] == powerdown["second_powerdown"] == ["select_vco fell 1",
+                                                                             "analog_enable fell 3"]
+    assert powerdown["lock"]["band"] == 5 and powerdown["restored_code"] == 7
+    assert powerdown["first_wake"] == {"count": 32, "kept": True, "search_codes": [], "released_periods": 36}
+    assert powerdown["second_wake"] == {"count": 27, "kept": False, "search_codes": [4, 6, 5],
+                                        "released_periods": 4 * 36}
+    assert powerdown["second_wake_lock"]["band"] == 5
+
+
+@pytest.mark.parametrize("patch, case, checks", [
+    ("ratio_keeps_band_valid.patch", "mode_ratio",
+     ("ratio_16_band_valid_cleared", "ratio_18_band_valid_cleared", "ratio_20_band_valid_cleared")),
+    ("bypass_stops_running.patch", "mode_bypass", ("bypass_in_locked_held", "bypass_out_locked_held")),
+    ("powerdown_clears_band_valid.patch", "mode_powerdown",
+     ("first_powerdown_band_valid_kept", "first_wake_check_count", "first_wake_check_band_held",
+      "first_wake_no_search", "second_powerdown_band_valid_kept"))])
+def test_mode_case_bugs_fail_their_own_checks(tmp_path, patch, case, checks):
+    sources = patched_rtl(tmp_path, CASES_FOLDER / patch)
+    results = logic.run_cases(typical_fit(), tmp_path / "bench", cases=(case,), sources=sources)
+    assert failed_names(results) == {f"{case}/{name}" for name in checks}
 
 
 def test_rising_edge_synchroniser_fault_fails_the_offset_case(tmp_path):
