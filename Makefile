@@ -6,11 +6,11 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 CONFIG := signoff/gyrex.toml
 CORNER ?= typical
-BENCHES := osc buffer loop model logic reset bias pfd pump offset ring walk prescaler divider comparator
+BENCHES := osc buffer loop model logic reset flow bias pfd pump offset ring walk prescaler divider comparator
 LOGIC_MODULES := gyrex_fb_counter gyrex_sequencer gyrex_lock_detector gyrex_drift_monitor gyrex_registers gyrex_control
 
 .PHONY: all kit loop loop-corners test unit signoff pending venv plots dev-swap logic-synth crossings layout extracted \
-	layout-picture walk-trnoise $(addprefix bench-,$(BENCHES))
+	layout-picture logic-picture walk-trnoise $(addprefix bench-,$(BENCHES))
 
 all: loop
 
@@ -84,6 +84,14 @@ build/extracted/ring_core_merged.spice: build/layout/ring_core.gds layout/merge_
 layout-picture: build/layout/ring_core.gds | kit
 	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -rd gds=$< \
 		-rd png=doc/ring_core_layout.png -r layout/render.py
+
+# the routed control logic, drawn from a run of the flow bench into build/flow
+ROUTED_GDS := build/flow/flow/results/ihp-sg13g2/gyrex_control/base/6_final.gds
+
+logic-picture: venv | kit
+	$(VENV)/bin/python -m flow.bench --cores 4
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -rd gds=$(ROUTED_GDS) \
+		-rd png=doc/logic_routed.png -rd size=560x560 -r layout/render.py
 
 # every configuration in signoff/, whole
 signoff: kit venv layout extracted

@@ -23,8 +23,9 @@ Faults in the plan
        to 2.5 MHz and vctrl runs to the rail, so the PHY gets about 1.5 GHz when bypass is left.
      - breaks lock in a mode
      - The prescaler is clocked from the buffer's tap, ahead of the mux, so the loop stays closed in bypass.
-     - Top level wires the prescaler to tap (loop bench). The bypass case itself: not built yet (clock_mux,
-       logic).
+     - Top level wires the prescaler to tap (loop bench). The logic bench's mode_bypass case holds locked
+       through bypass in and out on the time-step model (tests/test_logic.py, test_mode_case_bugs_fail_their_own_checks
+       with the deliberate test bug bypass_stops_running). The transistor run through clock_mux: not built yet.
    * - 2
      - At slow and locked, four comparator latches kick about 3 fC each into vctrl on every falling reference
        edge, about 5.7 mV of ripple and a spur near -27 dBc.
@@ -253,3 +254,39 @@ that name no test or run below are not built yet and stand on the pending list.
      - Shortest output pulse, high or low, at least 0.465 of the VCO's period.
      - The bound of 0.465 of the VCO's period stands for that run in the clock_mux row of signoff/pending.
        The transistor run of the mode changes that prints it: not built yet (clock_mux).
+
+Cases from the review of the loop run's step and the mode order
+---------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - The model in the loop bench starts from the run's vcap at the divider's release and holds preset about
+       21.6 ns, where the transistors hold it 5.5 ns, so at slow its vcap lets go 1.6 mV off and the start's
+       mismatch scores about 7 of the 8.09 points of model_agreement.
+     - a binding row that moves with the start, not with the step's response
+     - The model starts at the stretched edge from the run's own vctrl, vcap and edge error, and the bench fails
+       when the ten edge errors before the step are not within 10 ps of each other.
+     - not built yet (loop bench).
+   * - 32
+     - The lock rows read the step's tail. At slow the last ten cycles still decay from 9.4 to 2.6 ps, and on a
+       loop at a 1.21 MHz crossover they would read about 63 ps with the step.
+     - a binding row that a correct design can fail
+     - The bench fails, with its figure, when the step's response over the last ten cycles has not decayed below
+       a stated fraction of the step, and the run's length or step is set from the slowest corner's decay.
+     - not built yet (loop bench).
+   * - 33
+     - The logic bench's slip_slow check had no lower bound, so a detector that raised lock_lost before any
+       count was missed passed.
+     - a check weaker than its name
+     - lock_lost must come no earlier than four cycles after the first count that takes no fb rise, and within
+       two windows and four cycles of the first period with no fb rise.
+     - logic bench, slip_slow (lock_lost_after_missed_count); tests/test_logic.py,
+       test_early_loss_fails_the_slip_lower_bound with the deliberate test bug early_loss.

@@ -1,4 +1,4 @@
-# Picture of the drawn ring core: klayout -zz -rd gds=GDS -rd png=PNG -r layout/render.py
+# Picture of a layout: klayout -zz -rd gds=GDS -rd png=PNG [-rd size=WIDTHxHEIGHT] -r layout/render.py
 import os
 import pya
 
@@ -20,4 +20,5 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.zoom_fit()
-view.save_image(png, 480, 800)
+width, height = (int(side) for side in globals().get("size", "480x800").split("x"))
+view.save_image(png, width, height)

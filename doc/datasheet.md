@@ -151,6 +151,23 @@ filters its fixed part at 28 kHz and runs its mirrors at ten times iring, which 
 The ring's highest reachable frequency was 2.45 GHz at fast (code 0, vctrl at vdd) in a development run of the
 first ring, which is not among the benches, so the prescaler needs 2.9 GHz and the divider 1.5 GHz.
 
+## Control logic, routed
+
+The control logic goes through the kit's stock OpenROAD flow (doc/logic.md). The flow bench
+(`signoff sim signoff/gyrex.toml flow` on the tree of commit COMMIT) gives these figures from the routed block
+with the flow's own parasitic extraction.
+
+| Figure | Limit | Value |
+|---|---|---|
+| routing DRC, antenna and unrouted violations | 0 | 0 |
+| worst setup slack, slow and fast Liberty with a 5% derate (ns) | at least 0 | 2.556 |
+| worst hold slack, slow and fast Liberty with a 5% derate (ns) | at least 0 | 0.109 |
+| power at typical Liberty and 50 MHz (mW) | at most 14 | 0.704 |
+| whole IP, analog at 1.0 GHz plus logic, at typical (mW) | at most 14 | 5.10 |
+| cells and core area | none | 1018 cells, 15134 um2 |
+
+The whole IP's power adds the loop bench's 4.397 mW from the clean-clone CI run on 5eabbe1 to the logic's power.
+
 ## Not yet met or not yet measured
 
 signoff/pending lists every open item with its reason. The model follows the transistors' response to the phase
@@ -159,4 +176,5 @@ not compared, and the crossings have not been rerun on the step. Among the block
 ring's gain falls to a third of its peak across the outer window at slow, which leaves the bandwidth rows met by
 1.4%, and the ring's phase noise at slow misses the plan's -92 dBc/Hz budget while the jitter row holds. The crossings in doc/crossings.md were rerun
 on 4685b3c for every block bench and on 3006f97 for the loop, which locks at all four within 15.9 ps; several block
-misses stay open. The clock mux and the logic's flow are not built yet.
+misses stay open. The clock mux is not built yet, and the routed logic draws 0.704 mW against the plan's
+0.4 mW budget.

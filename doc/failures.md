@@ -506,3 +506,24 @@ falls by 400.7, 400.9 and 399.6 ps over the stretched period. Two side effects: 
 the last ten cycles about 0.6 us after the step, where the step's tail still leaves 5 to 11 ps of edge error, so
 the spur reads -65 to -69 dBc against -73 to -75 dBc on the settled tail of the old run. The large-signal start
 itself is still not checked against the model, and the crossings have not been rerun on the step.
+
+## Routed logic and the mode cases
+
+- **Logic power over its budget.** The plan gave the logic 0.4 mW at 50 MHz. The routed block draws 0.704 mW at
+  typical Liberty in the flow bench, 90% of it in the 123 flip-flops' clock pins and the clock tree, which the
+  plan's figure left out. Nothing gates the clock of the search and count registers that sit idle in lock. The
+  whole IP is 5.1 mW, inside the plan's 6.5 mW and the specification's 14 mW, so the miss stands as a budget on
+  the open list (logic_power_budget).
+- **slip_slow's lower bound at the wrong edge.** A lower bound counted from the first reference period with no fb
+  rise fails the correct detector, since lock_lost came 6 periods before that period on the hand-made fit. The
+  Gray count is sampled on the falling reference edge, so a slowly slipping fb first misses a count where its rise
+  crosses that edge, half a slip earlier. The bound now counts from the first count that takes no fb rise, four
+  cycles of synchroniser, edge difference, detector and status register after it.
+- **A wake that was meant to search kept its code.** Moving the model from 25 C to the far end while powered down
+  moves the check count of the hand-made fit by about 1, within the tolerance of 2, so the full search never ran
+  in that case. The case now writes a valid code two steps from the kept one while powered down, which counts 27,
+  and the search runs.
+- **Comparator at slow.** The comparator bench at slow, run to set the logic's input delays for the window flags,
+  stopped with outer_high toggling twice on its rising ramp, the same runt as at fast and hot. The flags that came
+  through switched 0.9 to 1.7 ns after the falling clock edge, inside the 4 ns that the SDC allows. The fault
+  stays on the open list with the comparator's other misses (comparator_glitch).

@@ -122,6 +122,59 @@ keeps the band code. Recalibrate and ratio writes behave as before, and select_v
 
 Edges count from the one that takes the control write. The figures are from the mode_order case.
 
+## Routed block
+
+The logic goes through the kit's stock OpenROAD flow for ihp-sg13g2 ($FLOW_HOME) from flow/config.mk, driven by
+flow/bench.py: synthesis with Yosys's slang front end, floorplan, placement, clock tree, routing and the flow's
+final reports, with no step of our own in between. The settings follow the flow's known traps on this kit. Timing
+is repaired at the slow and fast Liberty corners together (CORNERS = slow fast) with 0.1 ns of setup and hold
+margin. The clock tree keeps Liberty's fanout limit of 8 (CTS_CLUSTER_SIZE = 8, CTS_BUF_DISTANCE = 100 um), and its
+repair runs after the tree is built, against the SDC read again with propagated clocks (flow/post_cts.tcl). The
+tracks sit on the cells' own grid of 0.48 by 0.42 um on Metal1 to Metal5 with a routing layer adjustment of 0.3,
+and the rows are filled with filler cells alone, since decaps placed before detailed routing are not clean.
+
+The constraints are in flow/gyrex_control.sdc. The reference is one clock at 50 MHz. fb is timed as a second
+clock at its highest, the fastest band at the top of the outer window at N = 16 with 20% more: 1934 MHz at fast
+over 16 is 121 MHz, so fb is constrained at 145 MHz (6.89 ns). A 5% derate applies early and late to every cell
+and net at both corners.
+
+| Ports or paths | Constraint | Reason |
+|---|---|---|
+| bus_write, bus_address, bus_write_data, reset_n | input 0.3 to 6.0 ns after the rising reference edge | the PHY's flops on the reference clock |
+| bus_read_data | output 0 to 6.0 ns | sampled by the PHY at the next rising edge |
+| window flags | input 0.1 to 4.0 ns after the falling reference edge | the comparators decide on the falling edge (0.9 to 1.7 ns after it in the comparator bench at slow near a threshold), and the flags are taken at the next rising edge |
+| analog_enable, preset, divider_reset, band, m, select_vco, select_ref | output 0 to 10.0 ns | settled before the falling edge, where the comparators decide and the mux's reference latch opens |
+| fb Gray count to its falling-edge sampler | at most 6.89 ns of data path, no hold check | at most one Gray bit in motion when it is sampled |
+| reset_n into the fb domain | at most 20 ns of data path, no removal check | divider_reset holds fb low for 65 reference cycles after reset |
+
+flow/bench.py then reads the routed block in OpenROAD sessions of its own (flow/report.tcl), one Liberty corner
+at a time, with the flow's extracted parasitics. It prints the routing DRC violations, the antenna violations and
+the unrouted nets, each on its own line and summed as violations, the worst setup and hold slack at slow and at
+fast, the spread of the Gray bits' arrivals at their sampling flops (clock latency included), and the power at
+typical Liberty with both clocks at 50 MHz, as in lock. A flow that stops early, a report that is missing or a
+line that it cannot read fails the bench. check_setup must be clean at both corners.
+
+| Figure | Value |
+|---|---|
+| cells, fillers and taps excluded | 1018 |
+| core area | 15134 um2 at 40% utilisation |
+| routing DRC, antenna and unrouted | 0, 0, 0 |
+| worst setup slack, slow and fast | 2.556 ns, 3.288 ns |
+| worst hold slack, slow and fast | 0.186 ns, 0.109 ns |
+| Gray bits' arrival spread, slow and fast | 0.116 ns, 0.052 ns |
+| power at typical and 50 MHz | 0.704 mW |
+| flow run time on one core | 217 s |
+
+These figures come from the flow bench (`signoff sim signoff/gyrex.toml flow`) on the tree of commit COMMIT.
+The worst setup path is the release of reset_n into the falling-edge sampler of the Gray count, which has half a
+reference period after the input's 6 ns. The worst hold paths at fast run from register to register inside the
+reference domain, held at about the flow's 0.1 ns hold margin. The power takes the inputs toggling in 10% of reference cycles, with OpenSTA propagating that
+activity through the logic. The 123 flip-flops and the clock tree draw 90% of it, which is over the plan's 0.4 mW
+budget for the logic (signoff/pending, logic_power_budget). The timing sessions read the one parasitic
+extraction that the flow makes with its rules at nominal, at both Liberty corners.
+
+![routed logic](logic_routed.png)
+
 ## Verification
 
 | Command | What it runs |
@@ -129,6 +182,7 @@ Edges count from the one that takes the control write. The figures are from the 
 | `make logic-synth` | every module synthesised alone with Yosys, failing on any latch, logic loop or error |
 | `python3 -m model.logic reset` | the Icarus reset test, which prints unknown_outputs |
 | `python3 -m model.logic bench` | the cocotb cases around the time-step model on the corner's fit, which prints failures |
+| `python3 -m flow.bench` | the stock OpenROAD flow from rtl/ to the routed block, then its violations, slack, power and size |
 
 The reset test drives every input unknown while reset is held, then enables the loop with fb running, and counts
 the outputs that were ever unknown from the first clock edge in reset.
@@ -148,9 +202,12 @@ replayed into the logic. Each case checks itself and the bench prints the number
 | wake_mid_search | power-down during the search, then a plain wake that keeps its code |
 | drift_ramp | a temperature ramp over 30 us raises reband_needed while lock holds |
 | refused_writes | ratio codes 3 and up set bad_write and leave every register as it was, idle and locked, and bypass in and out keeps lock |
-| slip_slow | after lock, fb at 65/66 of the reference, lock_lost within two windows and four cycles of the first period with no fb edge, and locked never claimed again |
+| slip_slow | after lock, fb at 65/66 of the reference, lock_lost no earlier than four cycles after the first count that takes no fb rise and within two windows and four cycles of the first period with no fb edge, and locked never claimed again |
 | fb_edges | one fb edge dropped while locked, then after a new lock one 2 ns fb pulse added, each giving lock_lost within one window and four cycles and a new lock within 10 us |
 | mode_order | bypass in and out, power-down from lock, wake, bypass in and power-down from bypass, with the selects never high together, two cycles from one select's fall to the other's rise or to the fall of analog_enable, and select_vco rising only with analog_enable high |
+| mode_ratio | from lock at N = 20, ratio changes to 16, 18 and 20 in turn, each locked again within 10 us of the ratio write, m following the write, band_valid cleared by the ratio write and set again by the passing search |
+| mode_bypass | bypass in and out while locked, with the edges of the mode order table and locked high in every status sample throughout, no lock_lost and no slip of the model |
+| mode_powerdown | at N = 18, power-down keeping the band code valid with select_vco falling two cycles before analog_enable, a wake whose 36-cycle check counts within 2 of 32 and keeps the code with no search, and a second wake, after a valid code two steps away was written while powered down, whose check count is off by more than 2 and runs the full search |
 
 The slip_slow and fb_edges cases edit the fb that the logic sees in the harness, while the model loop runs on in
 lock. slip_slow replaces it with a free-running fb at 65/66 of the reference, continuing from the last fb edge, as
@@ -158,6 +215,25 @@ from a ring running 1/66 slow that the loop cannot pull back. A locked fb that r
 reference edge leaves the first period of the slow fb empty with no slip, so the search for the first period with
 no fb edge starts at the slow fb's first rise. fb_edges removes one rise and its fall, and later adds a pulse three
 quarters into a reference period, where fb is low, a quarter period from either reference edge.
+
+A slowly slipping fb first loses a count where its rise crosses the falling reference edge at which the Gray
+count is sampled, before a whole reference period goes by without an fb rise, so slip_slow takes its lower bound
+from that count. The synchroniser, the edge difference, the detector and the status register put lock_lost four
+cycles after that edge at the earliest, and a detector that raises lock_lost before a count is missed fails the
+case. mode_powerdown checks the wake's count from the fb rises that the logic saw, between 1.5 and 33.5 periods
+after the divider's release, against the sequencer's choice to keep the code or search.
+
+Each case of the logic bench has a deliberate test bug in tests/cases/ that makes it fail, applied by
+tests/test_logic.py to a copy of rtl/.
+
+| Patch | Fails |
+|---|---|
+| two_window_loss | slip_slow and fb_edges: loss of lock needs two windows again |
+| early_loss | slip_slow's lower bound: lock_lost at the first window end after lock |
+| select_order | mode_order: selects swapped on one edge, analog_enable stopped early |
+| ratio_keeps_band_valid | mode_ratio: band_valid stays set through a ratio write |
+| bypass_stops_running | mode_bypass: locked falls on a bypass write |
+| powerdown_clears_band_valid | mode_powerdown: power-down loses band_valid, so the wake searches |
 
 The drift ramp runs at 5.5 C/us, about 550 times the specification's 10 C/ms, so that it fits a short run. It
 starts from a band override whose lock point lies inside the inner window and crosses an inner threshold over
