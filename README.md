@@ -51,8 +51,12 @@ The logic rows run once, at typical: the cocotb bench around the time-step model
 checks (logic_bench), and the Icarus reset test 0 unknown outputs (logic_reset). signoff/ring_core.toml
 passes DRC, LVS and its row on the drawn ring core, and all four planted faults were caught in the same run
 (pbias_diode_width, filter_resistor_length and sync_rising_edge in signoff/gyrex.toml, plate_stack_short in
-signoff/ring_core.toml). The OpenROAD flow rows, the clock mux and everything else still open are listed in
-signoff/pending, which `make test` prints.
+signoff/ring_core.toml). The control logic goes through the kit's stock OpenROAD flow by flow/bench.py: the
+routed block has no routing, antenna or unrouted violation, 2.556 ns of worst setup slack and 0.109 ns of worst
+hold slack over the slow and fast Liberty corners with a 5% derate, 1018 cells and 0.704 mW at typical and
+50 MHz, so the whole IP draws 5.10 mW at typical (flow bench on 8d2b482, with the loop's power from the CI run on
+5eabbe1). The logic bench runs every mode as register writes on the RTL around the time-step model. The clock
+mux and everything else still open are listed in signoff/pending, which `make test` prints.
 
 The closed loop locks on transistors at every corner from a preset band and control voltage with a phase error. It
 settles for 0.8 us, then one reference period is stretched by 0.4 ns, and the lock rows read the last ten
@@ -66,16 +70,16 @@ compared, and there the transistors still overshoot further than the model. doc/
 figures at each corner from `make loop-corners`. The ring's phase noise is set by noise of bias and ring_control on
 the starving gates, and the jitter row holds at slow with margin. doc/datasheet.md has every block's figures
 against its budget, doc/noise.md the phase-noise estimate, doc/layout.md the drawn ring core, doc/logic.md the
-control logic, its registers and its mode order, doc/design_review.rst the reviews of the plan and of the landed
+control logic, its registers, its mode order and its routed block, doc/design_review.rst the reviews of the plan and of the landed
 design, doc/crossings.md the crossing corners, and doc/failures.md the design failures met so far.
 
 ![lock](doc/lock_typical.png) ![tuning](doc/tuning_typical.png)
-![phase noise](doc/phase_noise_slow.png) ![layout](doc/ring_core_layout.png)
+![phase noise](doc/phase_noise_slow.png) ![layout](doc/ring_core_layout.png) ![routed logic](doc/logic_routed.png)
 
 ## Set-up and use
 
 The project needs these tools on the machine: ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under
-`$PDK_ROOT` (which must be set, since make and CI stop with a message rather than guess a path), KLayout, Magic and Netgen, Icarus Verilog, Yosys with its built-in read_slang, Python 3.11, GNU make,
+`$PDK_ROOT` (which must be set, since make and CI stop with a message rather than guess a path), KLayout, Magic and Netgen, Icarus Verilog, Yosys with its built-in read_slang, OpenROAD with its flow scripts and the ihp-sg13g2 platform under `$FLOW_HOME`, Python 3.11, GNU make,
 and `signoff`, the
 project's sign-off tool. signoff runs every bench at the typical, slow and fast corners and holds each figure to
 the specification. Its last line is the verdict, and only `SIGNOFF PASS` means signed off: `SIGNOFF OPEN` means
@@ -89,9 +93,10 @@ Two commands do all the set-up and the work (each makes the Python environment i
 | `make test` | synthesis of each logic module with no latch, the unit tests, the drawn ring core, `signoff run` whole on each configuration in signoff/, and the open list |
 
 `make bench-NAME` runs one bench at typical (`CORNER=slow` for another corner), with NAME one of osc, buffer,
-loop, model, logic, reset, walk, bias, pfd, pump, offset, ring, prescaler, divider and comparator. `make layout`
+loop, model, logic, reset, flow, walk, bias, pfd, pump, offset, ring, prescaler, divider and comparator. `make layout`
 draws the ring core into build/layout/, `make extracted` extracts it with its equal fingers merged, and `make
-walk-trnoise` runs the walk bench once with ngspice's unseeded trnoise. `make plots` redraws
+walk-trnoise` runs the walk bench once with ngspice's unseeded trnoise. `make logic-picture` runs the flow into build/flow and draws the
+routed logic into doc/logic_routed.png. `make plots` redraws
 the two plots from the last typical runs of osc and loop, and `python3 doc/plots.py FOLDER` from a signoff run's
 spec folder. `make loop-corners` runs the loop bench at typical, slow and fast, three at once, and writes their
 figures to doc/loop_corners.md. `make crossings` runs every bench at the four crossing corners of
@@ -105,6 +110,7 @@ sweeps/crossings.toml, outside CI.
 | layout/ | the ring core's drawing script, its picture and the finger merge of its extraction |
 | benches/ | the ngspice benches of the blocks and the Icarus reset bench |
 | rtl/ | the control logic |
+| flow/ | the logic's OpenROAD design configuration, constraints and flow bench |
 | model/ | block fits, sampled and time-step loop models, the phase-noise estimator, the model, loop, logic and walk benches, measurements |
 | signoff/ | the configurations, the locked specification limits and the open list |
 | sweeps/ | the crossings configuration |

@@ -154,7 +154,7 @@ first ring, which is not among the benches, so the prescaler needs 2.9 GHz and t
 ## Control logic, routed
 
 The control logic goes through the kit's stock OpenROAD flow (doc/logic.md). The flow bench
-(`signoff sim signoff/gyrex.toml flow` on the tree of commit COMMIT) gives these figures from the routed block
+(`signoff sim signoff/gyrex.toml flow` on the tree of commit 8d2b482) gives these figures from the routed block
 with the flow's own parasitic extraction.
 
 | Figure | Limit | Value |

@@ -165,7 +165,7 @@ line that it cannot read fails the bench. check_setup must be clean at both corn
 | power at typical and 50 MHz | 0.704 mW |
 | flow run time on one core | 217 s |
 
-These figures come from the flow bench (`signoff sim signoff/gyrex.toml flow`) on the tree of commit COMMIT.
+These figures come from the flow bench (`signoff sim signoff/gyrex.toml flow`) on the tree of commit 8d2b482.
 The worst setup path is the release of reset_n into the falling-edge sampler of the Gray count, which has half a
 reference period after the input's 6 ns. The worst hold paths at fast run from register to register inside the
 reference domain, held at about the flow's 0.1 ns hold margin. The power takes the inputs toggling in 10% of reference cycles, with OpenSTA propagating that
@@ -264,6 +264,18 @@ vctrl had fallen below the inner_low threshold at 0.420 V. The reset test reads 
 
 The fb_offset case held lock for 34 us with no lock_lost, and the mode changes came on the edges given in the
 table of the mode order section.
+
+The mode cases and slip_slow's lower bound were added after that run. The logic bench at typical
+(`signoff sim signoff/gyrex.toml logic --corner typical` on 8d2b482, model fitted as above) passed all 295
+checks of its fifteen cases, with the figures below. Times run from the ratio write or the waking control write.
+
+| Case | Figures |
+|---|---|
+| mode_ratio, to 16, 18 and 20 | edge error within 50 ps after 3.86, 3.34 and 3.80 us, locked after 5.08, 5.08 and 5.72 us |
+| mode_bypass | the edges of the mode order table, locked high throughout |
+| mode_powerdown, first wake | check count 33, code 3 kept with no search, locked after 5.24 us |
+| mode_powerdown, second wake | code 5 written while down, check count 27, search over codes 4, 2 and 3, locked after 6.76 us |
+| slip_slow | first count with no fb rise 33 cycles after fb slowed, lock_lost seen at 58, first empty period at 66 |
 
 The ramp case needs a ring drift large enough for some code to cross an inner threshold between -40 and 125 C
 with 20 mV to spare. The typical fit's ring drifts about +430 ppm/K and its best code leaves 29 mV. With that
