@@ -18,9 +18,12 @@ blocks at each corner.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `bash .ci/run` on commit 5eabbe1 (37.5 minutes on 8 cores)
-unless its row says otherwise. That run ended SIGNOFF OPEN on signoff/gyrex.toml and SIGNOFF PASS on
-signoff/ring_core.toml. The ring core is drawn (doc/layout.md), and every bench simulates its extraction
+Every figure below comes from one clean-clone run of `bash .ci/run` on commit 9c74209 (34.5 minutes on 8 cores)
+unless its row says otherwise, and the run before it on 5eabbe1 gave the same transistor and model figures. That
+run ended SIGNOFF PASS on both signoff/gyrex.toml and signoff/ring_core.toml, since every row of the
+specification is now measured and met. signoff judges the rows and faults of its configurations alone. The
+parts of the specification that are not built yet (the clock mux, the static divider and the review cases listed
+there) stand on signoff/pending, so the design is not released. The ring core is drawn (doc/layout.md), and every bench simulates its extraction
 (capacitance only), with the other blocks as schematics. Model figures come from the loop model fitted in the same
 run from those block runs at the same corner, and the jitter and phase noise are estimates from simulated
 sensitivities and device noise (doc/noise.md).
@@ -54,8 +57,7 @@ passes DRC, LVS and its row on the drawn ring core, and all four planted faults 
 signoff/ring_core.toml). The control logic goes through the kit's stock OpenROAD flow by flow/bench.py: the
 routed block has no routing, antenna or unrouted violation, 2.556 ns of worst setup slack and 0.109 ns of worst
 hold slack over the slow and fast Liberty corners with a 5% derate, 1018 cells and 0.704 mW at typical and
-50 MHz, so the whole IP draws 5.10 mW at typical (flow bench on 8d2b482, with the loop's power from the CI run on
-5eabbe1). The logic bench runs every mode as register writes on the RTL around the time-step model. The clock
+50 MHz, so the whole IP draws 5.10 mW at typical. The logic bench runs every mode as register writes on the RTL around the time-step model. The clock
 mux and everything else still open are listed in signoff/pending, which `make test` prints.
 
 The closed loop locks on transistors at every corner from a preset band and control voltage with a phase error. It
@@ -89,7 +91,7 @@ Two commands do all the set-up and the work (each makes the Python environment i
 
 | Command | What it does |
 |---|---|
-| `make loop` | the main job: the drawn ring core and its extraction, then the closed loop on transistors at typical with its model fit, printing its figures (18.0 minutes at typical in the CI run on 5eabbe1, on a machine running eight simulations: a 2-minute fit of the lock band, then the 1.6 us transistor run that settles from preset and takes a 0.4 ns phase step) |
+| `make loop` | the main job: the drawn ring core and its extraction, then the closed loop on transistors at typical with its model fit, printing its figures (17.6 minutes at typical in the CI run on 9c74209, on a machine running eight simulations: a 2-minute fit of the lock band, then the 1.6 us transistor run that settles from preset and takes a 0.4 ns phase step) |
 | `make test` | synthesis of each logic module with no latch, the unit tests, the drawn ring core, `signoff run` whole on each configuration in signoff/, and the open list |
 
 `make bench-NAME` runs one bench at typical (`CORNER=slow` for another corner), with NAME one of osc, buffer,

@@ -154,8 +154,8 @@ first ring, which is not among the benches, so the prescaler needs 2.9 GHz and t
 ## Control logic, routed
 
 The control logic goes through the kit's stock OpenROAD flow (doc/logic.md). The flow bench
-(`signoff sim signoff/gyrex.toml flow` on the tree of commit 8d2b482) gives these figures from the routed block
-with the flow's own parasitic extraction.
+gives these figures from the routed block with the flow's own parasitic extraction, in the clean-clone CI run of
+commit 9c74209 (233 s on one core) and in `signoff sim signoff/gyrex.toml flow` on 8d2b482 alike.
 
 | Figure | Limit | Value |
 |---|---|---|
@@ -166,7 +166,8 @@ with the flow's own parasitic extraction.
 | whole IP, analog at 1.0 GHz plus logic, at typical (mW) | at most 14 | 5.10 |
 | cells and core area | none | 1018 cells, 15134 um2 |
 
-The whole IP's power adds the loop bench's 4.397 mW from the clean-clone CI run on 5eabbe1 to the logic's power.
+The whole IP's power is signoff's goal ip_power_mw, the loop bench's 4.397 mW at typical plus the logic's power,
+both from the CI run of 9c74209.
 
 ## Not yet met or not yet measured
 

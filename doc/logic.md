@@ -163,9 +163,10 @@ line that it cannot read fails the bench. check_setup must be clean at both corn
 | worst hold slack, slow and fast | 0.186 ns, 0.109 ns |
 | Gray bits' arrival spread, slow and fast | 0.116 ns, 0.052 ns |
 | power at typical and 50 MHz | 0.704 mW |
-| flow run time on one core | 217 s |
+| flow run time on one core | 233 s |
 
-These figures come from the flow bench (`signoff sim signoff/gyrex.toml flow`) on the tree of commit 8d2b482.
+These figures come from the flow bench in the clean-clone CI run of commit 9c74209, where the flow took 233 s, and
+`signoff sim signoff/gyrex.toml flow` on 8d2b482 gave the same.
 The worst setup path is the release of reset_n into the falling-edge sampler of the Gray count, which has half a
 reference period after the input's 6 ns. The worst hold paths at fast run from register to register inside the
 reference domain, held at about the flow's 0.1 ns hold margin. The power takes the inputs toggling in 10% of reference cycles, with OpenSTA propagating that
@@ -267,7 +268,8 @@ table of the mode order section.
 
 The mode cases and slip_slow's lower bound were added after that run. The logic bench at typical
 (`signoff sim signoff/gyrex.toml logic --corner typical` on 8d2b482, model fitted as above) passed all 295
-checks of its fifteen cases, with the figures below. Times run from the ratio write or the waking control write.
+checks of its fifteen cases, with the figures below, and so did the same bench in the clean-clone CI run of
+9c74209. Times run from the ratio write or the waking control write.
 
 | Case | Figures |
 |---|---|
