@@ -182,6 +182,11 @@ def flow_environment():
     return environment
 
 
+def flow_folder(work, kind):
+    """One of the flow's results, reports or logs folders for this design under work."""
+    return Path(work).resolve() / "flow" / kind / PLATFORM / DESIGN / VARIANT
+
+
 def run_flow(work, cores):
     """The stock flow from RTL to the routed block's final reports. Returns the results folder."""
     home = flow_home()
@@ -195,7 +200,7 @@ def run_flow(work, cores):
                f"FLOW_VARIANT={VARIANT}", f"FLOW_ROOT={ROOT}", f"NUM_CORES={cores}", "finish"]
     with log.open("w") as output:
         result = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, env=flow_environment())
-    results = work / "flow" / "results" / PLATFORM / DESIGN / VARIANT
+    results = flow_folder(work, "results")
     missing = [name for name in FLOW_OUTPUTS if not (results / name).is_file()]
     if result.returncode != 0 or missing:
         tail = "\n".join(log.read_text(errors="replace").splitlines()[-15:])
@@ -235,16 +240,15 @@ def main(argv=None):
         results = run_flow(work, arguments.cores)
         print(f"# flow from RTL to routed block in {time.monotonic() - start:.0f} s on {arguments.cores} core(s)")
 
-        reports = Path(str(results).replace("/results/", "/reports/"))
-        logs = Path(str(results).replace("/results/", "/logs/"))
-        drc_report, route_log = reports / "5_route_drc.rpt", logs / "5_2_route.log"
+        drc_report = flow_folder(work, "reports") / "5_route_drc.rpt"
+        route_log = flow_folder(work, "logs") / "5_2_route.log"
         for path in (drc_report, route_log):
             if not path.is_file():
                 raise FlowError(f"the flow left no {path.name}")
         drc = drc_violations(drc_report.read_text())
-        if drc != route_log_violations(route_log.read_text()):
-            raise FlowError(f"the DRC report lists {drc} violations but the routing log counts "
-                            f"{route_log_violations(route_log.read_text())}")
+        logged = route_log_violations(route_log.read_text())
+        if drc != logged:
+            raise FlowError(f"the DRC report lists {drc} violations but the routing log counts {logged}")
 
         layout = report_session(results, "layout", "typical", work)
         net_antennas, pin_antennas = antenna_violations(section(layout, "antennas"))
