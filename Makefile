@@ -6,11 +6,11 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 CONFIG := signoff/gyrex.toml
 CORNER ?= typical
-BENCHES := osc buffer loop model logic reset flow bias pfd pump offset ring walk prescaler divider comparator
+BENCHES := osc buffer mux loop model logic reset flow bias pfd pump offset ring walk prescaler divider comparator
 LOGIC_MODULES := gyrex_fb_counter gyrex_sequencer gyrex_lock_detector gyrex_drift_monitor gyrex_registers gyrex_control
 
 .PHONY: all kit loop loop-corners test unit signoff pending venv plots dev-swap logic-synth crossings layout extracted \
-	layout-picture logic-picture walk-trnoise $(addprefix bench-,$(BENCHES))
+	layout-picture logic-picture walk-trnoise package corner-file $(addprefix bench-,$(BENCHES))
 
 all: loop
 
@@ -50,10 +50,33 @@ build/loop_corners/%.log: $(wildcard circuits/*.spice model/*.py) $(CONFIG) | ki
 	signoff sim $(CONFIG) loop --corner $* -j 1 --out build/loop_corners/$* > $@.part 2>&1; \
 	status=$$?; echo "exit $$status after $$(( $$(date +%s) - start )) s" >> $@.part; mv $@.part $@
 
-test: logic-synth unit layout signoff pending
+test: logic-synth unit package layout signoff pending
 
 unit: kit venv
 	$(VENV)/bin/python -m pytest -q tests
+
+# the model package on its own: a fresh venv with the package's requirements, a copy of model/ and nothing else,
+# no ngspice on the path, and the README's example run in it
+PACKAGE := build/package
+
+package:
+	rm -rf $(PACKAGE)
+	$(PYTHON) -m venv $(PACKAGE)/venv
+	$(PACKAGE)/venv/bin/pip install --quiet --disable-pip-version-check -r model/requirements.txt
+	mkdir -p $(PACKAGE)/site
+	cp -r model $(PACKAGE)/site/
+	rm -rf $(PACKAGE)/site/model/__pycache__
+	awk '/^```python$$/ {inside = 1; next} /^```$$/ {if (inside) exit} inside' README.md > $(PACKAGE)/example.py
+	@[ -s $(PACKAGE)/example.py ] || { echo "package: README.md has no python example" >&2; exit 1; }
+	cd $(PACKAGE) && env -i PATH=$(CURDIR)/$(PACKAGE)/venv/bin venv/bin/python -c \
+		"import shutil, sys; sys.exit('ngspice is on the path' if shutil.which('ngspice') else 0)"
+	cd $(PACKAGE) && env -i PATH=$(CURDIR)/$(PACKAGE)/venv/bin PYTHONPATH=site venv/bin/python example.py
+
+# the package's committed typical fit, from a model bench run at typical on the committed tree
+corner-file: venv extracted
+	signoff sim $(CONFIG) model --corner typical -j 1 --out build/corner_file | tee build/corner_file.log
+	$(VENV)/bin/python -m benches.corner_file build/corner_file/spec/model/typical/fit/fit.json \
+		--run "signoff sim signoff/gyrex.toml model --corner typical on $(shell git describe --always --dirty)"
 
 # each logic module synthesised alone, failing on any latch, loop or error
 logic-synth:

@@ -4,6 +4,11 @@ Gyrex clock buffer on the ring, duty and edge into the clock spine
 .option method=trap itl1=500 itl2=500
 .param vtune={0.5*vdd}
 
+.subckt bench_inverter vdd vss a y
+xp y a vdd vdd sg13_lv_pmos w=4u l=0.13u
+xn y a vss vss sg13_lv_nmos w=2u l=0.13u
+.ends bench_inverter
+
 * supplies, buffer on its own for power
 vsupply vdd 0 {vdd}
 vbuffer vddb 0 {vdd}
@@ -21,17 +26,29 @@ xring vdd 0 enable pbias nbias band2 band1 band0 ring_out ring_core
 * Start the ring off its balanced operating point, which a noiseless run can hold for tens of ns.
 .ic v(ring_out)=0
 
-* buffer, tap joined to drive as in the top level
-xbuffer vddb 0 ring_out tap tap out clock_buffer
+* buffer with the clock mux between tap and drive as in the top level, held in VCO mode
+xbuffer vddb 0 ring_out tap drive out clock_buffer
+xmux vdd 0 tap ref select_vco select_ref drive clock_mux
 xprescaler vdd 0 tap prescaled prescaler
 xdivider_input_n divider_input prescaled 0 0 sg13_lv_nmos w=1u l=0.13u
 xdivider_input_p divider_input prescaled vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+* reference through a bench driver, selects through 1 kOhm of rppd
+vreference reference_source 0 pwl(0 0 50p {vdd} 10n {vdd} 10.05n 0 20n 0) r=0 td=5n
+xreference1 vdd 0 reference_source reference_mid bench_inverter
+xreference2 vdd 0 reference_mid ref bench_inverter
+vselect_vco select_vco_source 0 {vdd}
+xselect_vco select_vco_source select_vco 0 rppd w=0.5u l=1.9u
+vselect_ref select_ref_source 0 0
+xselect_ref select_ref_source select_ref 0 rppd w=0.5u l=1.9u
 
 * loads: clock spine and estimated wires
 xspine out 0 cap_cmim w=9.95u l=9.95u
 xw_ring ring_out 0 cparasitic c=5f
 xw_tap tap 0 cparasitic c=15f
+xw_drive drive 0 cparasitic c=5f
 xw_prescaled prescaled 0 cparasitic c=5f
+xw_ref ref 0 cparasitic c=10f
 
 * At most 10 ps a step: against 5 ps the duty moved by 0.006% and the edge by 0.9 ps at typical and fast, in 60%
 * of the time.

@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import loop  # noqa: E402
+from benches import loop  # noqa: E402
 
 BLOCKS = ["bias", "pfd", "charge_pump", "loop_filter", "ring_control", "ring_core", "clock_buffer",
           "prescaler", "divider", "window_comparator"]

@@ -25,7 +25,9 @@ Faults in the plan
      - The prescaler is clocked from the buffer's tap, ahead of the mux, so the loop stays closed in bypass.
      - Top level wires the prescaler to tap (loop bench). The logic bench's mode_bypass case holds locked
        through bypass in and out on the time-step model (tests/test_logic.py, test_mode_case_bugs_fail_their_own_checks
-       with the deliberate test bug bypass_stops_running). The transistor run through clock_mux: not built yet.
+       with the deliberate test bug bypass_stops_running), and the same case on the packaged model
+       (tests/test_modes.py). The mux bench runs ring, buffer, clock_mux and prescaler through bypass in and
+       out on transistors, and its row mux_pulse holds the shortest output pulse at every corner.
    * - 2
      - At slow and locked, four comparator latches kick about 3 fC each into vctrl on every falling reference
        edge, about 5.7 mV of ripple and a spur near -27 dBc.
@@ -73,7 +75,7 @@ Faults in the plan
      - breaks lock on wake-up
      - band_valid bit, and a 36-cycle check count on enable, with a full search when invalid or off by more
        than 2.
-     - logic bench, cases wake_ratio, wake_hot and wake_mid_search (model/logic_cases.py).
+     - logic bench, cases wake_ratio, wake_hot and wake_mid_search (benches/logic_cases.py).
    * - 9
      - The lock detector sampled the fb count on the edge that lock aligns fb to, so a locked loop raised
        lock_lost.
@@ -86,7 +88,8 @@ Faults in the plan
        the duty row left it out.
      - can break the duty row unseen
      - The mux sits after the buffer's tap, on sharp edges, with a duty error of its own at most 0.5%.
-     - not built yet (clock_mux); the buffer bench runs without it for now.
+     - buffer bench with clock_mux between tap and drive (duty_cycle, 10 mismatch samples at every corner);
+       the mux's own duty error is the row mux_duty_error of the mux bench at every corner.
    * - 11
      - Three closed-loop runs of 125,000 steps, faults rerunning loop rows and 30 mismatch samples came to 40
        to 60 minutes of CI.
@@ -114,7 +117,7 @@ Cases from the second review
        100 uA so the tap's resistance is a few kOhm. The model's preset voltage is to be fitted from a bench
        with the real ladder and pump.
      - pump bench (preset_err_mv); the model's preset voltage and settling come from the fit's preset run
-       with the real ladder and pump and up pulses arriving (model/fit.py, preset deck).
+       with the real ladder and pump and up pulses arriving (benches/fit.py, preset deck).
    * - 13
      - An agreement figure divided by the step passes a model with twice the real loop gain, because most of
        the 1.5 us window is settled.
@@ -139,7 +142,10 @@ Cases from the second review
      - runt clock in a mode
      - select_vco is synchronised by two flip-flops on the VCO's falling edge, the gate closes before the ring
        stops, and it clears asynchronously while the ring is off.
-     - not built yet (clock_mux, logic).
+     - clock_mux synchronises select_vco with two flip-flops on the falling VCO edge and clears them and its
+       VCO latch once select_vco has been low for about 20 ns. The mux bench switches select_vco at a fixed
+       phase to the reference on transistors at every corner (row mux_pulse), and the logic bench's
+       mode_bypass case and tests/test_modes.py hold lock through bypass in and out.
 
 Cases from the review of the landed design
 ------------------------------------------
@@ -179,8 +185,8 @@ that name no test or run below are not built yet and stand on the pending list.
        stops bias, ring and pump. clock_mux interlocks its two gates.
      - logic bench, mode_order (bypass in and out, power-down from lock and from bypass, wake);
        tests/test_logic.py, test_select_order_without_a_break_fails_every_mode_change and the
-       test_mode_order tests. The transistor run of the mode changes and clock_mux's interlock: not built
-       yet (clock_mux).
+       test_mode_order tests. clock_mux interlocks its two gates, and the mux bench runs bypass in, bypass
+       out and power-down on transistors at every corner with the shortest output pulse as the row mux_pulse.
    * - 19
      - The duty bench always ran band 3, which at slow cannot reach 1 GHz, so duty was read at 894 MHz.
      - a binding figure from an unused operating point
@@ -252,8 +258,8 @@ that name no test or run below are not built yet and stand on the pending list.
        duty are 490 ps, so a correct mux fails that bound.
      - a row that fails a correct design
      - Shortest output pulse, high or low, at least 0.465 of the VCO's period.
-     - The bound of 0.465 of the VCO's period stands for that run in the clock_mux row of signoff/pending.
-       The transistor run of the mode changes that prints it: not built yet (clock_mux).
+     - mux bench at every corner, row mux_pulse (shortest output pulse, high or low, over the VCO's period
+       in the same run, at least 0.465); tests/test_pulse.py places runts first and last in a trace.
 
 Cases from the review of the loop run's step and the mode order
 ---------------------------------------------------------------

@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.loop import DIVIDER_RELEASE, PHASE_STEP, REFERENCE_HZ, STEP_EDGE, STOP  # noqa: E402
+from benches.loop import DIVIDER_RELEASE, PHASE_STEP, REFERENCE_HZ, STEP_EDGE, STOP  # noqa: E402
 
 CORNERS = ("typical", "slow", "fast")
 LINE = re.compile(r"([a-z_]+) = (-?\d+(?:\.\d+)?(?:e[-+]?\d+)?)")

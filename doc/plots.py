@@ -16,9 +16,10 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import loop, measure  # noqa: E402
+from benches import loop  # noqa: E402
+from model import measure  # noqa: E402
 from model.parameters import LoopFit  # noqa: E402
-from model.spice import read_columns  # noqa: E402
+from benches.spice import read_columns  # noqa: E402
 
 # runs of `make bench-osc` and `make loop` unless a signoff run's spec folder is given
 RUNS = ROOT / "build" / "signoff"

@@ -207,3 +207,11 @@ def _extend(points, values, x):
         return float(max(values[0] + slope * (x - points[0]), 0.05 * values[0]))
     slope = (values[-1] - values[-2]) / (points[-1] - points[-2])
     return float(values[-1] + slope * (x - points[-1]))
+
+
+CORNERS_FOLDER = Path(__file__).resolve().parent / "corners"
+
+
+def load_corner(name="typical"):
+    """The committed fit of one corner, which the package carries so that it runs without the benches."""
+    return LoopFit.load(CORNERS_FOLDER / f"{name}.json")

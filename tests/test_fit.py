@@ -7,10 +7,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import fit
+from benches import fit
 from model.parameters import FitError
 from model.timestep import TimeStepLoop
-from model.spice import SimulationError
+from benches.spice import SimulationError
 from tests.synthetic import typical_fit
 
 CASES = Path(__file__).parent / "cases"
@@ -391,7 +391,7 @@ def test_figures_of_a_known_fit():
 
 def test_main_fails_outside_signoff():
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    result = subprocess.run([sys.executable, "-m", "model.fit"], cwd=ROOT, env=environment,
+    result = subprocess.run([sys.executable, "-m", "benches.fit"], cwd=ROOT, env=environment,
                             capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
     assert "not run by signoff" in result.stderr

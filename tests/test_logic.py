@@ -1,11 +1,14 @@
+import json
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from model import logic
-from model.logic import LogicError
+from benches import logic
+from model import modes
+from model.control import OUTPUTS
+from model.modes import LogicError
 from tests.synthetic import typical_fit
 
 
@@ -47,35 +50,6 @@ def test_reset_bench_fails_without_sources(tmp_path):
         logic.run_reset(tmp_path, [])
 
 
-# edge error settling
-def test_settle_time_known_answer_either_sign():
-    times = [index * 20e-9 for index in range(200)]
-    for sign in (1, -1):
-        errors = [sign * (400e-12 if index < 60 else 10e-12) for index in range(200)]
-        errors[70] = sign * 60e-12
-        assert logic.settle_time(times, errors, hold_s=1e-6) == pytest.approx(71 * 20e-9)
-
-
-def test_settle_time_missing_pair_counts_as_outside():
-    times = [index * 20e-9 for index in range(200)]
-    errors = [0.0] * 200
-    errors[100] = None
-    assert logic.settle_time(times, errors, hold_s=1e-6) == pytest.approx(101 * 20e-9)
-
-
-def test_settle_time_needs_a_long_enough_tail():
-    times = [index * 20e-9 for index in range(200)]
-    errors = [1e-9] * 180 + [0.0] * 20
-    assert logic.settle_time(times, errors, hold_s=1e-6) is None
-    assert logic.settle_time(times, [1e-9] * 200) is None
-
-
-@pytest.mark.parametrize("times, errors", [([], []), ([0.0, 1e-9], [0.0])])
-def test_settle_time_refuses_empty_or_unequal_traces(times, errors):
-    with pytest.raises(LogicError):
-        logic.settle_time(times, errors)
-
-
 # figures from the fit
 def test_lock_vctrl_known_answer():
     fit = typical_fit()
@@ -84,19 +58,11 @@ def test_lock_vctrl_known_answer():
     assert logic.lock_vctrl(fit, 0, 16, 25.0) is None
 
 
-def test_period_ps():
-    assert logic.period_ps(typical_fit()) == 20000
-    fit = typical_fit()
-    fit.reference_hz = 30e6
-    with pytest.raises(LogicError):
-        logic.period_ps(fit)
-
-
 def test_slow_reference_fit_is_out_of_reach_of_every_band():
     fit = typical_fit()
     slow = logic.slow_reference_fit(fit)
     assert slow.reference_hz < fit.reference_hz
-    assert logic.period_ps(slow) % 1000 == 0
+    assert modes.period_ps(slow) % 1000 == 0
     slowest = min(min(min(row) for row in table) for table in slow.ring_hz)
     # the search counts 32 reference cycles, so every band counts far above 32 + 4
     assert 32 * slowest / (20 * slow.reference_hz) > 36
@@ -163,85 +129,6 @@ def test_first_missed_count_refuses_missing_odd_or_uneven_periods(starts, period
         logic.first_missed_count(starts, period, [0])
 
 
-# band check count
-def test_check_count_known_answer():
-    released = 1_000_000
-    once = [released + index * 20000 + 3000 for index in range(40)]
-    twice = [released + index * 10000 + 3000 for index in range(80)]
-    assert logic.check_count(once, released, 20000) == 32
-    assert logic.check_count(reversed(once), released, 20000) == 32
-    assert logic.check_count(twice, released, 20000) == 64
-
-
-def test_check_count_runs_from_one_and_a_half_to_thirty_three_and_a_half_periods():
-    released = 1_000_000
-    rises = [released + offset for offset in (25000, 29999, 30000, 32000, 669999, 670000, 675000)]
-    assert logic.check_count(rises, released, 20000) == 3
-
-
-@pytest.mark.parametrize("rises, period", [([], 20000), ([1_000_000 + 669999], 20000),
-                                           ([1_000_000 + 700000], 0), ([1_000_000 + 700000], 20001)])
-def test_check_count_refuses_a_short_record_or_a_bad_period(rises, period):
-    with pytest.raises(LogicError):
-        logic.check_count(rises, 1_000_000, period)
-
-
-def test_check_keeps_code_within_two_of_32_either_side():
-    assert [count for count in range(28, 37) if logic.check_keeps_code(count)] == [30, 31, 32, 33, 34]
-
-
-# clock mux order
-def samples(vco, ref, enable, period=20000):
-    return [(period * index, int(v), int(r), int(e)) for index, (v, r, e) in enumerate(zip(vco, ref, enable))]
-
-
-def faults(vco, ref, enable, **options):
-    return {rule: len(found) for rule, found in logic.mode_order_faults(samples(vco, ref, enable), 20000,
-                                                                         **options).items() if found}
-
-
-def test_mode_order_passes_a_two_cycle_break_either_way():
-    assert faults("1100000", "0000111", "1111111") == {}
-    assert faults("0000111", "1100000", "1111111") == {}
-    assert faults("1100000", "0000000", "1111000") == {}
-    assert faults("0000000", "0011000", "1111111") == {}
-
-
-def test_mode_order_catches_a_short_break_or_a_swap_either_way():
-    assert faults("1110000", "0000111", "1111111") == {"break_before_make": 1}
-    assert faults("0000111", "1110000", "1111111") == {"break_before_make": 1}
-    assert faults("1110000", "0001111", "1111111") == {"break_before_make": 1}
-    assert faults("0001111", "1110000", "1111111") == {"break_before_make": 1}
-    assert faults("1111000", "0001111", "1111111") == {"selects_apart": 1, "break_before_make": 1}
-
-
-def test_mode_order_catches_analog_enable_stopping_early():
-    # the select still high, dropping on the same edge, and one period after it
-    assert faults("1111000", "0000000", "1110000") == {"enable_after_selects": 1}
-    assert faults("0000000", "1110000", "1110000") == {"enable_after_selects": 1}
-    assert faults("1100000", "0000000", "1110000") == {"enable_after_selects": 1}
-    assert faults("0000000", "1100000", "1110000") == {"enable_after_selects": 1}
-
-
-def test_mode_order_catches_select_vco_without_analog_enable():
-    assert faults("0011", "0000", "0011") == {"vco_with_enable": 1}
-    assert faults("0011", "0000", "0111") == {}
-    assert faults("0011", "0000", "1001") == {"vco_with_enable": 1}
-
-
-def test_mode_order_judges_only_from_since_but_remembers_earlier_falls():
-    assert faults("1110000", "0001111", "1111111", since_ps=4 * 20000) == {}
-    assert faults("1100000", "0001111", "1111111", since_ps=3 * 20000) == {"break_before_make": 1}
-
-
-@pytest.mark.parametrize("rows", [[], [(0, 1, 0, 1)], [(0, 1, 0, 1), (30000, 1, 0, 1)],
-                                  [(0, 1, 0, 1), (20000, 1, 0)], [(0, 1, 0, 1), (20000, 2, 0, 1)],
-                                  [(0, 1, 0, 1), (20000, None, 0, 1)]])
-def test_mode_order_refuses_short_uneven_or_garbled_samples(rows):
-    with pytest.raises(LogicError):
-        logic.mode_order_faults(rows, 20000)
-
-
 # cocotb cases on the hand-made fit
 NEW_CASES = ("slip_slow", "fb_edges", "fb_offset", "mode_order")
 CASES_FOLDER = Path(__file__).resolve().parent / "cases"
@@ -256,7 +143,7 @@ def patched_rtl(folder, *patches):
 
 
 def failed_names(results):
-    return {f"{case}/{check['name']}" for case, check in logic.failed_checks(results)}
+    return {f"{case}/{check['name']}" for case, check in modes.failed_checks(results)}
 
 
 def test_new_cases_pass_on_the_rtl(tmp_path):
@@ -309,10 +196,18 @@ def test_select_order_without_a_break_fails_every_mode_change(tmp_path):
 MODE_CASES = ("mode_ratio", "mode_bypass", "mode_powerdown")
 
 
-def test_mode_cases_pass_on_the_rtl(tmp_path):
+def test_mode_cases_pass_on_the_rtl_and_the_model_alike(tmp_path):
     results = logic.run_cases(typical_fit(), tmp_path, cases=MODE_CASES)
     assert failed_names(results) == set()
     assert [len(results[case]["checks"]) for case in MODE_CASES] == [33, 24, 43]
+
+    # The same cases on model.control give the same checks and figures. The details are left out, since they
+    # name times from the start of the simulation, which the cases share on the RTL.
+    model = json.loads(json.dumps(modes.run_on_model(typical_fit())))
+    for case, result in results.items():
+        assert [(check["name"], check["passed"]) for check in model[case]["checks"]] == \
+            [(check["name"], check["passed"]) for check in result["checks"]]
+        assert model[case]["figures"] == result["figures"]
 
     # Preset from the third edge after the ratio write, for 15 cycles and three search counts of 36.
     ratio = results["mode_ratio"]["figures"]
@@ -347,6 +242,24 @@ def test_mode_case_bugs_fail_their_own_checks(tmp_path, patch, case, checks):
     sources = patched_rtl(tmp_path, CASES_FOLDER / patch)
     results = logic.run_cases(typical_fit(), tmp_path / "bench", cases=(case,), sources=sources)
     assert failed_names(results) == {f"{case}/{name}" for name in checks}
+
+
+# model.control in lockstep with the RTL
+def test_lockstep_finds_no_difference_on_the_rtl(tmp_path):
+    results = logic.run_cases(typical_fit(), tmp_path, cases=("lockstep",))
+    assert failed_names(results) == set()
+    figures = results["lockstep"]["figures"]
+    assert figures["cycles"] >= 4000 and sum(figures["differences"].values()) == 0
+
+
+@pytest.mark.parametrize("patch", sorted(CASES_FOLDER.glob("*.patch")) + [logic.ROOT / "tests" / "faults" /
+                                                                          "sync_rising_edge.patch"],
+                         ids=lambda path: path.stem)
+def test_lockstep_fails_on_every_deliberate_bug(tmp_path, patch):
+    sources = patched_rtl(tmp_path, patch)
+    results = logic.run_cases(typical_fit(), tmp_path / "bench", cases=("lockstep",), sources=sources)
+    assert failed_names(results) & {f"lockstep/lockstep_{name}" for name in OUTPUTS}
+    assert sum(results["lockstep"]["figures"]["differences"].values()) > 0
 
 
 def test_rising_edge_synchroniser_fault_fails_the_offset_case(tmp_path):

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from model import loop
-from model.spice import SimulationError, read_columns, tagged_values
+from benches import loop
+from benches.spice import SimulationError, read_columns, tagged_values
 
 
 def write(path, text):

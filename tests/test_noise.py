@@ -4,11 +4,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import noise, noise_runs
+from benches import noise_runs
+from model import noise
 from model.noise import NoiseError, Source
 from model.parameters import FitError
 from model.sampled import LoopGain
-from model.spice import SimulationError
+from benches.spice import SimulationError
 from tests.test_kick import KICK, PERIOD, grid, ring
 
 KT = noise.BOLTZMANN * 300.0

@@ -2,8 +2,9 @@ import numpy as np
 import pytest
 from scipy.signal import welch
 
-from model import noise, walk
-from model.walk import WalkError
+from benches import walk
+from model import noise
+from benches.walk import WalkError
 
 PERIOD = 1e-9
 RATE = 1e-13

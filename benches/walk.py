@@ -8,14 +8,14 @@ from typing import NamedTuple
 import numpy as np
 
 from model import noise
-from model.fit import bench_parts, bits, pin_source, top_level_part
+from benches.fit import bench_parts, bits, pin_source, top_level_part
 from model.kick import cycle_extremes, kick_response
 from model.measure import crossings
-from model.spice import SimulationError, corner_from_env, read_columns, run_deck
+from benches.spice import SimulationError, corner_from_env, read_columns, run_deck
 
-RING_CELLS = ("bias", "ring_control", "ring_core", "clock_buffer", "prescaler", "loop_filter")
+RING_CELLS = ("bias", "ring_control", "ring_core", "clock_buffer", "clock_mux", "prescaler", "loop_filter")
 RING_PORTS = ("vdd", "vss", "enable", "band2", "band1", "band0", "vcap", "ipump", "iamp", "icomp", "ring_out",
-              "nbias", "prescaled", "clk_out")
+              "nbias", "prescaled", "clk_out", "ref", "select_vco", "select_ref")
 CODES = tuple(range(8))
 TARGET_HZ = 1e9
 OPTIONS = ".options method=trap klu\n"
@@ -180,7 +180,8 @@ def ring_parts(corner):
     text = bench_parts(corner) + top_level_part("walk_ring", RING_CELLS, RING_PORTS)
     return text + """
 .subckt walk_copy vdd vss enable band2 band1 band0 mid out nbias
-xchain vdd vss enable band2 band1 band0 vcap ipump iamp icomp out nbias prescaled clk_out walk_ring
+* the mux passes the ring, its reference side tied off
+xchain vdd vss enable band2 band1 band0 vcap ipump iamp icomp out nbias prescaled clk_out vss vdd vss walk_ring
 
 * input devices of the bias outputs' other consumers
 xpump_input ipump ipump vdd vdd sg13_lv_pmos w=80u l=4u ng=8

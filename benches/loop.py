@@ -14,10 +14,10 @@ import numpy as np
 from scipy.optimize import brentq
 
 from model import measure, metrics
-from model.fit import SHUNT, bench_parts, bits, fit_corner, pin_source, ring_deck
+from benches.fit import SHUNT, bench_parts, bits, fit_corner, pin_source, ring_deck
 from model.parameters import FitError
 from model.timestep import TimeStepLoop
-from model.spice import SimulationError, corner_from_env, read_columns, run_deck, tagged_values
+from benches.spice import SimulationError, corner_from_env, read_columns, run_deck, tagged_values
 
 REFERENCE_HZ = 50e6
 RATIO = 20
@@ -129,13 +129,15 @@ vdivider_reset divider_reset_source 0 pwl(0 {vdd} {divider_release} {vdd} {divid
 xdivider_reset bench_vdd 0 divider_reset_source divider_reset bench_pin
 """
     text += pin_source("enable", vdd)
+    text += pin_source("select_vco", vdd)
+    text += pin_source("select_ref", 0)
     for name, bit in zip(("band2", "band1", "band0"), bits(code, 3)):
         text += pin_source(name, bit * vdd)
     for name, bit in zip(("m3", "m2", "m1", "m0"), bits(RATIO // 2, 4)):
         text += pin_source(name, bit * vdd)
     text += f"""
 xtop vdd 0 enable ref preset divider_reset band2 band1 band0 m3 m2 m1 m0
-+ clk_out fb vctrl vcap outer_high inner_high inner_low outer_low gyrex_analog
++ select_vco select_ref clk_out fb vctrl vcap outer_high inner_high inner_low outer_low gyrex_analog
 xspine clk_out 0 cap_cmim w=10u l=10u
 xflag1 outer_high 0 cparasitic c=5f
 xflag2 inner_high 0 cparasitic c=5f

@@ -3,11 +3,12 @@
 import sys
 import time
 
-from model import metrics, noise_runs, sampled
-from model.fit import fit_corner
-from model.logic import LogicError, lock_runs
+from benches import noise_runs
+from model import metrics, sampled
+from benches.fit import fit_corner
+from benches.logic import LogicError, lock_runs
 from model.parameters import RATIOS, FitError
-from model.spice import SimulationError, corner_from_env
+from benches.spice import SimulationError, corner_from_env
 
 DRIFT_START_C = 25.0
 DRIFT_ENDS_C = (-40.0, 125.0)

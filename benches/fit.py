@@ -1,6 +1,6 @@
 """Loop model parameters from transistor runs of the blocks at one corner.
 
-signoff runs `python3 -m model.fit` as a command bench. Each run builds its circuit from the top level's own
+signoff runs `python3 -m benches.fit` as a command bench. Each run builds its circuit from the top level's own
 instances and wire loads, so that a block sees here what it sees in the loop.
 """
 
@@ -15,7 +15,7 @@ from scipy.optimize import least_squares
 
 from model.measure import crossings
 from model.parameters import CODES, REFERENCE_HZ, WINDOW_FRACTIONS, FitError, LoopFit
-from model.spice import SimulationError, corner_from_env, read_columns, run_deck
+from benches.spice import SimulationError, corner_from_env, read_columns, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP_LEVEL = ROOT / "circuits" / "gyrex_analog.spice"
@@ -41,9 +41,10 @@ SETTLED_AFTER = 5e-9
 SETTLED_CYCLES = 4
 TEMP_STEP = 2.5
 RELEASE = 0.1e-9
-RING_CELLS = ("bias", "ring_control", "ring_core", "clock_buffer", "prescaler", "divider")
+RING_CELLS = ("bias", "ring_control", "ring_core", "clock_buffer", "clock_mux", "prescaler", "divider")
 RING_PORTS = ("vdd", "vss", "enable", "ring_enable", "divider_reset", "band2", "band1", "band0",
-              "m3", "m2", "m1", "m0", "vctrl", "ipump", "iamp", "icomp", "clk_out", "fb")
+              "m3", "m2", "m1", "m0", "vctrl", "ipump", "iamp", "icomp", "clk_out", "fb", "ref", "select_vco",
+              "select_ref")
 
 # phase detector and pump runs
 DELAYS = (-400e-12, -200e-12, -100e-12, -50e-12, -20e-12, -10e-12, 0.0, 10e-12, 20e-12, 50e-12, 100e-12,
@@ -169,7 +170,7 @@ def ring_bench(corner, detector=False, divider_release=RELEASE):
     """
     vdd = corner["vdd"]
     cells = RING_CELLS + (("pfd",) if detector else ())
-    ports = RING_PORTS + (("ref",) if detector else ())
+    ports = RING_PORTS
     text = bench_parts(corner)
     text += top_level_part("fit_ring", cells, ports, rename={"xring": {"enable": "ring_enable"}})
     text += f"""
@@ -194,8 +195,7 @@ xfilter vctrl 0 vcap loop_filter
         text += pin_source(name, 0)
     for name, bit in zip(("m3", "m2", "m1", "m0"), bits(RATIO // 2, 4)):
         text += pin_source(name, bit * vdd)
-    if detector:
-        text += pin_source("ref", 0)
+    text += pin_source("ref", 0) + pin_source("select_vco", vdd) + pin_source("select_ref", 0)
     return text + OPTIONS + SHUNT
 
 
@@ -939,7 +939,7 @@ def fit_corner(corner, folder, temperatures=True, every_code=True):
     resistor, c1, c2 = measure_filter(corner, folder)
 
     source = {
-        "runs": ("model/fit.py: ring, ring_code, ring_lock, ring_sweep, ring_temp, detector, preset, static and "
+        "runs": ("benches/fit.py: ring, ring_code, ring_lock, ring_sweep, ring_temp, detector, preset, static and "
                  "filter decks"),
         "ring": (f"{'codes 0 to 7' if every_code else 'code ' + str(rings['code'])} at {len(VCTRL_FRACTIONS)} "
                  f"vctrl points at {corner['temp']:g} C, "

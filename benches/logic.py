@@ -14,7 +14,7 @@ from pathlib import Path
 
 from scipy.optimize import brentq
 
-from model import metrics
+from model.modes import LogicError, failed_checks
 from model.parameters import CODES, RATIOS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,39 +23,13 @@ TOP = "gyrex_control"
 RESET_BENCH = ROOT / "benches" / "gyrex_reset_tb.sv"
 CASES = ("lock", "ratio_change", "slow_reference", "fb_offset", "wake_ratio", "wake_hot", "wake_mid_search",
          "drift_ramp", "refused_writes", "slip_slow", "fb_edges", "mode_order", "mode_ratio", "mode_bypass",
-         "mode_powerdown")
+         "mode_powerdown", "lockstep")
 RESET_OUTPUTS = ("bus_read_data", "analog_enable", "preset", "divider_reset", "band", "m", "select_vco",
                  "select_ref")
-
-
-# limits of the checks
-EDGE_LIMIT_S = 50e-12
-SETTLED_HOLD_S = 1e-6
-SELECT_GAP_CYCLES = 2
-
-# the sequencer's band check
-CHECK_SETTLE_CYCLES = 4
-CHECK_COUNT_CYCLES = 32
-CHECK_TOLERANCE = 2
-SEARCH_FIRST_CODE = 4
-
-# An fb rise sampled on the falling edge after reference edge k is in the edge difference from edge k + 2.
-FB_COUNT_LAG_CYCLES = 2
 
 # ramp test margins, volts
 RAMP_MARGIN_V = 0.02
 RAMP_TEMPS_C = (-40.0, 125.0)
-
-
-class LogicError(RuntimeError):
-    pass
-
-
-def period_ps(fit):
-    period = 1e12 / fit.reference_hz
-    if abs(period - round(period)) > 1e-6 or round(period) % 2:
-        raise LogicError(f"reference period {period} ps is not an even number of picoseconds")
-    return int(round(period))
 
 
 # figures from the fit
@@ -108,19 +82,6 @@ def slow_reference_fit(fit, share=0.8):
     return replace(fit, reference_hz=1e9 / period_ns)
 
 
-def settle_time(times_s, errors_s, limit_s=EDGE_LIMIT_S, hold_s=SETTLED_HOLD_S):
-    """metrics.lock_time, or None when the trace never settles or its settled tail is shorter than hold_s."""
-    if len(times_s) != len(errors_s) or not len(times_s):
-        raise LogicError("edge error trace is empty or its times do not match")
-    try:
-        settled = metrics.lock_time(times_s, errors_s, limit_s)
-    except ValueError:
-        return None
-    if times_s[-1] - settled < hold_s:
-        return None
-    return settled
-
-
 def first_empty_period(starts_ps, period_ps, rises_ps):
     """Start of the first reference period, of those starting at starts_ps, that holds no fb rise, or None."""
     starts = list(starts_ps)
@@ -147,77 +108,6 @@ def first_missed_count(starts_ps, period_ps, rises_ps):
     half = period_ps // 2
     start = first_empty_period([start - half for start in starts_ps], period_ps, rises_ps)
     return None if start is None else start + half
-
-
-def check_count(rises_ps, released_ps, period_ps):
-    """fb rises in the sequencer's band count after the divider's release on the reference edge at released_ps.
-
-    The count sums the fb edges of 32 reference cycles after 4 settling cycles, which are the rises from 1.5 to
-    33.5 periods after the release. Fails when no rise comes after the count, as the record may end before it.
-    """
-    if period_ps <= 0 or period_ps % 2:
-        raise LogicError(f"reference period {period_ps} ps is not a positive even number")
-    rises = sorted(rises_ps)
-    first = released_ps + (CHECK_SETTLE_CYCLES - FB_COUNT_LAG_CYCLES) * period_ps - period_ps // 2
-    end = first + CHECK_COUNT_CYCLES * period_ps
-    if not rises or rises[-1] < end:
-        raise LogicError(f"no fb rise at or after the end of the count at {end} ps")
-    return bisect.bisect_left(rises, end) - bisect.bisect_left(rises, first)
-
-
-def check_keeps_code(count):
-    return abs(count - CHECK_COUNT_CYCLES) <= CHECK_TOLERANCE
-
-
-def mode_order_faults(samples, period_ps, since_ps=None, gap_cycles=SELECT_GAP_CYCLES):
-    """Break-before-make faults of the clock mux selects and analog_enable, by rule.
-
-    samples are (time_ps, select_vco, select_ref, analog_enable) just after each rising reference edge, one a
-    period. Changes before since_ps are not judged but still count as the last fall of a select. Returns
-    {"selects_apart", "break_before_make", "enable_after_selects", "vco_with_enable"}, each a list of faults.
-    """
-    samples = [tuple(sample) for sample in samples]
-    if len(samples) < 2:
-        raise LogicError("fewer than two samples of the selects")
-    for earlier, later in zip(samples, samples[1:]):
-        if later[0] - earlier[0] != period_ps:
-            raise LogicError(f"samples at {earlier[0]} and {later[0]} ps are not one period apart")
-    if any(len(sample) != 4 or any(value not in (0, 1) for value in sample[1:]) for sample in samples):
-        raise LogicError("a sample is not a time and three logic levels")
-
-    faults = {"selects_apart": [], "break_before_make": [], "enable_after_selects": [], "vco_with_enable": []}
-    gap = gap_cycles * period_ps
-    names = ("select_vco", "select_ref")
-    fell = {name: None for name in names}
-    for (_, *before), (time, *after) in zip(samples, samples[1:]):
-        for index, name in enumerate(names):
-            if before[index] and not after[index]:
-                fell[name] = time
-        if since_ps is not None and time < since_ps:
-            continue
-
-        vco, ref, enable = after
-        if vco and ref:
-            faults["selects_apart"].append(f"both selects high at {time} ps")
-        for index, name in enumerate(names):
-            other = names[1 - index]
-            if not after[index] or before[index]:
-                continue
-            if before[1 - index]:
-                faults["break_before_make"].append(f"{name} rose at {time} ps with {other} high")
-            elif fell[other] is not None and time - fell[other] < gap:
-                faults["break_before_make"].append(f"{name} rose at {time} ps, {time - fell[other]} ps after "
-                                                   f"{other} fell")
-        if before[2] and not enable:
-            last = max((fall for fall in fell.values() if fall is not None), default=None)
-            if vco or ref:
-                faults["enable_after_selects"].append(f"analog_enable fell at {time} ps with a select high")
-            elif last is not None and time - last < gap:
-                faults["enable_after_selects"].append(f"analog_enable fell at {time} ps, {time - last} ps after "
-                                                      f"a select fell")
-        if vco and not before[0] and not (before[2] and enable):
-            faults["vco_with_enable"].append(f"select_vco rose at {time} ps with analog_enable low")
-    return faults
 
 
 def tool(name):
@@ -296,7 +186,7 @@ def run_cases(fit, folder, cases=CASES, environment=None, sources=None):
     unknown = [case for case in cases if case not in CASES]
     if unknown:
         raise LogicError(f"no such cases: {unknown}")
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     results = folder / "results"
     shutil.rmtree(results, ignore_errors=True)
     results.mkdir(parents=True)
@@ -310,7 +200,7 @@ def run_cases(fit, folder, cases=CASES, environment=None, sources=None):
     env = {"GYREX_LOGIC_FIT": str(fit_path), "GYREX_LOGIC_RESULTS": str(results),
            "PYTHONPATH": os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))}
     env.update(environment or {})
-    xml = runner.test(test_module="model.logic_cases", hdl_toplevel=TOP, testcase=list(cases), build_dir=build,
+    xml = runner.test(test_module="benches.logic_cases", hdl_toplevel=TOP, testcase=list(cases), build_dir=build,
                       test_dir=folder, extra_env=env, seed=20261220, results_xml=str(folder / "results.xml"),
                       log_file=folder / "cases.log")
     tests, failed = get_results(Path(xml))
@@ -337,10 +227,6 @@ def lock_runs(fit, folder, ratios=(16, 18, 20), temp_c=None):
                    "GYREX_LOGIC_TEMP": "" if temp_c is None else repr(float(temp_c))}
     figures = run_cases(fit, folder, cases=("lock",), environment=environment)["lock"]["figures"]
     return {int(ratio): figures[str(ratio)] for ratio in ratios}
-
-
-def failed_checks(results):
-    return [(case, check) for case, result in results.items() for check in result["checks"] if not check["passed"]]
 
 
 def print_figures(results):
@@ -395,6 +281,12 @@ def print_figures(results):
         if locked is not None:
             print(f"{wake}_locked_us = {locked * 1e6:.3f}")
 
+    # model.control against the RTL, in cycles
+    lockstep = results["lockstep"]["figures"]
+    print(f"# lockstep states reached: {', '.join(lockstep['states'])}")
+    print(f"lockstep_cycles = {lockstep['cycles']}")
+    print(f"lockstep_differences = {sum(lockstep['differences'].values())}")
+
 
 # entry points
 def cpu_seconds():
@@ -412,8 +304,8 @@ def reset_command():
 
 
 def bench_command():
-    from model.fit import fit_corner
-    from model.spice import corner_from_env
+    from benches.fit import fit_corner
+    from benches.spice import corner_from_env
 
     folder = work_folder("logic")
     start = cpu_seconds()
@@ -431,7 +323,7 @@ def bench_command():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m model.logic")
+    parser = argparse.ArgumentParser(prog="python3 -m benches.logic")
     parser.add_argument("command", choices=("reset", "bench"))
     arguments = parser.parse_args(argv)
     try:

@@ -1,4 +1,4 @@
-"""Phase noise by source from a model bench run: python -m model.noise_plot RUN_FOLDER OUTPUT.png"""
+"""Phase noise by source from a model bench run: python doc/noise_plot.py RUN_FOLDER OUTPUT.png"""
 
 import json
 import re
@@ -7,6 +7,8 @@ from pathlib import Path
 
 import matplotlib
 
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
@@ -45,7 +47,7 @@ def draw(data, output, title):
     axes.set_title(title, fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7)
-    figure.text(0.99, 0.01, "drawn by model/noise_plot.py from the model bench's noise runs", fontsize=6,
+    figure.text(0.99, 0.01, "drawn by doc/noise_plot.py from the model bench's noise runs", fontsize=6,
                 ha="right", va="bottom", color="0.4")
     figure.tight_layout()
     figure.savefig(output)
@@ -55,7 +57,7 @@ def draw(data, output, title):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 2:
-        print("usage: python -m model.noise_plot RUN_FOLDER OUTPUT.png", file=sys.stderr)
+        print("usage: python doc/noise_plot.py RUN_FOLDER OUTPUT.png", file=sys.stderr)
         return 2
     folder, output = Path(argv[0]), Path(argv[1])
     source = folder / "noise" / "noise.json"

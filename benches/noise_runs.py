@@ -13,11 +13,11 @@ import numpy as np
 
 from model import noise
 from model.kick import crossings
-from model.fit import TOP_LEVEL, bench_parts, bits, pin_source, pin_step, top_level_part
+from benches.fit import TOP_LEVEL, bench_parts, bits, pin_source, pin_step, top_level_part
 from model.noise import NoiseError, Source
 from model.parameters import FitError, LoopFit
 from model.sampled import LoopGain
-from model.spice import SimulationError, read_columns, run_deck, tagged_values
+from benches.spice import SimulationError, read_columns, run_deck, tagged_values
 
 RATIO = 20
 NODES = ("out", "a", "b")
@@ -50,9 +50,10 @@ NOISE_PER_DECADE = 4
 OFFSETS = np.geomspace(1e3, 1e9, 241)
 REPORT_OFFSET_HZ = 1e6
 
-CHAIN_CELLS = ("bias", "ring_control", "ring_core", "clock_buffer", "prescaler")
+CHAIN_CELLS = ("bias", "ring_control", "ring_core", "clock_buffer", "clock_mux", "prescaler")
 CHAIN_PORTS = ("vdd", "vss", "enable", "ring_enable", "band2", "band1", "band0", "vctrl", "pbias", "pbias_ring",
-               "nbias", "nbias_ring", "ring_out", "ipump", "iamp", "icomp", "clk_out")
+               "nbias", "nbias_ring", "ring_out", "ipump", "iamp", "icomp", "clk_out", "ref", "select_vco",
+               "select_ref")
 BIAS_CELLS = ("bias", "ring_control")
 BIAS_PORTS = ("vdd", "vss", "enable", "vctrl", "pbias", "nbias", "ipump", "iamp", "icomp")
 PUMP_CELLS = ("bias", "charge_pump")
@@ -129,7 +130,8 @@ def chain_copy(name, vctrl):
     """One running ring of the loop with its own filter, series sources on pbias and nbias, and bias loads."""
     return f"""
 xchain_{name} vdd 0 enable ring_enable band2 band1 band0 vctrl_{name} pbias_{name} pbias_ring_{name} nbias_{name}
-+ nbias_ring_{name} ring_out_{name} ipump_{name} iamp_{name} icomp_{name} clk_out_{name} noise_chain
++ nbias_ring_{name} ring_out_{name} ipump_{name} iamp_{name} icomp_{name} clk_out_{name} ref select_vco select_ref
++ noise_chain
 xpump_input_{name} ipump_{name} ipump_{name} vdd vdd sg13_lv_pmos w=80u l=4u ng=8
 xamp_input_{name} iamp_{name} iamp_{name} vdd vdd sg13_lv_pmos w=4u l=2u
 xcomp_input_{name} icomp_{name} icomp_{name} vdd vdd sg13_lv_pmos w=8u l=2u
@@ -153,6 +155,7 @@ def chain_deck(corner, band, vctrl, copies, title):
         text += f"vstep_p_{name} pbias_ring_{name} pbias_{name} {steps[0]}\n"
         text += f"vstep_n_{name} nbias_ring_{name} nbias_{name} {steps[1]}\n"
     text += _source_tail(vdd, band) + pin_step("ring_enable", 0, vdd, RELEASE)
+    text += pin_source("ref", 0) + pin_source("select_vco", vdd) + pin_source("select_ref", 0)
     # KLU stopped these decks at 0.2 ps at slow, with the step sources in series with pbias and nbias
     return text + "\n.options method=trap\n"
 
@@ -699,7 +702,7 @@ def save(result, path):
 
 
 def main(argv=None):
-    """Development entry: python -m model.noise_runs FOLDER HEADER NETLIST VDD TEMP FIT BAND VCTRL."""
+    """Development entry: python -m benches.noise_runs FOLDER HEADER NETLIST VDD TEMP FIT BAND VCTRL."""
     argv = sys.argv[1:] if argv is None else argv
     folder, header, netlist, vdd, temp, fit_path, band, vctrl = argv
     corner = {"header": Path(header).resolve(), "netlist": Path(netlist).resolve(), "vdd": float(vdd),

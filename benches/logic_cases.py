@@ -1,40 +1,27 @@
 """cocotb cases of the control logic, closed around the time-step loop model."""
 
-import heapq
 import json
 import math
 import os
 import random
 from pathlib import Path
-from typing import NamedTuple, Optional
 
 import cocotb
 from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
-from model.logic import (CHECK_COUNT_CYCLES, CHECK_SETTLE_CYCLES, CHECK_TOLERANCE, EDGE_LIMIT_S, RAMP_TEMPS_C,
-                         SEARCH_FIRST_CODE, LogicError, check_count, check_keeps_code, first_empty_period,
-                         first_missed_count, mode_order_faults, period_ps, ramp_setup, settle_time,
-                         slow_reference_fit)
-from model.parameters import CODES, RATIOS, LoopFit
-from model.timestep import TimeStepLoop
-
-# register map
-CONTROL, RATIO, BAND, STATUS, BAND_USED = range(5)
-ENABLE, POWERDOWN, BYPASS, RECALIBRATE = 1, 2, 4, 8
-OVERRIDE = 8
-STATUS_BITS = {"locked": 0, "lock_lost": 1, "reband_needed": 2, "calibration_failed": 3, "bad_write": 4,
-               "band_valid": 5, "outer_low": 6, "inner_low": 7, "inner_high": 8, "outer_high": 9}
-RATIO_CODES = {16: 0, 18: 1, 20: 2}
-RESET_RATIO = 20
+from benches.logic import RAMP_TEMPS_C, first_empty_period, first_missed_count, ramp_setup, slow_reference_fit
+from model import modes
+from model.control import (BAND, BAND_USED, BYPASS, CONTROL, ENABLE, OUTPUTS, OVERRIDE, POWERDOWN, RATIO,
+                           RATIO_CODES, RECALIBRATE, STATUS, STATUS_BITS, WINDOW_FLAGS, GyrexControl, State)
+from model.modes import (LOCK_LIMIT_S, RESET_CYCLES, Harness, LogicError, bit, judge_order, lock_from,
+                         locked_after, locked_at, mode_change)
+from model.parameters import LoopFit
 
 # limits of the checks
-LOCK_LIMIT_S = 10e-6
-AFTER_LOCK_S = 2e-6
 OFFSET_LIMIT_S = 0.5e-9
 WINDOW_CYCLES = 32
-MODE_CHANGE_S = 1e-6
 
 # lock_lost shows in the status register at most a window and four periods after the start of the reference
 # period that holds a missing or extra fb edge. An edge late in the period takes five periods through the
@@ -44,309 +31,71 @@ LOSS_LATENCY_CYCLES = 4
 # Synchroniser, edge difference, detector and status bit put lock_lost four edges after the edge of a missed count.
 EARLIEST_LOSS_CYCLES = 4
 
-# break-before-make edges, in periods from the edge that takes the control write
-BYPASS_IN_EDGES = ["select_vco fell 1", "select_ref rose 3"]
-BYPASS_OUT_EDGES = ["select_ref fell 1", "select_vco rose 3"]
-POWERDOWN_EDGES = ["select_vco fell 1", "analog_enable fell 3"]
-
-# N = 18 keeps the typical fit's code 5, away from the reset and first search code 4.
-POWERDOWN_RATIO = 18
-
-# Two code steps from the kept code count far beyond the check's tolerance.
-RESTORED_CODE_STEP = 2
-
 # fb edits
 SLOW_FB_SHARE = 65 / 66
 SLIP_CYCLES = 200
 PULSE_WIDTH_PS = 2000
 PULSE_CLEARANCE_PS = 1000
 
-# The PHY's bus flops and the comparators switch this long after the reference edge that clocks them.
-BUS_DELAY_PS = 1000
-FLAG_DELAY_PS = 100
-
 SEED = 20261220
 
 
-class Record(NamedTuple):
-    time_ps: int
-    status: Optional[int]
-    analog_enable: int
-    preset: int
-    divider_reset: int
-    band: int
-    m: int
-    select_vco: int
-    select_ref: int
-    model_start_ps: int
-    phase_error_s: Optional[float]
-    vctrl: float
-    vcap: float
-    slipped: bool
-
-
-def bit(status, name):
-    return bool((status >> STATUS_BITS[name]) & 1)
-
-
-class Harness:
-    """The logic in Icarus and the loop model, one reference period at a time.
-
-    At each rising reference edge the logic's new outputs set the model's controls, and the model's step over
-    the coming period gives the fb edges and window flags that are then replayed into the logic.
-    """
+class RtlHarness(Harness):
+    """The harness on the RTL in Icarus."""
 
     def __init__(self, dut, fit, ratio=20, temp_c=None):
+        super().__init__(fit, ratio=ratio, temp_c=temp_c)
         self.dut = dut
-        self.fit = fit
-        self.period_ps = period_ps(fit)
-        self.loop = TimeStepLoop(fit, ratio=ratio, band=4, temp_c=temp_c)
-        self.events = []
-        self.sequence = 0
-        self.bus_queue = []
-        self.read_address = None
-        self.reads = []
-        self.writes = []
-        self.records = []
-        self.checks = []
-        self.origin_ps = None
-        self.jitter = None
-        self.temperature = None
         self.clock = None
-        self.fb_edit = None
-        self.fb_level = 0
-        self.fb_rises = []
 
-    # set-up
     async def start(self):
         dut = self.dut
         dut.reset_n.value = 0
-        dut.bus_write.value = 0
-        dut.bus_address.value = STATUS
-        dut.bus_write_data.value = 0
         dut.fb.value = 0
-        for name in ("outer_high", "inner_high", "inner_low", "outer_low"):
-            getattr(dut, name).value = 0
+        for kind in ("bus", "flags"):
+            self.drive(kind, None)
         self.clock = Clock(dut.clk, self.period_ps, unit="ps").start(start_high=False)
-        for _ in range(5):
+        for _ in range(RESET_CYCLES):
             await RisingEdge(dut.clk)
         await FallingEdge(dut.clk)
         dut.reset_n.value = 1
 
-    def check(self, name, passed, detail=""):
-        self.checks.append({"name": name, "passed": bool(passed), "detail": detail})
-        if not passed:
-            cocotb.log.warning("check %s failed: %s", name, detail)
-        return passed
-
-    # bus
-    def write(self, address, data):
-        self.bus_queue.append(("write", address, data))
-
-    async def read(self, address):
-        self.bus_queue.append(("read", address, None))
-        wanted = len(self.reads) + 1
-        for _ in range(len(self.bus_queue) + 3):
-            await self.cycle()
-            if len(self.reads) >= wanted:
-                return self.reads[wanted - 1][1]
-        raise LogicError(f"read of address {address} never returned")
-
-    async def read_all(self):
-        return {address: await self.read(address) for address in (CONTROL, RATIO, BAND, STATUS, BAND_USED)}
-
-    def last_write_time(self, address, mask=None):
-        for written, data, time_ps in reversed(self.writes):
-            if written == address and (mask is None or data & mask):
-                return time_ps
-        raise LogicError(f"no write to address {address}")
-
-    # one reference period
-    def push(self, time_ps, kind, value):
-        heapq.heappush(self.events, (time_ps, self.sequence, kind, value))
-        self.sequence += 1
-
-    def sample(self, now):
+    async def edge(self):
+        await RisingEdge(self.dut.clk)
+        await ReadOnly()
+        now = int(get_sim_time("ps"))
         values = {}
-        for name in ("analog_enable", "preset", "divider_reset", "band", "m", "select_vco", "select_ref",
-                     "bus_read_data"):
+        for name in OUTPUTS:
             value = getattr(self.dut, name).value
             if not value.is_resolvable:
                 raise LogicError(f"{name} is unknown at {now} ps")
             values[name] = int(value)
-        status = None
-        if self.read_address is not None:
-            self.reads.append((self.read_address, values["bus_read_data"]))
-            self.read_address = None
-        elif int(self.dut.bus_address.value) == STATUS:
-            status = values["bus_read_data"]
-        return values, status
+        return now, values
 
-    async def cycle(self):
-        dut = self.dut
-        loop = self.loop
-        period = self.period_ps
-        await RisingEdge(dut.clk)
-        await ReadOnly()
-        now = int(get_sim_time("ps"))
-        values, status = self.sample(now)
+    async def wait(self, delay_ps):
+        await Timer(delay_ps, unit="ps")
 
-        # controls into the model
-        loop.enable = bool(values["analog_enable"])
-        loop.preset = bool(values["preset"])
-        loop.divider_reset = bool(values["divider_reset"])
-        loop.band = values["band"]
-        if 2 * values["m"] in RATIOS:
-            loop.ratio = 2 * values["m"]
-        else:
-            self.check("m_valid", False, f"m = {values['m']} at {now} ps")
-        if self.origin_ps is None:
-            self.origin_ps = now - round(loop.time_s * 1e12)
-        time_s = (now - self.origin_ps) * 1e-12
-        if self.temperature is not None:
-            loop.temp_c = self.temperature(time_s)
-
-        step = loop.step()
-        start = round(step.start_s * 1e12) + self.origin_ps
-        if start != now:
-            raise LogicError(f"model period starts at {start} ps, expected {now}")
-        edges = []
-        for times in (step.fb_rise_s, step.fb_fall_s):
-            edges.append([])
-            for edge in times:
-                if not step.start_s <= edge < step.start_s + self.loop.period_s:
-                    raise LogicError(f"fb edge at {edge} s lies outside the step from {step.start_s} s")
-                delay = 0.0 if self.jitter is None else self.jitter()
-                edges[-1].append(round((edge + delay) * 1e12) + self.origin_ps)
-        if self.fb_edit is not None:
-            edges = self.fb_edit(now, *edges)
-        for times, level in zip(edges, (1, 0)):
-            for time_ps in times:
-                # An edge on the very picosecond of a clock edge is a simulator race, so it goes 1 ps later.
-                if (time_ps - now) % (period // 2) == 0:
-                    time_ps += 1
-                self.push(time_ps, "fb", level)
-        self.push(start + period // 2 + FLAG_DELAY_PS, "flags", step.flags)
-        self.push(now + period // 2 + BUS_DELAY_PS, "bus", now + period)
-
-        self.records.append(Record(now, status, values["analog_enable"], values["preset"],
-                                   values["divider_reset"], values["band"], values["m"], values["select_vco"],
-                                   values["select_ref"], start, step.phase_error_s, step.vctrl, step.vcap,
-                                   step.slipped))
-
-        # replay up to the next rising edge
-        time = now
-        while self.events and self.events[0][0] < now + period:
-            time_ps, _, kind, value = heapq.heappop(self.events)
-            if time_ps <= now:
-                raise LogicError(f"{kind} event at {time_ps} ps is already past at {now} ps")
-            if time_ps > time:
-                await Timer(time_ps - time, unit="ps")
-                time = time_ps
-            self.apply(kind, value, time_ps)
-
-    def apply(self, kind, value, time_ps):
+    def drive(self, kind, value):
         dut = self.dut
         if kind == "fb":
-            if value and not self.fb_level:
-                self.fb_rises.append(time_ps)
-            self.fb_level = value
             dut.fb.value = value
         elif kind == "flags":
-            if value is None:
-                raise LogicError("the model gave no window flags")
-            for name in ("outer_high", "inner_high", "inner_low", "outer_low"):
-                getattr(dut, name).value = int(bool(value[name]))
-        elif self.bus_queue:
-            action, address, data = self.bus_queue.pop(0)
-            dut.bus_address.value = address
-            if action == "write":
-                dut.bus_write.value = 1
-                dut.bus_write_data.value = data
-                self.writes.append((address, data, value))
-            else:
-                dut.bus_write.value = 0
-                self.read_address = address
+            for name in WINDOW_FLAGS:
+                getattr(dut, name).value = self.pins[name]
         else:
-            dut.bus_write.value = 0
-            dut.bus_address.value = STATUS
+            for name in ("bus_write", "bus_address", "bus_write_data"):
+                getattr(dut, name).value = self.pins[name]
 
-    async def run(self, seconds, stop=None):
-        for _ in range(math.ceil(seconds * 1e12 / self.period_ps)):
-            await self.cycle()
-            if stop is not None and stop(self.records[-1]):
-                return True
-        return False
-
-    # figures
-    def statuses(self, since_ps=0):
-        return [(record.time_ps, record.status) for record in self.records
-                if record.status is not None and record.time_ps >= since_ps]
-
-    def first_status(self, name, since_ps=0):
-        for time_ps, status in self.statuses(since_ps):
-            if bit(status, name):
-                return time_ps
-        return None
-
-    def rise(self, name, since_ps=0):
-        """First time a status bit is seen set after being seen clear, since since_ps."""
-        clear = False
-        for time_ps, status in self.statuses(since_ps):
-            if not bit(status, name):
-                clear = True
-            elif clear:
-                return time_ps
-        return None
-
-    def settled(self, since_ps):
-        records = [record for record in self.records if record.model_start_ps >= since_ps]
-        times = [(record.model_start_ps - since_ps) * 1e-12 for record in records]
-        return settle_time(times, [record.phase_error_s for record in records])
-
-    def slips(self, since_ps):
-        return sum(record.slipped for record in self.records if record.model_start_ps >= since_ps)
+    def check(self, name, passed, detail=""):
+        if not passed:
+            cocotb.log.warning("check %s failed: %s", name, detail)
+        return super().check(name, passed, detail)
 
 
-def locked_after(since_ps, hold_s=AFTER_LOCK_S):
-    """A stop condition: locked seen rising since since_ps and held for hold_s."""
-    clear = False
-    rose = None
-
-    def stop(record):
-        nonlocal clear, rose
-        if record.status is None or record.time_ps < since_ps:
-            return False
-        if not bit(record.status, "locked"):
-            clear, rose = True, None
-        elif clear and rose is None:
-            rose = record.time_ps
-        return rose is not None and record.time_ps - rose >= hold_s * 1e12
-    return stop
-
-
-async def lock_from(harness, name, since_ps, ratio, limit_s=LOCK_LIMIT_S, extra_s=4e-6):
-    """Run until locked has held AFTER_LOCK_S, then judge lock from since_ps. Returns the figures."""
-    elapsed_s = (harness.records[-1].time_ps - since_ps) * 1e-12
-    await harness.run(max(limit_s + extra_s - elapsed_s, 0.0), stop=locked_after(since_ps))
-    rose = harness.rise("locked", since_ps)
-    locked_s = None if rose is None else (rose - since_ps) * 1e-12
-    settled_s = harness.settled(since_ps)
-    failed = harness.first_status("calibration_failed", since_ps) is not None
-    lost = harness.first_status("lock_lost", since_ps)
-    band = await harness.read(BAND_USED)
-
-    harness.check(f"{name}_locked", locked_s is not None and locked_s <= limit_s,
-                  f"locked rose {locked_s} s after the start, limit {limit_s} s")
-    harness.check(f"{name}_edges_settled", settled_s is not None and settled_s <= limit_s,
-                  f"edge error within {EDGE_LIMIT_S * 1e12:.0f} ps from {settled_s} s on")
-    harness.check(f"{name}_calibration", not failed, "calibration_failed was set")
-    harness.check(f"{name}_no_lock_lost", lost is None, f"lock_lost at {lost} ps")
-    harness.check(f"{name}_ratio", harness.records[-1].m * 2 == ratio, f"m = {harness.records[-1].m}")
-    harness.check(f"{name}_no_slip_after_lock", rose is None or harness.slips(rose) == 0,
-                  "the model slipped a cycle after locked rose")
-    return {"ratio": ratio, "band": band & 7, "lock_time_s": settled_s, "locked_s": locked_s,
-            "calibration_failed": failed, "vctrl": harness.records[-1].vctrl}
+def harnesses(dut):
+    """make_harness for the shared cases: a harness on the RTL at a ratio, on the bench's fit."""
+    fit = load_fit()
+    return lambda ratio: RtlHarness(dut, fit, ratio=ratio)
 
 
 # results
@@ -382,7 +131,7 @@ async def lock(dut):
     ratios = [int(text) for text in os.environ.get("GYREX_LOGIC_RATIOS", "16,18,20").split(",")]
     checks, figures = [], {}
     for ratio in ratios:
-        harness = Harness(dut, fit, ratio=ratio, temp_c=temperature())
+        harness = RtlHarness(dut, fit, ratio=ratio, temp_c=temperature())
         await harness.start()
         harness.write(RATIO, RATIO_CODES[ratio])
         harness.write(CONTROL, ENABLE)
@@ -397,7 +146,7 @@ async def lock(dut):
 async def ratio_change(dut):
     """A ratio write with recalibrate while locked."""
     fit = load_fit()
-    harness = Harness(dut, fit, ratio=20)
+    harness = RtlHarness(dut, fit, ratio=20)
     await harness.start()
     harness.write(CONTROL, ENABLE)
     await harness.run(3 * harness.period_ps * 1e-12)
@@ -417,7 +166,7 @@ async def ratio_change(dut):
 async def slow_reference(dut):
     """A reference too slow for any band: calibration fails and lock is never claimed."""
     fit = slow_reference_fit(load_fit())
-    harness = Harness(dut, fit, ratio=20)
+    harness = RtlHarness(dut, fit, ratio=20)
     await harness.start()
     harness.write(CONTROL, ENABLE)
     await harness.run(LOCK_LIMIT_S + 4e-6)
@@ -437,7 +186,7 @@ async def slow_reference(dut):
 async def fb_offset(dut):
     """fb at the logic up to 0.5 ns either side of the reference, fixed and from cycle to cycle."""
     fit = load_fit()
-    harness = Harness(dut, fit, ratio=20)
+    harness = RtlHarness(dut, fit, ratio=20)
     await harness.start()
 
     # The model reports each edge in the period where the logic sees it, so its offset only ever rises here.
@@ -482,7 +231,7 @@ async def power_down(harness, seconds):
 async def wake_ratio(dut):
     """Ratio changed from 16 to 20 while powered down."""
     fit = load_fit()
-    harness = Harness(dut, fit, ratio=16)
+    harness = RtlHarness(dut, fit, ratio=16)
     await harness.start()
     harness.write(RATIO, RATIO_CODES[16])
     harness.write(CONTROL, ENABLE)
@@ -504,7 +253,7 @@ async def wake_ratio(dut):
 async def wake_hot(dut):
     """Band chosen at -40 C, wake at 125 C."""
     fit = load_fit()
-    harness = Harness(dut, fit, ratio=20, temp_c=RAMP_TEMPS_C[0])
+    harness = RtlHarness(dut, fit, ratio=20, temp_c=RAMP_TEMPS_C[0])
     await harness.start()
     harness.write(CONTROL, ENABLE)
     await harness.run(3 * harness.period_ps * 1e-12)
@@ -524,7 +273,7 @@ async def wake_hot(dut):
 async def wake_mid_search(dut):
     """Power-down in the middle of the band search."""
     fit = load_fit()
-    harness = Harness(dut, fit, ratio=20)
+    harness = RtlHarness(dut, fit, ratio=20)
     await harness.start()
     harness.write(CONTROL, ENABLE)
 
@@ -569,7 +318,7 @@ async def drift_ramp(dut):
                              "detail": "no ratio and code crosses an inner threshold over the ramp"}], {})
         return
     ramp_s = 30e-6
-    harness = Harness(dut, fit, ratio=setup["ratio"], temp_c=setup["start_c"])
+    harness = RtlHarness(dut, fit, ratio=setup["ratio"], temp_c=setup["start_c"])
     await harness.start()
     harness.write(RATIO, RATIO_CODES[setup["ratio"]])
     harness.write(BAND, OVERRIDE | setup["code"])
@@ -605,7 +354,7 @@ async def drift_ramp(dut):
 async def refused_writes(dut):
     """Ratio codes 3 and up set bad_write and change nothing, idle and in lock."""
     fit = load_fit()
-    harness = Harness(dut, fit, ratio=18)
+    harness = RtlHarness(dut, fit, ratio=18)
     await harness.start()
 
     # idle, every register away from its reset value
@@ -669,7 +418,7 @@ async def refused_writes(dut):
 
 
 # fb edits: each takes the period's start and its fb rise and fall times, and returns them edited
-class SlowFb:
+class FreeRunningFb:
     """A free-running fb at share of the reference frequency whose first rise is one of its periods after last_rise,
     in place of the model's edges."""
 
@@ -742,19 +491,6 @@ class ExtraPulse:
         return sorted(rises + [rise]), sorted(falls + [fall])
 
 
-async def locked_at(dut, ratio=RESET_RATIO):
-    """A harness enabled at ratio and run until locked has held, its lock figures, and whether locked rose."""
-    harness = Harness(dut, load_fit(), ratio=ratio)
-    await harness.start()
-    if ratio != RESET_RATIO:
-        harness.write(RATIO, RATIO_CODES[ratio])
-    harness.write(CONTROL, ENABLE)
-    await harness.run(3 * harness.period_ps * 1e-12)
-    enabled = harness.last_write_time(CONTROL, ENABLE)
-    figures = {"lock": await lock_from(harness, "start", enabled, ratio)}
-    return harness, figures, harness.rise("locked", enabled) is not None
-
-
 async def lose_and_relock(harness, name, edit):
     """Run an fb edit while locked, check lock_lost within a window and the latency, clear it and lock again."""
     period = harness.period_ps
@@ -796,14 +532,14 @@ async def slip_slow(dut):
     fb rise that the logic saw, as from a ring running 1/66 slow that the loop cannot pull back. The model loop
     runs on undisturbed and its window flags are still replayed.
     """
-    harness, figures, locked = await locked_at(dut)
+    harness, figures, locked = await locked_at(harnesses(dut))
     if not locked:
         save("slip_slow", harness.checks, figures)
         return
 
     period = harness.period_ps
     slowed = harness.records[-1].time_ps + period
-    harness.fb_edit = SlowFb(harness.fb_rises[-1], period, SLOW_FB_SHARE)
+    harness.fb_edit = FreeRunningFb(harness.fb_rises[-1], period, SLOW_FB_SHARE)
     await harness.run(SLIP_CYCLES * period * 1e-12)
 
     # A locked fb that rose a few picoseconds ahead of its reference edge leaves the first period of the slow fb
@@ -847,7 +583,7 @@ async def fb_edges(dut):
     The harness edits the fb that the logic sees. It removes one rise and the fall after it, and later adds one
     2 ns pulse three quarters into a reference period, where fb is low. The model loop runs on undisturbed.
     """
-    harness, figures, locked = await locked_at(dut)
+    harness, figures, locked = await locked_at(harnesses(dut))
     if not locked:
         save("fb_edges", harness.checks, figures)
         return
@@ -859,45 +595,11 @@ async def fb_edges(dut):
     save("fb_edges", harness.checks, figures)
 
 
-async def mode_change(harness, name, control, wanted, seconds=MODE_CHANGE_S):
-    since = harness.records[-1].time_ps
-    harness.write(CONTROL, control)
-    await harness.run(seconds)
-    return judge_order(harness, name, since, wanted)
-
-
-def judge_order(harness, name, since, wanted):
-    """Break-before-make checks on the changes after since, and the selects and analog_enable reached.
-
-    Returns each change of the three as text, timed in periods from the edge that took the control write.
-    """
-    samples = [(record.time_ps, record.select_vco, record.select_ref, record.analog_enable)
-               for record in harness.records]
-    faults = mode_order_faults(samples, harness.period_ps, since_ps=since + harness.period_ps)
-    for rule, found in faults.items():
-        harness.check(f"{name}_{rule}", not found, "; ".join(found[:3]))
-    last = harness.records[-1]
-    reached = (last.select_vco, last.select_ref, last.analog_enable)
-    harness.check(f"{name}_reached", reached == wanted,
-                  f"select_vco, select_ref and analog_enable {reached}, wanted {wanted}")
-
-    written = harness.last_write_time(CONTROL)
-    changes = []
-    for before, after in zip(harness.records, harness.records[1:]):
-        if after.time_ps <= since:
-            continue
-        for signal in ("select_vco", "select_ref", "analog_enable"):
-            if getattr(before, signal) != getattr(after, signal):
-                changes.append(f"{signal} {'rose' if getattr(after, signal) else 'fell'} "
-                               f"{(after.time_ps - written) // harness.period_ps}")
-    return changes
-
-
 @cocotb.test()
 async def mode_order(dut):
     """Bypass in and out, power-down from lock, wake, bypass in and power-down from bypass, each breaking the
     clock mux before it makes."""
-    harness, figures, _ = await locked_at(dut)
+    harness, figures, _ = await locked_at(harnesses(dut))
 
     figures["bypass_in"] = await mode_change(harness, "bypass_in", ENABLE | BYPASS, (0, 1, 1))
     figures["bypass_out"] = await mode_change(harness, "bypass_out", ENABLE, (1, 0, 1))
@@ -915,181 +617,211 @@ async def mode_order(dut):
     save("mode_order", harness.checks, figures)
 
 
-async def ratio_mode(harness, ratio):
-    """A ratio write, then control = enable | recalibrate, and lock again at the new ratio. Returns the figures."""
-    name = f"ratio_{ratio}"
-    period = harness.period_ps
-
-    # One idle bus cycle between the writes gives a status sample that shows the ratio write's own clear.
-    harness.write(RATIO, RATIO_CODES[ratio])
-    await harness.run(2 * period * 1e-12)
-    harness.write(CONTROL, ENABLE | RECALIBRATE)
-    await harness.run(3 * period * 1e-12)
-    written = harness.last_write_time(RATIO)
-    recalibrated = harness.last_write_time(CONTROL, RECALIBRATE)
-    figures = await lock_from(harness, name, written, ratio)
-
-    wrong = [(record.time_ps, record.m) for record in harness.records
-             if record.time_ps >= written and 2 * record.m != ratio]
-    harness.check(f"{name}_m", not wrong, f"(time in ps, m) {wrong[:3]} after the write at {written} ps")
-
-    between = [status for time_ps, status in harness.statuses(written) if written < time_ps < recalibrated]
-    harness.check(f"{name}_band_valid_cleared", between and not any(bit(status, "band_valid") for status in between),
-                  f"band_valid {[bit(status, 'band_valid') for status in between]} between the ratio write at "
-                  f"{written} ps and the recalibrate at {recalibrated} ps")
-
-    released = next((record.time_ps for record in harness.records
-                     if record.time_ps > recalibrated and not record.preset), None)
-    wrong = [time_ps for time_ps, status in harness.statuses(recalibrated)
-             if bit(status, "band_valid") != (released is not None and time_ps >= released)]
-    harness.check(f"{name}_band_valid_search", released is not None and not wrong,
-                  f"band_valid wrong at {wrong[:3]} ps, search passed at {released} ps" if released is not None
-                  else "the preset was never released")
-    figures["released_s"] = None if released is None else (released - written) * 1e-12
-    return figures
 
 
+# the shared mode cases
 @cocotb.test()
 async def mode_ratio(dut):
     """From lock at N = 20, a ratio change to 16, to 18 and to 20, each locking again."""
-    harness, figures, locked = await locked_at(dut)
-    if not locked:
-        save("mode_ratio", harness.checks, figures)
-        return
-
-    for ratio in (16, 18, 20):
-        figures[f"ratio_{ratio}"] = await ratio_mode(harness, ratio)
-    save("mode_ratio", harness.checks, figures)
-
-
-def lock_held(harness, name, since):
-    """Checks that locked held in every status sample from since, which must come before the last control write,
-    with no lock_lost and no slip of the model."""
-    samples = harness.statuses(since)
-    written = harness.last_write_time(CONTROL)
-    dropped = [time_ps for time_ps, status in samples if not bit(status, "locked")]
-    harness.check(f"{name}_locked_held", samples and samples[0][0] < written and not dropped,
-                  f"locked low at {dropped[:3]} ps" if samples and samples[0][0] < written
-                  else f"no status sample before the control write at {written} ps")
-    lost = harness.first_status("lock_lost", since)
-    harness.check(f"{name}_no_lock_lost", lost is None, f"lock_lost at {lost} ps")
-    slips = harness.slips(since)
-    harness.check(f"{name}_no_slip", slips == 0, f"the model slipped {slips} cycles")
-
-
-async def bypass_change(harness, name, control, wanted, edges):
-    since = harness.records[-1].time_ps
-    changes = await mode_change(harness, name, control, wanted, seconds=AFTER_LOCK_S)
-    harness.check(f"{name}_edges", changes == edges, f"{changes}, wanted {edges}")
-    lock_held(harness, name, since)
-    return changes
+    save("mode_ratio", *await modes.mode_ratio(harnesses(dut)))
 
 
 @cocotb.test()
 async def mode_bypass(dut):
     """Bypass in and out while locked, with lock held throughout."""
-    harness, figures, locked = await locked_at(dut)
-    if not locked:
-        save("mode_bypass", harness.checks, figures)
-        return
-
-    figures["bypass_in"] = await bypass_change(harness, "bypass_in", ENABLE | BYPASS, (0, 1, 1), BYPASS_IN_EDGES)
-    figures["bypass_out"] = await bypass_change(harness, "bypass_out", ENABLE, (1, 0, 1), BYPASS_OUT_EDGES)
-    save("mode_bypass", harness.checks, figures)
-
-
-async def power_down_kept(harness, name):
-    """Power-down from lock, with the selects falling before analog_enable and the band code kept valid."""
-    before = await harness.read_all()
-    since = harness.records[-1].time_ps
-    changes = await mode_change(harness, name, ENABLE | POWERDOWN, (0, 0, 0))
-    harness.check(f"{name}_edges", changes == POWERDOWN_EDGES, f"{changes}, wanted {POWERDOWN_EDGES}")
-    after = await harness.read_all()
-    bands = {record.band for record in harness.records if record.time_ps >= since}
-    harness.check(f"{name}_band_kept", bands == {before[BAND_USED]} and after[BAND_USED] == before[BAND_USED]
-                  and after[BAND] == before[BAND],
-                  f"bands {sorted(bands)}, band_used {before[BAND_USED]} to {after[BAND_USED]}, band register "
-                  f"{before[BAND]:#x} to {after[BAND]:#x}")
-    harness.check(f"{name}_band_valid_kept", bit(after[STATUS], "band_valid"), f"status {after[STATUS]:#x}")
-    return changes
-
-
-async def wake(harness, name, ratio):
-    harness.write(CONTROL, ENABLE)
-    await harness.run(3 * harness.period_ps * 1e-12)
-    woke = harness.last_write_time(CONTROL, ENABLE)
-    return woke, await lock_from(harness, name, woke, ratio)
-
-
-def judge_check(harness, name, woke, band, keeps):
-    """The wake's check count from the fb rises that the logic saw, and the sequencer's choice against the rule.
-
-    The code is kept when the preset is released on the edge that ends the count. keeps says whether the count
-    should pass, so that a wake meant to search fails when its count passes. The search counts each code for
-    one check's length, and its codes are read at those steps.
-    """
-    period = harness.period_ps
-    records = [record for record in harness.records if record.time_ps >= woke]
-    released = next((record.time_ps for record in records if not record.divider_reset), None)
-    try:
-        if released is None:
-            raise LogicError(f"the divider was not released after the wake at {woke} ps")
-        count = check_count(harness.fb_rises, released, period)
-    except LogicError as error:
-        harness.check(f"{name}_check_count", False, str(error))
-        return {}
-    harness.check(f"{name}_check_count", check_keeps_code(count) == keeps,
-                  f"count {count}, wanted {'within' if keeps else 'more than'} {CHECK_TOLERANCE} of "
-                  f"{CHECK_COUNT_CYCLES}")
-
-    step = (CHECK_SETTLE_CYCLES + CHECK_COUNT_CYCLES) * period
-    held = {record.band for record in records if released <= record.time_ps < released + step}
-    harness.check(f"{name}_check_band_held", held == {band}, f"bands {sorted(held)} during the count, was {band}")
-    preset = {record.time_ps: record.preset for record in records}
-    kept = preset.get(released + step) == 0
-    harness.check(f"{name}_check_rule", kept == check_keeps_code(count),
-                  f"count {count}, code {'kept' if kept else 'not kept'} at the end of the count")
-
-    # codes of the search, one a step, until the preset is released
-    bands = {record.time_ps: record.band for record in records}
-    ended = next((time_ps for time_ps in sorted(preset) if time_ps >= released + step and not preset[time_ps]), None)
-    codes = [] if ended is None else [bands[time_ps] for time_ps in range(released + step, ended, step)]
-    preset_periods = None if ended is None else (ended - released) // period
-    if keeps:
-        visited = {record.band for record in records}
-        harness.check(f"{name}_no_search", visited == {band}, f"bands {sorted(visited)} after the wake, was {band}")
-    else:
-        whole = ended is not None and (ended - released) % step == 0
-        harness.check(f"{name}_searched", whole and len(codes) in (3, 4) and codes[0] == SEARCH_FIRST_CODE,
-                      f"codes {codes} counted, preset released {preset_periods} periods after the divider")
-    return {"count": count, "kept": kept, "search_codes": codes, "released_periods": preset_periods}
+    save("mode_bypass", *await modes.mode_bypass(harnesses(dut)))
 
 
 @cocotb.test()
 async def mode_powerdown(dut):
-    """Power-down from lock at N = 18, a wake that checks the kept code, and a second power-down whose wake meets
-    a restored code far from the kept one and runs the full search."""
-    harness, figures, locked = await locked_at(dut, POWERDOWN_RATIO)
-    if not locked:
-        save("mode_powerdown", harness.checks, figures)
-        return
+    """Power-down from lock at N = 18, a wake that checks the kept code, and a wake that searches."""
+    save("mode_powerdown", *await modes.mode_powerdown(harnesses(dut)))
 
-    band = harness.records[-1].band
-    figures["first_powerdown"] = await power_down_kept(harness, "first_powerdown")
-    woke, figures["first_wake_lock"] = await wake(harness, "first_wake", POWERDOWN_RATIO)
-    figures["first_wake"] = judge_check(harness, "first_wake", woke, band, keeps=True)
 
-    # A PHY restores a code with override set and then clears override, which leaves the code valid for the check.
-    figures["second_powerdown"] = await power_down_kept(harness, "second_powerdown")
-    restored = band + RESTORED_CODE_STEP if band + RESTORED_CODE_STEP in CODES else band - RESTORED_CODE_STEP
-    harness.write(BAND, OVERRIDE | restored)
-    harness.write(BAND, restored)
-    await harness.run(3 * harness.period_ps * 1e-12)
-    status = await harness.read(STATUS)
-    used = await harness.read(BAND_USED)
-    harness.check("restored_code", used == restored and bit(status, "band_valid"),
-                  f"band_used {used}, status {status:#x}, restored {restored}")
-    woke, figures["second_wake_lock"] = await wake(harness, "second_wake", POWERDOWN_RATIO)
-    figures["second_wake"] = judge_check(harness, "second_wake", woke, restored, keeps=False)
-    figures["restored_code"] = restored
-    save("mode_powerdown", harness.checks, figures)
+# model.control in lockstep with the RTL
+LOCKSTEP_MIN_CYCLES = 4000
+DENSE_CYCLES = 1000
+SPARSE_CYCLES = 2000
+FLAG_HOLD_CYCLES = 24
+RANDOM_FLAG_CYCLES = 200
+FAST_FB_SHARE = 1.4
+SLOW_FB_SEARCH_SHARE = 0.7
+JITTER_S = 1e-9
+
+
+class LockstepHarness(RtlHarness):
+    """The harness on the RTL, with model.control clocked beside it on the same pins and compared output by
+    output after every rising edge."""
+
+    def __init__(self, dut, fit, ratio=20, temp_c=None):
+        super().__init__(dut, fit, ratio=ratio, temp_c=temp_c)
+        self.control = GyrexControl()
+        self.differences = {name: [] for name in OUTPUTS}
+        self.compared = 0
+        self.states = set()
+        self.status_seen = 0
+        self.addresses = set()
+        self.fb_halves = set()
+        self.flag_edit = None
+
+    async def start(self):
+        self.control.reset()
+        await super().start()
+
+    async def edge(self):
+        now, values = await super().edge()
+        inputs = self.inputs()
+        expected = self.control.clock(inputs)._asdict()
+        for name in OUTPUTS:
+            if values[name] != expected[name]:
+                self.differences[name].append((now, values[name], expected[name]))
+        self.compared += 1
+
+        # coverage
+        self.states.add(self.control.sequencer.state)
+        self.status_seen |= self.control.read(STATUS)
+        self.addresses.add(inputs.bus_address)
+        self.fb_halves.update(phase < 0.5 for phase in inputs.fb_rises)
+        return now, values
+
+    def apply(self, kind, value, time_ps):
+        if kind == "flags" and self.flag_edit is not None:
+            value = self.flag_edit(value)
+        super().apply(kind, value, time_ps)
+
+    def judge(self):
+        for name, found in self.differences.items():
+            self.check(f"lockstep_{name}", not found,
+                       f"{len(found)} cycles differ, first (time in ps, RTL, model) {found[:3]}")
+        self.check("lockstep_length", self.compared >= LOCKSTEP_MIN_CYCLES,
+                   f"{self.compared} cycles compared, at least {LOCKSTEP_MIN_CYCLES}")
+        missing = [state.name for state in State if state not in self.states]
+        self.check("lockstep_states", not missing, f"sequencer states never reached: {missing}")
+        missing = [name for name, index in STATUS_BITS.items() if not (self.status_seen >> index) & 1]
+        self.check("lockstep_status_bits", not missing, f"status bits never set: {missing}")
+        missing = sorted(set(range(8)) - self.addresses)
+        self.check("lockstep_addresses", not missing, f"addresses never on the bus: {missing}")
+        self.check("lockstep_fb_halves", self.fb_halves == {True, False},
+                   f"fb rises only {'before' if True in self.fb_halves else 'after'} the falling edge")
+        return {"cycles": self.compared, "differences": {name: len(found) for name, found in self.differences.items()},
+                "states": sorted(state.name for state in self.states)}
+
+
+class FlagScript:
+    """Window flags in place of the model's: each named set held for its count of periods in turn, then random
+    sets held for 1 to FLAG_HOLD_CYCLES periods."""
+
+    def __init__(self, generator, segments):
+        self.generator = generator
+        self.segments = list(segments)
+        self.left = 0
+        self.flags = None
+
+    def __call__(self, flags):
+        if not self.left:
+            if self.segments:
+                self.left, names = self.segments.pop(0)
+            else:
+                self.left = self.generator.randint(1, FLAG_HOLD_CYCLES)
+                names = [name for name in WINDOW_FLAGS if self.generator.random() < 0.5]
+            self.flags = {name: name in names for name in WINDOW_FLAGS}
+        self.left -= 1
+        return self.flags
+
+
+def random_control(generator):
+    value = (ENABLE * (generator.random() < 0.85) | POWERDOWN * (generator.random() < 0.15)
+             | BYPASS * (generator.random() < 0.3) | RECALIBRATE * (generator.random() < 0.2))
+    if generator.random() < 0.2:
+        value |= generator.getrandbits(16) & ~0xf
+    return value
+
+
+def random_write(generator, control_share):
+    """A bus write drawn at random, to any address with random data, or None for a cycle with no write."""
+    draw = generator.random()
+    if draw < control_share:
+        return CONTROL, random_control(generator)
+    draw -= control_share
+    if draw < 0.01:
+        return RATIO, generator.choice((0, 1, 2, 0, 1, 2, 3, generator.getrandbits(16)))
+    if draw < 0.02:
+        return BAND, generator.getrandbits(4) if generator.random() < 0.8 else generator.getrandbits(16)
+    if draw < 0.04:
+        return STATUS, generator.getrandbits(16)
+    if draw < 0.045:
+        return generator.randrange(BAND_USED, 8), generator.getrandbits(16)
+    return None
+
+
+async def random_traffic(harness, generator, cycles, control_share):
+    """Random bus writes, and random addresses put on the bus in a tenth of the cycles with no write."""
+    for _ in range(cycles):
+        write = random_write(generator, control_share)
+        if write is not None:
+            harness.write(*write)
+        elif generator.random() < 0.1:
+            harness.address(generator.randrange(8))
+        await harness.cycle()
+
+
+@cocotb.test()
+async def lockstep(dut):
+    """model.control beside the RTL on the same pins: start, bypass, window flags, fb edits, power-down with a
+    ratio write, failed searches, then random bus traffic."""
+    fit = load_fit()
+    generator = random.Random(SEED)
+    harness = LockstepHarness(dut, fit, ratio=20)
+    await harness.start()
+    period_s = harness.period_ps * 1e-12
+
+    # start and bypass
+    harness.write(CONTROL, ENABLE)
+    await harness.run(9e-6)
+    for control in (ENABLE | BYPASS, ENABLE):
+        harness.write(CONTROL, control)
+        await harness.run(1e-6)
+
+    # window flags while locked: inner past 16 samples, one outer sample, then random
+    segments = [(20, ("inner_low",)), (1, ("outer_high",)), (4, ())]
+    harness.flag_edit = FlagScript(generator, segments)
+    await harness.run((sum(count for count, _ in segments) + RANDOM_FLAG_CYCLES) * period_s)
+    harness.flag_edit = None
+    harness.write(STATUS, 0xffff)
+    await harness.run(4e-6)
+
+    # fb jitter, a dropped edge and an added pulse
+    harness.jitter = lambda: generator.uniform(0.0, JITTER_S)
+    await harness.run(2e-6)
+    harness.jitter = None
+    for edit in (DropEdge, lambda start: ExtraPulse(harness, start)):
+        harness.fb_edit = edit(harness.records[-1].time_ps + harness.period_ps)
+        await harness.run(2 * WINDOW_CYCLES * period_s)
+        harness.fb_edit = None
+        await harness.run(4e-6)
+
+    # power-down, a ratio written while down, and a wake that searches
+    harness.write(CONTROL, ENABLE | POWERDOWN)
+    await harness.run(1e-6)
+    harness.write(RATIO, RATIO_CODES[18])
+    harness.write(CONTROL, ENABLE)
+    await harness.run(9e-6)
+
+    # searches on a free-running fb, too fast for every code and too slow for every code
+    for share in (FAST_FB_SHARE, SLOW_FB_SEARCH_SHARE):
+        harness.fb_edit = FreeRunningFb(harness.fb_rises[-1], harness.period_ps, share)
+        harness.write(CONTROL, ENABLE | RECALIBRATE)
+        await harness.run(200 * period_s)
+        harness.fb_edit = None
+        harness.write(STATUS, 1 << STATUS_BITS["calibration_failed"])
+    harness.write(CONTROL, ENABLE | RECALIBRATE)
+    await harness.run(9e-6)
+
+    # random bus traffic, dense and then sparse enough for searches to finish
+    harness.jitter = lambda: generator.uniform(0.0, JITTER_S)
+    await random_traffic(harness, generator, DENSE_CYCLES, control_share=0.03)
+    await random_traffic(harness, generator, SPARSE_CYCLES, control_share=0.002)
+    harness.jitter = None
+
+    figures = harness.judge()
+    save("lockstep", harness.checks, figures)

@@ -7,24 +7,67 @@ and noise figures are estimates from simulated sensitivities and device noise. U
 run is the clean-clone CI run of commit 5eabbe1 (`bash .ci/run`, which ran `signoff run` whole on each
 configuration in signoff/), and `make bench-NAME` is `signoff sim signoff/gyrex.toml NAME --corner typical`.
 
-## Ports of the analog top level
+## Ports
 
-| Port | Direction | Function |
-|---|---|---|
-| vdd, vss | supply | 1.2 V, 5% either way |
-| enable | in | starts bias, ring and comparators; low draws no current |
-| ref | in | 50 MHz reference |
-| preset | in | holds vctrl at vmid and steers both pump currents into the dummy branch |
-| divider_reset | in | holds the divider loaded with fb low |
-| band2, band1, band0 | in | band code, 0 fastest and 7 slowest |
-| m3 to m0 | in | divide ratio M of the divider, 8, 9 or 10 (N = 2M) |
-| clk_out | out | clock into the 150 fF spine |
-| fb | out | divided clock, rising edges aligned to ref in lock |
-| vctrl, vcap | analog | control voltage and the filter's R-C1 junction |
-| outer_high, inner_high, inner_low, outer_low | out | window flags on vcap, sampled on the falling reference edge |
+The IP is the analog top level (circuits/gyrex_analog.spice) and the control logic (gyrex_control in rtl/),
+joined pin for pin: the logic drives enable, preset, divider_reset, the band, the ratio and the two mux selects,
+and reads fb and the window flags. The PHY sees the supply, the reference, the register bus and clk_out.
 
-The control logic (gyrex_control in rtl/) drives enable, preset, divider_reset, the band and the ratio, and reads
-fb and the window flags. Its ports, register map and sequences are in doc/logic.md.
+| Port | Block | Direction | Function |
+|---|---|---|---|
+| vdd, vss | both | supply | 1.2 V, 5% either way |
+| ref (clk at the logic) | both | in | 50 MHz reference, also the logic's clock |
+| reset_n | logic | in | asynchronous reset, active low |
+| bus_write, bus_address[2:0], bus_write_data[15:0] | logic | in | register write, taken on the rising reference edge |
+| bus_read_data[15:0] | logic | out | the register at bus_address, combinational |
+| clk_out | analog | out | 800, 900 or 1000 MHz into the 150 fF clock spine, or the reference in bypass, low when powered down |
+| enable (analog_enable at the logic) | analog | in | starts bias, ring, pump and comparators; low draws no current |
+| preset | analog | in | holds vctrl at vmid and steers both pump currents into the dummy branch |
+| divider_reset | analog | in | holds the divider loaded with fb low |
+| band2, band1, band0 | analog | in | band code, 0 fastest and 7 slowest |
+| m3 to m0 | analog | in | divide ratio M of the divider, 8, 9 or 10 (N = 2M) |
+| select_vco, select_ref | analog | in | clock mux selects, never high together |
+| fb | analog | out | divided clock, rising edges aligned to ref in lock |
+| outer_high, inner_high, inner_low, outer_low | analog | out | window flags on vcap, resolved on the falling reference edge |
+| vctrl, vcap | analog | analog | control voltage and the filter's R-C1 junction, for test only |
+
+The logic's outputs change within 10 ns of the rising reference edge, and its inputs are timed as in doc/logic.md.
+
+## Registers
+
+| Address | Register | Bits | Reset |
+|---|---|---|---|
+| 0 | control | 0 enable, 1 powerdown, 2 bypass, 3 recalibrate (write only, self-clearing) | 0 |
+| 1 | ratio | 1:0 ratio code, 0 for N = 16, 1 for 18, 2 for 20 | 2 |
+| 2 | band | 3 override, 2:0 code | 0x4 |
+| 3 | status | 0 locked, 1 lock_lost, 2 reband_needed, 3 calibration_failed, 4 bad_write, 5 band_valid, 6 outer_low, 7 inner_low, 8 inner_high, 9 outer_high | 0 |
+| 4 | band_used | 2:0 code in use | 4 |
+
+The loop runs while enable is set and powerdown is clear. lock_lost, reband_needed, calibration_failed and
+bad_write are sticky and are cleared by writing 1 to them. A ratio write of any value above 2 is refused: it sets
+bad_write and changes nothing else. band_valid is set by a passing search or by a write to the band register with
+override set, and cleared by a ratio write, by recalibrate and at the start of a search, so a failed search leaves
+it clear. reband_needed asks the system for a re-band (a write of recalibrate) between refresh windows, because
+the logic never re-bands on its own.
+
+## Modes
+
+Every mode is a register write. The sequencer owns the order of the changes that follow, and breaks the clock
+mux before it makes: the active select drops on the first reference edge after the write, and the other select
+rises, or bias, ring and pump stop, two reference cycles later. Times below run from the write.
+
+| Mode | Writes | What follows | Timing |
+|---|---|---|---|
+| start | ratio, then control = enable | bias wait of 1 us, preset and search, then acquisition; select_vco rises as preset is released | locked within LOCKSTART |
+| ratio change | ratio, then control = enable, recalibrate | band_valid cleared by the ratio write, full search at the new ratio | locked again after RATIOTIMES at N = 16, 18 and 20 |
+| bypass in | control = enable, bypass | select_vco falls at edge 1, select_ref rises at edge 3; the loop stays locked behind the mux | clk_out carries the reference from edge 3 |
+| bypass out | control = enable | select_ref falls at edge 1, select_vco rises at edge 3; locked held | clk_out carries the VCO from edge 3 |
+| power-down | control = enable, powerdown | select_vco falls at edge 1, analog_enable at edge 3; the band code and band_valid are kept; clk_out held low | |
+| wake | control = enable | a valid code is checked by one 36-cycle count and kept when it counts within 2 of 32, else the full search runs | locked after WAKETIMES |
+
+The timings come from the logic bench's mode cases on the RTL (LOGICRUN), and the same cases on the packaged
+model with its committed typical fit give the same figures (tests/test_modes.py). The clock mux passes no pulse
+shorter than 0.465 of the VCO period at any of these switches (the mux bench, below).
 
 ## Loop dynamics and start-up (model)
 
@@ -57,7 +100,7 @@ the greatest at that peak with N = 16 at fast.
 
 ## Closed loop (extracted ring core)
 
-The loop bench (model/loop.py) fits its own model at the corner's temperature from every band at mid vctrl and the
+The loop bench (benches/loop.py) fits its own model at the corner's temperature from every band at mid vctrl and the
 lock band along vctrl, presets the band nearest 1 GHz at mid vctrl, starts vctrl where preset leaves it at the
 fitted lock voltage, and closes the loop at N = 20 from a phase error. The bench aims the first fb edge 0.5 ns
 after the first reference edge, but the divider's first count after reset depends on the prescaler's phase: in

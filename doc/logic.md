@@ -176,13 +176,23 @@ extraction that the flow makes with its rules at nominal, at both Liberty corner
 
 ![routed logic](logic_routed.png)
 
+## Python model of the logic
+
+model/control.py is the same logic in Python, one class per module, clocked once a reference cycle: it takes the
+bus pins, the fb rises of the period that the edge ends and the window flags, and returns the outputs that the RTL
+gives after that edge. model/device.py closes it around the time-step loop model as the register-level model of
+the whole PLL (the class Gyrex), which an integrator drives by register writes, reads and runs. The mode cases
+(mode_ratio, mode_bypass and mode_powerdown, with their checks) are written once in model/modes.py over a harness
+that either steps the Python model or drives the RTL in Icarus, so the same sequences and checks run on the
+packaged model in tests/test_modes.py and on the RTL in the logic bench. The lockstep case keeps the two equal.
+
 ## Verification
 
 | Command | What it runs |
 |---|---|
 | `make logic-synth` | every module synthesised alone with Yosys, failing on any latch, logic loop or error |
-| `python3 -m model.logic reset` | the Icarus reset test, which prints unknown_outputs |
-| `python3 -m model.logic bench` | the cocotb cases around the time-step model on the corner's fit, which prints failures |
+| `python3 -m benches.logic reset` | the Icarus reset test, which prints unknown_outputs |
+| `python3 -m benches.logic bench` | the cocotb cases around the time-step model on the corner's fit, which prints failures |
 | `python3 -m flow.bench` | the stock OpenROAD flow from rtl/ to the routed block, then its violations, slack, power and size |
 
 The reset test drives every input unknown while reset is held, then enables the loop with fb running, and counts
@@ -208,6 +218,7 @@ replayed into the logic. Each case checks itself and the bench prints the number
 | mode_order | bypass in and out, power-down from lock, wake, bypass in and power-down from bypass, with the selects never high together, two cycles from one select's fall to the other's rise or to the fall of analog_enable, and select_vco rising only with analog_enable high |
 | mode_ratio | from lock at N = 20, ratio changes to 16, 18 and 20 in turn, each locked again within 10 us of the ratio write, m following the write, band_valid cleared by the ratio write and set again by the passing search |
 | mode_bypass | bypass in and out while locked, with the edges of the mode order table and locked high in every status sample throughout, no lock_lost and no slip of the model |
+| lockstep | model/control.py clocked beside the RTL on the same bus pins, fb rises and window flags for about 6000 cycles (start, bypass, power-down, a ratio write while down, failed searches, fb edits, random window flags and 3000 cycles of random register writes from a fixed seed), every output equal on every cycle, every sequencer state and status bit reached |
 | mode_powerdown | at N = 18, power-down keeping the band code valid with select_vco falling two cycles before analog_enable, a wake whose 36-cycle check counts within 2 of 32 and keeps the code with no search, and a second wake, after a valid code two steps away was written while powered down, whose check count is off by more than 2 and runs the full search |
 
 The slip_slow and fb_edges cases edit the fb that the logic sees in the harness, while the model loop runs on in
@@ -225,7 +236,8 @@ case. mode_powerdown checks the wake's count from the fb rises that the logic sa
 after the divider's release, against the sequencer's choice to keep the code or search.
 
 Each case of the logic bench has a deliberate test bug in tests/cases/ that makes it fail, applied by
-tests/test_logic.py to a copy of rtl/.
+tests/test_logic.py to a copy of rtl/. Each of these patches, and the planted fault sync_rising_edge, also makes
+the lockstep case report outputs that differ from the Python model.
 
 | Patch | Fails |
 |---|---|

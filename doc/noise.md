@@ -7,7 +7,7 @@ Every figure below is an estimate from simulated sensitivities and device noise.
 
 ## Method
 
-The model bench (model/noise_runs.py, model/noise.py) runs the ring at the band and control voltage that the search
+The model bench (benches/noise_runs.py, model/noise.py) runs the ring at the band and control voltage that the search
 leaves at N = 20, with its real bias, control, buffer and prescaler load, and takes one settled cycle of the three
 ring nodes. A charge q into node k moves the state by q/C_k along that node's axis. Its projection on the cycle's
 velocity, in the metric of the node capacitances, is a timing error (the direct term). Its projection on the
@@ -39,7 +39,7 @@ tests/test_noise.py reproduces the closed-form diffusion of a sinusoidal oscilla
 oscillator (section III-A), rejects a truncated or unsettled waveform, recovers a known decay from kicks, and checks
 the bias term and the jitter integration against flat and falling spectra through known loops.
 
-The walk bench (model/walk.py) runs the ring with a white current injected into its output node, and a second time
+The walk bench (benches/walk.py) runs the ring with a white current injected into its output node, and a second time
 into nbias, and fits the growth of the timing error's variance against the lag. The source is ngspice's trrandom with
 the seed that signoff sets, sized at 1000 times the output node's own noise floor from .noise, because trnoise cannot
 be seeded and the run must repeat. A run holds 300 cycles, so each slope carries about 18% of statistical spread
