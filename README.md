@@ -9,11 +9,11 @@ The control logic is synthesisable SystemVerilog, and the loop model is Python f
 blocks at each corner.
 
 ```
- ref 50 MHz --> pfd --up/dn--> charge_pump --vctrl--+--> ring_control --pbias/nbias--> ring_core --> clock_buffer --> clk_out, 150 fF
-                 ^                 ^                 |                                    ^ band[2:0]         | tap
-                 |            vmid, preset      loop_filter --vcap--> window_comparator    |                   +--> prescaler (/2) --> divider (/8, /9, /10) --+
-                 +-------------------------------------------------------------------------------------------------------------------------------------------- fb
- bias feeds every block.   gyrex_control (rtl/) sets enable, preset, divider_reset, band and ratio, and reads fb and the window flags.
+ ref 50 MHz --> pfd --up/dn--> charge_pump --vctrl--+--> ring_control --pbias/nbias--> ring_core --> clock_buffer --tap--> clock_mux --drive--> clock_buffer --> clk_out, 150 fF
+                 ^                 ^                 |                                    ^ band[2:0]                  |          ^ ref, select_vco, select_ref
+                 |            vmid, preset      loop_filter --vcap--> window_comparator    |                            +--> prescaler (/2) --> divider (/8, /9, /10) --+
+                 +------------------------------------------------------------------------------------------------------------------------------------------------------ fb
+ bias feeds every block.   gyrex_control (rtl/) sets enable, preset, divider_reset, band, ratio and the mux selects, and reads fb and the window flags.
 ```
 
 ## Results
@@ -92,17 +92,83 @@ Two commands do all the set-up and the work (each makes the Python environment i
 | Command | What it does |
 |---|---|
 | `make loop` | the main job: the drawn ring core and its extraction, then the closed loop on transistors at typical with its model fit, printing its figures (17.6 minutes at typical in the CI run on 9c74209, on a machine running eight simulations: a 2-minute fit of the lock band, then the 1.6 us transistor run that settles from preset and takes a 0.4 ns phase step) |
-| `make test` | synthesis of each logic module with no latch, the unit tests, the drawn ring core, `signoff run` whole on each configuration in signoff/, and the open list |
+| `make test` | synthesis of each logic module with no latch, the unit tests, the packaged model in a fresh venv, the drawn ring core, `signoff run` whole on each configuration in signoff/, and the open list |
 
-`make bench-NAME` runs one bench at typical (`CORNER=slow` for another corner), with NAME one of osc, buffer,
+`make bench-NAME` runs one bench at typical (`CORNER=slow` for another corner), with NAME one of osc, buffer, mux,
 loop, model, logic, reset, flow, walk, bias, pfd, pump, offset, ring, prescaler, divider and comparator. `make layout`
 draws the ring core into build/layout/, `make extracted` extracts it with its equal fingers merged, and `make
 walk-trnoise` runs the walk bench once with ngspice's unseeded trnoise. `make logic-picture` runs the flow into build/flow and draws the
-routed logic into doc/logic_routed.png. `make plots` redraws
+routed logic into doc/logic_routed.png. `make package` runs the packaged model's example below in a fresh venv, and `make corner-file`
+writes the package's typical fit from a model bench run at typical. `make plots` redraws
 the two plots from the last typical runs of osc and loop, and `python3 doc/plots.py FOLDER` from a signoff run's
 spec folder. `make loop-corners` runs the loop bench at typical, slow and fast, three at once, and writes their
 figures to doc/loop_corners.md. `make crossings` runs every bench at the four crossing corners of
 sweeps/crossings.toml, outside CI.
+
+## The packaged model
+
+model/ is the loop model as one Python package that runs no simulator: the fitted parameters of a corner, the
+sampled loop (bandwidth, margin, step response), the time-step loop, the phase-noise estimator's mathematics, the
+control logic as a register-level model (model/control.py, kept equal to rtl/ by the logic bench's lockstep case)
+and the mode sequences with their checks. It needs numpy, scipy and control alone (model/requirements.txt), and
+it carries the typical corner's fit in model/corners/typical.json, which `make corner-file` wrote from the model
+bench at typical on 201ccb6 (`signoff sim signoff/gyrex.toml model --corner typical`, schematic blocks and the
+extracted ring core). The example below enables the PLL at N = 20, changes the ratio to 16, goes into bypass and out, and powers down,
+as register writes on the reference clock. `make package` runs it in a fresh venv with nothing but the package
+and its requirements, and with no ngspice on the path.
+
+```python
+import numpy as np
+
+from model import BYPASS, CONTROL, ENABLE, POWERDOWN, RATIO, RATIO_CODES, RECALIBRATE, Gyrex, load_corner
+
+fit = load_corner("typical")
+print(f"{fit.corner} fit from {fit.source['run']}")
+pll = Gyrex(fit)
+
+
+def report(mode, trace):
+    rises = np.flatnonzero(np.diff(trace.locked) > 0) + 1
+    if trace.locked.all():
+        lock = "locked throughout"
+    elif rises.size:
+        lock = f"locked after {(trace.time_s[rises[-1]] - trace.time_s[0]) * 1e6:.2f} us"
+    else:
+        lock = "not locked"
+    print(f"{mode:<11} {lock:<20} {trace.frequency_hz[-1] / 1e6:7.2f} MHz, band {trace.band[-1]}, "
+          f"lock_lost {trace.lock_lost.max()}")
+
+
+# enable at the reset ratio, N = 20
+pll.write(CONTROL, ENABLE)
+report("enable", pll.run(10e-6))
+
+# ratio change to N = 16
+pll.write(RATIO, RATIO_CODES[16])
+pll.write(CONTROL, ENABLE | RECALIBRATE)
+report("ratio 16", pll.run(10e-6))
+
+# reference bypass and back, with the loop locked behind the mux
+pll.write(CONTROL, ENABLE | BYPASS)
+report("bypass", pll.run(1e-6))
+pll.write(CONTROL, ENABLE)
+report("bypass out", pll.run(1e-6))
+
+# power-down keeps the band code for the next wake
+pll.write(CONTROL, ENABLE | POWERDOWN)
+report("power-down", pll.run(1e-6))
+```
+
+It prints:
+
+```
+typical fit from signoff sim signoff/gyrex.toml model --corner typical on 201ccb6
+enable      locked after 6.66 us  999.94 MHz, band 2, lock_lost 0
+ratio 16    locked after 5.66 us  799.95 MHz, band 4, lock_lost 0
+bypass      locked throughout      50.00 MHz, band 4, lock_lost 0
+bypass out  locked throughout     799.95 MHz, band 4, lock_lost 0
+power-down  not locked              0.00 MHz, band 4, lock_lost 0
+```
 
 ## Layout of the project
 
@@ -110,10 +176,10 @@ sweeps/crossings.toml, outside CI.
 |---|---|
 | circuits/ | one subcircuit a block, and the top level gyrex_analog.spice |
 | layout/ | the ring core's drawing script, its picture and the finger merge of its extraction |
-| benches/ | the ngspice benches of the blocks and the Icarus reset bench |
+| benches/ | the ngspice benches of the blocks, the Icarus reset bench, and the Python benches that drive ngspice, Icarus and cocotb (block fits, model, loop, walk, logic and the mux's pulse measurement) |
 | rtl/ | the control logic |
 | flow/ | the logic's OpenROAD design configuration, constraints and flow bench |
-| model/ | block fits, sampled and time-step loop models, the phase-noise estimator, the model, loop, logic and walk benches, measurements |
+| model/ | the model package: fitted parameters with the typical corner's fit, sampled and time-step loop models, the phase-noise estimator, the logic as a register-level model, the mode cases, measurements |
 | signoff/ | the configurations, the locked specification limits and the open list |
 | sweeps/ | the crossings configuration |
 | tests/ | unit tests, test inputs (tests/cases/) and planted faults (tests/faults/) |

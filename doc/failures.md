@@ -527,3 +527,32 @@ itself is still not checked against the model, and the crossings have not been r
   stopped with outer_high toggling twice on its rising ramp, the same runt as at fast and hot. The flags that came
   through switched 0.9 to 1.7 ns after the falling clock edge, inside the 4 ns that the SDC allows. The fault
   stays on the open list with the comparator's other misses (comparator_glitch).
+
+## Clock mux and the packaged model
+
+- **The VCO gate opened as vco rose.** The first mux fed its VCO latch from the second flop's buffered output
+  through the interlock NOR, a NAND and a small inverter. From the falling tap edge to vco_enable took about 400 ps
+  at typical and 490 ps at slow, out of a 500 ps low phase, so the gate settled as the next rising edge arrived.
+  In the mux bench at typical the first clk_out high pulse after bypass out was 482 ps against 506 ps for
+  ordinary ones (the probe deck that timed vco_enable was not kept). The latch now takes the second flop's slave
+  node, the interlock and the clear moved into a static permit after the latch, and the clock inverter, pass
+  gates and enable driver were widened, so vco_enable settles 135 to 304 ps ahead of the next rising tap edge
+  over the seven corners.
+- **A lighter enable load broke the duty.** Cutting the combining gate's enable NMOS from 9 to 6 um weakened the
+  pull-down, and the mux's own duty error went to 0.39, 0.52 and 0.55 points at typical, slow and fast. With 9 um
+  back the error ran from +0.11 at slow_cold to -0.50 at fast_hot, a miss, and narrowing the VCO PMOS of the
+  combining gate from 10 to 9.4 um centred it to within 0.33 points at every corner and crossing.
+- **The mux bench's vctrl search ran out of run at slow_cold.** The search read 20 ring periods in a 30 ns run,
+  and at 0.5 vdd the slow_cold ring is below 1 GHz, so the last crossing fell outside the run. It reads 10 periods,
+  as the buffer bench does.
+- **The selects landed where no synchroniser is needed.** The first mux bench changed the selects 0.7 ns after
+  the reference edge, which with the reference on a rising tap edge put them 0.2 ns into the VCO's low phase,
+  where even a gate without the synchroniser would pass. The selects now change about 50 ps before a rising tap
+  edge, where such a gate would be closing its latch.
+- **cocotb cases from a relative folder.** Moving the logic bench beside its decks passed a relative work folder
+  to cocotb's runner, which took it relative to itself, so Icarus wrote no results where the bench looked and the
+  bench stopped with "Simulation terminated abnormally". The runner now gets the resolved folder.
+- **cocotb cases started from python3 -c.** cocotb's runner replaces PYTHONPATH with the caller's sys.path, which
+  under `python3 -c` holds an empty entry for the working folder, while the simulator runs in the test folder,
+  so it could not import benches.logic_cases. The benches start through `python3 -m`, which puts the project's
+  root on the path.
