@@ -4,9 +4,9 @@ Gyrex clock mux through bypass in, bypass out and power-down, on the ring near 1
 .option method=trap itl1=500 itl2=500
 .param vtune={0.5*vdd}
 .param phase=8n
-* The selects land about 100 ps before a rising VCO edge, where a gate that took them unsynchronised would be
-* closing its latch. At 50 ps before it the run stalled in ngspice at slow_best_passives.
-.param select_delay=0.9n
+* The selects land 0.2 ns into a low VCO phase. With them 50 or 100 ps before a rising VCO edge the long run
+* stalled in ngspice at slow_best_passives and at typical.
+.param select_delay=0.7n
 
 .subckt bench_inverter vdd vss a y
 xp y a vdd vdd sg13_lv_pmos w=4u l=0.13u

@@ -545,10 +545,15 @@ itself is still not checked against the model, and the crossings have not been r
 - **The mux bench's vctrl search ran out of run at slow_cold.** The search read 20 ring periods in a 30 ns run,
   and at 0.5 vdd the slow_cold ring is below 1 GHz, so the last crossing fell outside the run. It reads 10 periods,
   as the buffer bench does.
-- **The selects landed where no synchroniser is needed.** The first mux bench changed the selects 0.7 ns after
-  the reference edge, which with the reference on a rising tap edge put them 0.2 ns into the VCO's low phase,
-  where even a gate without the synchroniser would pass. The selects now change about 50 ps before a rising tap
-  edge, where such a gate would be closing its latch.
+- **Selects near a rising VCO edge stalled ngspice.** The mux bench changes the selects 0.7 ns after the
+  reference edge, which with the reference on a rising tap edge puts them 0.2 ns into the VCO's low phase, where
+  even a gate without the synchroniser would pass. Moved to about 50 ps before a rising tap edge, where such a
+  gate would be closing its latch, the bench's long run stalled in ngspice at slow_best_passives, twice, with no
+  error and no progress for over ten minutes of CPU, while the same run cut into three shorter transients went
+  through. At 100 ps before the edge it ran at slow_best_passives in 104 s but stalled at typical, and a 20 ps
+  limit on the time step let the typical run through but not the slow_best_passives run at 50 ps. The bench is
+  back at 0.7 ns, where all seven corners run in about two minutes, and the synchroniser's own case, a select
+  edge at any phase of the VCO, stays open (mux_select_phase).
 - **cocotb cases from a relative folder.** Moving the logic bench beside its decks passed a relative work folder
   to cocotb's runner, which took it relative to itself, so Icarus wrote no results where the bench looked and the
   bench stopped with "Simulation terminated abnormally". The runner now gets the resolved folder.
