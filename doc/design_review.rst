@@ -143,9 +143,11 @@ Cases from the second review
      - select_vco is synchronised by two flip-flops on the VCO's falling edge, the gate closes before the ring
        stops, and it clears asynchronously while the ring is off.
      - clock_mux synchronises select_vco with two flip-flops on the falling VCO edge and clears them and its
-       VCO latch once select_vco has been low for about 20 ns. The mux bench switches select_vco at a fixed
-       phase to the reference on transistors at every corner (row mux_pulse), and the logic bench's
-       mode_bypass case and tests/test_modes.py hold lock through bypass in and out.
+       VCO latch once select_vco has been low for 13 to 22 ns. The mux bench switches the selects on
+       transistors at every corner (row mux_pulse), and the logic bench's mode_bypass case and
+       tests/test_modes.py hold lock through bypass in and out. The bench switches 0.2 ns into a low VCO
+       phase only, so a select edge near the latch's closing edge is not run yet (signoff/pending,
+       mux_select_phase).
 
 Cases from the review of the landed design
 ------------------------------------------

@@ -82,6 +82,49 @@ prescaler 55 to 90 s, divider 233 to 381 s, comparator 660 to 744 s, osc 66 to 9
 to 2267 s (5 ps steps then; the bench's search takes 20 ps steps since ad5be60), loop 1689 to 2456 s on a loaded
 machine. The loop runs on 3006f97 took 888 to 1018 s.
 
+## Clock mux
+
+The clock mux sits between the buffer's tap and its spine driver. Two latches gate the VCO and the reference, each
+on its own low phase, and an AOI21 combines them with its output high while both gates are closed, so that clk_out
+is held low between the selects and in power-down. select_vco passes two flops on the falling VCO edge before its
+latch, the two gates are interlocked, and an rppd and cap_cmim delay on select_vco clears the flops and the VCO
+latch once select_vco has stayed low for longer than the synchroniser needs.
+
+Its bench, mux, runs the schematic clock_mux, clock_buffer, prescaler, bias and ring_control with the extracted ring
+core at band 1, whose vctrl is searched to within 0.05% of 1 GHz, and puts the reference's rising edges on the
+tap's as in lock. The selects change 0.7 ns after a rising reference edge in the sequencer's order: bypass in, two
+reference cycles in bypass, bypass out, two cycles in VCO mode, then power-down with enable dropped two cycles
+after select_vco. Each corner was run once on commit f552f67 with `signoff sim signoff/gyrex.toml mux --corner
+CORNER` (typical, slow, fast) or `signoff sim sweeps/crossings.toml mux --corner CORNER` (the crossings), all seven
+at once on the 8-core machine.
+
+| Figure | Limit | typical | slow | fast | slow_cold | fast_hot | slow_best_passives | fast_worst_passives |
+|---|---|---|---|---|---|---|---|---|
+| mux_pulse, shortest clk_out pulse (period) | at least 0.465 | 0.4905 | 0.4978 | 0.4878 | 0.4953 | 0.4905 | 0.4984 | 0.4884 |
+| mux_duty_error (points) | at most 0.5 | 0.214 | 0.288 | 0.063 | 0.325 | 0.322 | 0.292 | 0.022 |
+| duty at the tap (%) |  | 50.62 | 49.64 | 51.09 | 49.16 | 51.13 | 49.79 | 51.00 |
+| VCO (MHz) | within 1% of 1000 | 999.9 | 999.8 | 1000.1 | 999.9 | 999.9 | 999.9 | 1000.0 |
+| vctrl (V) |  | 0.485 | 0.698 | 0.417 | 0.752 | 0.302 | 0.470 | 0.567 |
+| 20-80% edge at the tap and at the mux output (ps) |  | 56, 62 | 75, 81 | 47, 49 | 64, 70 | 60, 63 | 73, 81 | 48, 49 |
+| mux supply power at 1 GHz (uW) |  | 139 | 122 | 159 | 122 | 131 | 120 | 161 |
+| VCO gate closed after select_vco drops (ns) |  | 2.07 | 2.17 | 2.00 | 2.15 | 2.06 | 2.16 | 2.00 |
+| vco_enable ahead of the next rising tap edge, closing and opening (ps) |  | 236, 233 | 139, 138 | 299, 304 | 153, 135 | 250, 264 | 146, 146 | 296, 300 |
+| clear after select_vco drops (ns) |  | 16.7 | 20.7 | 13.3 | 21.6 | 13.6 | 14.4 | 19.3 |
+| run time (s) |  | 129 | 118 | 123 | 119 | 128 | 120 | 127 |
+
+At every corner the shortest pulse is an ordinary VCO half-cycle, as short as those far from any switch. The high
+pulses next to each switch, the last before bypass in and before power-down and the first after bypass out, read
+0.497 to 0.512 of a period, so no switch shortened a pulse. clk_out stays low from the gate's closing at power-down
+to the end of the run, and the ring's last edge comes 37.9 to 40.7 ns after that closing. Runs with the selects
+moved to 50 or 100 ps before a rising tap edge stalled in ngspice (doc/failures.md), so the synchroniser's own case
+is not in this table. The duty error is largest at
+slow_cold and fast_hot, with opposite signs there. With slow transistors the mux's output is low for longer than
+the tap is high, and with fast ones for less, and the width of the combining gate's PMOS centres the two.
+
+The buffer bench with the mux in its path (`signoff sim signoff/gyrex.toml buffer --corner typical`, 10 mismatch
+samples, schematic blocks with the extracted ring core) gave a duty of 49.90 to 51.17% and an edge of 43.4 to
+45.5 ps. It was not run at the other corners.
+
 The sections below record the earlier sweep on the schematic ring.
 
 ## How it was run

@@ -58,15 +58,16 @@ rises, or bias, ring and pump stop, two reference cycles later. Times below run 
 
 | Mode | Writes | What follows | Timing |
 |---|---|---|---|
-| start | ratio, then control = enable | bias wait of 1 us, preset and search, then acquisition; select_vco rises as preset is released | locked within LOCKSTART |
-| ratio change | ratio, then control = enable, recalibrate | band_valid cleared by the ratio write, full search at the new ratio | locked again after RATIOTIMES at N = 16, 18 and 20 |
+| start | ratio, then control = enable | bias wait of 1 us, preset and search, then acquisition; select_vco rises as preset is released | locked after 6.68 us at N = 20 |
+| ratio change | ratio, then control = enable, recalibrate | band_valid cleared by the ratio write, full search at the new ratio | locked again after 5.08, 5.08 and 5.72 us at N = 16, 18 and 20 |
 | bypass in | control = enable, bypass | select_vco falls at edge 1, select_ref rises at edge 3; the loop stays locked behind the mux | clk_out carries the reference from edge 3 |
 | bypass out | control = enable | select_ref falls at edge 1, select_vco rises at edge 3; locked held | clk_out carries the VCO from edge 3 |
 | power-down | control = enable, powerdown | select_vco falls at edge 1, analog_enable at edge 3; the band code and band_valid are kept; clk_out held low | |
-| wake | control = enable | a valid code is checked by one 36-cycle count and kept when it counts within 2 of 32, else the full search runs | locked after WAKETIMES |
+| wake | control = enable | a valid code is checked by one 36-cycle count and kept when it counts within 2 of 32, else the full search runs | locked after 5.24 us with the code kept, 6.76 us after a search |
 
-The timings come from the logic bench's mode cases on the RTL (LOGICRUN), and the same cases on the packaged
-model with its committed typical fit give the same figures (tests/test_modes.py). The clock mux passes no pulse
+The timings come from the mode cases on the packaged model with its committed typical fit (tests/test_modes.py,
+fit from the model bench at typical on 201ccb6), and the logic bench's same cases on the RTL give the same
+figures at typical in the CI run below. The clock mux passes no pulse
 shorter than 0.465 of the VCO period at any of these switches (the mux bench, below).
 
 ## Loop dynamics and start-up (model)
