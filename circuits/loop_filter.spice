@@ -2,8 +2,8 @@
 
 .subckt loop_filter vctrl vss vcap
 
-* series resistor, 14.0 kOhm
-xr vctrl vcap vss rppd w=1u l=54.22u b=0 $ centres the least (slow) and greatest (fast) loop bandwidth between 1.2 and 5 MHz
+* series resistor, 14.3 kOhm
+xr vctrl vcap vss rppd w=1u l=55.44u b=0 $ centres the least (slow) and greatest (fast) loop bandwidth between 1.2 and 5 MHz
 
 * integrating capacitor, 24 pF in eight plates
 xc1a vcap vss cap_cmim w=44.67u l=44.67u

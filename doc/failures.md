@@ -561,3 +561,14 @@ itself is still not checked against the model, and the crossings have not been r
   under `python3 -c` holds an empty entry for the working folder, while the simulator runs in the test folder,
   so it could not import benches.logic_cases. The benches start through `python3 -m`, which puts the project's
   root on the path.
+- **The least bandwidth fell under its row at slow.** With the mux in the top level, the clean-clone CI run on
+  13759ef read bandwidth_low at 1.185 MHz at slow against 1.2, and every bandwidth about 1 to 3% lower than on
+  9c74209 (1.217 MHz at slow, 4.928 MHz greatest at fast). The ring's fitted frequencies moved by under 0.05%, but
+  the PFD and pump's charge slope near zero fell by about 4% at typical (31.6 against 32.8 uA, fits of the
+  logic bench on 8d2b482 and of the model bench on 201ccb6), and the divider's delay by 20 ps, since tap now
+  drives the mux's small inputs instead of the spine driver and the divider's edge changed. The run made with the
+  reference wire at 10 fF instead of the new 15 fF gave the same detector table (a script that called the fit's
+  own functions, not kept, and whose top level may not have taken the change, so the cause is not pinned down).
+  The filter resistor went from 54.22 to 55.44 um (14.0 to 14.3 kOhm), which on the CI run's fits moves the least
+  bandwidth at slow to about 1.206 MHz and the greatest at fast to about 4.976 MHz, with the margin still above
+  55 degrees. Both rows now hold by about 0.5%, and only a smaller spread (ring_gain_spread) gives them room.

@@ -72,32 +72,14 @@ because a re-band moves the clock and must be timed by the system between refres
 
 ## Registers
 
-| Address | Register | Bits | Reset |
-|---|---|---|---|
-| 0 | control | 0 enable, 1 powerdown, 2 bypass, 3 recalibrate (write only, self-clearing) | 0 |
-| 1 | ratio | 1:0 ratio code, 0 for N = 16, 1 for 18, 2 for 20 | 2 |
-| 2 | band | 3 override, 2:0 code | 0x4 |
-| 3 | status | 0 locked, 1 lock_lost, 2 reband_needed, 3 calibration_failed, 4 bad_write, 5 band_valid, 6 outer_low, 7 inner_low, 8 inner_high, 9 outer_high | 0 |
-| 4 | band_used | 2:0 code in use | 4 |
-
-The loop runs while enable is set and powerdown is clear. lock_lost, reband_needed, calibration_failed and
-bad_write are sticky and are cleared by writing 1 to them. A ratio write of any value above 2 is refused: it sets
-bad_write and changes nothing else. band_valid is set by a passing search or by a write to the band register with
-override set, and cleared by a ratio write, by recalibrate and at the start of a search, so a failed search leaves
-it clear.
+The register map, its reset values and the rules of the sticky bits and band_valid are in the datasheet
+(doc/datasheet.md, Registers).
 
 ## Modes
 
-| Mode | Writes |
-|---|---|
-| start | ratio, then control = enable |
-| ratio change | ratio, then control = enable, recalibrate |
-| bypass in and out | control = enable, bypass, then control = enable |
-| power-down | control = enable, powerdown |
-| wake | control = enable |
-
-Power-down stops bias, ring and pump, holds the output low and keeps the band code. A ratio written while powered
-down clears band_valid, so the next wake runs the full search.
+The modes are register writes, listed with their timing in the datasheet (doc/datasheet.md, Modes). Power-down
+stops bias, ring and pump, holds the output low and keeps the band code. A ratio written while powered down
+clears band_valid, so the next wake runs the full search.
 
 ## Mode order
 
@@ -254,20 +236,20 @@ the ramp, chosen from the fit.
 
 ## Results
 
-The figures below come from the logic bench at typical in the clean-clone CI run on 5eabbe1, on the model fitted
-to schematic blocks and the extracted ring core. All 193 checks of the twelve cases passed. The fit took 302 s of
-CPU and the cases 5 s.
+The figures below come from the logic bench at typical in the clean-clone CI run of commit 13759ef, on the model
+fitted to schematic blocks and the extracted ring core. All 308 checks of its sixteen cases passed. The fit took
+454 s of CPU and the cases 9 s. The lockstep case clocked the Python model beside the RTL for 5953 cycles with no
+output different, and reached every sequencer state.
 
 | Ratio | Band | Edge error within 50 ps from | locked from |
 |---|---|---|---|
-| 16 | 4 | 4.84 us | 6.04 us |
-| 18 | 3 | 4.24 us | 6.04 us |
-| 20 | 2 | 4.80 us | 6.68 us |
+| 16 | 4 | 4.82 us | 6.04 us |
+| 18 | 3 | 4.22 us | 6.04 us |
+| 20 | 2 | 4.78 us | 6.68 us |
 
 Times run from the enabling write and include the bias wait, preset and search. locked rises at least four
-32-cycle windows after preset is released, so it trails the edge error by 1.2 to 1.9 us. The ramp case locked at
-code 1 and N = 18 at -40 C with vctrl at 0.449 V, and reband_needed rose 10.5 us into the ramp to 125 C, after
-vctrl had fallen below the inner_low threshold at 0.420 V. The reset test reads 0 unknown outputs.
+32-cycle windows after preset is released, so it trails the edge error by 1.2 to 1.9 us. In the ramp case
+reband_needed rose 10.5 us into the ramp, and the reset test read 0 unknown outputs.
 
 | Case | lock_lost seen | Locked again |
 |---|---|---|
@@ -275,17 +257,14 @@ vctrl had fallen below the inner_low threshold at 0.420 V. The reset test reads 
 | fb_edges, edge dropped | 26 cycles after the period that held the edge | 3.06 us after it |
 | fb_edges, pulse added | 28 cycles after the period that held the pulse | 3.10 us after it |
 
-The fb_offset case held lock for 34 us with no lock_lost, and the mode changes came on the edges given in the
-table of the mode order section.
-
-The mode cases and slip_slow's lower bound were added after that run. The logic bench at typical
-(`signoff sim signoff/gyrex.toml logic --corner typical` on 8d2b482, model fitted as above) passed all 295
-checks of its fifteen cases, with the figures below, and so did the same bench in the clean-clone CI run of
-9c74209. Times run from the ratio write or the waking control write.
+The mode changes came on the edges given in the table of the mode order section, and the wake in mode_order
+raised select_vco 102 cycles after the control write, with the loop's release. Times below run from the ratio
+write or the waking control write. The same mode cases on the packaged model with its committed typical fit
+(tests/test_modes.py) give the same figures.
 
 | Case | Figures |
 |---|---|
-| mode_ratio, to 16, 18 and 20 | edge error within 50 ps after 3.86, 3.34 and 3.80 us, locked after 5.08, 5.08 and 5.72 us |
+| mode_ratio, to 16, 18 and 20 | edge error within 50 ps after 3.84, 3.32 and 3.80 us, locked after 5.08, 5.08 and 5.72 us |
 | mode_bypass | the edges of the mode order table, locked high throughout |
 | mode_powerdown, first wake | check count 33, code 3 kept with no search, locked after 5.24 us |
 | mode_powerdown, second wake | code 5 written while down, check count 27, search over codes 4, 2 and 3, locked after 6.76 us |
