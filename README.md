@@ -18,56 +18,60 @@ blocks at each corner.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `bash .ci/run` on commit 9c74209 (34.5 minutes on 8 cores)
-unless its row says otherwise, and the run before it on 5eabbe1 gave the same transistor and model figures. That
-run ended SIGNOFF PASS on both signoff/gyrex.toml and signoff/ring_core.toml, since every row of the
-specification is now measured and met. signoff judges the rows and faults of its configurations alone. The
-parts of the specification that are not built yet (the clock mux, the static divider and the review cases listed
-there) stand on signoff/pending, so the design is not released. The ring core is drawn (doc/layout.md), and every bench simulates its extraction
-(capacitance only), with the other blocks as schematics. Model figures come from the loop model fitted in the same
-run from those block runs at the same corner, and the jitter and phase noise are estimates from simulated
-sensitivities and device noise (doc/noise.md).
+Every figure below comes from one clean-clone run of `bash .ci/run` on commit 99c953a (40.9 minutes on 8 cores)
+unless its row says otherwise. That run ended SIGNOFF PASS on both signoff/gyrex.toml and
+signoff/ring_core.toml: every row of the specification is measured and met, and so are the project's rows of the
+walk bench, the Gray bus and the clock mux. signoff judges the rows and faults of its configurations alone. The
+parts of the specification that are not built yet (the static divider and the review cases listed there) stand
+on signoff/pending, so the design is not released. The ring core is drawn (doc/layout.md), and every bench
+simulates its extraction (capacitance only), with the other blocks as schematics. Model figures come from the
+loop model fitted in the same run from those block runs at the same corner, and the jitter and phase noise are
+estimates from simulated sensitivities and device noise (doc/noise.md).
 
 | Row | Limit | Typical | Slow | Fast | Source, bench |
 |---|---|---|---|---|---|
 | range_low, slowest band at 0.2 vdd (MHz) | at most 800 | 418.1 | 367.0 | 479.4 | extracted ring, osc |
 | range_high, fastest band at 0.8 vdd (MHz) | at least 1000 | 1559.4 | 1222.6 | 1934.3 | extracted ring, osc |
 | band_overlap (%) | at least 3 | 77.2 | 52.5 | 101.9 | extracted ring, osc |
-| duty_cycle, worst of 10 mismatch samples (%) | 47 to 53 | 49.15 | 50.95 | 48.66 | extracted ring, buffer |
-| lock_typical and lock_every_corner, edge error at N = 20, last ten cycles (ps) | at most 50 | 10.8 | 10.5 | 4.5 | extracted ring, loop |
-| model_agreement, response to a 0.4 ns phase step (%) | at most 20 | 7.0 | 8.1 | 8.2 | model against transistors, loop |
-| reference_spur (judged at slow, dBc) | at most -35 | -65.0 | -69.2 | -65.4 | extracted ring, loop |
-| analog_power at 1.0 GHz (judged at typical, mW) | at most 14 | 4.40 | 3.65 | 5.11 | extracted ring, loop |
-| bandwidth_low, least over N and the outer window (MHz) | at least 1.2 | 1.936 | 1.217 | 2.449 | model |
-| bandwidth_high, greatest over N and the outer window (MHz) | at most 5 | 4.450 | 3.192 | 4.928 | model |
-| phase_margin, least, sampled loop (deg) | at least 50 | 56.2 | 59.2 | 56.9 | model |
-| lock_time from enable, search included (us) | at most 10 | 4.84 | 5.14 | 4.50 | model and RTL |
+| duty_cycle, worst of 10 mismatch samples, clock mux in the path (%) | 47 to 53 | 51.17 | 49.08 | 51.50 | extracted ring, buffer |
+| lock_typical and lock_every_corner, edge error at N = 20, last ten cycles (ps) | at most 50 | 16.4 | 14.8 | 6.8 | extracted ring, loop |
+| model_agreement, response to a 0.4 ns phase step (%) | at most 20 | 8.2 | 9.0 | 11.2 | model against transistors, loop |
+| reference_spur (judged at slow, dBc) | at most -35 | -65.6 | -73.4 | -65.7 | extracted ring, loop |
+| analog_power at 1.0 GHz (judged at typical, mW) | at most 14 | 4.50 | 3.74 | 5.22 | extracted ring, loop |
+| bandwidth_low, least over N and the outer window (MHz) | at least 1.2 | 1.944 | 1.223 | 2.471 | model |
+| bandwidth_high, greatest over N and the outer window (MHz) | at most 5 | 4.507 | 3.199 | 4.978 | model |
+| phase_margin, least, sampled loop (deg) | at least 50 | 55.7 | 58.9 | 56.5 | model |
+| lock_time from enable, search included (us) | at most 10 | 4.86 | 5.12 | 4.50 | model and RTL |
 | drift_slips through the 10 C/ms ramps (judged at slow and fast) | 0 | 0 | 0 | 0 | model |
-| drift_window, least margin inside the outer window (mV) | at least 0 | 297.0 | 285.8 | 306.6 | model |
-| jitter, 10 kHz to 25 MHz at N = 20 (judged at slow, ps rms) | at most 12, stretch 9 | 5.72 | 6.78 | 4.73 | estimate on the extracted ring, model |
+| drift_window, least margin inside the outer window (mV) | at least 0 | 297.0 | 286.0 | 306.6 | model |
+| jitter, 10 kHz to 25 MHz at N = 20 (judged at slow, ps rms) | at most 12, stretch 9 | 5.70 | 6.83 | 4.75 | estimate on the extracted ring, model |
 | phase_noise at 1 MHz, free-running (stretch, at typical, dBc/Hz) | at most -88 | -89.7 | -89.9 | -89.5 | estimate on the extracted ring, model |
-| walk_slope and walk_bias_slope, measured over predicted diffusion | 0.7 to 1.3 | 0.924, 1.147 | not run | not run | extracted ring, walk |
+| walk_slope and walk_bias_slope, measured over predicted diffusion | 0.7 to 1.3 | 0.945, 1.147 | not run | not run | extracted ring, walk |
 | ring_core range_high, on Magic's own extraction (MHz) | at least 1000 | 1558.8 | 1219.9 | 1933.2 | extracted ring, `signoff run signoff/ring_core.toml` |
-| loop run length, 1.6 us at 20 ps steps (steps; a size, not a row) | none | 82,486 | 81,267 | 83,985 | loop |
+| mux_pulse, shortest clk_out pulse through bypass in, out and power-down (VCO period) | at least 0.465 | 0.4905 | 0.4978 | 0.4878 | extracted ring, schematic mux, mux |
+| mux_duty_error, the mux's own (points) | at most 0.5 | 0.214 | 0.288 | 0.063 | extracted ring, schematic mux, mux |
+| loop run length, 1.6 us at 20 ps steps (steps; a size, not a row) | none | 82,553 | 81,251 | 84,123 | loop |
 
-The logic rows run once, at typical: the cocotb bench around the time-step model reports 0 failed
-checks (logic_bench), and the Icarus reset test 0 unknown outputs (logic_reset). signoff/ring_core.toml
-passes DRC, LVS and its row on the drawn ring core, and all four planted faults were caught in the same run
-(pbias_diode_width, filter_resistor_length and sync_rising_edge in signoff/gyrex.toml, plate_stack_short in
-signoff/ring_core.toml). The control logic goes through the kit's stock OpenROAD flow by flow/bench.py: the
-routed block has no routing, antenna or unrouted violation, 2.556 ns of worst setup slack and 0.109 ns of worst
-hold slack over the slow and fast Liberty corners with a 5% derate, 1018 cells and 0.704 mW at typical and
-50 MHz, so the whole IP draws 5.10 mW at typical. The logic bench runs every mode as register writes on the RTL around the time-step model. The clock
-mux and everything else still open are listed in signoff/pending, which `make test` prints.
+The logic rows run once, at typical: the cocotb bench around the time-step model reports 0 failed checks of
+308 (logic_bench), with the Python model of the logic clocked beside the RTL for 5953 cycles and no output
+different, and the Icarus reset test 0 unknown outputs (logic_reset). signoff/ring_core.toml passes DRC, LVS and
+its row on the drawn ring core, and all four planted faults were caught in the same run (pbias_diode_width,
+filter_resistor_length and sync_rising_edge in signoff/gyrex.toml, plate_stack_short in signoff/ring_core.toml).
+The control logic goes through the kit's stock OpenROAD flow by flow/bench.py: the routed block has no routing,
+antenna or unrouted violation, 2.556 ns of worst setup slack and 0.109 ns of worst hold slack over the slow and
+fast Liberty corners with a 5% derate, 1018 cells and 0.704 mW at typical and 50 MHz, so the whole IP draws
+5.20 mW at typical. The clock mux sits between the buffer's tap and its spine driver, and the modes (ratio
+change, bypass, power-down) run as register writes both on the RTL and on the packaged model. What is still open
+is listed in signoff/pending, which `make test` prints.
 
 The closed loop locks on transistors at every corner from a preset band and control voltage with a phase error. It
 settles for 0.8 us, then one reference period is stretched by 0.4 ns, and the lock rows read the last ten
 reference cycles about 0.6 us later. The loop model fits the ring through seven control voltages on a spline, which
-put the greatest bandwidth at the ring's gain peak near 0.35 vdd, and the filter resistor (14.0 kOhm) centres the
-least and greatest bandwidth between their rows, met by 1.4% at slow (1.217 MHz) and at fast (4.928 MHz). The loop
+put the greatest bandwidth at the ring's gain peak near 0.35 vdd, and the filter resistor (14.3 kOhm) centres the
+least and greatest bandwidth between their rows, met by only 1.9% at slow (1.223 MHz) and 0.4% at fast (4.978 MHz). The loop
 bench fits its own copy of the model from the lock band alone (the band nearest 1 GHz at mid vctrl, at the
 corner's temperature), and its time-step model, run through the same start and the same stretched period, follows
-the transistors' response to the step within 8.2% at every corner. The large-signal start from preset is not
+the transistors' response to the step within 11.2% at every corner. The large-signal start from preset is not
 compared, and there the transistors still overshoot further than the model. doc/loop_corners.md has the loop's
 figures at each corner from `make loop-corners`. The ring's phase noise is set by noise of bias and ring_control on
 the starving gates, and the jitter row holds at slow with margin. doc/datasheet.md has every block's figures
@@ -91,7 +95,7 @@ Two commands do all the set-up and the work (each makes the Python environment i
 
 | Command | What it does |
 |---|---|
-| `make loop` | the main job: the drawn ring core and its extraction, then the closed loop on transistors at typical with its model fit, printing its figures (17.6 minutes at typical in the CI run on 9c74209, on a machine running eight simulations: a 2-minute fit of the lock band, then the 1.6 us transistor run that settles from preset and takes a 0.4 ns phase step) |
+| `make loop` | the main job: the drawn ring core and its extraction, then the closed loop on transistors at typical with its model fit, printing its figures (18.4 minutes at typical in the CI run on 99c953a, on a machine running eight simulations: a 2-minute fit of the lock band, then the 1.6 us transistor run that settles from preset and takes a 0.4 ns phase step) |
 | `make test` | synthesis of each logic module with no latch, the unit tests, the packaged model in a fresh venv, the drawn ring core, `signoff run` whole on each configuration in signoff/, and the open list |
 
 `make bench-NAME` runs one bench at typical (`CORNER=slow` for another corner), with NAME one of osc, buffer, mux,
@@ -111,9 +115,9 @@ model/ is the loop model as one Python package that runs no simulator: the fitte
 sampled loop (bandwidth, margin, step response), the time-step loop, the phase-noise estimator's mathematics, the
 control logic as a register-level model (model/control.py, kept equal to rtl/ by the logic bench's lockstep case)
 and the mode sequences with their checks. It needs numpy, scipy and control alone (model/requirements.txt), and
-it carries the typical corner's fit in model/corners/typical.json, which `make corner-file` wrote from the model
-bench at typical on 201ccb6 (`signoff sim signoff/gyrex.toml model --corner typical`, schematic blocks and the
-extracted ring core). The example below enables the PLL at N = 20, changes the ratio to 16, goes into bypass and out, and powers down,
+it carries the typical corner's fit in model/corners/typical.json, taken by benches/corner_file.py from the
+model bench at typical in the clean-clone CI run of 99c953a (schematic blocks and the extracted ring core); `make
+corner-file` makes it anew from a model bench run. The example below enables the PLL at N = 20, changes the ratio to 16, goes into bypass and out, and powers down,
 as register writes on the reference clock. `make package` runs it in a fresh venv with nothing but the package
 and its requirements, and with no ngspice on the path.
 
@@ -162,9 +166,9 @@ report("power-down", pll.run(1e-6))
 It prints:
 
 ```
-typical fit from signoff sim signoff/gyrex.toml model --corner typical on 201ccb6
+typical fit from model bench at typical in the clean-clone CI run of 99c953a
 enable      locked after 6.66 us  999.94 MHz, band 2, lock_lost 0
-ratio 16    locked after 5.66 us  799.95 MHz, band 4, lock_lost 0
+ratio 16    locked after 5.02 us  799.95 MHz, band 4, lock_lost 0
 bypass      locked throughout      50.00 MHz, band 4, lock_lost 0
 bypass out  locked throughout     799.95 MHz, band 4, lock_lost 0
 power-down  not locked              0.00 MHz, band 4, lock_lost 0

@@ -566,9 +566,9 @@ itself is still not checked against the model, and the crossings have not been r
   9c74209 (1.217 MHz at slow, 4.928 MHz greatest at fast). The ring's fitted frequencies moved by under 0.05%, but
   the PFD and pump's charge slope near zero fell by about 4% at typical (31.6 against 32.8 uA, fits of the
   logic bench on 8d2b482 and of the model bench on 201ccb6), and the divider's delay by 20 ps, since tap now
-  drives the mux's small inputs instead of the spine driver and the divider's edge changed. The run made with the
-  reference wire at 10 fF instead of the new 15 fF gave the same detector table (a script that called the fit's
-  own functions, not kept, and whose top level may not have taken the change, so the cause is not pinned down).
+  drives the mux's small inputs instead of the spine driver and the divider's edge changed. Which of the two moved
+  the slope is not pinned down: a rerun of the detector fit with the reference wire back at 10 fF was tried, but
+  its script did not reach the top level that the fit reads, so it showed nothing.
   The filter resistor went from 54.22 to 55.44 um (14.0 to 14.3 kOhm), which on the CI run's fits moves the least
   bandwidth at slow to about 1.206 MHz and the greatest at fast to about 4.976 MHz, with the margin still above
   55 degrees. Both rows now hold by about 0.5%, and only a smaller spread (ring_gain_spread) gives them room.

@@ -236,7 +236,7 @@ the ramp, chosen from the fit.
 
 ## Results
 
-The figures below come from the logic bench at typical in the clean-clone CI run of commit 13759ef, on the model
+The figures below come from the logic bench at typical in the clean-clone CI run of commit 13759ef (the run before 99c953a, whose logic bench gave the same checks and figures within 0.04 us), on the model
 fitted to schematic blocks and the extracted ring core. All 308 checks of its sixteen cases passed. The fit took
 454 s of CPU and the cases 9 s. The lockstep case clocked the Python model beside the RTL for 5953 cycles with no
 output different, and reached every sequencer state.
