@@ -24,9 +24,9 @@ xload_amp iamp iamp amp_load amp_load sg13_lv_pmos w=4u l=1u
 vsense_comp vdd comp_load 0
 xload_comp icomp icomp comp_load comp_load sg13_lv_pmos w=8u l=1u ng=2
 
-* loop filter resistor replica, 14 kOhm at typical, read with a forced 10 uA
+* loop filter resistor replica, 14.3 kOhm at typical, read with a forced 10 uA
 iforce 0 rfilter dc 10u
-xfilter rfilter 0 0 rppd w=1u l=54.2u
+xfilter rfilter 0 0 rppd w=1u l=55.44u
 
 * xmu below 0.5 damps the trapezoidal ringing left on the large gates after each enable edge
 .option method=trap xmu=0.49

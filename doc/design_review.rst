@@ -193,7 +193,9 @@ that name no test or run below are not built yet and stand on the pending list.
      - The duty bench always ran band 3, which at slow cannot reach 1 GHz, so duty was read at 894 MHz.
      - a binding figure from an unused operating point
      - Band and vctrl as the loop picks them at 800, 900 and 1000 MHz, failing when more than 1% off.
-     - not built yet (buffer bench).
+     - buffer bench: the band that the search picks and the vctrl for 800, 900 and 1000 MHz at each corner
+       and mismatch sample, failing when the measuring run is more than 1% off; rows duty_cycle and
+       buffer_edge read the worst of the three.
    * - 20
      - The comparator bench found each threshold in either direction, so swapped inputs passed, and it ran no
        mismatch samples.

@@ -572,3 +572,26 @@ itself is still not checked against the model, and the crossings have not been r
   The filter resistor went from 54.22 to 55.44 um (14.0 to 14.3 kOhm), which on the CI run's fits moves the least
   bandwidth at slow to about 1.206 MHz and the greatest at fast to about 4.976 MHz, with the margin still above
   55 degrees. Both rows now hold by about 0.5%, and only a smaller spread (ring_gain_spread) gives them room.
+
+## Block budgets and the loop's operating point
+
+The buffer bench read duty away from the loop's operating point. It ran band 3 at every corner with a vctrl search
+for 1 GHz and never checked the frequency, so at slow the search clamped at 0.8 vdd and read duty at 894 MHz,
+where the loop runs band 0 near 1 GHz. The bench now takes the band that the control logic's search picks for
+800, 900 and 1000 MHz, finds vctrl for each, and fails when its measuring run is more than 1% off.
+
+Nearest frequency is not the search's pick. A first version kept whichever code's frequency at vmid was nearer
+the target, and at 800 MHz at typical it took band 5 (775 MHz) over band 4 (835 MHz). The logic counts whole fb
+edges over 32 reference cycles (33 against 31) and keeps the faster code on a tie, so it takes band 4. The bench
+now rounds each code's count to a whole number and compares counts, as the sequencer does.
+
+A measuring run sized for its target hid the frequency check. With band 3 forced at 1000 MHz at slow, the long
+run ran out of crossings and failed as "a crossing was not found" instead of naming the frequency. The best
+short-run frequency is now checked against 1% before the long run.
+
+The bias bench read ipump against the filter's first-cut resistor (l = 54.2 um) after the filter had moved to
+14.3 kOhm (l = 55.44 um). It now uses the filter's own geometry.
+
+The PFD's reset pulse misses its budget at both ends: 256.4 ps at slow and 149.9 ps at fast (pfd bench, schematic).
+The row pfd_reset stands pending.
+
