@@ -1,7 +1,10 @@
 Gyrex clock buffer on the ring at the loop's band and vctrl for 800, 900 and 1000 MHz, duty and edge into the clock spine
 
 * The operating point at 0.65 vdd failed at ss, 1.14 V, -40 C with the default 100 iterations.
-.option method=trap itl1=500 itl2=500
+* In signoff sim at typical, slow and fast on the extracted ring, direct Newton failed at every operating point
+* of this bench after its 500 iterations and dynamic gmin stepping converged, so noopiter goes straight to the
+* stepping.
+.option method=trap itl1=500 itl2=500 noopiter
 .param level=0.5
 .param bit2=1 bit1=0 bit0=0
 
@@ -86,6 +89,20 @@ let power_uw = 0
 let duty_ring_pct = 0
 let duty_tap_pct = 0
 let settle = 10n
+let supply = @vsupply[dc]
+let setting = 0
+let check = 0
+let timestep = 0
+let after = 0
+let needed = 0
+let limit = 0
+
+* Codes and vctrl are set with alter, so the circuit is parsed once and keeps its mismatch sample. A run is
+* paused with stop after N points and resumed until the rises that it is read for are in, and then left.
+* Delete all clears the last run's pause, which would otherwise stop the next run too. The first pause of
+* every run logs "Too many iterations without convergence", which is ngspice's text for that pause. A rise
+* is counted only where two points after td lie strictly on either side of half, so meas finds every rise
+* that was counted.
 
 foreach mhz $targets
   let target = $mhz*1e6
@@ -106,13 +123,62 @@ foreach mhz $targets
       let b2 = floor(code/4)
       let b1 = floor(code/2) - 2*b2
       let b0 = code - 2*floor(code/2)
-      alterparam bit2 = $&b2
-      alterparam bit1 = $&b1
-      alterparam bit0 = $&b0
-      alterparam level = 0.5
-      reset
+      let setting = b2*supply
+      alter vband2 dc = $&setting
+      let setting = b1*supply
+      alter vband1 dc = $&setting
+      let setting = b0*supply
+      alter vband0 dc = $&setting
+      let setting = 0.5*supply
+      alter vtune dc = $&setting
       * 20 ns holds 3 ns of start and 9 periods down to 529 MHz, below the slowest code at slow.
+      let timestep = 20p
+      let after = 3n
+      let needed = 9
+      let limit = 20n
+      let check = ceil(6n/20p)
+      set watch = ( ring_out )
+      delete all
+      stop after $&check
       tran 20p 20n
+
+      * run on to the crossings
+      let polls = 0
+      while polls < 400
+        let n = length(time)
+        let now = time[n-1]
+        let half = v(vdd)[0]/2
+        let waiting = 0
+        let ahead = 100p
+        foreach node $watch
+          let below = v($node) lt half
+          let above = v($node) gt half
+          let later = time gt after
+          let crossed = below[0,n-2]*above[1,n-1]*later[0,n-2]
+          let rises = floor(mean(crossed)*length(crossed) + 0.5)
+          if rises < needed
+            let waiting = 1
+            if rises >= 2
+              let moments = time[1,n-1]*crossed
+              let latest = vecmax(moments)
+              let earliest = vecmin(moments + 1 - crossed)
+              let period = (latest - earliest)/(rises - 1)
+              let ahead = max(ahead, earliest + (needed - 0.9)*period - now)
+            else
+              let ahead = max(ahead, 500p)
+            end
+          end
+        end
+        if waiting = 0 | now >= limit
+          break
+        end
+        let check = n + ceil(ahead/timestep) + 2
+        delete all
+        stop after $&check
+        resume
+        let polls = polls + 1
+      end
+
       let half = v(vdd)[0]/2
       let tstart = -1
       let tstop = -1
@@ -167,6 +233,7 @@ foreach mhz $targets
   * vctrl for the target within the outer window, secant steps from the band's run at vmid
   * The first step takes the ring's gain as its own frequency per vdd, within a factor of two of the gain over the
   * window at every corner.
+  * Short runs hold 3 ns of start and 9 periods at 0.75 of the target.
   let tries[0] = 0.5
   let found[0] = cache[band]
   let best = 0
@@ -175,10 +242,12 @@ foreach mhz $targets
   let b2 = floor(band/4)
   let b1 = floor(band/2) - 2*b2
   let b0 = band - 2*floor(band/2)
-  alterparam bit2 = $&b2
-  alterparam bit1 = $&b1
-  alterparam bit0 = $&b0
-  * Short runs hold 3 ns of start and 9 periods at 0.75 of the target.
+  let setting = b2*supply
+  alter vband2 dc = $&setting
+  let setting = b1*supply
+  alter vband1 dc = $&setting
+  let setting = b0*supply
+  alter vband0 dc = $&setting
   while k < 4
     if abs(found[k] - target) < 2e-3*target
       break
@@ -193,9 +262,55 @@ foreach mhz $targets
       break
     end
     set level = "$&level"
-    alterparam level = $level
-    reset
+    let setting = level*supply
+    alter vtune dc = $&setting
+    let timestep = 20p
+    let after = 3n
+    let needed = 9
+    let limit = stop
+    let check = ceil((3n + 8/target)/20p)
+    set watch = ( ring_out )
+    delete all
+    stop after $&check
     tran 20p $&stop
+
+    * run on to the crossings
+    let polls = 0
+    while polls < 400
+      let n = length(time)
+      let now = time[n-1]
+      let half = v(vdd)[0]/2
+      let waiting = 0
+      let ahead = 100p
+      foreach node $watch
+        let below = v($node) lt half
+        let above = v($node) gt half
+        let later = time gt after
+        let crossed = below[0,n-2]*above[1,n-1]*later[0,n-2]
+        let rises = floor(mean(crossed)*length(crossed) + 0.5)
+        if rises < needed
+          let waiting = 1
+          if rises >= 2
+            let moments = time[1,n-1]*crossed
+            let latest = vecmax(moments)
+            let earliest = vecmin(moments + 1 - crossed)
+            let period = (latest - earliest)/(rises - 1)
+            let ahead = max(ahead, earliest + (needed - 0.9)*period - now)
+          else
+            let ahead = max(ahead, 500p)
+          end
+        end
+      end
+      if waiting = 0 | now >= limit
+        break
+      end
+      let check = n + ceil(ahead/timestep) + 2
+      delete all
+      stop after $&check
+      resume
+      let polls = polls + 1
+    end
+
     let half = v(vdd)[0]/2
     let tstart = -1
     let tstop = -1
@@ -218,16 +333,61 @@ foreach mhz $targets
     quit 1
   end
   let level = tries[best]
-  set level = "$&level"
-  alterparam level = $level
-  reset
 
   * A 10 ns settle is enough: against 40 ns the duty moved by at most 0.005 points at the output at typical, on
   * bands 2 and 5 at vmid.
   * At most 10 ps a step: against 5 ps the duty moved by 0.006% and the edge by 0.9 ps at typical and fast, in 60%
   * of the time.
+  let setting = level*supply
+  alter vtune dc = $&setting
   let stop = settle + 28/target
+  let timestep = 10p
+  let after = settle
+  let needed = $cycles + 1
+  let limit = stop
+  let check = ceil((settle + ($cycles - 1)/target)/10p)
+  set watch = ( ring_out tap out )
+  delete all
+  stop after $&check
   tran 10p $&stop
+
+  * run on to the crossings
+  let polls = 0
+  while polls < 400
+    let n = length(time)
+    let now = time[n-1]
+    let half = v(vdd)[0]/2
+    let waiting = 0
+    let ahead = 100p
+    foreach node $watch
+      let below = v($node) lt half
+      let above = v($node) gt half
+      let later = time gt after
+      let crossed = below[0,n-2]*above[1,n-1]*later[0,n-2]
+      let rises = floor(mean(crossed)*length(crossed) + 0.5)
+      if rises < needed
+        let waiting = 1
+        if rises >= 2
+          let moments = time[1,n-1]*crossed
+          let latest = vecmax(moments)
+          let earliest = vecmin(moments + 1 - crossed)
+          let period = (latest - earliest)/(rises - 1)
+          let ahead = max(ahead, earliest + (needed - 0.9)*period - now)
+        else
+          let ahead = max(ahead, 500p)
+        end
+      end
+    end
+    if waiting = 0 | now >= limit
+      break
+    end
+    let check = n + ceil(ahead/timestep) + 2
+    delete all
+    stop after $&check
+    resume
+    let polls = polls + 1
+  end
+
   let half = v(vdd)[0]/2
   let low = 0.2*v(vdd)[0]
   let high = 0.8*v(vdd)[0]
