@@ -64,6 +64,11 @@ OPTIONS = "\n.options method=trap itl1=500 itl2=500\n"
 # node to ground, which moves the ring's frequency by under 50 ppm. The detector deck goes without it: its
 # operating point failed with the shunt at every corner.
 SHUNT = ".options rshunt=1e12\n"
+# The ring's first operating point fails dynamic and true gmin stepping at ss, 125 C and ends in source stepping
+# after 35 s, and takes 15 s of gmin stepping at tt and ff. Straight to source stepping it takes 6 to 9 s, with
+# node voltages within 1 mV but for the clock mux's flops, which the held ring leaves in either state until tap
+# clocks them.
+SOURCE_STEPPING = ".options gminsteps=0\n"
 DETECTOR_STEP = 100e-12
 DETECTOR_CELLS = ("bias", "pfd", "charge_pump", "loop_filter", "window_comparator")
 DETECTOR_PORTS = ("vdd", "vss", "enable", "ref", "fb", "preset", "vctrl", "vcap", "pump_vctrl", "window_vcap",
@@ -814,7 +819,7 @@ def measure_rings(corner, folder, temperatures=True, every_code=True):
     """
     vdd, corner_temp = corner["vdd"], float(corner["temp"])
     bench = "* Gyrex ring for the loop fit\n" + ring_bench(corner)
-    nodes = operating_point(folder, "ring_op", bench)
+    nodes = operating_point(folder, "ring_op", bench + SOURCE_STEPPING)
     vctrl = [fraction * vdd for fraction in VCTRL_FRACTIONS]
     count, middle = len(vctrl), VCTRL_FRACTIONS.index(0.5)
     # the first crossing after the skip comes within half a period

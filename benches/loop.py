@@ -1,20 +1,23 @@
 """Closed-loop transistor run of Gyrex at one corner.
 
 signoff runs this as the command bench `loop`. It fits the loop model from its own block runs, presets the band
-nearest the target at mid vctrl, closes the loop at N = 20 from a phase error, lets it settle, stretches one
-reference period by a fixed phase step, prints the lock figures from the last ten reference cycles and compares
-the step's response with the time-step model run the same way.
+nearest the target at mid vctrl and the control voltage at the lock point, closes the loop at N = 20, stretches
+one reference period by a fixed phase step once the start has settled, prints the lock figures from the last ten
+reference cycles once the step has decayed, and compares the step's response with the time-step model started
+from the transistors' own state at the step.
 """
 
 import argparse
 import sys
+import time as clock
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 from scipy.optimize import brentq
 
 from model import measure, metrics
-from benches.fit import SHUNT, bench_parts, bits, fit_corner, pin_source, ring_deck
+from benches.fit import SHUNT, bench_parts, bits, cpu_seconds, fit_corner, pin_source
 from model.parameters import FitError
 from model.timestep import TimeStepLoop
 from benches.spice import SimulationError, corner_from_env, read_columns, run_deck, tagged_values
@@ -24,40 +27,31 @@ RATIO = 20
 TARGET_HZ = REFERENCE_HZ * RATIO
 
 # loop run timing
-# The reference stays low until the divider is released, because reference edges against a stopped divider leave
-# the PFD holding up and turn the start into a cycle slip. Its first edge comes the divider's measured latency
-# from reset less PHASE_ERROR after the release, so fb starts that much late. Preset is released two
-# nanoseconds after the first reference edge. vctrl and vcap start where preset's pull towards vmid leaves them
-# at the fitted lock voltage when preset lets go: the chosen band can sit a few percent off 1 GHz at vmid, and a
-# frequency step of 3% at slow left the loop still settling at the end of the run.
+# The run starts near lock: vctrl and vcap on the lock voltage and the band's ring kicked from its balanced point.
+# A short first run of the same deck measures the ring at that voltage, the divider's first fb edge after its
+# release, and the reference's delay from its source to the pfd on one edge after that fb edge. These set the main
+# run's start voltage and its first reference edge, aimed at fb's first edge, so the phase error that the loop
+# settles from is the stretched period's. The reference stays low until then, because reference edges against a
+# stopped divider leave the PFD holding up and turn the start into a cycle slip.
 TIME_STEP = 20e-12
-STOP = 1.6e-6
-DIVIDER_RELEASE = 100e-9
-PHASE_ERROR = 0.5e-9
-PRESET_DELAY = 2e-9
-PRESET_SETTLE_PERIODS = 20
+DIVIDER_RELEASE = 20e-9
+RING_SETTLE = 6e-9
+FIRST_RUN_EDGE = DIVIDER_RELEASE + 8e-9
+FIRST_RUN = FIRST_RUN_EDGE + 1e-9
 LOCK_CYCLES = 10
-OFFSET_CYCLES = 25
 
 # phase step
-# The period that starts on reference edge STEP_EDGE, about 0.8 us in, is PHASE_STEP longer, so every later
-# reference edge comes that much late. By then the start has settled to within about 10 ps, and the step has
-# about 0.6 us to decay before the lock rows read the last ten cycles.
-STEP_EDGE = 35
+# The period that starts on reference edge STEP_EDGE is PHASE_STEP longer, so every later reference edge comes that
+# much late. The ten edge errors up to it must agree within START_SPREAD, and the step's response over the last
+# LOCK_CYCLES cycles must have decayed below SETTLED_SHARE of the step, so that the lock rows read a settled loop.
+# At slow the response overshoots by 16% of the step and then decays with a time constant of 16 periods, and
+# leaves the last ten cycles under 2% of it from 38 periods after it, so AFTER_STEP periods follow the step.
+STEP_EDGE = 11
 PHASE_STEP = 0.4e-9
+AFTER_STEP = 52
+START_SPREAD = 10e-12
+SETTLED_SHARE = 0.02
 EDGE_TOLERANCE = 5e-12
-
-
-def measure_ring(corner, points):
-    log = run_deck(corner["folder"], "ring_gain", ring_deck(corner, points))
-    rows = tagged_values(log, "gyrex_ring")
-    if len(rows) != len(points):
-        raise SimulationError(f"ring gain run gave {len(rows)} of {len(points)} frequencies")
-    return {(int(row["code"]), row["vctrl"]): (row["hz"], row["latency"]) for row in rows}
-
-
-def preset_release(latency):
-    return DIVIDER_RELEASE + latency - PHASE_ERROR + PRESET_DELAY
 
 
 def lock_voltage(fit, code):
@@ -72,13 +66,12 @@ def lock_voltage(fit, code):
     return brentq(error, low, high, xtol=1e-5)
 
 
-def start_voltage(fit, lock_v, release):
-    """Initial vctrl that preset's settling onto preset_v carries to lock_v at the release."""
-    start = fit.preset_v + (lock_v - fit.preset_v) * np.exp(release / fit.preset_tau_s)
-    return float(np.clip(start, fit.window_v["outer_low"], fit.window_v["outer_high"]))
+def run_stop(first_edge, step_edge=STEP_EDGE, after_step=AFTER_STEP, phase_step=PHASE_STEP):
+    """End of the run: after_step whole periods after the stretched one, and 1 ns for the last fb edge."""
+    return first_edge + (step_edge + 1 + after_step) / REFERENCE_HZ + phase_step + 1e-9
 
 
-def reference_edges(first_edge, stop=STOP, step_edge=STEP_EDGE, phase_step=PHASE_STEP):
+def reference_edges(first_edge, stop, step_edge=STEP_EDGE, phase_step=PHASE_STEP):
     """Rising reference edges from first_edge to stop, with the period from edge step_edge stretched."""
     period = 1 / REFERENCE_HZ
     count = int(np.floor((stop - first_edge) / period)) + 1
@@ -111,30 +104,28 @@ def stretched_period(edges, step_edge=STEP_EDGE, phase_step=PHASE_STEP, toleranc
                               f"{expected[worst] * 1e12:.1f} ps")
 
 
-def loop_deck(corner, code, latency, start_v):
+def loop_deck(corner, code, start_v, edges, stop, saved):
+    """The closed loop from vctrl and vcap at start_v, the reference's source rising at edges."""
     vdd = corner["vdd"]
-    divider_release = DIVIDER_RELEASE
-    first_edge = divider_release + latency - PHASE_ERROR
-    release = preset_release(latency)
-    reference = reference_source(reference_edges(first_edge), vdd)
+    reference = reference_source(edges, vdd)
     text = "* Gyrex closed loop\n" + bench_parts(corner)
     text += f"""
 vsupply vdd 0 {{vdd}}
 {reference}
 xreference1 bench_vdd 0 reference_source reference_mid bench_inverter
 xreference2 bench_vdd 0 reference_mid ref bench_inverter
-vpreset preset_source 0 pwl(0 {vdd} {release} {vdd} {release + 50e-12} 0)
-xpreset bench_vdd 0 preset_source preset bench_pin
-vdivider_reset divider_reset_source 0 pwl(0 {vdd} {divider_release} {vdd} {divider_release + 50e-12} 0)
+vdivider_reset divider_reset_source 0 pwl(0 {vdd} {DIVIDER_RELEASE} {vdd} {DIVIDER_RELEASE + 50e-12} 0)
 xdivider_reset bench_vdd 0 divider_reset_source divider_reset bench_pin
 """
     text += pin_source("enable", vdd)
+    text += pin_source("preset", 0)
     text += pin_source("select_vco", vdd)
     text += pin_source("select_ref", 0)
     for name, bit in zip(("band2", "band1", "band0"), bits(code, 3)):
         text += pin_source(name, bit * vdd)
     for name, bit in zip(("m3", "m2", "m1", "m0"), bits(RATIO // 2, 4)):
         text += pin_source(name, bit * vdd)
+    vectors = " ".join(saved)
     text += f"""
 xtop vdd 0 enable ref preset divider_reset band2 band1 band0 m3 m2 m1 m0
 + select_vco select_ref clk_out fb vctrl vcap outer_high inner_high inner_low outer_low gyrex_analog
@@ -144,16 +135,20 @@ xflag2 inner_high 0 cparasitic c=5f
 xflag3 inner_low 0 cparasitic c=5f
 xflag4 outer_low 0 cparasitic c=5f
 
-.ic v(vctrl)={start_v:.6f} v(vcap)={start_v:.6f}
+* The ring node starts low, since a noiseless run can hold the ring at its balanced point for tens of ns, and the
+* pfd's flops start cleared: the operating point can leave either one set, and a set flop with the reference held
+* low pumps vctrl from the start (seen at fast, where the first run's ring fell from 1 GHz to about 620 MHz in 28 ns).
+.ic v(vctrl)={start_v:.6f} v(vcap)={start_v:.6f} v(xtop.ring_out)=0
+.ic v(xtop.xpfd.qbup)={vdd} v(xtop.xpfd.qbdn)={vdd}
 * KLU took 300 ns of the loop in 293 s where the default solver took 373 s, at typical
 .options method=trap klu
-{SHUNT}.save v(ref) v(fb) v(xtop.prescaled) v(vctrl) v(vcap) i(vsupply)
-.tran {TIME_STEP} {STOP}
+{SHUNT}.save {vectors}
+.tran {TIME_STEP} {stop:.12g}
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata loop.dat v(ref) v(fb) v(xtop.prescaled) v(vctrl) v(vcap) i(vsupply)
+wrdata loop.dat {vectors}
 let steps = length(time)
 echo "gyrex_steps count=$&steps"
 .endc
@@ -162,104 +157,138 @@ echo "gyrex_steps count=$&steps"
     return text
 
 
-def run_loop(corner, code, latency, start_v):
-    log = run_deck(corner["folder"], "loop", loop_deck(corner, code, latency, start_v))
+def run_loop(corner, name, text, saved):
+    log = run_deck(corner["folder"], name, text)
     steps = tagged_values(log, "gyrex_steps")
     if len(steps) != 1:
-        raise SimulationError("loop run printed no step count")
-    names = ["time", "v(ref)", "v(fb)", "v(xtop.prescaled)", "v(vctrl)", "v(vcap)", "i(vsupply)"]
-    return read_columns(Path(corner["folder"]) / "loop.dat", names), int(steps[0]["count"])
+        raise SimulationError(f"{name} run printed no step count")
+    data = Path(corner["folder"]) / f"{name}.dat"
+    (Path(corner["folder"]) / "loop.dat").replace(data)
+    return read_columns(data, ["time"] + list(saved)), int(steps[0]["count"])
 
 
-def model_trajectory(fit, code, cycles, first_error=PHASE_ERROR, start_v=None, step_edge=STEP_EDGE,
-                     phase_step=PHASE_STEP):
-    """Edge errors of the time-step model started as the transistor run is, times from the first reference edge.
+class Start(NamedTuple):
+    ring_hz: float
+    fb_s: float
+    vctrl: float
+    reference_delay_s: float
 
-    The divider is released one reference edge ahead with vcap at start_v (on the preset voltage if None) and vctrl
-    held on the preset voltage by the preset switch, and
-    that period is cut so that the first reference edge comes first_error ahead of fb's first edge. Preset holds
-    the pump through the first edge pair and lets go PRESET_DELAY after the first reference edge, as in the
-    transistor run: the model's period from that edge is cut there into two steps, the second with no reference
-    edge at its start. The period from reference edge step_edge is phase_step longer.
+
+def first_run(time, tap, fb, vctrl, ref, vdd):
+    """Ring frequency over the tap's whole periods from RING_SETTLE to the divider's release, fb's first rising
+    edge after the release, vctrl at that edge, and the reference's delay from its source's edge at FIRST_RUN_EDGE
+    to the pfd, from the first run."""
+    rises = measure.crossings(time, tap, vdd / 2)
+    rises = rises[(rises >= RING_SETTLE) & (rises <= DIVIDER_RELEASE)]
+    if rises.size < 5:
+        raise SimulationError(f"the ring gave {rises.size} tap edges between {RING_SETTLE * 1e9:g} and "
+                              f"{DIVIDER_RELEASE * 1e9:g} ns, at least 5 needed")
+    feedback = measure.crossings(time, fb, vdd / 2)
+    feedback = feedback[feedback > DIVIDER_RELEASE]
+    if feedback.size == 0 or feedback[0] > FIRST_RUN_EDGE - 1e-9:
+        raise SimulationError(f"fb did not rise within {(FIRST_RUN_EDGE - 1e-9 - DIVIDER_RELEASE) * 1e9:g} ns of "
+                              "the divider's release")
+    references = measure.crossings(time, ref, vdd / 2)
+    if references.size != 1 or not 0 < references[0] - FIRST_RUN_EDGE < 0.5e-9:
+        raise SimulationError(f"the reference rose {references.size} times, not once within 0.5 ns of its "
+                              f"source's edge at {FIRST_RUN_EDGE * 1e9:g} ns")
+    hz = (rises.size - 1) / (rises[-1] - rises[0])
+    return Start(float(hz), float(feedback[0]), float(np.interp(feedback[0], time, vctrl)),
+                 float(references[0] - FIRST_RUN_EDGE))
+
+
+def aimed_start(fit, code, lock_v, start):
+    """vctrl that puts the loop's ring on the target, and fb's first edge at that vctrl.
+
+    The first run's ring, at the fitted lock voltage, is moved onto the target through the fit's gain there. The
+    divider counts the same ring edges at the new frequency, so the count's time scales by their ratio while
+    the divider's delay stays.
     """
-    if step_edge < 1:
-        raise ValueError(f"the stretched period starts on edge {step_edge}, which must follow the first")
+    start_v = start.vctrl + (TARGET_HZ - start.ring_hz) / fit.ring_gain(code, lock_v)
+    low, high = fit.window_v["outer_low"], fit.window_v["outer_high"]
+    if not low < start_v < high:
+        raise SimulationError(f"the ring reaches {TARGET_HZ / 1e6:.0f} MHz at {start_v:.4f} V, outside the "
+                              "outer window")
+    counting = start.fb_s - DIVIDER_RELEASE - fit.divider_delay_s
+    if counting <= 0:
+        raise SimulationError(f"fb rose {(start.fb_s - DIVIDER_RELEASE) * 1e9:.3f} ns after the release, within "
+                              "the divider's delay")
+    return start_v, DIVIDER_RELEASE + counting * start.ring_hz / TARGET_HZ + fit.divider_delay_s
+
+
+def edge_index(edges, time, name):
+    """Index of the paired reference edge at time, failing when no fb edge was paired with it."""
+    found = np.flatnonzero(np.abs(np.asarray(edges) - time) < EDGE_TOLERANCE)
+    if found.size != 1:
+        raise SimulationError(f"the {name} reference edge at {time * 1e9:.3f} ns has no fb edge")
+    return int(found[0])
+
+
+def settled_start(edges, errors, references, step_edge=STEP_EDGE, cycles=LOCK_CYCLES, spread=START_SPREAD):
+    """The edge errors of the cycles up to the stretched period's first edge, failing when they spread more than
+    spread: the step must start from a settled loop."""
+    if step_edge + 1 < cycles:
+        raise SimulationError(f"the step comes on edge {step_edge}, after fewer than {cycles} edges")
+    before = np.array([errors[edge_index(edges, time, "pre-step")]
+                       for time in references[step_edge + 1 - cycles:step_edge + 1]])
+    if np.ptp(before) > spread:
+        raise SimulationError(f"the {cycles} edge errors before the step spread over {np.ptp(before) * 1e12:.1f} "
+                              f"ps, more than {spread * 1e12:.0f} ps: the start has not settled")
+    return before
+
+
+def step_tail(edges, errors, references, before, cycles=LOCK_CYCLES, phase_step=PHASE_STEP):
+    """Largest distance of the last cycles' edge errors from the settled error before the step, over the step."""
+    last = np.array([errors[edge_index(edges, time, "last")] for time in references[-cycles - 1:-1]])
+    return float(np.max(np.abs(last - np.mean(before))) / abs(phase_step)), float(np.mean(last))
+
+
+def model_trajectory(fit, code, vctrl, vcap, first_error, cycles, phase_step=PHASE_STEP):
+    """Edge errors of the time-step model placed on the stretched period's first edge, as the transistors stand
+    there, times from that edge."""
     loop = TimeStepLoop(fit, ratio=RATIO, band=code)
-    loop.enable = loop.preset = loop.divider_reset = True
-    loop.reference = False
-    for _ in range(PRESET_SETTLE_PERIODS):
-        loop.step()
-    if start_v is not None:
-        loop.vcap = float(start_v)
-    loop.divider_reset = False
-    loop.period_s = RATIO / fit.ring_frequency(code, loop.vctrl) + fit.divider_delay_s - first_error
-    loop.step()
+    loop.place(vctrl, vcap, first_error)
     period = 1 / fit.reference_hz
-    loop.reference = True
-    loop.period_s = PRESET_DELAY
-    origin = loop.time_s
-    first = loop.step()
-    times, errors = [first.start_s - origin], [first.phase_error_s]
-    loop.preset = loop.reference = False
-    loop.period_s = period - PRESET_DELAY
-    rest = loop.step()
-    if rest.phase_error_s is not None:
-        errors[0] = rest.phase_error_s
-    loop.reference = True
-    for edge in range(1, cycles):
-        loop.period_s = period + (phase_step if edge == step_edge else 0.0)
+    times, errors = [], []
+    for edge in range(cycles):
+        loop.period_s = period + (phase_step if edge == 0 else 0.0)
         cycle = loop.step()
-        times.append(cycle.start_s - origin)
+        times.append(cycle.start_s)
         errors.append(cycle.phase_error_s)
     return np.array(times), errors
 
 
-def released_vcap(time, vcap):
-    """vcap of the transistor run at the divider's release, where the model starts.
-
-    Preset holds vctrl near vmid through the switch, while vcap on C1 carries the start, so the model starts from
-    vcap.
-    """
-    return float(np.interp(DIVIDER_RELEASE, time, vcap))
-
-
-def step_time(period, step_edge, phase_step):
-    """Time of the first stretched reference edge from the first edge."""
-    return (step_edge + 1) * period + phase_step
-
-
-def model_error(fit, code, edges, errors, start_v=None, step_edge=STEP_EDGE, phase_step=PHASE_STEP):
+def model_error(fit, code, edges, errors, references, time, vctrl, vcap, shift_v=0.0, step_edge=STEP_EDGE,
+                phase_step=PHASE_STEP):
     """model_error_pct over the response to the phase step, from the first stretched edge to the run's end.
 
-    The model runs from preset as the transistors do, from the transistor run's own first edge error, since the
-    divider's first count after reset depends on the prescaler's phase at the release and moves the first fb
-    edge by up to a prescaler period. Only the edges after the stretched period are compared.
+    The model starts on the stretched period's first edge from the transistors' own vctrl, vcap and edge error
+    there, so the figure reads the step's response alone. Both voltages enter shifted by shift_v, the fitted lock
+    voltage less the transistors' own, so that the model's ring runs where the transistors' ran: at slow the fit's
+    ring is 0.04% slow at its lock voltage, which alone drifts a model started on the transistors' voltages by
+    about 8 ps a period.
     """
-    times = edges - edges[0]
     period = 1 / fit.reference_hz
-    if not abs(errors[0]) < 0.25 * period:
-        raise SimulationError(f"the first edge pair is {errors[0] * 1e12:.0f} ps apart, more than a quarter "
-                              "period")
-    stepped = step_time(period, step_edge, phase_step)
-    if times[-1] < stepped + 10 * period:
-        raise SimulationError(f"the run ends {(times[-1] - stepped) * 1e9:.0f} ns after the phase step, "
-                              "ten reference periods needed")
-    model_times, model_errors = model_trajectory(fit, code, len(times) + 2, errors[0], start_v, step_edge,
-                                                 phase_step)
-    return metrics.model_error_pct(model_times, model_errors, times, errors, stepped - period / 4, times[-1])
+    origin = references[step_edge]
+    first = edge_index(edges, origin, "stretched period's first")
+    times = np.asarray(edges) - origin
+    if times[-1] < period + phase_step + 10 * period:
+        raise SimulationError(f"the run ends {times[-1] * 1e9:.0f} ns after the phase step, ten reference "
+                              "periods needed")
+    cycles = int(np.ceil(times[-1] / period)) + 2
+    model_times, model_errors = model_trajectory(fit, code, float(np.interp(origin, time, vctrl)) + shift_v,
+                                                 float(np.interp(origin, time, vcap)) + shift_v, errors[first],
+                                                 cycles, phase_step)
+    return metrics.model_error_pct(model_times, model_errors, times[first:], errors[first:],
+                                   period + phase_step - period / 4, times[-1])
 
 
-def step_error(fit, edges, errors, step_edge=STEP_EDGE, phase_step=PHASE_STEP):
+def step_error(fit, edges, errors, references, step_edge=STEP_EDGE):
     """The edge error at the first stretched reference edge less the one before, which the step sets to about
     -phase_step."""
-    period = 1 / fit.reference_hz
-    times = edges - edges[0]
-    stepped = step_time(period, step_edge, phase_step)
-    after = np.flatnonzero(np.abs(times - stepped) < period / 4)
-    before = np.flatnonzero(np.abs(times - stepped + period + phase_step) < period / 4)
-    if after.size != 1 or before.size != 1:
-        raise SimulationError("the run has no edge pair on each side of the stretched period")
-    return float(errors[after[0]] - errors[before[0]])
+    after = edge_index(edges, references[step_edge + 1], "first stretched")
+    before = edge_index(edges, references[step_edge], "stretched period's first")
+    return float(errors[after] - errors[before])
 
 
 def supply_power(time, current, vdd, start):
@@ -275,7 +304,7 @@ def main(argv=None):
     parser.parse_args(argv)
     corner = corner_from_env()
     vdd = corner["vdd"]
-    vmid = vdd / 2
+    began = clock.monotonic()
 
     # the run holds the corner's temperature and the band nearest the target at vmid, which the fit finds and
     # measures alone
@@ -283,47 +312,73 @@ def main(argv=None):
     if len(fit.ring_codes) != 1:
         raise FitError(f"the loop's fit measured codes {fit.ring_codes}, not the lock code alone")
     code = fit.ring_codes[0]
-
-    # gain from the fit, latency from reset at that band
-    ring_hz, latency = measure_ring(corner, [(code, vmid)])[(code, vmid)]
-    gain = fit.ring_gain(code, vmid)
-    print(f"band_code = {code}")
-    print(f"ring_mhz = {ring_hz / 1e6:.2f}")
-    print(f"kvco_mhz_per_v = {gain / 1e6:.1f}")
-    print(f"gain_per_v = {gain / ring_hz:.3f}")
-    print(f"divider_latency_ns = {latency * 1e9:.3f}")
-
+    fitted = clock.monotonic()
     lock_v = lock_voltage(fit, code)
-    start_v = start_voltage(fit, lock_v, preset_release(latency))
+    gain = fit.ring_gain(code, lock_v)
+    print(f"band_code = {code}")
     print(f"lock_v = {lock_v:.4f}")
+    print(f"kvco_mhz_per_v = {gain / 1e6:.1f}")
+    print(f"gain_per_v = {gain / TARGET_HZ:.3f}")
+
+    # first run: the ring at the fitted lock voltage and fb's first edge, with the reference held low
+    first_saved = ("v(xtop.tap)", "v(fb)", "v(vctrl)", "v(ref)")
+    waves, _ = run_loop(corner, "loop_start", loop_deck(corner, code, lock_v, [FIRST_RUN_EDGE], FIRST_RUN,
+                                                        first_saved), first_saved)
+    start = first_run(waves["time"], waves["v(xtop.tap)"], waves["v(fb)"], waves["v(vctrl)"], waves["v(ref)"], vdd)
+    print(f"ring_mhz = {start.ring_hz / 1e6:.2f}")
+    if abs(start.ring_hz / TARGET_HZ - 1) > 0.02:
+        raise SimulationError(f"the ring runs at {start.ring_hz / 1e6:.1f} MHz at the fitted lock voltage, more "
+                              f"than 2% off {TARGET_HZ / 1e6:.0f} MHz")
+    start_v, fb_first = aimed_start(fit, code, lock_v, start)
+    print(f"divider_latency_ns = {(start.fb_s - DIVIDER_RELEASE) * 1e9:.3f}")
+    print(f"reference_delay_ps = {start.reference_delay_s * 1e12:.1f}")
     print(f"start_v = {start_v:.4f}")
 
-    waves, steps = run_loop(corner, code, latency, start_v)
+    # main run
+    first_edge = fb_first - start.reference_delay_s
+    stop = run_stop(first_edge)
+    saved = ("v(ref)", "v(fb)", "v(xtop.prescaled)", "v(vctrl)", "v(vcap)", "i(vsupply)")
+    waves, steps = run_loop(corner, "loop", loop_deck(corner, code, start_v, reference_edges(first_edge, stop),
+                                                      stop, saved), saved)
     time = waves["time"]
-    stretched_period(measure.crossings(time, waves["v(ref)"], vdd / 2))
+    references = measure.crossings(time, waves["v(ref)"], vdd / 2)
+    stretched_period(references)
     edges, errors = measure.edge_errors(time, waves["v(ref)"], waves["v(fb)"], vdd)
-    jump = step_error(fit, edges, errors)
+    print(f"first_error_ps = {errors[edge_index(edges, references[0], 'first')] * 1e12:.1f}")
+
+    # the settled start, the step and its decay
+    before = settled_start(edges, errors, references)
+    print(f"start_spread_ps = {np.ptp(before) * 1e12:.2f}")
+    jump = step_error(fit, edges, errors, references)
     print(f"phase_step_ps = {jump * 1e12:.2f}")
     if abs(jump + PHASE_STEP) > 0.1 * PHASE_STEP:
         raise SimulationError(f"the edge error moved {jump * 1e12:.1f} ps over the stretched period, not about "
                               f"{-PHASE_STEP * 1e12:.0f} ps")
+    tail, offset = step_tail(edges, errors, references, before)
+    print(f"step_tail_pct = {100 * tail:.2f}")
 
     # lock figures over the last ten reference cycles
     lock = measure.lock_error_ps(time, waves["v(ref)"], waves["v(fb)"], waves["v(xtop.prescaled)"],
                                  RATIO, vdd, cycles=LOCK_CYCLES)
     print(f"lock_error_ps = {lock.error_ps:.2f}")
     print(f"prescaler_count = {lock.count}")
-    settled = STOP - LOCK_CYCLES / REFERENCE_HZ
+    print(f"offset_ps = {offset * 1e12:.2f}")
+    settled = references[-LOCK_CYCLES - 1]
     spur = measure.spur_dbc(time, waves["v(vctrl)"], gain, REFERENCE_HZ, TARGET_HZ, periods=LOCK_CYCLES)
     print(f"spur_dbc = {spur:.2f}")
     print(f"power_mw = {supply_power(time, waves['i(vsupply)'], vdd, settled) * 1e3:.3f}")
     print(f"steps = {steps}")
+    print(f"fit_s = {fitted - began:.0f}")
+    print(f"transient_s = {clock.monotonic() - fitted:.0f}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
+    agreement = model_error(fit, code, edges, errors, references, time, waves["v(vctrl)"], waves["v(vcap)"],
+                            lock_v - start_v)
+    print(f"model_error_pct = {agreement:.2f}")
 
-    released = released_vcap(time, waves["v(vcap)"])
-    print(f"model_error_pct = {model_error(fit, code, edges, errors, released):.2f}")
-
-    # static offset, fitted last so that a trace which does not settle leaves the figures above printed
-    print(f"offset_ps = {measure.settled_offset_ps(edges, errors, cycles=OFFSET_CYCLES):.2f}")
+    # A tail that has not settled fails last, so that the figures above are printed.
+    if tail > SETTLED_SHARE:
+        raise SimulationError(f"the step's response over the last {LOCK_CYCLES} cycles is {100 * tail:.2f}% of "
+                              f"the step, more than {100 * SETTLED_SHARE:g}%: the run has not settled")
     return 0
 
 

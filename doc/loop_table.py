@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.loop import DIVIDER_RELEASE, PHASE_STEP, REFERENCE_HZ, STEP_EDGE, STOP  # noqa: E402
+from benches.loop import AFTER_STEP, PHASE_STEP, SETTLED_SHARE, START_SPREAD, STEP_EDGE  # noqa: E402
 
 CORNERS = ("typical", "slow", "fast")
 LINE = re.compile(r"([a-z_]+) = (-?\d+(?:\.\d+)?(?:e[-+]?\d+)?)")
@@ -21,17 +21,24 @@ LINE = re.compile(r"([a-z_]+) = (-?\d+(?:\.\d+)?(?:e[-+]?\d+)?)")
 FIGURES = (
     ("lock_error_ps", "largest ref to fb edge distance, last ten cycles (ps)", "at most 50"),
     ("prescaler_count", "prescaler edges over those cycles", "exactly 100"),
-    ("offset_ps", "settled fb - ref offset (ps)", ""),
+    ("offset_ps", "settled fb - ref offset, last ten cycles (ps)", ""),
+    ("first_error_ps", "first edge pair, fb after ref (ps)", "aimed at 0"),
+    ("start_spread_ps", "spread of the ten edge errors before the step (ps)", f"at most {START_SPREAD * 1e12:.0f}"),
     ("phase_step_ps", "edge error change over the stretched period (ps)", f"about {-PHASE_STEP * 1e12:.0f}"),
+    ("step_tail_pct", "step's response left in the last ten cycles (% of the step)",
+     f"at most {100 * SETTLED_SHARE:g}"),
     ("model_error_pct", "model against transistors after the step (%)", "at most 20"),
     ("spur_dbc", "reference spur from vctrl, last ten cycles (dBc)", "at most -35, slow"),
     ("power_mw", "supply power, last ten cycles (mW)", "at most 14, typical"),
     ("band_code", "band", ""),
-    ("ring_mhz", "ring at mid vctrl (MHz)", ""),
-    ("kvco_mhz_per_v", "ring gain at mid vctrl (MHz/V)", ""),
-    ("divider_latency_ns", "divider latency from reset (ns)", ""),
     ("lock_v", "fitted lock vctrl (V)", ""),
+    ("ring_mhz", "ring at the fitted lock vctrl, first run (MHz)", ""),
+    ("start_v", "vctrl and vcap at the start (V)", ""),
+    ("kvco_mhz_per_v", "fitted ring gain at the lock vctrl (MHz/V)", ""),
+    ("divider_latency_ns", "divider latency from reset (ns)", ""),
     ("steps", "transient steps", ""),
+    ("fit_s", "fit's wall time (s)", ""),
+    ("transient_s", "transistor runs' wall time (s)", ""),
 )
 
 
@@ -77,7 +84,6 @@ def find_logs(folders):
 
 def table(run, logs):
     figures = {corner: read_log(logs[corner]) for corner in CORNERS}
-    stepped = DIVIDER_RELEASE + STEP_EDGE / REFERENCE_HZ
     lines = [
         "# Closed loop at each corner",
         "",
@@ -89,10 +95,10 @@ def table(run, logs):
         "Every figure comes from the transistor run of the whole loop (schematic blocks and the extracted ring",
         "core), except the model error, which compares the time-step model fitted at the same corner with that run.",
         "",
-        "The run starts from preset with the band nearest 1 GHz at mid vctrl and a first edge about 0.5 ns off.",
-        f"The reference period from edge {STEP_EDGE}, about {stepped * 1e6:.1f} us in, is then stretched by "
-        f"{PHASE_STEP * 1e9:.1f} ns,",
-        f"and the run ends at {STOP * 1e6:.1f} us. The lock figures read the last ten reference cycles.",
+        "The run starts near lock, on the band nearest 1 GHz at mid vctrl with vctrl and vcap where a first short",
+        "run puts the ring on 1 GHz, and the first reference edge aimed at the first fb edge.",
+        f"The reference period from edge {STEP_EDGE} is then stretched by {PHASE_STEP * 1e9:.1f} ns, and the run ends",
+        f"{AFTER_STEP} periods after the stretched one. The lock figures read the last ten reference cycles.",
         "",
         "| Figure | Limit | " + " | ".join(CORNERS) + " |",
         "|---|---|" + "---|" * len(CORNERS),

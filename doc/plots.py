@@ -58,18 +58,22 @@ def lock_transient():
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.5, 4.6), dpi=100, sharex=True)
     upper.plot(time * 1e6, waves["v(vctrl)"], lw=0.8)
     upper.set_ylabel("vctrl (V)")
-    upper.set_title(f"Lock from preset and a {loop.PHASE_STEP * 1e9:.1f} ns phase step, N = 20, typical, "
+    upper.set_title(f"Lock near 1 GHz and a {loop.PHASE_STEP * 1e9:.1f} ns phase step, N = 20, typical, "
                     "extracted ring", fontsize=9)
     lower.plot(edges * 1e6, errors * 1e12, ".-", ms=3, lw=0.8, label="transistors")
     fit_file = LOOP_FOLDER / "fit" / "fit.json"
     if fit_file.exists():
         fit = LoopFit.load(fit_file)
-        log = (LOOP_FOLDER / "command.log").read_text()
-        code = int(re.search(r"band_code = (\d)", log).group(1))
-        released = loop.released_vcap(time, waves["v(vcap)"])
-        model_times, model_errors = loop.model_trajectory(fit, code, len(errors), errors[0], released)
-        lower.plot((model_times + edges[0]) * 1e6, np.array(model_errors, dtype=float) * 1e12, lw=0.8,
-                   label="time-step model")
+        code = fit.ring_codes[0]
+        references = measure.crossings(time, waves["v(ref)"], 0.6)
+        origin = references[loop.STEP_EDGE]
+        first = loop.edge_index(edges, origin, "stretched period's first")
+        cycles = int(np.ceil((edges[-1] - origin) * fit.reference_hz)) + 1
+        model_times, model_errors = loop.model_trajectory(fit, code, np.interp(origin, time, waves["v(vctrl)"]),
+                                                          np.interp(origin, time, waves["v(vcap)"]),
+                                                          errors[first], cycles)
+        lower.plot((model_times + origin) * 1e6, np.array(model_errors, dtype=float) * 1e12, lw=0.8,
+                   label="time-step model from the step")
         lower.legend(fontsize=7)
     lower.set_ylabel("fb - ref edge (ps)")
     lower.set_xlabel("time (us)")

@@ -178,6 +178,50 @@ class TimeStepLoop:
         self._ring = RingTable(fit)
         self._ring_key = None
 
+    def place(self, vctrl, vcap, fb_error_s):
+        """Put a running loop on a reference edge, as a transistor run stands there.
+
+        The filter holds vctrl and vcap, and fb's rising edge of this edge's pair comes fb_error_s after it (before
+        it when negative, with the down pulse already running), within the divider's delay, so that the count
+        behind that edge has ended. The divider's count is set back from that edge through the divider's delay at
+        the ring's frequency, and the next step starts on this reference edge.
+        """
+        self.enable = True
+        self.preset = self.divider_reset = False
+        self.reference = True
+        self._read_controls()
+        self.vctrl, self.vcap = float(vctrl), float(vcap)
+        error = float(fb_error_s)
+        if not -self.period_s / 2 < error < self._delay_s:
+            raise FitError(f"fb error {error} is not between minus half a reference period and the divider's "
+                           "delay, where the count that makes fb has ended")
+        now, ratio = self.time_s, self._ratio
+
+        # PFD before the reference edge
+        self._state = IDLE
+        self._delivered = 0.0
+        if error < 0:
+            self._state = DOWN
+            self._pulse_start = now + error
+            self._delivered = -error * self._pump_current()
+
+        # count since the ring edge that completes fb's count, or still to go to it
+        # A down pulse already running has pulled vctrl down over its width, nearly all of it on C2, so the ring
+        # ran faster before it.
+        before = self.vctrl - self._delivered / self._c2
+        if error < 0:
+            counted = self._delay_s * self._ring(before) - error * self._ring((before + self.vctrl) / 2)
+        else:
+            counted = (self._delay_s - error) * self._ring(before)
+        self._rises.clear()
+        self._rise_reports.clear()
+        self._fall_reports.clear()
+        self._cycles = counted
+        self._fall_done = counted >= ratio / 2
+        if error >= 0:
+            self._rises.append(now + error)
+        self._running = True
+
     # controls
     def _read_controls(self):
         if self.band not in CODES:

@@ -8,10 +8,11 @@ SPEC = importlib.util.spec_from_file_location("loop_table", ROOT / "doc" / "loop
 loop_table = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(loop_table)
 
-FIGURES = {"band_code": "2", "ring_mhz": "1006.61", "kvco_mhz_per_v": "852.9", "gain_per_v": "0.847",
-           "divider_latency_ns": "4.285", "lock_v": "0.5933", "start_v": "0.5922", "phase_step_ps": "-398.70",
-           "lock_error_ps": "3.13", "prescaler_count": "100", "spur_dbc": "-75.06", "power_mw": "4.397",
-           "steps": "77351", "model_error_pct": "13.47", "offset_ps": "-3.83"}
+FIGURES = {"band_code": "2", "lock_v": "0.5932", "kvco_mhz_per_v": "854.3", "gain_per_v": "0.854",
+           "ring_mhz": "1000.23", "divider_latency_ns": "2.721", "start_v": "0.5930", "first_error_ps": "11.2",
+           "start_spread_ps": "3.41", "phase_step_ps": "-398.70", "step_tail_pct": "0.84", "lock_error_ps": "3.13",
+           "prescaler_count": "100", "offset_ps": "-3.83", "spur_dbc": "-75.06", "power_mw": "4.397",
+           "steps": "57351", "fit_s": "241", "transient_s": "1104", "cpu_s": "1350", "model_error_pct": "13.47"}
 
 
 def write_logs(folder, corners=loop_table.CORNERS, change=None):

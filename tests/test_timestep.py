@@ -272,3 +272,25 @@ def test_window_flags_sample_vcap_half_a_period_in(start, raised):
     loop.vctrl, loop.vcap = 0.6, start
     loop.enable, loop.preset, loop.divider_reset = True, True, True
     assert loop.step().flags["inner_high"] == raised
+
+
+@pytest.mark.parametrize("error", [-1.2e-9, -0.3e-9, -4e-12, 0.0, 0.25e-9])
+def test_a_placed_loop_follows_the_running_one(error):
+    """Placed on a reference edge from a running loop's vctrl, vcap and edge error, fb early or late, the loop's
+    next edges agree within half a picosecond. An fb later than the divider's delay, whose count is still running,
+    or earlier than half a period is refused."""
+    fit = typical_fit()
+    loop, _ = locked(fit)
+    cycles = []
+    for edge in range(60):
+        loop.period_s = PERIOD + (error if edge == 40 else 0.0)
+        cycles.append(loop.step())
+    placed = TimeStepLoop(fit, ratio=20, band=4)
+    placed.time_s = cycles[41].start_s
+    placed.place(cycles[40].vctrl, cycles[40].vcap, cycles[41].phase_error_s)
+    assert cycles[41].phase_error_s == pytest.approx(-error, abs=10e-12)
+    for cycle in cycles[41:]:
+        assert placed.step().phase_error_s == pytest.approx(cycle.phase_error_s, abs=0.5e-12)
+    for wrong in (fit.divider_delay_s + 1e-12, -0.6 * PERIOD):
+        with pytest.raises(FitError):
+            placed.place(0.6, 0.6, wrong)
