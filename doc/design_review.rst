@@ -284,14 +284,23 @@ Cases from the review of the loop run's step and the mode order
      - a binding row that moves with the start, not with the step's response
      - The model starts at the stretched edge from the run's own vctrl, vcap and edge error, and the bench fails
        when the ten edge errors before the step are not within 10 ps of each other.
-     - not built yet (loop bench).
+     - loop bench: the model is placed on the stretched period's first edge (TimeStepLoop.place) from the
+       run's vctrl, vcap and edge error, and the run fails when the ten edge errors up to that edge spread more
+       than 10 ps (start_spread_ps); tests/test_loop.py, test_agreement_does_not_move_with_the_start (vcap
+       1.6 mV off and fb 0.3 ns late at the start leave the figure within 5%),
+       test_agreement_reads_the_step_alone and test_settled_start_takes_the_ten_edges_up_to_the_step;
+       tests/test_timestep.py, test_a_placed_loop_follows_the_running_one.
    * - 32
      - The lock rows read the step's tail. At slow the last ten cycles still decay from 9.4 to 2.6 ps, and on a
        loop at a 1.21 MHz crossover they would read about 63 ps with the step.
      - a binding row that a correct design can fail
      - The bench fails, with its figure, when the step's response over the last ten cycles has not decayed below
        a stated fraction of the step, and the run's length or step is set from the slowest corner's decay.
-     - not built yet (loop bench).
+     - loop bench: step_tail_pct, the largest distance of the last ten cycles' edge errors from the settled
+       error before the step, fails the run above 2% of the step, and the run lasts 52 periods after the
+       stretched one, from the decay at slow; offset_ps is the mean of the same ten cycles;
+       tests/test_loop.py, test_step_tail_is_the_largest_distance_from_the_settled_error and
+       test_a_decaying_tail_scores_its_share_of_the_step.
    * - 33
      - The logic bench's slip_slow check had no lower bound, so a detector that raised lock_lost before any
        count was missed passed.
@@ -300,3 +309,63 @@ Cases from the review of the loop run's step and the mode order
        two windows and four cycles of the first period with no fb rise.
      - logic bench, slip_slow (lock_lost_after_missed_count); tests/test_logic.py,
        test_early_loss_fails_the_slip_lower_bound with the deliberate test bug early_loss.
+
+Cases from the review of the modes, the routed logic and the main job
+---------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - On a machine slower than the one its figures came from, each loop corner hit the 30-minute time-out
+       (fit 5 to 6 minutes, transient over 24), and the typical and fast corners started about 25 minutes late
+       behind the buffer's 30 mismatch samples.
+     - CI and the main job fail on an ordinary machine
+     - The run starts near lock from a first short run of the same deck, takes the step once the start has
+       settled and ends once the step has decayed; the fit's first operating point goes straight to source
+       stepping; the buffer's samples cost less.
+     - loop bench: fit_s, transient_s, cpu_s and steps printed at every corner; CI wall time, CPU time and each
+       loop corner's time in each closing note. Each corner within 15 minutes and the loop corners starting
+       first are not met yet (pending: loop_corner_time, loop_start_order).
+   * - 35
+     - select_vco rises on the edge that releases preset, so the spine sees the VCO pulling in, up to 18% fast.
+     - an over-speed clock on the spine in an ordinary start
+     - select_vco only once locked is set; the divider released with preset.
+     - not built yet (logic).
+   * - 36
+     - A ratio write alone, while locked, changes N under a running spine with locked high.
+     - a wrong clock with a status that says locked
+     - A ratio write while running acts as recalibrate.
+     - not built yet (logic).
+   * - 37
+     - A band override while locked moves the band under a running spine.
+     - an over-speed clock on the spine from one register write
+     - Refuse the override while the loop runs, or take it as a recalibrate.
+     - not built yet (logic).
+   * - 38
+     - The packaged model's bus aliases addresses and data.
+     - an integrator's bug turned into silent state changes
+     - Addresses outside 0 to 4 and data outside 16 bits raise ValueError.
+     - not built yet (model package).
+   * - 39
+     - The datasheet describes an older design.
+     - an integrator reads figures of a design that no longer exists
+     - Figure tables written from one signoff run by a committed generator.
+     - not built yet (datasheet generator).
+   * - 40
+     - The clock mux's first synchroniser flop resolves slowly for the time it is given.
+     - runt clock in a mode, rarely
+     - A third flop and a faster first flop.
+     - not built yet (clock mux).
+   * - 41
+     - The mux bench froze in ngspice on a corner of the reference's PWL source, so the synchroniser's case
+       was left out.
+     - a check left out for a simulator stall
+     - The transient in pieces with a count guard, and the select-phase sweep in the bench.
+     - not built yet (mux bench).

@@ -595,3 +595,55 @@ The bias bench read ipump against the filter's first-cut resistor (l = 54.2 um) 
 The PFD's reset pulse misses its budget at both ends: 256.4 ps at slow and 149.9 ps at fast (pfd bench, schematic).
 The row pfd_reset stands pending.
 
+
+## Loop run time and the settled step
+
+The loop bench hit its 30-minute time-out on this kind of machine. `signoff sim signoff/gyrex.toml loop --corner
+slow` on 41704e2's loop bench, with four other simulations running, spent 4.1 minutes in the fit and had not
+finished the 1.6 us transient after the rest of the 30 minutes. The same deck rerun in ngspice alone took 1728 s.
+A 60 ns cut of that deck with `.options acct` took 3021 steps at 3.85 Newton iterations each, with 92% of the time
+in device evaluation, so the step count (50 a VCO cycle) sets the cost and looser reltol, vntol or abstol saved
+under 5% of the iterations.
+
+What changed, with what each saved, from the loop runs made while designing (`signoff sim` at each corner on the
+working tree, three or four runs at once):
+
+- The fit's first operating point went straight to source stepping. Gmin stepping failed there at slow after
+  35 s, and took 15 s at typical and fast, where source stepping alone takes 6 to 9 s.
+- The separate ring run that timed the divider's latency (38 s) is gone. A 29 ns first run of the loop's own deck
+  (about 40 s) measures the ring at the fitted lock voltage, fb's first edge after the divider's release and the
+  reference's delay to the pfd. The fit's ring was 0.04% slow at slow, 0.025% at typical and under 0.01% at fast
+  there, and the run starts 0.2 to 0.5 mV below the fitted lock voltage to make up for it.
+- The run no longer settles from preset for 0.8 us. It starts near lock, takes the step at edge 11 and runs 52
+  periods after it, 1.3 us in all against 1.6 us.
+
+Failures on the way:
+
+- The first runs aimed the first reference edge at fb without the reference's delay through the bench's two
+  inverters (77 ps at fast, 93 at typical, 119 at slow), so fb came 67 to 101 ps early and the ten edges before
+  the step spread 28 ps at slow and 14 ps at typical. The first run now times one reference edge after fb's first.
+- At fast the operating point left one of the pfd's flops set, and with the reference held low the pump pulled
+  the first run's ring from 1 GHz to about 620 MHz in 28 ns. Both flops now start cleared by .ic.
+- A start aimed 10 ps late left a slow tail. The step's response decays with a time constant of 16 periods at
+  slow and 11 at typical, and so did the start's, so the settled level before the step read up to 5 ps off the
+  level the tail was heading for, and the last ten cycles read 2.09% of the step at typical and 2.9% at slow 40
+  periods after it. The first edge is now aimed at fb's.
+- With 48 periods after the step the last ten cycles read 1.97% of it at slow, 1.12% at typical and 1.13% at
+  fast, so the run has four more. At slow the edge error before the step also drifts, from 9.7 ps to 0.9 ps over
+  the ten edges (start_spread_ps 8.76 against 10), and the tail heads for about 10 ps rather than the 5 ps
+  before the step. The ring at slow keeps moving for about 0.5 us after it starts, which the split below also
+  shows, and this drift, not the step, now sets both margins at slow.
+- The model placed on the transistors' vctrl and vcap drifted away from them at slow, since its ring at the same
+  vctrl is 0.04% slower (about 8 ps a period). It read 18.5% on a run that it follows within 8.3% once both
+  voltages are shifted by the fitted lock voltage less the transistors' own.
+
+The offline split (benches/split.py) of 41704e2's deck at slow, rerun in ngspice with its saved waveforms, put
+the difference of the old start from preset mainly in the detector and filter half: over the first 0.7 us the
+filter took up 1.37 times the charge table's charge (1.3 to 1.5 times on the pairs of the first excursion, about
+10 uA on the 21 uA pump), and the ring ran 0.07% slower than the fit at the recorded vctrl, decaying over about
+0.5 us. After the stretched period both halves followed within a few percent (ring 2.6 ps and filter 1.2 ps RMS,
+charge scale 0.955). C2 with the 0.26 pF that ring_control and the pump add on vctrl brought the filter half's
+RMS after the step to 0.76 ps. On the runs of the new start, the same 0.26 pF took model_agreement from 8.3 to
+5.4% at slow, 8.0 to 6.4% at typical and 11.3 to 9.5% at fast (offline, on the runs with the step at edge 13).
+It is not in the fit yet, because it moves the bandwidth rows, which hold by under 1%, and belongs with the
+bandwidth spread (tuning_path_lag on the pending list).
