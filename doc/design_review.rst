@@ -220,9 +220,12 @@ that name no test or run below are not built yet and stand on the pending list.
      - a binding row that is not reproducible
      - Once settled from preset, the run stretches one reference period by a fixed step, and the model is
        compared on that step alone against the run with every block as transistors.
-     - loop bench (phase_step_ps, model_error_pct); tests/test_loop.py, test_model_error_reads_the_step_alone
-       and test_stretched_period_refuses_a_run_without_the_planned_step. The offline split of the saved run:
-       not built yet.
+     - loop bench (phase_step_ps, model_error_pct); tests/test_loop.py, test_agreement_reads_the_step_alone
+       and test_stretched_period_refuses_a_run_without_the_planned_step. The offline split of a saved run,
+       benches/split.py, with tests/test_split.py (a model-made run reads zero on both halves, a ring 1% off
+       shows in the ring half alone and a doubled charge in the filter half alone); its finding is in
+       doc/failures.md, and the model fix that it points to (C2 as vctrl is loaded) waits on the bandwidth
+       rows (pending: tuning_path_lag).
    * - 24
      - Flicker of separate devices was summed into one group per node and role, so the starving PMOS cancelled
        the starving NMOS.

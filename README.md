@@ -18,39 +18,41 @@ blocks at each corner.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `bash .ci/run` on commit 99c953a (40.9 minutes on 8 cores)
-unless its row says otherwise. That run ended SIGNOFF PASS on both signoff/gyrex.toml and
-signoff/ring_core.toml: every row of the specification is measured and met, and so are the project's rows of the
-walk bench, the Gray bus and the clock mux. signoff judges the rows and faults of its configurations alone. The
-parts of the specification that are not built yet (the static divider and the review cases listed there) stand
-on signoff/pending, so the design is not released. The ring core is drawn (doc/layout.md), and every bench
-simulates its extraction (capacitance only), with the other blocks as schematics. Model figures come from the
-loop model fitted in the same run from those block runs at the same corner, and the jitter and phase noise are
-estimates from simulated sensitivities and device noise (doc/noise.md).
+Every figure below comes from one clean-clone run of `bash .ci/run` on commit fb1924e (70.7 minutes on 8 cores,
+364 CPU-minutes) unless its row says otherwise. That run ended SIGNOFF OPEN on signoff/gyrex.toml and SIGNOFF PASS
+on signoff/ring_core.toml. Every row of the specification is measured and met, and so are the project's rows of
+the walk bench, the Gray bus and the clock mux. Two block budgets stand open on signoff/pending (the PFD's reset
+pulse at slow and fast, and the ring's range over codes at typical and fast), and so do the parts of the
+specification that are not built yet (the static divider and the review cases listed there), so the design is
+not released. signoff judges the rows and faults of its configurations alone. The ring core is drawn
+(doc/layout.md), and every bench simulates its extraction (capacitance only), with the other blocks as
+schematics. Model figures come from the loop model fitted in the same run from those block runs at the same
+corner, and the jitter and phase noise are estimates from simulated sensitivities and device noise
+(doc/noise.md).
 
 | Row | Limit | Typical | Slow | Fast | Source, bench |
 |---|---|---|---|---|---|
 | range_low, slowest band at 0.2 vdd (MHz) | at most 800 | 418.1 | 367.0 | 479.4 | extracted ring, osc |
 | range_high, fastest band at 0.8 vdd (MHz) | at least 1000 | 1559.4 | 1222.6 | 1934.3 | extracted ring, osc |
 | band_overlap (%) | at least 3 | 77.2 | 52.5 | 101.9 | extracted ring, osc |
-| duty_cycle, worst of 10 mismatch samples, clock mux in the path (%) | 47 to 53 | 51.17 | 49.08 | 51.50 | extracted ring, buffer |
-| lock_typical and lock_every_corner, edge error at N = 20, last ten cycles (ps) | at most 50 | 16.4 | 14.8 | 6.8 | extracted ring, loop |
-| model_agreement, response to a 0.4 ns phase step (%) | at most 20 | 8.2 | 9.0 | 11.2 | model against transistors, loop |
-| reference_spur (judged at slow, dBc) | at most -35 | -65.6 | -73.4 | -65.7 | extracted ring, loop |
-| analog_power at 1.0 GHz (judged at typical, mW) | at most 14 | 4.50 | 3.74 | 5.22 | extracted ring, loop |
-| bandwidth_low, least over N and the outer window (MHz) | at least 1.2 | 1.944 | 1.223 | 2.471 | model |
-| bandwidth_high, greatest over N and the outer window (MHz) | at most 5 | 4.507 | 3.199 | 4.978 | model |
-| phase_margin, least, sampled loop (deg) | at least 50 | 55.7 | 58.9 | 56.5 | model |
+| duty_cycle, worst of 10 mismatch samples, clock mux in the path (%) | 47 to 53 | 51.44 | 51.25 | 51.29 | extracted ring, buffer |
+| lock_typical and lock_every_corner, edge error at N = 20, last ten cycles (ps) | at most 50 | 7.99 | 11.54 | 1.80 | extracted ring, loop |
+| model_agreement, response to a 0.4 ns phase step, model placed at the step (%) | at most 20 | 9.18 | 8.01 | 11.96 | model against transistors, loop |
+| reference_spur (judged at slow, dBc) | at most -35 | -72.5 | -73.7 | -72.3 | extracted ring, loop |
+| analog_power at 1.0 GHz (judged at typical, mW) | at most 14 | 4.50 | 3.74 | 5.23 | extracted ring, loop |
+| bandwidth_low, least over N and the outer window (MHz) | at least 1.2 | 1.965 | 1.202 | 2.471 | model |
+| bandwidth_high, greatest over N and the outer window (MHz) | at most 5 | 4.503 | 3.146 | 4.978 | model |
+| phase_margin, least, sampled loop (deg) | at least 50 | 55.7 | 59.1 | 56.5 | model |
 | lock_time from enable, search included (us) | at most 10 | 4.86 | 5.12 | 4.50 | model and RTL |
 | drift_slips through the 10 C/ms ramps (judged at slow and fast) | 0 | 0 | 0 | 0 | model |
 | drift_window, least margin inside the outer window (mV) | at least 0 | 297.0 | 286.0 | 306.6 | model |
-| jitter, 10 kHz to 25 MHz at N = 20 (judged at slow, ps rms) | at most 12, stretch 9 | 5.70 | 6.83 | 4.75 | estimate on the extracted ring, model |
+| jitter, 10 kHz to 25 MHz at N = 20 (judged at slow, ps rms) | at most 12, stretch 9 | 5.70 | 6.90 | 4.75 | estimate on the extracted ring, model |
 | phase_noise at 1 MHz, free-running (stretch, at typical, dBc/Hz) | at most -88 | -89.7 | -89.9 | -89.5 | estimate on the extracted ring, model |
 | walk_slope and walk_bias_slope, measured over predicted diffusion | 0.7 to 1.3 | 0.945, 1.147 | not run | not run | extracted ring, walk |
 | ring_core range_high, on Magic's own extraction (MHz) | at least 1000 | 1558.8 | 1219.9 | 1933.2 | extracted ring, `signoff run signoff/ring_core.toml` |
 | mux_pulse, shortest clk_out pulse through bypass in, out and power-down (VCO period) | at least 0.465 | 0.4905 | 0.4978 | 0.4878 | extracted ring, schematic mux, mux |
 | mux_duty_error, the mux's own (points) | at most 0.5 | 0.214 | 0.288 | 0.063 | extracted ring, schematic mux, mux |
-| loop run length, 1.6 us at 20 ps steps (steps; a size, not a row) | none | 82,553 | 81,251 | 84,123 | loop |
+| loop run length, about 1.3 us at 20 ps steps (steps; a size, not a row) | none | 67,291 | 66,262 | 68,615 | loop |
 
 The logic rows run once, at typical: the cocotb bench around the time-step model reports 0 failed checks of
 308 (logic_bench), with the Python model of the logic clocked beside the RTL for 5953 cycles and no output
@@ -68,18 +70,21 @@ The closed loop locks on transistors at every corner. The run starts near lock, 
 mid vctrl, vctrl and vcap where a 29 ns first run of the same deck puts the ring on 1 GHz, and the first reference
 edge aimed at the first fb edge. Once the ten edge errors before it agree within 10 ps, one reference period is
 stretched by 0.4 ns, and the run goes on for 52 periods, until the step's response over the last ten cycles is
-below 2% of the step, which the lock rows then read. The loop model fits the ring through seven control voltages on a spline, which
+below 2% of the step (1.61% at slow), which the lock rows then read. The loop model fits the ring through seven
+control voltages on a spline, which
 put the greatest bandwidth at the ring's gain peak near 0.35 vdd, and the filter resistor (14.3 kOhm) centres the
-least and greatest bandwidth between their rows, met by only 1.9% at slow (1.223 MHz) and 0.4% at fast (4.978 MHz). The loop
+least and greatest bandwidth between their rows, met by only 0.2% at slow (1.202 MHz) and 0.4% at fast (4.978 MHz). The loop
 bench fits its own copy of the model from the lock band alone (the band nearest 1 GHz at mid vctrl, at the
 corner's temperature), and its time-step model, placed on the stretched period's first edge with the transistors'
-own vctrl, vcap and edge error there, follows the transistors' response to the step within MODEL_WORST% at every corner.
-benches/split.py splits a saved run into the model's ring half and its detector and filter half (doc/failures.md). doc/loop_corners.md has the loop's
-figures at each corner from `make loop-corners`. The ring's phase noise is set by noise of bias and ring_control on
+own vctrl, vcap and edge error there, follows the transistors' response to the step within 11.96% at every
+corner. benches/split.py splits a saved run into the model's ring half and its detector and filter half
+(doc/failures.md). doc/loop_corners.md has the loop's figures at each corner from the same CI run. The ring's phase noise is set by noise of bias and ring_control on
 the starving gates, and the jitter row holds at slow with margin. doc/datasheet.md has every block's figures
 against its budget, doc/noise.md the phase-noise estimate, doc/layout.md the drawn ring core, doc/logic.md the
 control logic, its registers, its mode order and its routed block, doc/design_review.rst the reviews of the plan and of the landed
 design, doc/crossings.md the crossing corners, and doc/failures.md the design failures met so far.
+
+The lock plot is the typical loop run of the clean-clone CI run on fb1924e, drawn by doc/plots.py from its spec folder.
 
 ![lock](doc/lock_typical.png) ![tuning](doc/tuning_typical.png)
 ![phase noise](doc/phase_noise_slow.png) ![layout](doc/ring_core_layout.png) ![routed logic](doc/logic_routed.png)
@@ -97,7 +102,7 @@ Two commands do all the set-up and the work (each makes the Python environment i
 
 | Command | What it does |
 |---|---|
-| `make loop` | the main job: the drawn ring core and its extraction, then the closed loop on transistors at typical with its model fit, printing its figures (18.4 minutes at typical in the CI run on 99c953a, on a machine running eight simulations: a 2-minute fit of the lock band, then the 1.6 us transistor run that settles from preset and takes a 0.4 ns phase step) |
+| `make loop` | the main job: the drawn ring core and its extraction, then the closed loop on transistors at typical with its model fit, printing its figures (25.9 minutes at typical in the clean-clone CI run on fb1924e, on a machine running eight simulations: a 3.3-minute fit of the lock band, then a 29 ns first run and the 1.3 us transistor run that starts near lock and takes a 0.4 ns phase step, 22.5 minutes together) |
 | `make test` | synthesis of each logic module with no latch, the unit tests, the packaged model in a fresh venv, the drawn ring core, `signoff run` whole on each configuration in signoff/, and the open list |
 
 `make bench-NAME` runs one bench at typical (`CORNER=slow` for another corner), with NAME one of osc, buffer, mux,

@@ -643,7 +643,15 @@ filter took up 1.37 times the charge table's charge (1.3 to 1.5 times on the pai
 10 uA on the 21 uA pump), and the ring ran 0.07% slower than the fit at the recorded vctrl, decaying over about
 0.5 us. After the stretched period both halves followed within a few percent (ring 2.6 ps and filter 1.2 ps RMS,
 charge scale 0.955). C2 with the 0.26 pF that ring_control and the pump add on vctrl brought the filter half's
-RMS after the step to 0.76 ps. On the runs of the new start, the same 0.26 pF took model_agreement from 8.3 to
-5.4% at slow, 8.0 to 6.4% at typical and 11.3 to 9.5% at fast (offline, on the runs with the step at edge 13).
+RMS after the step to 0.76 ps. On the waveforms of the clean-clone CI run on fb1924e, the same 0.26 pF took
+model_agreement from 8.0 to 5.1% at slow, 8.0 to 6.7% at typical and 12.7 to 11.2% at fast (offline, with the
+lock voltages as the bench's log rounds them, which reads 1.1 points low at typical and 0.7 high at fast against
+the bench's own figures).
 It is not in the fit yet, because it moves the bandwidth rows, which hold by under 1%, and belongs with the
 bandwidth spread (tuning_path_lag on the pending list).
+
+The clean-clone CI run on fb1924e took 1562, 1552 and 1686 s for the loop bench at slow, typical and fast (fit
+181 to 220 s), with eight simulations on the machine: well inside the 60-minute time-out, and still about 1.7
+times the 15 minutes that a machine twice as slow needs. The whole run took 70.7 minutes and 364 CPU-minutes,
+most of it in the buffer bench's 33 runs, the model bench with its planted fault, and the loop bench.
+
