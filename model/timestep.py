@@ -205,7 +205,7 @@ class TimeStepLoop:
             self._pulse_start = now + error
             self._delivered = -error * self._pump_current()
 
-        # count since the ring edge that completes fb's count, or still to go to it
+        # count since the ring edge that completed fb's count
         # A down pulse already running has pulled vctrl down over its width, nearly all of it on C2, so the ring
         # ran faster before it.
         before = self.vctrl - self._delivered / self._c2
