@@ -72,11 +72,19 @@ package:
 		"import shutil, sys; sys.exit('ngspice is on the path' if shutil.which('ngspice') else 0)"
 	cd $(PACKAGE) && env -i PATH=$(CURDIR)/$(PACKAGE)/venv/bin PYTHONPATH=site venv/bin/python example.py
 
-# the package's committed typical fit, from a model bench run at typical on the committed tree
+# the package's committed fits at typical, slow and fast, from one model bench run, three corners at once
+# signoff sim exits non-zero while a row of the bench is open, so corner_file judges the run instead: it writes
+# no corner file unless every corner's fit.json is there and loads.
+CORNER_FILE_COMMAND := signoff sim $(CONFIG) model --corner typical,slow,fast -j 3
+
 corner-file: venv extracted
-	signoff sim $(CONFIG) model --corner typical -j 1 --out build/corner_file | tee build/corner_file.log
-	$(VENV)/bin/python -m benches.corner_file build/corner_file/spec/model/typical/fit/fit.json \
-		--run "signoff sim signoff/gyrex.toml model --corner typical on $(shell git describe --always --dirty)"
+	@mkdir -p build
+	@start=$$(date +%s); \
+	$(CORNER_FILE_COMMAND) --out build/corner_file 2>&1 | tee build/corner_file.log; \
+	echo "# $(CORNER_FILE_COMMAND) took $$(( $$(date +%s) - start )) s" | tee -a build/corner_file.log
+	$(VENV)/bin/python -m benches.corner_file \
+		$(foreach corner,typical slow fast,build/corner_file/spec/model/$(corner)/fit/fit.json) \
+		--run "$(CORNER_FILE_COMMAND) on $(shell git describe --always --dirty)"
 
 # each logic module synthesised alone, failing on any latch, loop or error
 logic-synth:

@@ -45,6 +45,9 @@ RING_CELLS = ("bias", "ring_control", "ring_core", "clock_buffer", "clock_mux", 
 RING_PORTS = ("vdd", "vss", "enable", "ring_enable", "divider_reset", "band2", "band1", "band0",
               "m3", "m2", "m1", "m0", "vctrl", "ipump", "iamp", "icomp", "clk_out", "fb", "ref", "select_vco",
               "select_ref")
+RING_PROBES = ("v(xchain.ring_out)", "v(xchain.tap)", "v(xchain.prescaled)", "v(fb)")
+# the lock point's run also keeps the divider_reset pin, whose fall is the divider's release
+LOCK_PROBES = RING_PROBES + ("v(divider_reset)",)
 
 # phase detector and pump runs
 DELAYS = (-400e-12, -200e-12, -100e-12, -50e-12, -20e-12, -10e-12, 0.0, 10e-12, 20e-12, 50e-12, 100e-12,
@@ -249,29 +252,63 @@ def ring_frequency(time, voltage, level, after=SKIP_TIME, cycles=MEASURED_CYCLES
     return cycles / (marks[-1] - marks[0]), int(steps.min())
 
 
+def ring_edge_behind(edge, ring_edges, tap_edges, prescaled_edges):
+    """The ring's rising edge that started the fb rise at edge.
+
+    Each stage answers the latest rising edge of its clock before its own: fb the prescaler's, the prescaler
+    the tap's, the tap the ring's.
+    """
+    for name, edges in (("prescaler", prescaled_edges), ("tap", tap_edges), ("ring", ring_edges)):
+        earlier = edges[edges < edge]
+        if earlier.size == 0:
+            raise FitError(f"no {name} edge before an fb edge")
+        edge = earlier[-1]
+    return float(edge)
+
+
 def divider_delay(time, ring, tap, prescaled, fb, level, ratio=RATIO):
     """From the ring edge that completes a count of ratio to fb's last rising edge.
 
-    Each stage answers the latest rising edge of its clock before its own: fb the prescaler's, the prescaler
-    the tap's, the tap the ring's. Where fb rises more than once, the ring edges found behind its edges must lie
-    ratio periods apart.
+    Where fb rises more than once, the ring edges found behind its edges must lie ratio periods apart.
     """
     ring_edges, tap_edges, prescaled_edges, fb_edges = (crossings(time, signal, level, "rise")
                                                         for signal in (ring, tap, prescaled, fb))
     if fb_edges.size == 0:
         raise FitError("fb has no rising edge")
-    sources = []
-    for edge in fb_edges:
-        for name, edges in (("prescaler", prescaled_edges), ("tap", tap_edges), ("ring", ring_edges)):
-            earlier = edges[edges < edge]
-            if earlier.size == 0:
-                raise FitError(f"no {name} edge before an fb edge")
-            edge = earlier[-1]
-        sources.append(edge)
+    sources = [ring_edge_behind(edge, ring_edges, tap_edges, prescaled_edges) for edge in fb_edges]
     counts = np.diff(np.searchsorted(ring_edges, sources))
     if np.any(counts != ratio):
         raise FitError(f"fb edges lie {counts.tolist()} ring periods apart, not {ratio}")
     return float(fb_edges[-1] - sources[-1])
+
+
+def release_cycles(time, reset, ring, tap, prescaled, fb, level):
+    """Ring periods from the divider's release to the ring edge behind fb's first rise after it.
+
+    The release is divider_reset's one fall through level. Periods run between the ring's rising edges, and
+    the period that holds the release counts for the part of it after the release. The prescaler runs through
+    the reset, so the count depends on its phase at the release and can move by up to one prescaled period (two
+    ring periods) from run to run.
+    """
+    falls = crossings(time, reset, level, "fall")
+    if falls.size != 1 or crossings(time, reset, level, "rise").size:
+        raise FitError(f"divider_reset falls {falls.size} times through {level:g} V, not once from high")
+    release = float(falls[0])
+    ring_edges, tap_edges, prescaled_edges, fb_edges = (crossings(time, signal, level, "rise")
+                                                        for signal in (ring, tap, prescaled, fb))
+    if np.any(fb_edges <= release):
+        raise FitError("fb rose while divider_reset held the divider")
+    if fb_edges.size == 0:
+        raise FitError("fb has no rising edge after the divider's release")
+    source = ring_edge_behind(fb_edges[0], ring_edges, tap_edges, prescaled_edges)
+    if source <= release:
+        raise FitError(f"the ring edge behind fb's first rise, at {source * 1e9:.4f} ns, is not after the release "
+                       f"at {release * 1e9:.4f} ns")
+    last = np.searchsorted(ring_edges, release, side="right") - 1
+    if last < 0:
+        raise FitError("no ring edge before the divider's release")
+    period = ring_edges[last + 1] - ring_edges[last]
+    return float(np.searchsorted(ring_edges, source) - last - (release - ring_edges[last]) / period)
 
 
 def rise_time(time, voltage, vdd):
@@ -461,8 +498,9 @@ def operating_point(folder, name, text, after=""):
     return read_nodes(Path(folder) / f"{name}.nodes")
 
 
-def ring_runs(corner, points, name, after=""):
-    """Control lines for one transient a point, each writing {name}_{index}.dat, then the lines in after.
+def ring_runs(corner, points, name, after="", probes=RING_PROBES):
+    """Control lines for one transient a point, each writing probes to {name}_{index}.dat, then the lines in
+    after.
 
     A point is (code, vctrl, temp, guess, margin, cycles). guess is an ngspice expression for its frequency,
     which may use table[i], the frequency measured at point i; the run lasts cycles periods of the guess
@@ -483,7 +521,7 @@ let guess = {guess}
 let step = 1/({STEPS_PER_CYCLE}*guess)
 let stop = {SKIP_TIME} + {cycles * margin:.6g}/guess
 tran $&step $&stop 0 $&step
-wrdata {name}_{index}.dat v(xchain.ring_out) v(xchain.tap) v(xchain.prescaled) v(fb)
+wrdata {name}_{index}.dat {' '.join(probes)}
 let first = -1
 let last = -1
 meas tran first when v(xchain.ring_out)={vdd / 2} cross=1 td={SKIP_TIME}
@@ -496,9 +534,8 @@ destroy all
     return text + after + ".endc\n.end\n"
 
 
-def read_ring(folder, name, index):
-    names = ["time", "v(xchain.ring_out)", "v(xchain.tap)", "v(xchain.prescaled)", "v(fb)"]
-    return read_columns(Path(folder) / f"{name}_{index}.dat", names)
+def read_ring(folder, name, index, probes=RING_PROBES):
+    return read_columns(Path(folder) / f"{name}_{index}.dat", ["time", *probes])
 
 
 def ring_periods(folder, name, count, vdd):
@@ -846,9 +883,10 @@ def measure_rings(corner, folder, temperatures=True, every_code=True):
     points = [(code, vctrl[middle], corner_temp, f"{row[middle]:.8g}", 1.0,
                int(np.ceil((FB_RUN - SKIP_TIME) * row[middle])))]
     locked = "* Gyrex ring at the lock point\n" + ring_bench(corner, detector=True, divider_release=LATENCY_RELEASE)
-    run_deck(folder, "ring_lock", locked + nodeset(nodes) + ring_runs(corner, points, "ring_lock"))
+    run_deck(folder, "ring_lock", locked + nodeset(nodes) + ring_runs(corner, points, "ring_lock",
+                                                                      probes=LOCK_PROBES))
 
-    waves = read_ring(folder, "ring_lock", 0)
+    waves = read_ring(folder, "ring_lock", 0, LOCK_PROBES)
     time, ring = waves["time"], waves["v(xchain.ring_out)"]
     short, steps = ring_frequency(time, ring, vdd / 2)
     settled, _ = ring_frequency(time, ring, vdd / 2, SETTLED_AFTER, SETTLED_CYCLES)
@@ -857,8 +895,9 @@ def measure_rings(corner, folder, temperatures=True, every_code=True):
     correction = settled / short
     if abs(correction - 1) > 0.01:
         raise FitError(f"settled frequency differs from the short runs by {100 * (correction - 1):.2f}%")
-    delay = divider_delay(time, ring, waves["v(xchain.tap)"], waves["v(xchain.prescaled)"], waves["v(fb)"],
-                          vdd / 2)
+    stages = (ring, waves["v(xchain.tap)"], waves["v(xchain.prescaled)"], waves["v(fb)"])
+    delay = divider_delay(time, *stages, vdd / 2)
+    released = release_cycles(time, waves["v(divider_reset)"], *stages, vdd / 2)
     fb_rise = rise_time(time, waves["v(fb)"], vdd)
     fewest.append(steps)
     lock_v = float(np.interp(target, correction * row, vctrl))
@@ -910,7 +949,8 @@ def measure_rings(corner, folder, temperatures=True, every_code=True):
         ratios[temp] = np.array(measured) / row
     hz = [(correction * table * ratios[temp][None, :]).tolist() for temp in temps]
     return {"temps": temps, "vctrl": vctrl, "hz": hz, "codes": codes, "code": code, "lock_v": lock_v,
-            "correction": correction, "divider_delay": delay, "fb_rise": fb_rise, "fewest_steps": int(min(fewest))}
+            "correction": correction, "divider_delay": delay, "release_cycles": released, "fb_rise": fb_rise,
+            "fewest_steps": int(min(fewest))}
 
 
 def fit_corner(corner, folder, temperatures=True, every_code=True):
@@ -957,6 +997,10 @@ def fit_corner(corner, folder, temperatures=True, every_code=True):
                              if temperatures else f"not measured: the ring is fitted at {corner['temp']:g} C alone"),
         "divider": ("first fb edge after reset, back through prescaler and tap to the ring's rising edge, "
                     "M = 10, fb loaded by the pfd"),
+        "divider_release": (f"ring_lock run: {rings['release_cycles']:.3f} ring periods from divider_reset's fall "
+                            "through vdd/2 at the pin to the ring's rising edge behind fb's first rise, with the "
+                            "period that holds the release counted from it. The prescaler is not reset, so the "
+                            "count depends on its phase at the release"),
         "detector": (f"net charge through ammeters at the pump output and the comparators' vcap input over one "
                      f"reference cycle from {LEAD * 1e9:g} ns before the reference edge, vctrl and vcap from "
                      f"{lock_v:.4f} V, fb rising over {ramp * 1e12:.0f} ps like the divider's 20-80% edge of "
@@ -973,7 +1017,8 @@ def fit_corner(corner, folder, temperatures=True, every_code=True):
                   ring_vctrl_v=rings["vctrl"], ring_hz=rings["hz"], phase_s=phase.tolist(),
                   charge_c=charge.tolist(), icp_vctrl_v=points.tolist(), icp_up_a=up.tolist(),
                   icp_down_a=down.tolist(), resistor_ohm=resistor, c1_f=c1, c2_f=c2,
-                  divider_delay_s=rings["divider_delay"], preset_v=preset_v, preset_tau_s=preset_tau,
+                  divider_delay_s=rings["divider_delay"], divider_release_cycles=rings["release_cycles"],
+                  preset_v=preset_v, preset_tau_s=preset_tau,
                   window_v=window, source=source, ring_codes=rings["codes"])
     fit.save(folder / "fit.json")
     return fit
@@ -1007,6 +1052,7 @@ def figures(fit):
         "c1_pf": fit.c1_f * 1e12,
         "c2_pf": fit.c2_f * 1e12,
         "divider_delay_ns": fit.divider_delay_s * 1e9,
+        "divider_release_cycles": fit.divider_release_cycles,
         "preset_v": fit.preset_v,
         "preset_tau_ns": fit.preset_tau_s * 1e9,
         "outer_low_v": fit.window_v["outer_low"],

@@ -22,8 +22,8 @@ RTL = sorted((ROOT / "rtl").glob("*.sv"))
 TOP = "gyrex_control"
 RESET_BENCH = ROOT / "benches" / "gyrex_reset_tb.sv"
 CASES = ("lock", "ratio_change", "slow_reference", "fb_offset", "wake_ratio", "wake_hot", "wake_mid_search",
-         "drift_ramp", "refused_writes", "slip_slow", "fb_edges", "mode_order", "mode_ratio", "mode_bypass",
-         "mode_powerdown", "lockstep")
+         "drift_ramp", "refused_writes", "slip_slow", "fb_edges", "mode_order", "mode_ratio", "mode_ratio_write",
+         "mode_band_override", "mode_bypass", "mode_powerdown", "mode_random_writes", "lockstep")
 RESET_OUTPUTS = ("bus_read_data", "analog_enable", "preset", "divider_reset", "band", "m", "select_vco",
                  "select_ref")
 
@@ -269,6 +269,23 @@ def print_figures(results):
             if figures.get(key) is not None:
                 print(f"mode_ratio_{ratio}_{name}_us = {figures[key] * 1e6:.3f}")
 
+    bare = results["mode_ratio_write"]["figures"]
+    if (bare.get("ratio_16") or {}).get("locked_s") is not None:
+        print(f"mode_ratio_write_16_locked_us = {bare['ratio_16']['locked_s'] * 1e6:.3f}")
+    if bare.get("edges"):
+        print(f"# mode_ratio_write edges: {', '.join(bare['edges'])}")
+
+    # the spine from the first select_vco rise, shortest half-period against the target period 1/(N x 50 MHz)
+    for label, figures in spine_figures(results):
+        if figures.get("shortest_share") is not None:
+            print(f"spine_{label}_shortest_share = {figures['shortest_share']:.4f}")
+            print(f"# spine {label}: shortest half-period {figures['shortest_ps']} ps over "
+                  f"{figures['fb_half_periods']} fb half-periods, largest frequency error with locked high "
+                  f"{figures['locked_error']:.2%}")
+    random_writes = results["mode_random_writes"]["figures"]
+    print(f"# mode_random_writes: {random_writes.get('writes')} writes over {random_writes.get('cycles')} periods, "
+          f"{random_writes.get('vco_windows')} select_vco windows")
+
     # wakes, with the check count in fb rises
     powerdown = results["mode_powerdown"]["figures"]
     for wake in ("first_wake", "second_wake"):
@@ -286,6 +303,19 @@ def print_figures(results):
     print(f"# lockstep states reached: {', '.join(lockstep['states'])}")
     print(f"lockstep_cycles = {lockstep['cycles']}")
     print(f"lockstep_differences = {sum(lockstep['differences'].values())}")
+
+
+def spine_figures(results):
+    """(label, figures) of each spine judged in the mode cases."""
+    found = []
+    for case in ("mode_ratio", "mode_ratio_write", "mode_band_override", "mode_bypass", "mode_powerdown",
+                 "mode_random_writes"):
+        for name, figures in results[case]["figures"].items():
+            if name.endswith("spine"):
+                found.append((f"{case}_{name[:-len('_spine')] if name != 'spine' else 'whole'}", figures))
+            elif isinstance(figures, dict) and isinstance(figures.get("spine"), dict):
+                found.append((f"{case}_{name}", figures["spine"]))
+    return found
 
 
 # entry points

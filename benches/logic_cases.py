@@ -70,6 +70,7 @@ class RtlHarness(Harness):
             if not value.is_resolvable:
                 raise LogicError(f"{name} is unknown at {now} ps")
             values[name] = int(value)
+        values["locked"] = int(self.dut.locked.value)
         return now, values
 
     async def wait(self, delay_ps):
@@ -627,6 +628,18 @@ async def mode_ratio(dut):
 
 
 @cocotb.test()
+async def mode_ratio_write(dut):
+    """From lock at N = 20, a ratio write alone to N = 16, taken as recalibrate."""
+    save("mode_ratio_write", *await modes.mode_ratio_write(harnesses(dut)))
+
+
+@cocotb.test()
+async def mode_band_override(dut):
+    """From lock at N = 20, a band override refused with bad_write."""
+    save("mode_band_override", *await modes.mode_band_override(harnesses(dut)))
+
+
+@cocotb.test()
 async def mode_bypass(dut):
     """Bypass in and out while locked, with lock held throughout."""
     save("mode_bypass", *await modes.mode_bypass(harnesses(dut)))
@@ -636,6 +649,12 @@ async def mode_bypass(dut):
 async def mode_powerdown(dut):
     """Power-down from lock at N = 18, a wake that checks the kept code, and a wake that searches."""
     save("mode_powerdown", *await modes.mode_powerdown(harnesses(dut)))
+
+
+@cocotb.test()
+async def mode_random_writes(dut):
+    """Legal and illegal writes at random times, with the spine, locked and the selects judged throughout."""
+    save("mode_random_writes", *await modes.mode_random_writes(harnesses(dut)))
 
 
 # model.control in lockstep with the RTL
@@ -768,7 +787,7 @@ async def random_traffic(harness, generator, cycles, control_share):
 @cocotb.test()
 async def lockstep(dut):
     """model.control beside the RTL on the same pins: start, bypass, window flags, fb edits, power-down with a
-    ratio write, failed searches, then random bus traffic."""
+    ratio write, power-down and a checked wake, failed searches, then random bus traffic."""
     fit = load_fit()
     generator = random.Random(SEED)
     harness = LockstepHarness(dut, fit, ratio=20)
@@ -804,6 +823,12 @@ async def lockstep(dut):
     harness.write(CONTROL, ENABLE | POWERDOWN)
     await harness.run(1e-6)
     harness.write(RATIO, RATIO_CODES[18])
+    harness.write(CONTROL, ENABLE)
+    await harness.run(9e-6)
+
+    # power-down and a wake that checks the kept code
+    harness.write(CONTROL, ENABLE | POWERDOWN)
+    await harness.run(1e-6)
     harness.write(CONTROL, ENABLE)
     await harness.run(9e-6)
 

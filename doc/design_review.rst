@@ -339,23 +339,43 @@ Cases from the review of the modes, the routed logic and the main job
    * - 35
      - select_vco rises on the edge that releases preset, so the spine sees the VCO pulling in, up to 18% fast.
      - an over-speed clock on the spine in an ordinary start
-     - select_vco only once locked is set; the divider released with preset.
-     - not built yet (logic).
+     - select_vco only once locked is set; the divider held in reset through the last cycle of each count and
+       let go with preset.
+     - logic bench: every mode case checks each spine half-period against 0.465 of 1/(N x 50 MHz) from the
+       first select_vco rise, and that select_vco rises only with locked high; tests/test_control.py,
+       test_select_vco_rises_on_the_edge_after_locked and
+       test_divider_held_for_the_last_cycle_of_each_count_and_released_with_preset; tests/test_modes.py,
+       test_spine_holds_at_start_after_each_ratio_change_and_at_wake; tests/test_logic.py,
+       test_random_writes_catch_each_spine_bug with the deliberate test bug spine_before_lock.
    * - 36
      - A ratio write alone, while locked, changes N under a running spine with locked high.
      - a wrong clock with a status that says locked
-     - A ratio write while running acts as recalibrate.
-     - not built yet (logic).
+     - A ratio write while running acts as recalibrate: select_vco drops first, locked clears at once, and N,
+       preset and the search follow once select_vco has been low for two cycles.
+     - logic bench, mode_ratio_write and mode_random_writes; tests/test_control.py,
+       test_ratio_write_or_recalibrate_while_locked_drops_the_spine_first; tests/test_modes.py,
+       test_ratio_write_alone_acts_as_recalibrate; tests/test_logic.py with the deliberate test bug
+       ratio_write_while_running.
    * - 37
      - A band override while locked moves the band under a running spine.
      - an over-speed clock on the spine from one register write
-     - Refuse the override while the loop runs, or take it as a recalibrate.
-     - not built yet (logic).
+     - An override written while the loop runs is refused with bad_write, and band and override are kept.
+     - logic bench, mode_band_override and mode_random_writes; tests/test_control.py,
+       test_override_refused_while_running_and_taken_otherwise; tests/test_modes.py,
+       test_band_override_while_locked_is_refused; tests/test_logic.py with the deliberate test bug
+       override_while_running.
    * - 38
      - The packaged model's bus aliases addresses and data.
      - an integrator's bug turned into silent state changes
-     - Addresses outside 0 to 4 and data outside 16 bits raise ValueError.
-     - not built yet (model package).
+     - Addresses outside 0 to 4 and data outside 16 bits raise ValueError and change nothing; a corner file
+       that is not UTF-8 or holds a string for a number raises FitError naming the file and the field; the
+       package ships the typical, slow and fast fits of one model bench run.
+     - tests/test_device.py (test_write_refuses_an_address_outside_the_map,
+       test_write_refuses_data_outside_16_bits, test_read_refuses_an_address_outside_the_map,
+       test_refused_writes_leave_a_locked_pll_running); tests/test_corners.py
+       (test_a_file_that_is_not_utf8_names_the_file_and_the_field,
+       test_a_string_where_a_number_belongs_names_the_file_and_the_field, test_each_shipped_corner_locks_at_n_20);
+       make package.
    * - 39
      - The datasheet describes an older design.
      - an integrator reads figures of a design that no longer exists

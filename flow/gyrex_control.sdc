@@ -2,10 +2,10 @@
 current_design gyrex_control
 
 # clocks
-# The reference is 50 MHz. fb is timed at its highest: the fastest band at the top of the outer window at N = 16
-# runs 1934 MHz at fast, so fb reaches 121 MHz, and 20% more gives 145 MHz.
+# The reference is 50 MHz. fb is timed at its highest, the ring's 2.45 GHz on code 0 at fast with vctrl at vdd
+# divided by 16, which is 153 MHz (6.53 ns). No band or vctrl gives a faster fb.
 create_clock -name clk -period 20.0 [get_ports clk]
-create_clock -name fb -period 6.89 [get_ports fb]
+create_clock -name fb -period 6.53 [get_ports fb]
 set_clock_uncertainty -setup 0.2 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
@@ -48,7 +48,7 @@ set_output_delay -clock clk -min 0.0 $controls
 # The Gray count crosses to the falling reference edge through two flops. Each bit's data path is held within one
 # fb period, so that the sampler sees at most one bit in motion; hold is not checked across the two clocks.
 set fb_registers [all_registers -clock fb]
-set_max_delay 6.89 -ignore_clock_latency -from $fb_registers -to [all_registers -fall_clock clk]
+set_max_delay 6.53 -ignore_clock_latency -from $fb_registers -to [all_registers -fall_clock clk]
 set_false_path -hold -from $fb_registers -to [all_registers -fall_clock clk]
 
 # Reset release into the fb domain. divider_reset holds fb low for 65 reference cycles after reset_n rises, so the

@@ -139,26 +139,28 @@ class Registers:
         self.bad_write = 0
 
     def clock(self, bus_write, bus_address, bus_write_data, lock_lost_event, reband_event,
-              calibration_failed_event):
+              calibration_failed_event, running, ratio_hold):
         write_control = bus_write and bus_address == CONTROL
         write_ratio = bus_write and bus_address == RATIO
         write_band = bus_write and bus_address == BAND
         write_status = bus_write and bus_address == STATUS
         ratio_allowed = bus_write_data <= 2
         data = bus_write_data
+        ratio_next = data & 3 if write_ratio and ratio_allowed else self.ratio
+        band_refused = write_band and bit(data, 3) and running
 
         # control, ratio and band
         self.recalibrate = int(write_control and bit(data, 3))
         self.ratio_write = int(write_ratio and ratio_allowed)
-        self.override_write = int(write_band and bit(data, 3))
+        self.override_write = int(write_band and bit(data, 3) and not running)
         if write_control:
             self.enable = bit(data, 0)
             self.powerdown = bit(data, 1)
             self.bypass = bit(data, 2)
-        if write_ratio and ratio_allowed:
-            self.ratio = data & 3
-            self.m = 8 + (data & 3)
-        if write_band:
+        self.ratio = ratio_next
+        if not ratio_hold:
+            self.m = 8 + ratio_next
+        if write_band and not band_refused:
             self.override = bit(data, 3)
             self.override_code = data & 7
 
@@ -167,7 +169,8 @@ class Registers:
         self.lock_lost = int(lock_lost_event or (self.lock_lost and not bit(clear, 1)))
         self.reband_needed = int(reband_event or (self.reband_needed and not bit(clear, 2)))
         self.calibration_failed = int(calibration_failed_event or (self.calibration_failed and not bit(clear, 3)))
-        self.bad_write = int((write_ratio and not ratio_allowed) or (self.bad_write and not bit(clear, 4)))
+        self.bad_write = int((write_ratio and not ratio_allowed) or band_refused
+                             or (self.bad_write and not bit(clear, 4)))
 
     def read(self, bus_address, locked, band_valid, band_used, flags):
         if bus_address == CONTROL:
@@ -209,8 +212,19 @@ class Sequencer:
         self.select_vco = 0
         self.select_ref = 0
         self.selects_were_low = 1
+        self.vco_was_low = 1
 
-    def clock(self, active, bypass, recalibrate, ratio_write, override_write, override, override_code, fb_edges):
+    @property
+    def vco_closed(self):
+        """select_vco low over the last two reference cycles."""
+        return int(not self.select_vco and self.vco_was_low)
+
+    @property
+    def ratio_hold(self):
+        return int(self.running or not self.vco_closed)
+
+    def clock(self, active, bypass, recalibrate, ratio_write, override_write, override, override_code, fb_edges,
+              locked):
         state = self.state
         timer = self.timer
 
@@ -219,9 +233,10 @@ class Sequencer:
         measure_done = timer == SETTLE_CYCLES + COUNT_CYCLES - 1
         measured_distance = abs(measured - COUNT_CYCLES)
 
-        # both selects low over the last two reference cycles
+        # selects low over the last two reference cycles
         selects_low = not self.select_vco and not self.select_ref
         selects_closed = selects_low and self.selects_were_low
+        vco_closed = self.vco_closed
 
         state_next = state
         timer_next = (timer + 1) % 128
@@ -249,7 +264,10 @@ class Sequencer:
                 timer_next = 0
 
         elif state == State.PRESET:
-            if timer == PRESET_CYCLES - 1:
+            # the preset count starts once preset is up
+            if not self.preset:
+                timer_next = 0
+            elif timer == PRESET_CYCLES - 1:
                 timer_next = 0
                 count_next = 0
                 if override:
@@ -324,19 +342,20 @@ class Sequencer:
             slow_measured_next = 0
             last_step_next = 0
 
-        # register writes
+        # register writes, the override refused by the registers while running
         if ratio_write:
             band_valid_next = 0
         if override_write:
             band_next = override_code
             band_valid_next = 1
-            if state_next in (State.CHECK, State.SEARCH):
-                state_next = State.RUN
-        if recalibrate:
-            band_valid_next = 0
-            if state not in (State.OFF, State.BIAS, State.STOP):
+            if state_next in (State.CHECK, State.SEARCH, State.RUN):
                 state_next = State.PRESET
                 timer_next = 0
+        if recalibrate:
+            band_valid_next = 0
+        if (recalibrate or ratio_write) and state not in (State.OFF, State.BIAS, State.STOP):
+            state_next = State.PRESET
+            timer_next = 0
         if not active:
             failed_next = 0
             if state == State.OFF or selects_closed:
@@ -347,8 +366,9 @@ class Sequencer:
                 timer_next = timer
 
         # clock mux selects, break before make
-        select_vco_next = state_next == State.RUN and not bypass and (self.select_vco or selects_closed)
+        select_vco_next = state_next == State.RUN and not bypass and (self.select_vco or (selects_closed and locked))
         select_ref_next = active and bypass and state != State.STOP and (self.select_ref or selects_closed)
+        hold_outputs = state_next == State.STOP or (state_next == State.PRESET and not vco_closed)
 
         self.state = state_next
         self.timer = timer_next
@@ -365,14 +385,17 @@ class Sequencer:
         self.analog_enable = int(state_next != State.OFF)
         self.running = int(state_next == State.RUN)
         self.calibration_failed = failed_next
+        self.vco_was_low = int(not self.select_vco)
         self.select_vco = int(bool(select_vco_next))
         self.select_ref = int(bool(select_ref_next))
         self.selects_were_low = int(selects_low)
 
-        # held while the selects close
-        if state_next != State.STOP:
+        # held while the VCO leaves the spine or the selects close, the divider also through a count's last cycle
+        if not hold_outputs:
             self.preset = int(state_next != State.RUN)
-            self.divider_reset = int(state_next in (State.OFF, State.BIAS, State.PRESET))
+            self.divider_reset = int(state_next in (State.OFF, State.BIAS, State.PRESET)
+                                     or (state_next in (State.CHECK, State.SEARCH)
+                                         and timer_next == SETTLE_CYCLES + COUNT_CYCLES - 1))
 
 
 class LockDetector:
@@ -470,14 +493,18 @@ class GyrexControl:
         controls = (active, registers.bypass, registers.recalibrate, registers.ratio_write, registers.override_write,
                     registers.override, registers.override_code)
         running = sequencer.running
+        ratio_hold = sequencer.ratio_hold
+        restart = registers.ratio_write or registers.recalibrate
         locked = lock_detector.locked
 
         self.flags = (bool(inputs.outer_high) << 3 | bool(inputs.inner_high) << 2 | bool(inputs.inner_low) << 1
                       | bool(inputs.outer_low))
         self.fb_counter.clock()
-        registers.clock(int(bool(inputs.bus_write)), inputs.bus_address & 7, inputs.bus_write_data & 0xffff, *events)
-        sequencer.clock(*controls, fb_edges)
-        lock_detector.clock(running, fb_edges, bit(flags, 3) or bit(flags, 0))
+        registers.clock(int(bool(inputs.bus_write)), inputs.bus_address & 7, inputs.bus_write_data & 0xffff, *events,
+                        running, ratio_hold)
+        sequencer.clock(*controls, fb_edges, locked)
+        # A ratio write or recalibrate clears locked on the edge that the sequencer takes it.
+        lock_detector.clock(running and not restart, fb_edges, bit(flags, 3) or bit(flags, 0))
         drift_monitor.clock(locked, bit(flags, 2) or bit(flags, 1))
         return self.outputs(inputs.bus_address)
 

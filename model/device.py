@@ -1,6 +1,7 @@
 """Gyrex at register level: model.control and the time-step loop model, one reference period a step."""
 
 import math
+import numbers
 from typing import NamedTuple
 
 import numpy as np
@@ -43,6 +44,11 @@ FLOAT_FIELDS = ("time_s", "frequency_hz", "vctrl_v", "phase_error_s")
 STATUS_FIELDS = Trace._fields[10:]
 
 
+def bus_check(name, value, highest):
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or not 0 <= value <= highest:
+        raise ValueError(f"bus {name} {value!r} is not an integer from 0 to {highest}")
+
+
 class Gyrex:
     """The PLL as an integrator drives it: register writes and reads on the reference clock, and runs.
 
@@ -74,10 +80,15 @@ class Gyrex:
         return self.loop.time_s
 
     # bus
+    # model.control masks the address to 3 bits and the data to 16 as the wires would, which would alias a caller's
+    # mistake into another register or code, so both are refused here before a period is spent.
     def write(self, address, data):
+        bus_check("address", address, BAND_USED)
+        bus_check("data", data, 0xFFFF)
         self.cycle(ControlInputs(bus_write=1, bus_address=address, bus_write_data=data))
 
     def read(self, address):
+        bus_check("address", address, BAND_USED)
         return self.cycle(ControlInputs(bus_address=address)).bus_read_data
 
     def run(self, seconds):

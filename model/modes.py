@@ -4,6 +4,7 @@ import asyncio
 import bisect
 import heapq
 import math
+import random
 from typing import NamedTuple, Optional
 
 from model import metrics
@@ -22,6 +23,12 @@ EDGE_LIMIT_S = 50e-12
 SETTLED_HOLD_S = 1e-6
 SELECT_GAP_CYCLES = 2
 MODE_CHANGE_S = 1e-6
+
+# The clock mux holds its own pulses to 0.465 of the VCO's period (mux_pulse), and the spine carries no shorter
+# half-period, as a share of the target period 1/(N x 50 MHz). locked must stay low while the VCO is more than 1%
+# off N times the reference.
+SPINE_SHARE = 0.465
+LOCKED_TOLERANCE = 0.01
 
 # The checks keep their own copy of the sequencer's band check, so that a model with another number fails them.
 CHECK_SETTLE_CYCLES = 4
@@ -42,6 +49,24 @@ POWERDOWN_RATIO = 18
 
 # Two code steps from the kept code count far beyond the check's tolerance.
 RESTORED_CODE_STEP = 2
+
+# A ratio write alone while locked, in periods from the edge that takes it.
+RATIO_WRITE_RATIO = 16
+RATIO_WRITE_EDGES = ["select_vco fell 1", "locked fell 1", "preset rose 3", "divider_reset rose 3", "m changed 3"]
+RATIO_WRITE_SIGNALS = ("select_vco", "locked", "preset", "divider_reset", "m")
+RATIO_WRITE_SPAN_CYCLES = 6
+
+# the fastest code, far from the code that N = 20 locks on
+OVERRIDE_CODE = 0
+
+# random writes, with the idle periods before each drawn from (share, fewest, most): bursts, writes into the
+# search and the pull-in, and waits long enough to lock
+RANDOM_SEED = 20261221
+RANDOM_WRITES = 250
+RANDOM_GAPS = ((0.3, 1, 8), (0.3, 10, 250), (0.4, 400, 900))
+RANDOM_TAIL_S = 2e-6
+RANDOM_FEWEST_WINDOWS = 5
+RANDOM_FEWEST_RUNNING_WRITES = 2
 
 # The PHY's bus flops and the comparators switch this long after the falling reference edge.
 BUS_DELAY_PS = 1000
@@ -144,9 +169,130 @@ def mode_order_faults(samples, period_ps, since_ps=None, gap_cycles=SELECT_GAP_C
     return faults
 
 
+# the clock spine and the VCO, from the loop model's fb edges
+def checked_samples(samples, period_ps, levels):
+    """samples as tuples of a time, levels logic levels and N, one reference period apart."""
+    samples = [tuple(sample) for sample in samples]
+    if not samples:
+        raise LogicError("no samples")
+    for earlier, later in zip(samples, samples[1:]):
+        if later[0] - earlier[0] != period_ps:
+            raise LogicError(f"samples at {earlier[0]} and {later[0]} ps are not one period apart")
+    for sample in samples:
+        if (len(sample) != levels + 2 or any(value not in (0, 1) for value in sample[1:-1])
+                or sample[-1] not in RATIOS):
+            raise LogicError(f"sample {sample} is not a time, {levels} logic levels and a ratio")
+    return samples
+
+
+def fb_half_periods(edges, held_ps, period_ps):
+    """(start_ps, end_ps) of each fb half-period that holds N/2 VCO cycles.
+
+    edges are the loop model's fb edges (time_ps, level) in time order, and held_ps the starts of the reference
+    periods in which divider_reset held the divider. Two edges of one level, or two edges with a held period
+    between them, bound no half-period, since the divider's count was lost there.
+    """
+    edges = [tuple(edge) for edge in edges]
+    if any(len(edge) != 2 or edge[1] not in (0, 1) for edge in edges):
+        raise LogicError("an fb edge is not a time and a level")
+    held = sorted(held_ps)
+    halves = []
+    for (start, before), (end, after) in zip(edges, edges[1:]):
+        if end <= start:
+            raise LogicError(f"fb edges at {start} and {end} ps are not in time order")
+        index = bisect.bisect_left(held, start - period_ps + 1)
+        if before != after and not (index < len(held) and held[index] < end):
+            halves.append((start, end))
+    return halves
+
+
+def overlapping(halves, first_ps, period_ps, count):
+    """For each of count periods from first_ps, the indices of the half-periods that overlap it."""
+    found = [[] for _ in range(count)]
+    for number, (start, end) in enumerate(halves):
+        for index in range(max((start - first_ps) // period_ps, 0), min((end - 1 - first_ps) // period_ps + 1, count)):
+            found[index].append(number)
+    return found
+
+
+def spine_half_periods(samples, edges, period_ps):
+    """The clock spine's half-periods as (time_ps, half_period_ps, target_ps, source), in time order.
+
+    samples are (time_ps, select_vco, select_ref, divider_reset, N) just after each rising reference edge, one a
+    period, and edges the loop model's fb edges (time_ps, level) from the first sample on. The clock mux passes the
+    VCO while select_vco is high and the reference while select_ref is high; the pulses of its own switching are
+    the mux bench's. The model resolves the VCO's phase only at the divider's edges, so each fb half-period that
+    overlaps a select_vco period stands for N VCO half-periods of its mean length, timed at its end, and a pump
+    pulse inside it is averaged. Each select_ref period gives two half-periods of the reference. The target is the
+    reference period over N. Fails where select_vco is high and no fb half-period counts the VCO, except in the
+    last period, whose half-period may end after the record.
+    """
+    rows = checked_samples(samples, period_ps, 3)
+    first = rows[0][0]
+    halves = fb_half_periods(edges, [row[0] for row in rows if row[3]], period_ps)
+    found = []
+    selected = set()
+    for index, numbers in enumerate(overlapping(halves, first, period_ps, len(rows))):
+        time_ps, vco, ref, _, n = rows[index]
+        if vco and not numbers and index < len(rows) - 1:
+            raise LogicError(f"select_vco high at {time_ps} ps with no fb half-period to count the VCO")
+        if vco:
+            selected.update(numbers)
+        if ref:
+            found += [(time_ps + period_ps // 2, period_ps / 2, period_ps / n, "ref"),
+                      (time_ps + period_ps, period_ps / 2, period_ps / n, "ref")]
+    for start, end in (halves[number] for number in selected):
+        n = rows[min((end - 1 - first) // period_ps, len(rows) - 1)][4]
+        found.append((end, (end - start) / n, period_ps / n, "vco"))
+    return sorted(found)
+
+
+def locked_off_frequency(samples, edges, period_ps, tolerance=LOCKED_TOLERANCE):
+    """Periods in which locked is high while the VCO runs more than tolerance off N times the reference.
+
+    samples are (time_ps, locked, divider_reset, N) just after each rising reference edge, one a period, and edges
+    the loop model's fb edges (time_ps, level) from the first sample on. The VCO's frequency over an fb half-period
+    is N/2 cycles over its length. Returns (time_ps, error) for each such period, with the largest relative error
+    of the fb half-periods that overlap it, or None where none does, because the VCO or its divider stood still;
+    and the largest error seen with locked high.
+    """
+    rows = checked_samples(samples, period_ps, 2)
+    first = rows[0][0]
+    halves = fb_half_periods(edges, [row[0] for row in rows if row[2]], period_ps)
+    faults, largest = [], 0.0
+    for index, numbers in enumerate(overlapping(halves, first, period_ps, len(rows))):
+        time_ps, locked, _, n = rows[index]
+        if not locked:
+            continue
+        if not numbers:
+            faults.append((time_ps, None))
+            continue
+        errors = []
+        for number in numbers:
+            start, end = halves[number]
+            cycles = rows[min((end - 1 - first) // period_ps, len(rows) - 1)][3] / 2
+            errors.append(cycles / (end - start) / (n / period_ps) - 1)
+        worst = max(errors, key=abs)
+        largest = max(largest, abs(worst))
+        if abs(worst) > tolerance:
+            faults.append((time_ps, worst))
+    return faults, largest
+
+
+def unlocked_vco_rises(samples):
+    """Times at which select_vco rose with locked low on the edge before. samples are (time_ps, select_vco,
+    locked) just after each rising reference edge."""
+    samples = [tuple(sample) for sample in samples]
+    if any(len(sample) != 3 or any(value not in (0, 1) for value in sample[1:]) for sample in samples):
+        raise LogicError("a sample is not a time and two logic levels")
+    return [time for (_, vco_before, locked), (time, vco, _) in zip(samples, samples[1:])
+            if vco and not vco_before and not locked]
+
+
 class Record(NamedTuple):
     time_ps: int
     status: Optional[int]
+    locked: int
     analog_enable: int
     preset: int
     divider_reset: int
@@ -192,6 +338,7 @@ class Harness:
         self.fb_edit = None
         self.fb_level = 0
         self.fb_rises = []
+        self.loop_edges = []
         self.pins = ControlInputs()._asdict()
         self.period_start_ps = None
         self.period_rises = []
@@ -201,7 +348,8 @@ class Harness:
         raise NotImplementedError
 
     async def edge(self):
-        """Wait for the next rising reference edge and return its time and the outputs just after it."""
+        """Wait for the next rising reference edge and return its time and the outputs just after it, with the
+        lock detector's locked, which is the status register's bit 0 whatever the address."""
         raise NotImplementedError
 
     async def wait(self, delay_ps):
@@ -284,6 +432,8 @@ class Harness:
         start = round(step.start_s * 1e12) + self.origin_ps
         if start != now:
             raise LogicError(f"model period starts at {start} ps, expected {now}")
+        self.loop_edges += sorted([(round(edge * 1e12) + self.origin_ps, 1) for edge in step.fb_rise_s]
+                                  + [(round(edge * 1e12) + self.origin_ps, 0) for edge in step.fb_fall_s])
         edges = []
         for times in (step.fb_rise_s, step.fb_fall_s):
             edges.append([])
@@ -303,7 +453,7 @@ class Harness:
         self.push(start + period // 2 + FLAG_DELAY_PS, "flags", step.flags)
         self.push(now + period // 2 + BUS_DELAY_PS, "bus", now + period)
 
-        self.records.append(Record(now, status, values["analog_enable"], values["preset"],
+        self.records.append(Record(now, status, values["locked"], values["analog_enable"], values["preset"],
                                    values["divider_reset"], values["band"], values["m"], values["select_vco"],
                                    values["select_ref"], start, step.phase_error_s, step.vctrl, step.vcap,
                                    step.slipped))
@@ -400,7 +550,9 @@ class ModelHarness(Harness):
         if self.time_ps is None:
             raise LogicError("the model harness was not started")
         self.time_ps += self.period_ps
-        return self.time_ps, self.control.clock(self.inputs())._asdict()
+        values = self.control.clock(self.inputs())._asdict()
+        values["locked"] = self.control.lock_detector.locked
+        return self.time_ps, values
 
     async def wait(self, delay_ps):
         pass
@@ -511,10 +663,7 @@ async def ratio_mode(harness, ratio):
     written = harness.last_write_time(RATIO)
     recalibrated = harness.last_write_time(CONTROL, RECALIBRATE)
     figures = await lock_from(harness, name, written, ratio)
-
-    wrong = [(record.time_ps, record.m) for record in harness.records
-             if record.time_ps >= written and 2 * record.m != ratio]
-    harness.check(f"{name}_m", not wrong, f"(time in ps, m) {wrong[:3]} after the write at {written} ps")
+    figures["m_edge"] = judge_ratio_change(harness, name, written, ratio)
 
     between = [status for time_ps, status in harness.statuses(written) if written < time_ps < recalibrated]
     harness.check(f"{name}_band_valid_cleared", between and not any(bit(status, "band_valid") for status in between),
@@ -529,7 +678,65 @@ async def ratio_mode(harness, ratio):
                   f"band_valid wrong at {wrong[:3]} ps, search passed at {released} ps" if released is not None
                   else "the preset was never released")
     figures["released_s"] = None if released is None else (released - written) * 1e-12
+    figures["spine"] = judge_spine(harness, name, written)
     return figures
+
+
+def judge_ratio_change(harness, name, written, ratio):
+    """Checks that N changed to ratio on the edge that raised preset, after select_vco had been low on the two
+    edges before, and kept it. Returns the edge of the change in periods from the write."""
+    after = [record for record in harness.records if record.time_ps >= written]
+    index = next((index for index, record in enumerate(after) if 2 * record.m == ratio), None)
+    if index is None:
+        harness.check(f"{name}_m", False, f"m never {ratio // 2} after the write at {written} ps")
+        return None
+    wrong = [(record.time_ps, record.m) for record in after[index:] if 2 * record.m != ratio]
+    before = after[index - SELECT_GAP_CYCLES:index] if index >= SELECT_GAP_CYCLES else []
+    harness.check(f"{name}_m", not wrong and after[index].preset and before
+                  and not any(record.select_vco for record in before),
+                  f"m {ratio // 2} from {after[index].time_ps} ps with preset {after[index].preset}, select_vco "
+                  f"{[record.select_vco for record in before]} on the edges before, then (time in ps, m) "
+                  f"{wrong[:3]}")
+    return index
+
+
+def judge_spine(harness, name, since_ps):
+    """The spine and locked from since_ps to the end of the record: every spine half-period at least SPINE_SHARE
+    of its target with the VCO on the spine at some time, select_vco rising only with locked high, locked never high
+    with the VCO more than LOCKED_TOLERANCE off N times the reference, and the selects never both high. Returns
+    the shortest half-period in ps, the least share of its target that any half-period reached, and the largest
+    frequency error with locked high."""
+    records = [record for record in harness.records if record.time_ps >= since_ps]
+    edges = [edge for edge in harness.loop_edges if edge[0] >= since_ps]
+    period = harness.period_ps
+    try:
+        halves = spine_half_periods([(record.time_ps, record.select_vco, record.select_ref, record.divider_reset,
+                                      2 * record.m) for record in records], edges, period)
+        off, largest = locked_off_frequency([(record.time_ps, record.locked, record.divider_reset, 2 * record.m)
+                                             for record in records], edges, period)
+        early = unlocked_vco_rises([(record.time_ps, record.select_vco, record.locked) for record in records])
+    except LogicError as error:
+        harness.check(f"{name}_spine", False, str(error))
+        return {}
+
+    vco = [half for half in halves if half[3] == "vco"]
+    short = [half for half in halves if half[1] < SPINE_SHARE * half[2]]
+    shortest = min(halves, key=lambda half: half[1] / half[2], default=None)
+    harness.check(f"{name}_spine", vco and not short,
+                  f"half-periods under {SPINE_SHARE} of the target, (time in ps, ps, target in ps, source) "
+                  f"{[(time, round(half, 1), round(target, 1), source) for time, half, target, source in short[:3]]}"
+                  if vco else f"the VCO was never on the spine from {since_ps} ps")
+    harness.check(f"{name}_select_vco_after_lock", not early, f"select_vco rose with locked low at {early[:3]} ps")
+    reference_mhz = harness.fit.reference_hz / 1e6
+    harness.check(f"{name}_locked_on_frequency", not off,
+                  f"locked high with the VCO more than {LOCKED_TOLERANCE:.0%} off N x {reference_mhz:g} MHz, or not "
+                  f"running, at (time in ps, error) {off[:3]}")
+    both = [record.time_ps for record in records if record.select_vco and record.select_ref]
+    harness.check(f"{name}_selects_apart", not both, f"both selects high at {both[:3]} ps")
+    return {"fb_half_periods": len(vco),
+            "shortest_ps": None if shortest is None else round(min(half[1] for half in halves), 1),
+            "shortest_share": None if shortest is None else round(shortest[1] / shortest[2], 4),
+            "locked_error": round(largest, 5)}
 
 
 def lock_held(harness, name, since):
@@ -622,39 +829,129 @@ def judge_check(harness, name, woke, band, keeps):
     return {"count": count, "kept": kept, "search_codes": codes, "released_periods": preset_periods}
 
 
+def change_edges(harness, since, signals, cycles):
+    """Changes of signals over the cycles after since, in periods from since, in the order of signals."""
+    records = [record for record in harness.records if since <= record.time_ps <= since + cycles * harness.period_ps]
+    changes = []
+    for before, after in zip(records, records[1:]):
+        for signal in signals:
+            old, new = getattr(before, signal), getattr(after, signal)
+            if old != new:
+                verb = "changed" if signal == "m" else "rose" if new else "fell"
+                changes.append(f"{signal} {verb} {(after.time_ps - since) // harness.period_ps}")
+    return changes
+
+
 # the mode cases, each returning its checks and figures
+async def started(make_harness, ratio=RESET_RATIO):
+    """locked_at, with the spine judged from the enable."""
+    harness, figures, locked = await locked_at(make_harness, ratio)
+    figures["start_spine"] = judge_spine(harness, "start", harness.last_write_time(CONTROL, ENABLE))
+    return harness, figures, locked
+
+
 async def mode_ratio(make_harness):
     """From lock at N = 20, a ratio change to 16, to 18 and to 20, each locking again."""
-    harness, figures, locked = await locked_at(make_harness)
+    harness, figures, locked = await started(make_harness)
     if locked:
         for ratio in (16, 18, 20):
             figures[f"ratio_{ratio}"] = await ratio_mode(harness, ratio)
     return harness.checks, figures
 
 
+async def mode_ratio_write(make_harness):
+    """From lock at N = 20, a ratio write alone to N = 16. select_vco drops and locked clears on the first edge,
+    preset and N follow two edges later, and the loop searches and locks at N = 16."""
+    harness, figures, locked = await started(make_harness)
+    if not locked:
+        return harness.checks, figures
+
+    ratio = RATIO_WRITE_RATIO
+    name = f"ratio_{ratio}"
+    harness.write(RATIO, RATIO_CODES[ratio])
+    await harness.run(3 * harness.period_ps * 1e-12)
+    written = harness.last_write_time(RATIO)
+    figures[name] = await lock_from(harness, name, written, ratio)
+    figures[name]["m_edge"] = judge_ratio_change(harness, name, written, ratio)
+
+    changes = change_edges(harness, written, RATIO_WRITE_SIGNALS, RATIO_WRITE_SPAN_CYCLES)
+    harness.check(f"{name}_edges", changes == RATIO_WRITE_EDGES, f"{changes}, wanted {RATIO_WRITE_EDGES}")
+    figures["edges"] = changes
+
+    released = next((record.time_ps for record in harness.records
+                     if record.time_ps > written and record.preset), None)
+    released = next((record.time_ps for record in harness.records
+                     if released is not None and record.time_ps > released and not record.preset), None)
+    wrong = [time_ps for time_ps, status in harness.statuses(written)
+             if bit(status, "band_valid") != (released is not None and time_ps >= released)]
+    harness.check(f"{name}_band_valid_search", released is not None and not wrong,
+                  f"band_valid wrong at {wrong[:3]} ps, search passed at {released} ps" if released is not None
+                  else "the preset was never released")
+    figures[name]["released_s"] = None if released is None else (released - written) * 1e-12
+    figures[f"{name}_spine"] = judge_spine(harness, name, written)
+    return harness.checks, figures
+
+
+async def mode_band_override(make_harness):
+    """From lock at N = 20, a band override to code 0, refused with bad_write while the band in use and the band
+    register are kept and lock holds."""
+    harness, figures, locked = await started(make_harness)
+    if not locked:
+        return harness.checks, figures
+
+    before = await harness.read_all()
+    since = harness.records[-1].time_ps
+    harness.write(BAND, OVERRIDE | OVERRIDE_CODE)
+    await harness.run(AFTER_LOCK_S)
+    after = await harness.read_all()
+    harness.check("override_bad_write", not bit(before[STATUS], "bad_write") and bit(after[STATUS], "bad_write"),
+                  f"status {before[STATUS]:#x} before the write, {after[STATUS]:#x} after")
+    bands = {record.band for record in harness.records if record.time_ps >= since}
+    harness.check("override_band_kept", bands == {before[BAND_USED]} and after[BAND_USED] == before[BAND_USED]
+                  and after[BAND] == before[BAND],
+                  f"bands {sorted(bands)}, band_used {before[BAND_USED]} to {after[BAND_USED]}, band register "
+                  f"{before[BAND]:#x} to {after[BAND]:#x}")
+    records = [record for record in harness.records if record.time_ps >= since]
+    dropped = [record.time_ps for record in records if not record.locked]
+    harness.check("override_locked_held", not dropped, f"locked low at {dropped[:3]} ps")
+    dropped = [record.time_ps for record in records if not record.select_vco]
+    harness.check("override_select_vco_held", not dropped, f"select_vco low at {dropped[:3]} ps")
+    lost = harness.first_status("lock_lost", since)
+    harness.check("override_no_lock_lost", lost is None, f"lock_lost at {lost} ps")
+    harness.check("override_no_slip", harness.slips(since) == 0, f"the model slipped {harness.slips(since)} cycles")
+    figures["override"] = {"band": before[BAND_USED], "status": after[STATUS]}
+    figures["override_spine"] = judge_spine(harness, "override", since)
+    return harness.checks, figures
+
+
 async def mode_bypass(make_harness):
     """Bypass in and out while locked, with lock held throughout."""
-    harness, figures, locked = await locked_at(make_harness)
+    harness, figures, locked = await started(make_harness)
     if locked:
+        since = harness.records[-1].time_ps
         figures["bypass_in"] = await bypass_change(harness, "bypass_in", ENABLE | BYPASS, (0, 1, 1),
                                                    BYPASS_IN_EDGES)
         figures["bypass_out"] = await bypass_change(harness, "bypass_out", ENABLE, (1, 0, 1), BYPASS_OUT_EDGES)
+        figures["bypass_spine"] = judge_spine(harness, "bypass", since)
     return harness.checks, figures
 
 
 async def mode_powerdown(make_harness):
     """Power-down from lock at N = 18, a wake that checks the kept code, and a second power-down whose wake meets
     a restored code far from the kept one and runs the full search."""
-    harness, figures, locked = await locked_at(make_harness, POWERDOWN_RATIO)
+    harness, figures, locked = await started(make_harness, POWERDOWN_RATIO)
     if not locked:
         return harness.checks, figures
 
     band = harness.records[-1].band
+    since = harness.records[-1].time_ps
     figures["first_powerdown"] = await power_down_kept(harness, "first_powerdown")
     woke, figures["first_wake_lock"] = await wake(harness, "first_wake", POWERDOWN_RATIO)
     figures["first_wake"] = judge_check(harness, "first_wake", woke, band, keeps=True)
+    figures["first_wake_spine"] = judge_spine(harness, "first_wake", since)
 
     # A PHY restores a code with override set and then clears override, which leaves the code valid for the check.
+    since = harness.records[-1].time_ps
     figures["second_powerdown"] = await power_down_kept(harness, "second_powerdown")
     restored = band + RESTORED_CODE_STEP if band + RESTORED_CODE_STEP in CODES else band - RESTORED_CODE_STEP
     harness.write(BAND, OVERRIDE | restored)
@@ -666,11 +963,79 @@ async def mode_powerdown(make_harness):
                   f"band_used {used}, status {status:#x}, restored {restored}")
     woke, figures["second_wake_lock"] = await wake(harness, "second_wake", POWERDOWN_RATIO)
     figures["second_wake"] = judge_check(harness, "second_wake", woke, restored, keeps=False)
+    figures["second_wake_spine"] = judge_spine(harness, "second_wake", since)
     figures["restored_code"] = restored
     return harness.checks, figures
 
 
-MODE_CASES = {"mode_ratio": mode_ratio, "mode_bypass": mode_bypass, "mode_powerdown": mode_powerdown}
+def random_bus_write(generator):
+    """A legal or illegal bus write drawn at random, as (address, data)."""
+    draw = generator.random()
+    if draw < 0.3:
+        return CONTROL, generator.choice((ENABLE, ENABLE, ENABLE | BYPASS, ENABLE | RECALIBRATE, ENABLE | POWERDOWN,
+                                          ENABLE | BYPASS | RECALIBRATE, 0, generator.getrandbits(16)))
+    if draw < 0.55:
+        return RATIO, generator.choice((0, 1, 2, 0, 1, 2, 3, generator.getrandbits(16)))
+    if draw < 0.8:
+        kind = generator.random()
+        if kind < 0.5:
+            return BAND, generator.randrange(8)
+        return BAND, OVERRIDE | generator.randrange(8) if kind < 0.8 else generator.getrandbits(16)
+    if draw < 0.9:
+        return STATUS, generator.getrandbits(16)
+    return generator.randrange(BAND_USED + 1, 8), generator.getrandbits(16)
+
+
+def random_gap(generator):
+    draw = generator.random()
+    for share, fewest, most in RANDOM_GAPS:
+        if draw < share:
+            return generator.randint(fewest, most)
+        draw -= share
+    return RANDOM_GAPS[-1][2]
+
+
+async def mode_random_writes(make_harness):
+    """Legal and illegal writes at random times from enable at N = 20, with the spine, locked and the selects
+    judged over the whole run."""
+    generator = random.Random(RANDOM_SEED)
+    harness = make_harness(RESET_RATIO)
+    await harness.start()
+    period = harness.period_ps
+    harness.write(CONTROL, ENABLE)
+    for _ in range(RANDOM_WRITES):
+        await harness.run(random_gap(generator) * period * 1e-12)
+        harness.write(*random_bus_write(generator))
+    await harness.run(RANDOM_TAIL_S)
+
+    # break before make, beside the spine's own checks
+    since = harness.records[0].time_ps
+    samples = [(record.time_ps, record.select_vco, record.select_ref, record.analog_enable)
+               for record in harness.records]
+    for rule, found in mode_order_faults(samples, period).items():
+        if rule != "selects_apart":
+            harness.check(f"random_{rule}", not found, "; ".join(found[:3]))
+    figures = {"spine": judge_spine(harness, "random", since)}
+
+    # The writes must reach the loop while it runs, so that a ratio write and an override meet the VCO on the spine.
+    selected = {record.time_ps: record.select_vco for record in harness.records}
+    running = [(address, data) for address, data, time_ps in harness.writes if selected.get(time_ps)]
+    ratio_writes = sum(address == RATIO and data <= 2 for address, data in running)
+    overrides = sum(address == BAND and bool(data & OVERRIDE) for address, data in running)
+    windows = sum(after.select_vco and not before.select_vco
+                  for before, after in zip(harness.records, harness.records[1:]))
+    harness.check("random_coverage", windows >= RANDOM_FEWEST_WINDOWS
+                  and min(ratio_writes, overrides) >= RANDOM_FEWEST_RUNNING_WRITES,
+                  f"{windows} select_vco windows, {ratio_writes} ratio writes and {overrides} overrides with "
+                  f"select_vco high, at least {RANDOM_FEWEST_WINDOWS}, {RANDOM_FEWEST_RUNNING_WRITES} and "
+                  f"{RANDOM_FEWEST_RUNNING_WRITES}")
+    figures.update({"writes": len(harness.writes), "cycles": len(harness.records), "vco_windows": windows,
+                    "ratio_writes_on_vco": ratio_writes, "overrides_on_vco": overrides})
+    return harness.checks, figures
+
+
+MODE_CASES = {"mode_ratio": mode_ratio, "mode_ratio_write": mode_ratio_write, "mode_band_override": mode_band_override,
+              "mode_bypass": mode_bypass, "mode_powerdown": mode_powerdown, "mode_random_writes": mode_random_writes}
 
 
 def run_on_model(fit, cases=tuple(MODE_CASES), temp_c=None):

@@ -1,6 +1,7 @@
 """Loop parameters fitted from the block runs of one corner."""
 
 import json
+import numbers
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -43,6 +44,7 @@ class LoopFit:
     c1_f: float
     c2_f: float
     divider_delay_s: float        # from the ring edge that completes a count of N to fb's rising edge
+    divider_release_cycles: float  # ring periods from the divider's release to the edge behind fb's first rise
     preset_v: float               # vctrl held by preset, from the real ladder and pump
     preset_tau_s: float           # settling time constant of vctrl and vcap onto preset_v
     window_v: dict
@@ -56,7 +58,11 @@ class LoopFit:
     # checks
     def check(self):
         def finite(name, values, positive=False):
-            array = np.asarray(values, dtype=float)
+            _numbers_only(name, values)
+            try:
+                array = np.asarray(values, dtype=float)
+            except ValueError:
+                raise FitError(f"{name} is not a regular array of numbers") from None
             if array.size == 0 or not np.all(np.isfinite(array)):
                 raise FitError(f"{name} is empty or not finite")
             if positive and np.any(array <= 0):
@@ -67,6 +73,10 @@ class LoopFit:
             finite(name, [getattr(self, name)], positive=True)
         finite("temp_c", [self.temp_c])
         finite("divider_delay_s", [self.divider_delay_s], positive=True)
+        release = finite("divider_release_cycles", [self.divider_release_cycles])[0]
+        if not 0 <= release < min(RATIOS):
+            raise FitError(f"divider_release_cycles {release} must be at least 0 and under the smallest N, "
+                           f"{min(RATIOS)}")
         finite("preset_tau_s", [self.preset_tau_s], positive=True)
         preset = finite("preset_v", [self.preset_v])[0]
         if not 0 < preset < self.vdd:
@@ -179,14 +189,61 @@ class LoopFit:
         path = Path(path)
         if not path.exists():
             raise FitError(f"missing fit file {path}")
+        raw = path.read_bytes()
         try:
-            data = json.loads(path.read_text())
+            text = raw.decode("utf-8")
+        except UnicodeDecodeError as error:
+            raise FitError(f"fit file {path} is not UTF-8: {_bad_byte(raw, error)}") from None
+        try:
+            data = json.loads(text)
         except json.JSONDecodeError as error:
             raise FitError(f"garbled fit file {path}: {error}") from None
+        if not isinstance(data, dict):
+            raise FitError(f"fit file {path} holds a {type(data).__name__}, not an object of LoopFit's fields")
         try:
             return cls(**data)
         except TypeError as error:
             raise FitError(f"fit file {path} does not match LoopFit: {error}") from None
+        except FitError as error:
+            raise FitError(f"fit file {path}: {error}") from None
+
+
+def _numbers_only(name, values):
+    """Refuses a string, bool or null among values, which numpy would take as a number or quietly as nan."""
+    if isinstance(values, np.ndarray) and values.dtype.kind in "iuf":
+        return
+    if isinstance(values, (list, tuple, np.ndarray)):
+        for value in values:
+            _numbers_only(name, value)
+        return
+    if isinstance(values, bool) or not isinstance(values, numbers.Real):
+        raise FitError(f"{name} holds {values!r} where a number belongs")
+
+
+def _bad_byte(raw, error):
+    """Where the first byte that is not UTF-8 sits: its line, and the field that holds it where the rest parses."""
+    line = raw.count(b"\n", 0, error.start) + 1
+    where = f"byte 0x{raw[error.start]:02x} at line {line}"
+    try:
+        data = json.loads(raw.decode("utf-8", errors="surrogateescape"))
+    except json.JSONDecodeError:
+        return where
+    if isinstance(data, dict):
+        for name, value in data.items():
+            if _undecoded(name) or _undecoded(value):
+                return f"{where}, in field {name!r}"
+    return where
+
+
+def _undecoded(value):
+    """Whether value holds the stand-in of a byte that did not decode."""
+    if isinstance(value, str):
+        return any("\udc80" <= character <= "\udcff" for character in value)
+    if isinstance(value, dict):
+        return any(map(_undecoded, [*value.keys(), *value.values()]))
+    if isinstance(value, list):
+        return any(map(_undecoded, value))
+    return False
 
 
 def ring_curve(points, values):

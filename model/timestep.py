@@ -157,6 +157,7 @@ class TimeStepLoop:
         self._pole_rate = 1 / (self._settle * fit.c2_f)
         self._preset_rate = 1 / fit.preset_tau_s
         self._delay_s = fit.divider_delay_s
+        self._release_cycles = fit.divider_release_cycles
         self._pump_points = [float(value) for value in fit.icp_vctrl_v]
         self._pump_up = [float(value) for value in fit.icp_up_a]
         self._pump_down = [float(value) for value in fit.icp_down_a]
@@ -167,6 +168,8 @@ class TimeStepLoop:
         # divider and PFD state
         self._cycles = 0.0
         self._fall_done = True
+        self._held = False
+        self._fb_high = False
         self._rises = []
         self._rise_reports = []
         self._fall_reports = []
@@ -221,6 +224,8 @@ class TimeStepLoop:
         if error >= 0:
             self._rises.append(now + error)
         self._running = True
+        self._held = False
+        self._fb_high = True
 
     # controls
     def _read_controls(self):
@@ -242,14 +247,26 @@ class TimeStepLoop:
         self._pumping = self._enabled and not self.preset
         self._counting = self._enabled and not self.divider_reset
         self._ratio = int(self.ratio)
+
+        # divider_reset pulls a high fb low one divider delay after the reference edge, or sooner where the
+        # count's own fall is already on its way
         if not self._counting:
+            forced = []
+            if self.divider_reset and self._fb_high:
+                forced = [min(self._fall_reports[:1] + [self.time_s + self._delay_s])]
             self._rises.clear()
             self._rise_reports.clear()
-            self._fall_reports.clear()
+            self._fall_reports[:] = forced
             self._running = False
+
+        # The reset leaves the divider a few counts short of fb's rise, so the first rise after the release comes
+        # the fitted number of ring periods and the divider's delay after it, not a whole N.
         if self.divider_reset:
-            self._cycles = 0.0
             self._fall_done = True
+            self._held = True
+        elif self._held:
+            self._cycles = self._ratio - self._release_cycles
+            self._held = False
 
     # PFD
     def _reference_edge(self, time):
@@ -431,6 +448,8 @@ class TimeStepLoop:
         offset = self.fb_offset_s
         rises = _take(self._rise_reports, stop - offset, offset)
         falls = _take(self._fall_reports, stop - offset, offset)
+        if rises or falls:
+            self._fb_high = max(rises, default=-math.inf) > max(falls, default=-math.inf)
         return Cycle(start, rises, falls, self._error, self.vctrl, self.vcap, flags, self._slipped)
 
 

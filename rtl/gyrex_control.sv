@@ -38,6 +38,7 @@ module gyrex_control (
     logic       override_write;
     logic       band_valid;
     logic       running;
+    logic       ratio_hold;
     logic       calibration_failed;
     logic       locked;
     logic       lock_lost;
@@ -75,6 +76,8 @@ module gyrex_control (
         .band_valid(band_valid),
         .band_used(band),
         .flags(flags),
+        .running(running),
+        .ratio_hold(ratio_hold),
         .enable(enable),
         .powerdown(powerdown),
         .bypass(bypass),
@@ -97,9 +100,11 @@ module gyrex_control (
         .override(override),
         .override_code(override_code),
         .fb_edges(fb_edges),
+        .locked(locked),
         .analog_enable(analog_enable),
         .preset(preset),
         .divider_reset(divider_reset),
+        .ratio_hold(ratio_hold),
         .band(band),
         .band_valid(band_valid),
         .running(running),
@@ -111,7 +116,8 @@ module gyrex_control (
     gyrex_lock_detector lock_detector (
         .clk(clk),
         .reset_n(reset_n),
-        .running(running),
+        // A ratio write or recalibrate clears locked on the edge that the sequencer takes it.
+        .running(running && !ratio_write && !recalibrate),
         .fb_edges(fb_edges),
         .outer(flags[3] || flags[0]),
         .locked(locked),

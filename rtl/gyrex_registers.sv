@@ -1,4 +1,7 @@
 // Register block on the reference clock
+//
+// The block holds the control, ratio and band registers and the sticky status bits. N follows the ratio register
+// except while the sequencer holds it, and a band override written while the loop runs is refused with bad_write.
 
 module gyrex_registers (
     input  logic        clk,
@@ -14,6 +17,8 @@ module gyrex_registers (
     input  logic        band_valid,
     input  logic [2:0]  band_used,
     input  logic [3:0]  flags,
+    input  logic        running,
+    input  logic        ratio_hold,
     output logic        enable,
     output logic        powerdown,
     output logic        bypass,
@@ -36,17 +41,21 @@ module gyrex_registers (
     logic write_band;
     logic write_status;
     logic ratio_allowed;
+    logic band_refused;
     logic lock_lost;
     logic reband_needed;
     logic calibration_failed;
     logic bad_write;
     logic [1:0] ratio;
+    logic [1:0] ratio_next;
 
     assign write_control = bus_write && bus_address == CONTROL;
     assign write_ratio = bus_write && bus_address == RATIO;
     assign write_band = bus_write && bus_address == BAND;
     assign write_status = bus_write && bus_address == STATUS;
     assign ratio_allowed = bus_write_data <= 16'd2;
+    assign ratio_next = write_ratio && ratio_allowed ? bus_write_data[1:0] : ratio;
+    assign band_refused = write_band && bus_write_data[3] && running;
 
     // control, ratio and band
     always_ff @(posedge clk or negedge reset_n) begin
@@ -64,17 +73,17 @@ module gyrex_registers (
         end else begin
             recalibrate <= write_control && bus_write_data[3];
             ratio_write <= write_ratio && ratio_allowed;
-            override_write <= write_band && bus_write_data[3];
+            override_write <= write_band && bus_write_data[3] && !running;
             if (write_control) begin
                 enable <= bus_write_data[0];
                 powerdown <= bus_write_data[1];
                 bypass <= bus_write_data[2];
             end
-            if (write_ratio && ratio_allowed) begin
-                ratio <= bus_write_data[1:0];
-                m <= 4'd8 + {2'b00, bus_write_data[1:0]};
+            ratio <= ratio_next;
+            if (!ratio_hold) begin
+                m <= 4'd8 + {2'b00, ratio_next};
             end
-            if (write_band) begin
+            if (write_band && !band_refused) begin
                 override <= bus_write_data[3];
                 override_code <= bus_write_data[2:0];
             end
@@ -93,7 +102,8 @@ module gyrex_registers (
             reband_needed <= reband_event || (reband_needed && !(write_status && bus_write_data[2]));
             calibration_failed <= calibration_failed_event
                 || (calibration_failed && !(write_status && bus_write_data[3]));
-            bad_write <= (write_ratio && !ratio_allowed) || (bad_write && !(write_status && bus_write_data[4]));
+            bad_write <= (write_ratio && !ratio_allowed) || band_refused
+                || (bad_write && !(write_status && bus_write_data[4]));
         end
     end
 

@@ -3,8 +3,10 @@
 // On enable the sequencer starts the bias, holds vctrl at vmid through preset with the divider in reset, and then
 // checks a valid band code by one fb count or runs a binary search over the three band bits. Each count takes 32
 // reference cycles after 4 settling cycles, and the search keeps whichever of the two nearest codes counted closest
-// to 32. The sequencer also drives the clock mux selects and breaks before it makes. A select drops at once, while
-// the other select or the stop of the analog side waits until both selects have been low for two reference cycles.
+// to 32. The divider is held in reset for the last cycle of every count, so that it starts counting on the edge
+// that releases preset. The sequencer also drives the clock mux selects and breaks before it makes. A select drops
+// at once, while the other select, a new preset or N, or the stop of the analog side waits until the select has
+// been low for two reference cycles. select_vco rises only once the loop is locked.
 
 module gyrex_sequencer #(
     parameter int BIAS_CYCLES = 50,
@@ -24,9 +26,11 @@ module gyrex_sequencer #(
     input  logic       override,
     input  logic [2:0] override_code,
     input  logic [3:0] fb_edges,
+    input  logic       locked,
     output logic       analog_enable,
     output logic       preset,
     output logic       divider_reset,
+    output logic       ratio_hold,
     output logic [2:0] band,
     output logic       band_valid,
     output logic       running,
@@ -74,6 +78,9 @@ module gyrex_sequencer #(
     logic       selects_low;
     logic       selects_were_low;
     logic       selects_closed;
+    logic       vco_was_low;
+    logic       vco_closed;
+    logic       hold_outputs;
     logic       select_vco_next;
     logic       select_ref_next;
 
@@ -83,9 +90,13 @@ module gyrex_sequencer #(
     assign measure_done = timer == MEASURE_END;
     assign measured_distance = measured >= TARGET ? measured - TARGET : TARGET - measured;
 
-    // both selects low over the last two reference cycles
+    // selects low over the last two reference cycles
     assign selects_low = !select_vco && !select_ref;
     assign selects_closed = selects_low && selects_were_low;
+    assign vco_closed = !select_vco && vco_was_low;
+
+    // N stays as it is while the loop runs and until select_vco has been low for two cycles
+    assign ratio_hold = running || !vco_closed;
 
     always_comb begin
         state_next = state;
@@ -119,7 +130,10 @@ module gyrex_sequencer #(
             end
 
             PRESET: begin
-                if (timer == 7'(PRESET_CYCLES - 1)) begin
+                // the preset count starts once preset is up
+                if (!preset) begin
+                    timer_next = '0;
+                end else if (timer == 7'(PRESET_CYCLES - 1)) begin
                     timer_next = '0;
                     count_next = '0;
                     if (override) begin
@@ -223,12 +237,18 @@ module gyrex_sequencer #(
         if (override_write) begin
             band_next = override_code;
             band_valid_next = 1'b1;
-            if (state_next == CHECK || state_next == SEARCH) begin
-                state_next = RUN;
+            // The registers refuse an override while the loop runs, so one taken during the search, or on the
+            // edge that ends it, starts the loop afresh from preset on the written code.
+            if (state_next == CHECK || state_next == SEARCH || state_next == RUN) begin
+                state_next = PRESET;
+                timer_next = '0;
             end
         end
         if (recalibrate) begin
             band_valid_next = 1'b0;
+        end
+        // a ratio write acts as recalibrate
+        if (recalibrate || ratio_write) begin
             if (state != OFF && state != BIAS && state != STOP) begin
                 state_next = PRESET;
                 timer_next = '0;
@@ -247,8 +267,11 @@ module gyrex_sequencer #(
         end
 
         // clock mux selects, break before make
-        select_vco_next = state_next == RUN && !bypass && (select_vco || selects_closed);
+        select_vco_next = state_next == RUN && !bypass && (select_vco || (selects_closed && locked));
         select_ref_next = active && bypass && state != STOP && (select_ref || selects_closed);
+
+        // preset and the divider wait for the VCO to leave the spine, and hold while the selects close for a stop
+        hold_outputs = state_next == STOP || (state_next == PRESET && !vco_closed);
     end
 
     always_ff @(posedge clk or negedge reset_n) begin
@@ -273,6 +296,7 @@ module gyrex_sequencer #(
             select_vco <= 1'b0;
             select_ref <= 1'b0;
             selects_were_low <= 1'b1;
+            vco_was_low <= 1'b1;
         end else begin
             state <= state_next;
             timer <= timer_next;
@@ -292,11 +316,13 @@ module gyrex_sequencer #(
             select_vco <= select_vco_next;
             select_ref <= select_ref_next;
             selects_were_low <= selects_low;
+            vco_was_low <= !select_vco;
 
-            // held as they were while the selects close
-            if (state_next != STOP) begin
+            // The divider is also held through the last cycle of a count, so that it is let go with preset.
+            if (!hold_outputs) begin
                 preset <= state_next != RUN;
-                divider_reset <= state_next == OFF || state_next == BIAS || state_next == PRESET;
+                divider_reset <= state_next == OFF || state_next == BIAS || state_next == PRESET
+                    || ((state_next == CHECK || state_next == SEARCH) && timer_next == MEASURE_END);
             end
         end
     end

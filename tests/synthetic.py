@@ -18,6 +18,7 @@ def typical_fit(gain_per_v=0.82, pump_a=25e-6, detector_scale=1.0, offset_s=0.0,
     return LoopFit(corner="typical", vdd=vdd, temp_c=25.0, ring_temps_c=temps, ring_vctrl_v=vctrl,
                    ring_hz=ring, phase_s=phase, charge_c=charge, icp_vctrl_v=vctrl,
                    icp_up_a=[pump_a] * 7, icp_down_a=[pump_a] * 7, resistor_ohm=14e3, c1_f=24e-12,
-                   c2_f=1.2e-12, divider_delay_s=1.7e-9, preset_v=vdd / 2, preset_tau_s=120e-9,
+                   c2_f=1.2e-12, divider_delay_s=1.7e-9, divider_release_cycles=2.0, preset_v=vdd / 2,
+                   preset_tau_s=120e-9,
                    window_v={name: fraction * vdd for name, fraction in WINDOW_FRACTIONS.items()},
                    source={"made": "tests/synthetic.py, by hand, no simulation"})

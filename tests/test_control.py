@@ -1,8 +1,8 @@
 import pytest
 
 from model import control
-from model.control import (BAND, BYPASS, CONTROL, ENABLE, OVERRIDE, POWERDOWN, RATIO, STATUS, STATUS_BITS,
-                           ControlInputs, FbCounter, GyrexControl, State)
+from model.control import (BAND, BAND_USED, BYPASS, CONTROL, ENABLE, OVERRIDE, POWERDOWN, RATIO, RECALIBRATE,
+                           STATUS, STATUS_BITS, ControlInputs, FbCounter, GyrexControl, State)
 
 
 class Bench:
@@ -17,11 +17,13 @@ class Bench:
         self.flags = {}
         self.drop = 0
         self.history = []
+        self.locked = []
 
     def clock(self, cycles=1, **pins):
         for _ in range(cycles):
             outputs = self.control.clock(ControlInputs(fb_rises=self.fb_rises, **self.flags, **pins))
             self.history.append(outputs)
+            self.locked.append(self.control.lock_detector.locked)
             pins = {}
 
             # fb over the coming period, low while the divider is held
@@ -197,7 +199,10 @@ def test_break_before_make_back_from_bypass_and_wake():
 
 
 def test_lock_after_four_windows_and_loss_on_one_missing_rise():
-    bench = running()
+    bench = Bench(1.0)
+    bench.write(BAND, OVERRIDE | 5)
+    bench.write(CONTROL, ENABLE)
+    bench.until(lambda outputs: not outputs.preset)
     cycles = bench.until(lambda outputs: bench.control.lock_detector.locked)
     assert 4 * 32 <= cycles <= 5 * 32 + 4
 
@@ -229,3 +234,129 @@ def test_reband_needed_after_sixteen_inner_samples(samples, raised):
     bench.flags = {}
     bench.clock(3)
     assert bench.status("reband_needed") == raised and bench.status("locked")
+
+
+# the spine and the divider around lock
+def test_select_vco_rises_on_the_edge_after_locked():
+    bench = Bench(1.0)
+    bench.write(BAND, OVERRIDE | 5)
+    bench.write(CONTROL, ENABLE)
+    bench.until(lambda outputs: not outputs.preset)
+    released = len(bench.history) - 1
+    bench.until(lambda outputs: outputs.select_vco)
+    rose = len(bench.history) - 1
+    assert rose - released >= 4 * 32
+    assert bench.locked[rose - 1] and not bench.locked[rose - 2]
+    assert not any(outputs.select_vco for outputs in bench.history[:rose])
+
+
+def test_select_vco_stays_low_when_the_loop_never_locks():
+    bench = Bench(1.1)
+    bench.write(BAND, OVERRIDE | 5)
+    bench.write(CONTROL, ENABLE)
+    bench.clock(1000)
+    assert not bench.control.lock_detector.locked
+    assert not any(outputs.select_vco for outputs in bench.history)
+
+
+def test_divider_held_for_the_last_cycle_of_each_count_and_released_with_preset():
+    counts = {0: 48, 1: 44, 2: 40, 3: 34, 4: 31, 5: 27, 6: 25, 7: 23}
+    bench = Bench(counts_rate(counts))
+    bench.write(CONTROL, ENABLE)
+    bench.until(lambda outputs: not outputs.preset)
+    history = bench.history
+    first = next(index for index, outputs in enumerate(history) if index and history[index - 1].divider_reset
+                 and not outputs.divider_reset)
+    held = [index - first for index in range(first, len(history)) if history[index].divider_reset]
+    assert held == [35, 71, 107]
+    assert history[-2].divider_reset and history[-2].preset
+    assert not history[-1].divider_reset and not history[-1].preset
+
+
+def edges(bench, since, cycles=6):
+    """Changes of select_vco, locked, preset, divider_reset and m over the cycles after the edge at index since."""
+    found = []
+    for index in range(since + 1, min(since + cycles + 1, len(bench.history))):
+        before, after = bench.history[index - 1], bench.history[index]
+        pairs = [("select_vco", before.select_vco, after.select_vco),
+                 ("locked", bench.locked[index - 1], bench.locked[index]),
+                 ("preset", before.preset, after.preset), ("divider_reset", before.divider_reset, after.divider_reset),
+                 ("m", before.m, after.m)]
+        for name, old, new in pairs:
+            if old != new:
+                found.append(f"{name} {'changed' if name == 'm' else 'rose' if new else 'fell'} {index - since}")
+    return found
+
+
+def searched():
+    """A bench locked with select_vco high on code 4, found by the search."""
+    bench = Bench(counts_rate({0: 48, 1: 44, 2: 40, 3: 36, 4: 32, 5: 28, 6: 25, 7: 23}))
+    bench.write(CONTROL, ENABLE)
+    bench.until(lambda outputs: outputs.select_vco)
+    assert bench.history[-1].band == 4 and bench.status("band_valid")
+    return bench
+
+
+@pytest.mark.parametrize("address, data, m", [(RATIO, 0, 8), (CONTROL, ENABLE | RECALIBRATE, 10)])
+def test_ratio_write_or_recalibrate_while_locked_drops_the_spine_first(address, data, m):
+    bench = searched()
+    bench.write(address, data)
+    written = len(bench.history) - 1
+    bench.clock(8)
+    wanted = ["select_vco fell 1", "locked fell 1", "preset rose 3", "divider_reset rose 3"]
+    assert edges(bench, written) == wanted + (["m changed 3"] if m != 10 else [])
+    assert bench.history[-1].m == m and not bench.status("band_valid") and not bench.status("lock_lost")
+
+    # the search from code 4 at the new ratio, with the spine back only after lock
+    bench.clock(control.PRESET_CYCLES)
+    assert bench.control.sequencer.state == State.SEARCH and bench.history[-1].band == 4
+    bench.until(lambda outputs: outputs.select_vco)
+    assert bench.locked[-2]
+
+
+def test_ratio_write_in_bypass_changes_n_after_locked_clears():
+    bench = searched()
+    bench.write(CONTROL, ENABLE | BYPASS)
+    bench.clock(4)
+    bench.write(RATIO, 1)
+    written = len(bench.history) - 1
+    bench.clock(6)
+    assert edges(bench, written) == ["locked fell 1", "preset rose 1", "divider_reset rose 1", "m changed 2"]
+    assert all(outputs.select_ref and not outputs.select_vco for outputs in bench.history[written:])
+
+
+def test_override_refused_while_running_and_taken_otherwise():
+    bench = running()
+    before = [bench.control.read(address) for address in (CONTROL, RATIO, BAND, BAND_USED)]
+    bench.write(BAND, OVERRIDE | 0)
+    bench.clock(40)
+    assert [bench.control.read(address) for address in (CONTROL, RATIO, BAND, BAND_USED)] == before
+    assert bench.status("bad_write") and bench.status("locked")
+    assert all(outputs.band == 5 and outputs.select_vco for outputs in bench.history[-40:])
+
+    # a band write with override clear is taken, and the band in use stays
+    bench.write(STATUS, 1 << STATUS_BITS["bad_write"])
+    outputs = bench.write(BAND, 6)
+    assert bench.control.read(BAND) == 6 and outputs.band == 5 and not bench.status("bad_write")
+
+    # powered down, the override is taken
+    bench.write(CONTROL, ENABLE | POWERDOWN)
+    bench.clock(5)
+    bench.write(BAND, OVERRIDE | 2)
+    outputs = bench.clock()
+    assert outputs.band == 2 and bench.control.read(BAND) == OVERRIDE | 2 and not bench.status("bad_write")
+
+
+def test_override_during_the_search_starts_the_loop_from_preset():
+    bench = Bench(counts_rate(dict.fromkeys(range(8), 32)))
+    bench.write(CONTROL, ENABLE)
+    bench.until(lambda outputs: not outputs.divider_reset)
+    bench.clock(50)
+    assert bench.control.sequencer.state == State.SEARCH
+    bench.write(BAND, OVERRIDE | 6)
+    taken = len(bench.history)
+    bench.until(lambda outputs: not outputs.preset)
+    released = len(bench.history) - 1
+    assert released - taken == control.PRESET_CYCLES
+    assert all(outputs.preset and outputs.divider_reset for outputs in bench.history[taken + 1:released])
+    assert bench.history[-1].band == 6 and not bench.history[-1].divider_reset

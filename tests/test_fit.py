@@ -137,6 +137,73 @@ def test_divider_delay_needs_every_edge():
         fit.divider_delay(t, ring, tap, late, fb, VDD / 2)
 
 
+# divider release
+
+def release_waves(release, fall=50e-12):
+    """Ring at 1 GHz rising at 0.5 ns plus whole periods, with tap, prescaler and fb behind it as in
+    divider_waves, fb rising once behind the ring edge at 14.5 ns; divider_reset crosses mid-rail at release."""
+    stages = (60e-12, 150e-12, 190e-12)
+    t = grid(30e-9, 10e-12, seed=5)
+    ring = square(t, 1e-9, delay=0.5e-9)
+    tap = square(t, 1e-9, delay=0.5e-9 + stages[0])
+    prescaled = square(t, 2e-9, delay=0.5e-9 + stages[0] + stages[1])
+    fb = square(t, 20e-9, delay=14.5e-9 + sum(stages), duty=0.4)
+    reset = VDD * np.clip((release - t) / fall + 0.5, 0, 1)
+    return t, reset, ring, tap, prescaled, fb
+
+
+@pytest.mark.parametrize("release, cycles", [(10.3e-9, 4.2), (12.9e-9, 1.6)])
+def test_release_cycles_count_from_the_pin_to_the_edge_behind_fb(release, cycles):
+    # the period that holds the release counts for its part after the release
+    waves = release_waves(release)
+    assert fit.release_cycles(*waves, VDD / 2) == pytest.approx(cycles, abs=2e-3)
+
+
+def test_release_cycles_take_the_mid_rail_crossing_of_a_slow_reset():
+    waves = release_waves(10.3e-9, fall=400e-12)
+    assert fit.release_cycles(*waves, VDD / 2) == pytest.approx(4.2, abs=2e-3)
+
+
+def test_release_cycles_refuse_a_reset_that_does_not_fall_once():
+    t, reset, *stages = release_waves(10.3e-9)
+    held = np.full_like(t, VDD)
+    pulsed = np.where((t > 5e-9) & (t < 6e-9), 0.0, reset)
+    low = VDD - reset
+    for wrong in (held, pulsed, low, np.zeros_like(t)):
+        with pytest.raises(FitError):
+            fit.release_cycles(t, wrong, *stages, VDD / 2)
+
+
+@pytest.mark.parametrize("release", [14.6e-9, 15.5e-9])
+def test_release_cycles_refuse_an_fb_rise_counted_before_the_release(release):
+    # released after the ring edge behind fb's rise, and after the rise itself
+    with pytest.raises(FitError):
+        fit.release_cycles(*release_waves(release), VDD / 2)
+
+
+def test_release_cycles_need_every_edge():
+    t, reset, ring, tap, prescaled, fb = release_waves(10.3e-9)
+    with pytest.raises(FitError):
+        fit.release_cycles(t, reset, ring, tap, prescaled, np.zeros_like(t), VDD / 2)
+    with pytest.raises(FitError):
+        fit.release_cycles(t, reset, ring, tap, np.zeros_like(t), fb, VDD / 2)
+
+
+def test_lock_run_keeps_the_divider_reset_pin(tmp_path):
+    corner = {"vdd": VDD}
+    point = [(4, 0.6, 25.0, "1e9", 1.0, 28)]
+    lock = fit.ring_runs(corner, point, "ring_lock", probes=fit.LOCK_PROBES)
+    assert ("wrdata ring_lock_0.dat v(xchain.ring_out) v(xchain.tap) v(xchain.prescaled) v(fb) "
+            "v(divider_reset)\n") in lock
+    assert "v(divider_reset)" not in fit.ring_runs(corner, point, "ring")
+
+    # a run saved without the pin fails
+    ring_file(tmp_path / "ring_lock_0.dat", 1e-9, 20e-12)
+    assert set(fit.read_ring(tmp_path, "ring_lock", 0)) == {"time", *fit.RING_PROBES}
+    with pytest.raises(SimulationError):
+        fit.read_ring(tmp_path, "ring_lock", 0, fit.LOCK_PROBES)
+
+
 # phase detector and pump
 
 DELAYS = [-300e-12, -20e-12, 0.0, 15e-12, 250e-12]
@@ -387,6 +454,7 @@ def test_figures_of_a_known_fit():
     assert figures["static_offset_ps"] == pytest.approx(12.0)
     assert figures["drift_hot_ppm_per_k"] == pytest.approx(-200.0, rel=0.01)
     assert figures["c1_pf"] == pytest.approx(24.0)
+    assert figures["divider_release_cycles"] == pytest.approx(2.0)
 
 
 def test_main_fails_outside_signoff():
@@ -446,6 +514,17 @@ def test_a_fit_refuses_codes_that_do_not_match_its_table(codes):
     ring = [[table[0]] for table in whole.ring_hz]
     with pytest.raises(FitError):
         replace(whole, ring_hz=ring, ring_codes=codes)
+
+
+@pytest.mark.parametrize("cycles", [-0.1, 16.0, 40.0, float("nan"), float("inf")])
+def test_a_fit_refuses_a_release_count_outside_zero_to_the_smallest_n(cycles):
+    with pytest.raises(FitError, match="divider_release_cycles"):
+        replace(typical_fit(), divider_release_cycles=cycles)
+
+
+@pytest.mark.parametrize("cycles", [0.0, 15.99])
+def test_a_fit_takes_a_release_count_from_zero_to_under_the_smallest_n(cycles):
+    assert replace(typical_fit(), divider_release_cycles=cycles).divider_release_cycles == cycles
 
 
 def sweep_file(path, temps):

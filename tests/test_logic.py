@@ -193,13 +193,13 @@ def test_select_order_without_a_break_fails_every_mode_change(tmp_path):
 
 
 # mode cases
-MODE_CASES = ("mode_ratio", "mode_bypass", "mode_powerdown")
+MODE_CASES = tuple(modes.MODE_CASES)
 
 
 def test_mode_cases_pass_on_the_rtl_and_the_model_alike(tmp_path):
     results = logic.run_cases(typical_fit(), tmp_path, cases=MODE_CASES)
     assert failed_names(results) == set()
-    assert [len(results[case]["checks"]) for case in MODE_CASES] == [33, 24, 43]
+    assert [len(results[case]["checks"]) for case in MODE_CASES] == [49, 23, 20, 32, 55, 8]
 
     # The same cases on model.control give the same checks and figures. The details are left out, since they
     # name times from the start of the simulation, which the cases share on the RTL.
@@ -215,6 +215,19 @@ def test_mode_cases_pass_on_the_rtl_and_the_model_alike(tmp_path):
         assert ratio[f"ratio_{n}"]["band"] == band
         assert ratio[f"ratio_{n}"]["released_s"] == pytest.approx((3 + 15 + 3 * 36) * 20e-9)
         assert 3e-6 < ratio[f"ratio_{n}"]["locked_s"] <= 10e-6
+
+    # A ratio write alone drops select_vco and locked on the first edge, then presets and changes N two edges on.
+    bare = results["mode_ratio_write"]["figures"]
+    assert bare["edges"] == modes.RATIO_WRITE_EDGES
+    assert bare["ratio_16"]["band"] == 6 and 3e-6 < bare["ratio_16"]["locked_s"] <= 10e-6
+
+    # The VCO is on the spine only in lock, where its half-periods are half the target.
+    for case in MODE_CASES:
+        for name, figures in results[case]["figures"].items():
+            if name.endswith("spine"):
+                assert figures["shortest_share"] == pytest.approx(0.5, abs=1e-3), (case, name)
+    random_writes = results["mode_random_writes"]["figures"]
+    assert random_writes["writes"] == modes.RANDOM_WRITES + 1 and random_writes["vco_windows"] >= 10
 
     bypass = results["mode_bypass"]["figures"]
     assert bypass["bypass_in"] == ["select_vco fell 1", "select_ref rose 3"]
@@ -234,14 +247,36 @@ def test_mode_cases_pass_on_the_rtl_and_the_model_alike(tmp_path):
 @pytest.mark.parametrize("patch, case, checks", [
     ("ratio_keeps_band_valid.patch", "mode_ratio",
      ("ratio_16_band_valid_cleared", "ratio_18_band_valid_cleared", "ratio_20_band_valid_cleared")),
-    ("bypass_stops_running.patch", "mode_bypass", ("bypass_in_locked_held", "bypass_out_locked_held")),
+    ("bypass_stops_running.patch", "mode_bypass",
+     ("bypass_in_locked_held", "bypass_out_locked_held", "bypass_out_reached", "bypass_out_edges")),
     ("powerdown_clears_band_valid.patch", "mode_powerdown",
      ("first_powerdown_band_valid_kept", "first_wake_check_count", "first_wake_check_band_held",
-      "first_wake_no_search", "second_powerdown_band_valid_kept"))])
+      "first_wake_no_search", "second_powerdown_band_valid_kept")),
+    # With the divider let go with preset the pull-in overshoots little, so the spine checks catch the bug only
+    # at the ratio change to 16 (0.455 of the target); at start and at 18 and 20 it stays above 0.465.
+    ("spine_before_lock.patch", "mode_ratio",
+     ("start_select_vco_after_lock", "ratio_16_spine", "ratio_16_select_vco_after_lock",
+      "ratio_18_select_vco_after_lock", "ratio_20_select_vco_after_lock")),
+    ("ratio_write_while_running.patch", "mode_ratio_write",
+     ("ratio_16_locked", "ratio_16_m", "ratio_16_edges", "ratio_16_band_valid_search", "ratio_16_spine",
+      "ratio_16_locked_on_frequency")),
+    ("override_while_running.patch", "mode_band_override",
+     ("override_bad_write", "override_band_kept", "override_locked_held", "override_no_lock_lost", "override_no_slip",
+      "override_spine", "override_locked_on_frequency"))])
 def test_mode_case_bugs_fail_their_own_checks(tmp_path, patch, case, checks):
     sources = patched_rtl(tmp_path, CASES_FOLDER / patch)
     results = logic.run_cases(typical_fit(), tmp_path / "bench", cases=(case,), sources=sources)
     assert failed_names(results) == {f"{case}/{name}" for name in checks}
+
+
+@pytest.mark.parametrize("patch, checks", [
+    ("spine_before_lock.patch", {"random_spine", "random_select_vco_after_lock"}),
+    ("ratio_write_while_running.patch", {"random_spine", "random_locked_on_frequency"}),
+    ("override_while_running.patch", {"random_spine", "random_locked_on_frequency"})])
+def test_random_writes_catch_each_spine_bug(tmp_path, patch, checks):
+    sources = patched_rtl(tmp_path, CASES_FOLDER / patch)
+    results = logic.run_cases(typical_fit(), tmp_path / "bench", cases=("mode_random_writes",), sources=sources)
+    assert failed_names(results) == {f"mode_random_writes/{name}" for name in checks}
 
 
 # model.control in lockstep with the RTL

@@ -133,6 +133,117 @@ def test_mode_order_refuses_short_uneven_or_garbled_samples(rows):
         modes.mode_order_faults(rows, 20000)
 
 
+# the spine and locked against the VCO
+def fb(count, half_ps, start=0, level=1):
+    """count fb edges half_ps apart from start, the first at level."""
+    return [(start + round(index * half_ps), (level + index) % 2) for index in range(count)]
+
+
+def spine_rows(vco, ref="", held="", n=20, period=20000):
+    ref = ref or "0" * len(vco)
+    held = held or "0" * len(vco)
+    return [(period * index, int(v), int(r), int(h), n) for index, (v, r, h) in enumerate(zip(vco, ref, held))]
+
+
+def shortest(rows, edges):
+    halves = modes.spine_half_periods(rows, edges, 20000)
+    return min(half / target for _, half, target, _ in halves), {source for *_, source in halves}
+
+
+def test_spine_of_a_vco_at_n_times_the_reference_is_half_the_target():
+    assert shortest(spine_rows("0011111100"), fb(21, 10000)) == (pytest.approx(0.5), {"vco"})
+    halves = modes.spine_half_periods(spine_rows("0011111100"), fb(21, 10000), 20000)
+    assert all(half == pytest.approx(500) and target == pytest.approx(1000) for _, half, target, _ in halves)
+    # the six selected periods and the half-periods that straddle their ends
+    assert len(halves) == 12
+
+
+def test_spine_catches_a_fast_vco_or_a_halved_n():
+    # In lock fb toggles every half reference period whatever N is, and 1 GHz under N = 16 is 25% fast.
+    assert shortest(spine_rows("1111"), fb(9, 10000 / 1.18))[0] == pytest.approx(0.5 / 1.18, rel=1e-3)
+    assert shortest(spine_rows("1111", n=16), fb(9, 10000))[0] == pytest.approx(0.5)
+    assert shortest(spine_rows("1111", n=16), fb(11, 8000))[0] == pytest.approx(0.4)
+    assert shortest(spine_rows("1111", n=20), fb(17, 5000))[0] == pytest.approx(0.25)
+
+
+def test_spine_takes_the_shortest_in_either_order():
+    slow_then_fast = fb(5, 10000) + fb(5, 8000, start=50000, level=0)
+    fast_then_slow = fb(5, 8000) + fb(5, 10000, start=40000, level=0)
+    assert shortest(spine_rows("11111"), slow_then_fast)[0] == pytest.approx(0.4)
+    assert shortest(spine_rows("11111"), fast_then_slow)[0] == pytest.approx(0.4)
+
+
+def test_spine_judges_the_vco_only_while_select_vco_is_high():
+    fast = fb(17, 5000)
+    assert shortest(spine_rows("0000", ref="0110"), fast) == (pytest.approx(10.0), {"ref"})
+    assert shortest(spine_rows("0110", ref="0000"), fast) == (pytest.approx(0.25), {"vco"})
+    assert modes.spine_half_periods(spine_rows("0000"), fast, 20000) == []
+
+
+@pytest.mark.parametrize("rows, edges", [
+    ([], fb(5, 10000)),
+    (spine_rows("11"), []),
+    (spine_rows("0110"), fb(9, 10000, start=45000)),
+    (spine_rows("0111", held="0100"), fb(9, 10000)),
+    (spine_rows("11"), [(0, 1), (10000, 0), (5000, 1)]),
+    (spine_rows("11"), [(0, 1), (10000, 2)]),
+    (spine_rows("11")[:1] + [(30000, 1, 0, 0, 20)], fb(5, 10000)),
+    ([(0, 1, 0, 0, 21), (20000, 1, 0, 0, 21)], fb(5, 10000)),
+    ([(0, 2, 0, 0, 20), (20000, 1, 0, 0, 20)], fb(5, 10000))])
+def test_spine_refuses_garbled_records_or_a_selected_vco_with_no_count(rows, edges):
+    with pytest.raises(LogicError):
+        modes.spine_half_periods(rows, edges, 20000)
+
+
+def locked_rows(locked, held="", n=20, period=20000):
+    held = held or "0" * len(locked)
+    return [(period * index, int(lock), int(hold), n) for index, (lock, hold) in enumerate(zip(locked, held))]
+
+
+def test_locked_off_frequency_known_answer_either_sign():
+    assert modes.locked_off_frequency(locked_rows("1111"), fb(9, 10000), 20000) == ([], 0.0)
+    for share in (1.02, 1 / 1.02):
+        faults, largest = modes.locked_off_frequency(locked_rows("0111"), fb(9, 10000 / share), 20000)
+        assert [time for time, _ in faults] == [20000, 40000, 60000]
+        assert all(error == pytest.approx(share - 1, rel=1e-2) for _, error in faults)
+        assert largest == pytest.approx(abs(share - 1), rel=1e-2)
+    faults, largest = modes.locked_off_frequency(locked_rows("1111"), fb(9, 10000 / 1.005), 20000)
+    assert faults == [] and largest == pytest.approx(0.005, rel=1e-2)
+    assert modes.locked_off_frequency(locked_rows("0000"), fb(9, 5000), 20000) == ([], 0.0)
+
+
+def test_locked_off_frequency_takes_the_worst_half_period_in_either_order():
+    for edges in (fb(3, 10000) + fb(3, 9000, start=29000, level=0), fb(3, 9000) + fb(3, 10000, start=27000, level=0)):
+        faults, largest = modes.locked_off_frequency(locked_rows("111"), edges, 20000)
+        assert largest == pytest.approx(10 / 9 - 1)
+
+
+def test_locked_off_frequency_flags_a_stopped_vco_or_a_held_divider():
+    faults, _ = modes.locked_off_frequency(locked_rows("1111"), fb(3, 10000), 20000)
+    assert faults == [(20000, None), (40000, None), (60000, None)]
+    faults, _ = modes.locked_off_frequency(locked_rows("1111", held="0100"), fb(9, 10000), 20000)
+    assert faults == [(20000, None)]
+
+    # a fall lost to the divider's reset: two rises bound no half-period
+    lost_fall = [(0, 0), (10000, 1), (50000, 1), (60000, 0), (70000, 1)]
+    assert modes.locked_off_frequency(locked_rows("1111"), lost_fall, 20000)[0] == [(20000, None)]
+
+
+@pytest.mark.parametrize("rows, edges", [([], fb(3, 10000)), (locked_rows("11"), [(10000, 1), (0, 0)]),
+                                         ([(0, 1, 0, 20), (30000, 1, 0, 20)], fb(5, 10000)),
+                                         ([(0, 1, 0, 17), (20000, 1, 0, 17)], fb(5, 10000))])
+def test_locked_off_frequency_refuses_garbled_records(rows, edges):
+    with pytest.raises(LogicError):
+        modes.locked_off_frequency(rows, edges, 20000)
+
+
+def test_unlocked_vco_rises():
+    assert modes.unlocked_vco_rises([(0, 0, 0), (1, 0, 1), (2, 1, 1), (3, 0, 0), (4, 1, 0)]) == [4]
+    assert modes.unlocked_vco_rises([(0, 0, 1), (1, 1, 0), (2, 1, 0)]) == []
+    with pytest.raises(LogicError):
+        modes.unlocked_vco_rises([(0, 0, 0), (1, 2, 0)])
+
+
 # the mode cases on the committed typical fit
 @pytest.fixture(scope="module")
 def typical():
@@ -148,7 +259,51 @@ def test_mode_cases_pass_on_the_packaged_model(results):
     for case, result in results.items():
         print(f"{case}: {len(result['checks'])} checks")
     assert modes.failed_checks(results) == []
-    assert [len(results[case]["checks"]) for case in modes.MODE_CASES] == [33, 24, 43]
+    assert [len(results[case]["checks"]) for case in modes.MODE_CASES] == [49, 23, 20, 32, 55, 8]
+
+
+def spines(figures):
+    return {name: value for name, value in figures.items() if name.endswith("spine")}
+
+
+def test_spine_holds_at_start_after_each_ratio_change_and_at_wake(results):
+    judged = {"mode_ratio": spines(results["mode_ratio"]["figures"])}
+    judged["mode_ratio"].update({name: figures["spine"] for name, figures in results["mode_ratio"]["figures"].items()
+                                 if name.startswith("ratio_")})
+    for case in modes.MODE_CASES:
+        if case != "mode_ratio":
+            judged[case] = spines(results[case]["figures"])
+    assert set(judged["mode_ratio"]) == {"start_spine", "ratio_16", "ratio_18", "ratio_20"}
+    assert set(judged["mode_powerdown"]) == {"start_spine", "first_wake_spine", "second_wake_spine"}
+    for case, segments in judged.items():
+        for name, figures in segments.items():
+            print(f"{case} {name}: shortest half-period {figures['shortest_ps']} ps, {figures['shortest_share']} of "
+                  f"the target, largest error with locked high {figures['locked_error']:.2%}")
+            assert figures["fb_half_periods"] > 100
+            assert modes.SPINE_SHARE <= figures["shortest_share"] and figures["locked_error"] <= 0.01
+
+
+def test_ratio_write_alone_acts_as_recalibrate(results):
+    figures = results["mode_ratio_write"]["figures"]
+    assert figures["edges"] == modes.RATIO_WRITE_EDGES
+    change = figures["ratio_16"]
+    print(f"bare ratio write to N = 16: locked again after {change['locked_s'] * 1e6:.2f} us")
+    assert change["m_edge"] == 3 and change["released_s"] == pytest.approx((3 + 15 + 3 * 36) * 20e-9)
+    assert 3e-6 < change["lock_time_s"] < change["locked_s"] <= 10e-6
+
+
+def test_band_override_while_locked_is_refused(results):
+    figures = results["mode_band_override"]["figures"]
+    assert figures["override"]["status"] & 1 << STATUS_BITS["bad_write"]
+    assert figures["override"]["status"] & 1 << STATUS_BITS["locked"]
+    assert figures["override"]["band"] == figures["lock"]["band"]
+
+
+def test_random_writes_reach_the_running_loop(results):
+    figures = results["mode_random_writes"]["figures"]
+    print(f"{figures['writes']} writes over {figures['cycles']} periods, {figures['vco_windows']} select_vco windows")
+    assert figures["writes"] == modes.RANDOM_WRITES + 1
+    assert figures["vco_windows"] >= 10 and figures["ratio_writes_on_vco"] >= 5 and figures["overrides_on_vco"] >= 5
 
 
 def test_ratio_changes_relock_within_10_us(results):
@@ -157,7 +312,7 @@ def test_ratio_changes_relock_within_10_us(results):
         change = figures[f"ratio_{ratio}"]
         print(f"N = {ratio}: band {change['band']}, edge error within 50 ps after "
               f"{change['lock_time_s'] * 1e6:.2f} us, locked after {change['locked_s'] * 1e6:.2f} us")
-        assert change["released_s"] == pytest.approx((3 + 15 + 3 * 36) * 20e-9)
+        assert change["released_s"] == pytest.approx((3 + 15 + 3 * 36) * 20e-9) and change["m_edge"] == 3
         assert 3e-6 < change["lock_time_s"] < change["locked_s"] <= 10e-6
 
 

@@ -147,20 +147,60 @@ def test_fb_edges_hold_to_a_picosecond_with_short_pieces(band):
 
 # divider, preset and enable
 
-def test_first_fb_edge_after_divider_release():
-    fit = dataclasses.replace(typical_fit(), preset_tau_s=1.0)
+def released(cycles, periods=3):
+    """A loop held in preset, the divider released after three periods; the release time and the fb edges of
+    the periods after it."""
+    fit = dataclasses.replace(typical_fit(), preset_tau_s=1.0, divider_release_cycles=cycles)
     loop = TimeStepLoop(fit, ratio=20, band=4)
     loop.enable, loop.preset, loop.divider_reset = True, True, True
-    assert all(not cycle.fb_rise_s for cycle in run(loop, 3))
+    assert all(not cycle.fb_rise_s and not cycle.fb_fall_s for cycle in run(loop, 3))
     loop.divider_reset = False
     release = loop.time_s
+    steps = run(loop, periods)
+    rises = [edge for cycle in steps for edge in cycle.fb_rise_s]
+    falls = [edge for cycle in steps for edge in cycle.fb_fall_s]
+    return loop, release, rises, falls
+
+
+@pytest.mark.parametrize("cycles", [0.5, 3.0])
+def test_first_fb_edge_after_divider_release(cycles):
+    loop, release, rises, falls = released(cycles)
+    fit = loop.fit
     frequency = fit.ring_frequency(4, fit.preset_v)
-    cycles = run(loop, 3)
-    rises = [edge for cycle in cycles for edge in cycle.fb_rise_s]
-    falls = [edge for cycle in cycles for edge in cycle.fb_fall_s]
-    assert rises[0] == pytest.approx(release + 20 / frequency + fit.divider_delay_s, abs=1e-15)
+    assert rises[0] == pytest.approx(release + cycles / frequency + fit.divider_delay_s, abs=1e-15)
     assert np.diff(rises) == pytest.approx([20 / frequency] * (len(rises) - 1), abs=1e-15)
+    assert len(rises) == 3
     assert falls[0] == pytest.approx(rises[0] + 10 / frequency, abs=1e-15)
+
+
+@pytest.mark.parametrize("first, second", [(0.5, 3.0), (3.0, 0.5)])
+def test_first_fb_rise_moves_with_the_fitted_release_count(first, second):
+    frequency = typical_fit().ring_frequency(4, typical_fit().preset_v)
+    (_, release, early, _), (_, again, late, _) = released(first), released(second)
+    assert release == again
+    assert early[0] - late[0] == pytest.approx((first - second) / frequency, abs=1e-15)
+
+
+@pytest.mark.parametrize("cycles, forced", [(2.0, False), (9.5, False), (12.0, True)])
+def test_divider_reset_pulls_a_high_fb_low_after_the_delay(cycles, forced):
+    """Reset one period after the release. At 2 cycles fb has already fallen, at 9.5 it falls on its own count
+    just before the reset would pull it, and at 12 the reset pulls it low one divider delay after the edge."""
+    loop, release, rises, falls = released(cycles, periods=1)
+    fit = loop.fit
+    frequency = fit.ring_frequency(4, fit.preset_v)
+    assert rises == [pytest.approx(release + cycles / frequency + fit.divider_delay_s, abs=1e-15)]
+    loop.divider_reset = True
+    held = run(loop, 3)
+    assert not any(cycle.fb_rise_s for cycle in held)
+    falls += [edge for cycle in held for edge in cycle.fb_fall_s]
+    wanted = release + PERIOD + fit.divider_delay_s if forced else rises[0] + 10 / frequency
+    assert falls == [pytest.approx(wanted, abs=1e-15)]
+
+    # released again, fb rises on the fitted count from the new release
+    loop.divider_reset = False
+    again = loop.time_s
+    rises = [edge for cycle in run(loop, 2) for edge in cycle.fb_rise_s]
+    assert rises[0] == pytest.approx(again + cycles / frequency + fit.divider_delay_s, abs=1e-15)
 
 
 @pytest.mark.parametrize("offset", [0.4e-9, -0.4e-9])

@@ -110,7 +110,7 @@ loop, model, logic, reset, flow, walk, bias, pfd, pump, offset, ring, prescaler,
 draws the ring core into build/layout/, `make extracted` extracts it with its equal fingers merged, and `make
 walk-trnoise` runs the walk bench once with ngspice's unseeded trnoise. `make logic-picture` runs the flow into build/flow and draws the
 routed logic into doc/logic_routed.png. `make package` runs the packaged model's example below in a fresh venv, and `make corner-file`
-writes the package's typical fit from a model bench run at typical. `make plots` redraws
+writes the package's typical, slow and fast fits from one model bench run at the three corners. `make plots` redraws
 the two plots from the last typical runs of osc and loop, and `python3 doc/plots.py FOLDER` from a signoff run's
 spec folder. `make loop-corners` runs the loop bench at typical, slow and fast, three at once, and writes their
 figures to doc/loop_corners.md. `make crossings` runs every bench at the four crossing corners of
@@ -121,12 +121,14 @@ sweeps/crossings.toml, outside CI.
 model/ is the loop model as one Python package that runs no simulator: the fitted parameters of a corner, the
 sampled loop (bandwidth, margin, step response), the time-step loop, the phase-noise estimator's mathematics, the
 control logic as a register-level model (model/control.py, kept equal to rtl/ by the logic bench's lockstep case)
-and the mode sequences with their checks. It needs numpy, scipy and control alone (model/requirements.txt), and
-it carries the typical corner's fit in model/corners/typical.json, taken by benches/corner_file.py from the
-model bench at typical in the clean-clone CI run of 99c953a (schematic blocks and the extracted ring core); `make
-corner-file` makes it anew from a model bench run. The example below enables the PLL at N = 20, changes the ratio to 16, goes into bypass and out, and powers down,
-as register writes on the reference clock. `make package` runs it in a fresh venv with nothing but the package
-and its requirements, and with no ngspice on the path.
+and the mode sequences with their checks. It needs numpy and scipy only (model/requirements.txt). It carries the
+fits of the typical, slow and fast corners in model/corners/, which `make corner-file` writes with
+benches/corner_file.py from one model bench run at the three corners (schematic blocks and the extracted ring
+core), and each file names that run. The example below enables the PLL at N = 20, changes the ratio to 16, goes
+into bypass and out, and powers down, as register writes on the reference clock. Each mode is timed from its first
+write, and the lock time printed is the rise of the locked bit, not the lock_time row's criterion (edge error
+within 50 ps). `make package` runs it in a fresh venv with nothing but the package and its requirements, and with
+no ngspice on the path.
 
 ```python
 import numpy as np
@@ -135,10 +137,17 @@ from model import BYPASS, CONTROL, ENABLE, POWERDOWN, RATIO, RATIO_CODES, RECALI
 
 fit = load_corner("typical")
 print(f"{fit.corner} fit from {fit.source['run']}")
+print("lock times are the locked bit's rise after the mode's first write, not the lock_time row's 50 ps edge error")
 pll = Gyrex(fit)
 
 
-def report(mode, trace):
+def mode(name, writes, seconds):
+    first = len(pll.rows)
+    for address, data in writes:
+        pll.write(address, data)
+    pll.run(seconds)
+    trace = pll.trace(first)
+
     rises = np.flatnonzero(np.diff(trace.locked) > 0) + 1
     if trace.locked.all():
         lock = "locked throughout"
@@ -146,36 +155,31 @@ def report(mode, trace):
         lock = f"locked after {(trace.time_s[rises[-1]] - trace.time_s[0]) * 1e6:.2f} us"
     else:
         lock = "not locked"
-    print(f"{mode:<11} {lock:<20} {trace.frequency_hz[-1] / 1e6:7.2f} MHz, band {trace.band[-1]}, "
+    print(f"{name:<11} {lock:<20} {trace.frequency_hz[-1] / 1e6:7.2f} MHz, band {trace.band[-1]}, "
           f"lock_lost {trace.lock_lost.max()}")
 
 
 # enable at the reset ratio, N = 20
-pll.write(CONTROL, ENABLE)
-report("enable", pll.run(10e-6))
+mode("enable", [(CONTROL, ENABLE)], 10e-6)
 
 # ratio change to N = 16
-pll.write(RATIO, RATIO_CODES[16])
-pll.write(CONTROL, ENABLE | RECALIBRATE)
-report("ratio 16", pll.run(10e-6))
+mode("ratio 16", [(RATIO, RATIO_CODES[16]), (CONTROL, ENABLE | RECALIBRATE)], 10e-6)
 
 # reference bypass and back, with the loop locked behind the mux
-pll.write(CONTROL, ENABLE | BYPASS)
-report("bypass", pll.run(1e-6))
-pll.write(CONTROL, ENABLE)
-report("bypass out", pll.run(1e-6))
+mode("bypass", [(CONTROL, ENABLE | BYPASS)], 1e-6)
+mode("bypass out", [(CONTROL, ENABLE)], 1e-6)
 
 # power-down keeps the band code for the next wake
-pll.write(CONTROL, ENABLE | POWERDOWN)
-report("power-down", pll.run(1e-6))
+mode("power-down", [(CONTROL, ENABLE | POWERDOWN)], 1e-6)
 ```
 
 It prints:
 
 ```
-typical fit from model bench at typical in the clean-clone CI run of 99c953a
-enable      locked after 6.66 us  999.94 MHz, band 2, lock_lost 0
-ratio 16    locked after 5.02 us  799.95 MHz, band 4, lock_lost 0
+typical fit from signoff sim signoff/gyrex.toml model --corner typical,slow,fast -j 3 on 5f2c0b4-dirty
+lock times are the locked bit's rise after the mode's first write, not the lock_time row's 50 ps edge error
+enable      locked after 6.04 us  999.94 MHz, band 2, lock_lost 0
+ratio 16    locked after 5.72 us  799.95 MHz, band 4, lock_lost 0
 bypass      locked throughout      50.00 MHz, band 4, lock_lost 0
 bypass out  locked throughout     799.95 MHz, band 4, lock_lost 0
 power-down  not locked              0.00 MHz, band 4, lock_lost 0

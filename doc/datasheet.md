@@ -20,13 +20,13 @@ and reads fb and the window flags. The PHY sees the supply, the reference, the r
 | reset_n | logic | in | asynchronous reset, active low |
 | bus_write, bus_address[2:0], bus_write_data[15:0] | logic | in | register write, taken on the rising reference edge |
 | bus_read_data[15:0] | logic | out | the register at bus_address, combinational |
-| clk_out | analog | out | 800, 900 or 1000 MHz into the 150 fF clock spine, or the reference in bypass, low when powered down |
+| clk_out | analog | out | 800, 900 or 1000 MHz into the 150 fF clock spine once locked, or the reference in bypass, low otherwise |
 | enable (analog_enable at the logic) | analog | in | starts bias, ring, pump and comparators; low draws no current |
 | preset | analog | in | holds vctrl at vmid and steers both pump currents into the dummy branch |
-| divider_reset | analog | in | holds the divider loaded with fb low |
+| divider_reset | analog | in | holds the divider loaded with fb low, for the last cycle of every band count too, and lets it go on the edge that releases preset |
 | band2, band1, band0 | analog | in | band code, 0 fastest and 7 slowest |
-| m3 to m0 | analog | in | divide ratio M of the divider, 8, 9 or 10 (N = 2M) |
-| select_vco, select_ref | analog | in | clock mux selects, never high together |
+| m3 to m0 | analog | in | divide ratio M of the divider, 8, 9 or 10 (N = 2M), changed only with select_vco low for two cycles and the loop stopped |
+| select_vco, select_ref | analog | in | clock mux selects, never high together; select_vco rises only on the edge after locked is set |
 | fb | analog | out | divided clock, rising edges aligned to ref in lock |
 | outer_high, inner_high, inner_low, outer_low | analog | out | window flags on vcap, resolved on the falling reference edge |
 | vctrl, vcap | analog | analog | control voltage and the filter's R-C1 junction, for test only |
@@ -38,9 +38,9 @@ The logic's outputs change within 10 ns of the rising reference edge, and its in
 | Address | Register | Bits | Reset |
 |---|---|---|---|
 | 0 | control | 0 enable, 1 powerdown, 2 bypass, 3 recalibrate (write only, self-clearing) | 0 |
-| 1 | ratio | 1:0 ratio code, 0 for N = 16, 1 for 18, 2 for 20 | 2 |
-| 2 | band | 3 override, 2:0 code | 0x4 |
-| 3 | status | 0 locked, 1 lock_lost, 2 reband_needed, 3 calibration_failed, 4 bad_write, 5 band_valid, 6 outer_low, 7 inner_low, 8 inner_high, 9 outer_high | 0 |
+| 1 | ratio | 1:0 ratio code, 0 for N = 16, 1 for 18, 2 for 20; a write acts as recalibrate | 2 |
+| 2 | band | 3 override, 2:0 code; a write with override set while the loop runs is refused | 0x4 |
+| 3 | status | 0 locked, 1 lock_lost, 2 reband_needed, 3 calibration_failed, 4 bad_write (a refused ratio or override), 5 band_valid, 6 outer_low, 7 inner_low, 8 inner_high, 9 outer_high | 0 |
 | 4 | band_used | 2:0 code in use | 4 |
 
 The loop runs while enable is set and powerdown is clear. lock_lost, reband_needed, calibration_failed and
@@ -54,20 +54,28 @@ the logic never re-bands on its own.
 
 Every mode is a register write. The sequencer owns the order of the changes that follow, and breaks the clock
 mux before it makes: the active select drops on the first reference edge after the write, and the other select
-rises, or bias, ring and pump stop, two reference cycles later. Times below run from the write.
+rises, preset and N change, or bias, ring and pump stop, two reference cycles later. select_vco rises only on the
+edge after locked is set, so the spine never carries the VCO while the loop pulls in. Times below run from the
+write.
 
 | Mode | Writes | What follows | Timing |
 |---|---|---|---|
-| start | ratio, then control = enable | bias wait of 1 us, preset and search, then acquisition; select_vco rises as preset is released | locked after 6.68 us at N = 20 |
-| ratio change | ratio, then control = enable, recalibrate | band_valid cleared by the ratio write, full search at the new ratio | locked again after 5.08, 5.08 and 5.72 us at N = 16, 18 and 20 |
+| start | ratio, then control = enable | bias wait of 1 us, preset and search, preset and the divider released on one edge, then acquisition; select_vco rises on the edge after locked | locked after 6.04 us at N = 20 |
+| ratio change | ratio | taken as recalibrate: from lock, select_vco falls and locked clears at edge 1, and preset, divider_reset and N change at edge 3; band_valid is cleared and the full search runs at the new ratio | locked again after 5.72 us at N = 16 from N = 20 |
+| recalibrate | control = enable, recalibrate | as a ratio change, at the same ratio | |
+| band override while the loop runs | band = override, code | refused: bad_write set, the band register and the band in use kept, lock held | |
 | bypass in | control = enable, bypass | select_vco falls at edge 1, select_ref rises at edge 3; the loop stays locked behind the mux | clk_out carries the reference from edge 3 |
-| bypass out | control = enable | select_ref falls at edge 1, select_vco rises at edge 3; locked held | clk_out carries the VCO from edge 3 |
+| bypass out | control = enable | select_ref falls at edge 1, select_vco rises at edge 3 when the loop is locked, else on the edge after locked | clk_out carries the VCO from edge 3 |
 | power-down | control = enable, powerdown | select_vco falls at edge 1, analog_enable at edge 3; the band code and band_valid are kept; clk_out held low | |
-| wake | control = enable | a valid code is checked by one 36-cycle count and kept when it counts within 2 of 32, else the full search runs | locked after 5.24 us with the code kept, 6.76 us after a search |
+| wake | control = enable | a valid code is checked by one 36-cycle count and kept when it counts within 2 of 32, else the full search runs | locked after 5.24 us with the code kept, 7.40 us after a search |
 
 The timings come from the mode cases on the packaged model with its committed typical fit (tests/test_modes.py,
 fit from the model bench at typical on 201ccb6), and the logic bench's same cases on the RTL give the same
-figures at typical in the CI run below. The clock mux passes no pulse
+figures (`signoff sim signoff/gyrex.toml logic` at typical). A ratio write with control = enable, recalibrate two
+cycles later, which restarts the preset, locks again after 5.72, 5.72 and 5.08 us at N = 16, 18 and 20. The mode
+cases also judge the spine from the first select_vco rise. Every half-period must reach 0.465 of 1/(N x 50 MHz),
+taken as the mean over each fb half-period because the loop model resolves the VCO only at the divider's edges,
+and the shortest is 0.500 of it, the VCO on frequency whenever it is selected. The clock mux passes no pulse
 shorter than 0.465 of the VCO period at any of these switches (the mux bench, below).
 
 ## Loop dynamics and start-up (model)

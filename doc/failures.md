@@ -655,3 +655,56 @@ The clean-clone CI run on fb1924e took 1562, 1552 and 1686 s for the loop bench 
 times the 15 minutes that a machine twice as slow needs. The whole run took 70.7 minutes and 364 CPU-minutes,
 most of it in the buffer bench's 33 runs, the model bench with its planted fault, and the loop bench.
 
+
+The loop corner's 15 minutes stay out of reach at slow with the 20 ps step. Three attempts are recorded above: the
+start near lock from a first run of the loop's own deck, the step taken once the start has settled with the run
+ended once the step has decayed, and the fit's operating point by source stepping with the separate latency run
+dropped. Together they took the slow corner from over 30 minutes to 26 in the clean-clone CI run. The floor
+follows from three measured figures. The run needs the ten settled edges, the stretched period and about 48
+periods for the step to fall under 2% at slow, so about 59 periods or 1.18 us, and the 20 ps step makes that
+about 59,000 steps. Each step costs about 20 ms here, alone or beside seven other simulations (41704e2's deck
+alone took 1728 s for 1.6 us), so the transistor run alone takes about 20 minutes at slow before the fit. The
+decay, with a time constant of 16 periods, follows from the slow corner's low bandwidth (1.20 MHz), which is the
+subject of the bandwidth spread, so the loop corner's time is revisited there.
+
+Gear integration does not lower the cost of a step. On a 60 ns cut of the loop deck at typical (the deck of a
+`signoff sim` loop run at typical on 5f2c0b4, run alone in ngspice), method=gear with maxord=2 took 3333 steps and
+48.0 s where the trapezoidal rule took 3095 steps and 43.5 s, so the loop keeps the trapezoidal rule.
+
+The buffer_edge row now reads the duty row's ten mismatch samples a corner instead of three plain runs of its
+own, which removes three buffer runs (about 9 CPU-minutes) and judges the edge at the worst sample.
+
+## The spine through modes and register writes
+
+The spine carried the VCO while the loop pulled in. select_vco rose on the edge that released preset, and the
+divider had counted through the search, so the loop started from any fb phase. The new spine check of the mode
+cases read, on the old control logic with the packaged typical fit, a shortest spine half-period of 0.423 of the
+target at start (N = 20), 0.428 after the ratio change to 20, 0.400 at the change to 16 and 0.402 after a band
+override written while locked. select_vco now rises only on the edge after locked, the divider is held through
+the last cycle of each count and let go with preset, and a ratio write while the loop runs restarts it as a
+recalibrate. Every mode case and 250 random writes now keep each half-period at 0.500 of the target or more
+(logic bench and tests/test_modes.py on the working tree).
+
+The first versions of these cases lost the first fb rise after each divider release, because the time-step model
+did not report the fall that divider_reset forces on fb. The model now reports it. The model also counted a whole
+N ring cycles from a release to fb's first rise, where the transistor divider rises after a few (2.72 ns after the
+release in the loop bench at typical, of which 0.58 ns is the divider's delay). With the divider let go with
+preset, that put the first phase error at 18.6 ns in the model. The fit now measures the ring cycles from the
+release to the ring edge behind fb's first rise (3.68 at typical, 3.32 at slow and 3.73 at fast, model bench runs
+on the working tree), and the first phase error at N = 20 on the typical fit is 4.15 ns. The count moves with the
+prescaler's phase at the release by up to two ring cycles, which one fitted number does not follow, so the model's
+first error is about 1.4 ns longer than the loop bench's at typical. The model bench's lock_time at N = 20 fell from
+4.86 to 4.46 us at typical, 6.04 to 5.76 at slow and 4.62 to 4.28 at fast.
+
+The deliberate test bug that lets select_vco rise before lock failed the spine checks at start and at N = 18 and
+20 while the model's first error was 18.6 ns. With the corrected release it overshoots less, and those three stay
+above 0.465 (0.475, 0.468 and 0.475). It is still caught by the select_vco checks of every case, by the spine at
+the change to 16 (0.455) and by the random case. The lockstep case had reached the CHECK state only by chance in
+its random traffic. Once a ratio write restarted the loop, its planned wake searched instead, so a planned
+power-down and wake without a ratio write now reaches CHECK.
+
+The band search now takes band 5 for N = 18 at fast, whose count on the fit is 32.3 against 30.2 for band 6, and
+locks near vmid (0.591 V). The earlier logic took band 6 at 0.655 V. On band 5 the greatest bandwidth over the
+outer window is 5.009 MHz, at vctrl 0.441 V, against the row's 5 (model bench at fast on the working tree). With
+the least bandwidth at 1.202 MHz at slow the filter resistor has no room left, so bandwidth_high stands pending
+until the bandwidth spread is made smaller.

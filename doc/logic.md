@@ -116,8 +116,8 @@ tracks sit on the cells' own grid of 0.48 by 0.42 um on Metal1 to Metal5 with a 
 and the rows are filled with filler cells alone, since decaps placed before detailed routing are not clean.
 
 The constraints are in flow/gyrex_control.sdc. The reference is one clock at 50 MHz. fb is timed as a second
-clock at its highest, the fastest band at the top of the outer window at N = 16 with 20% more: 1934 MHz at fast
-over 16 is 121 MHz, so fb is constrained at 145 MHz (6.89 ns). A 5% derate applies early and late to every cell
+clock at its highest, the ring's 2.45 GHz on code 0 at fast with vctrl at vdd over 16, so fb is constrained at
+153 MHz (6.53 ns). A 5% derate applies early and late to every cell
 and net at both corners.
 
 | Ports or paths | Constraint | Reason |
@@ -126,7 +126,7 @@ and net at both corners.
 | bus_read_data | output 0 to 6.0 ns | sampled by the PHY at the next rising edge |
 | window flags | input 0.1 to 4.0 ns after the falling reference edge | the comparators decide on the falling edge (0.9 to 1.7 ns after it in the comparator bench at slow near a threshold), and the flags are taken at the next rising edge |
 | analog_enable, preset, divider_reset, band, m, select_vco, select_ref | output 0 to 10.0 ns | settled before the falling edge, where the comparators decide and the mux's reference latch opens |
-| fb Gray count to its falling-edge sampler | at most 6.89 ns of data path, no hold check | at most one Gray bit in motion when it is sampled |
+| fb Gray count to its falling-edge sampler | at most 6.53 ns of data path, no hold check | at most one Gray bit in motion when it is sampled |
 | reset_n into the fb domain | at most 20 ns of data path, no removal check | divider_reset holds fb low for 65 reference cycles after reset |
 
 flow/bench.py then reads the routed block in OpenROAD sessions of its own (flow/report.tcl), one Liberty corner
