@@ -176,7 +176,7 @@ mode("power-down", [(CONTROL, ENABLE | POWERDOWN)], 1e-6)
 It prints:
 
 ```
-typical fit from signoff sim signoff/gyrex.toml model --corner typical,slow,fast -j 3 on 5f2c0b4-dirty
+typical fit from signoff sim signoff/gyrex.toml model --corner typical,slow,fast -j 3 on 7acae72
 lock times are the locked bit's rise after the mode's first write, not the lock_time row's 50 ps edge error
 enable      locked after 6.04 us  999.94 MHz, band 2, lock_lost 0
 ratio 16    locked after 5.72 us  799.95 MHz, band 4, lock_lost 0

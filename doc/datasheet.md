@@ -70,7 +70,7 @@ write.
 | wake | control = enable | a valid code is checked by one 36-cycle count and kept when it counts within 2 of 32, else the full search runs | locked after 5.24 us with the code kept, 7.40 us after a search |
 
 The timings come from the mode cases on the packaged model with its committed typical fit (tests/test_modes.py,
-fit from the model bench at typical on 201ccb6), and the logic bench's same cases on the RTL give the same
+fit from `signoff sim signoff/gyrex.toml model --corner typical,slow,fast -j 3` on 7acae72), and the logic bench's same cases on the RTL give the same
 figures (`signoff sim signoff/gyrex.toml logic` at typical). A ratio write with control = enable, recalibrate two
 cycles later, which restarts the preset, locks again after 5.72, 5.72 and 5.08 us at N = 16, 18 and 20. The mode
 cases also judge the spine from the first select_vco rise. Every half-period must reach 0.465 of 1/(N x 50 MHz),

@@ -25,11 +25,15 @@ the code is fast enough and the answer is that code or a slower one, while a low
 steps the two nearest codes are the last code that counted 32 or more and the next slower one. Whichever of the two
 counted closer to 32 is kept. When no code reached 32, code 0 has not been counted yet and takes a fourth count. A
 final count more than 4 away from 32 sets calibration_failed. The loop then stays in preset and lock is never
-claimed. A passing search releases preset and the loop acquires.
+claimed. A passing search releases preset and the loop acquires. The divider is held in reset for the last cycle
+of every count, so the passing search lets it go on the same edge that releases preset, and the loop starts from
+the divider's latency instead of any fb phase. select_vco rises only on the edge after locked is set, so the spine
+never carries the VCO while the loop pulls in.
 
 On a wake with a valid code the code is checked by one count of 36 cycles, and the full search runs only when that
 count is more than 2 away from 32. With the override bit set the written code is used as it is, with no check or
-search.
+search. An override written during the search restarts preset on the written code, and one written while the
+loop runs is refused: bad_write is set and the band is kept.
 
 ## Lock and drift
 
@@ -92,7 +96,9 @@ reset or a long idle it rises at once.
 On power-down the open select drops first. The sequencer then waits in its STOP state, with analog_enable high
 and preset and divider_reset as they were, until both selects have been low for two cycles, and only then goes to
 OFF and stops bias, ring and pump. With no select open for two cycles it goes to OFF at the next edge. Power-down
-keeps the band code. Recalibrate and ratio writes behave as before, and select_vco drops together with running.
+keeps the band code. A recalibrate, or a ratio write on its own, while the loop runs drops select_vco and clears
+locked on the edge that takes it. preset, divider_reset and N change once select_vco has been low for two cycles,
+and the search then runs at the new ratio.
 
 | Change | Control write | select_vco | select_ref | analog_enable |
 |---|---|---|---|---|
@@ -182,7 +188,12 @@ the outputs that were ever unknown from the first clock edge in reset.
 
 The cocotb bench drives the reference as a clock. At each rising edge the logic's new outputs set the controls
 of the time-step model, whose step over the coming period gives the fb edges and the window flags that are then
-replayed into the logic. Each case checks itself and the bench prints the number of failed checks.
+replayed into the logic. Each case checks itself and the bench prints the number of failed checks. Every mode case
+also judges the clock spine from the first select_vco rise: each half-period must reach 0.465 of the target period
+1/(N x 50 MHz), locked must never be high while the VCO is more than 1% off N times the reference, select_vco must
+rise only with locked high, and the selects must never be high together. The model gives the VCO's phase only at
+the divider's edges, so each fb half-period that overlaps a select_vco period stands for N VCO half-periods of its
+mean length.
 
 | Case | Checks |
 |---|---|
@@ -201,6 +212,9 @@ replayed into the logic. Each case checks itself and the bench prints the number
 | mode_ratio | from lock at N = 20, ratio changes to 16, 18 and 20 in turn, each locked again within 10 us of the ratio write, m following the write, band_valid cleared by the ratio write and set again by the passing search |
 | mode_bypass | bypass in and out while locked, with the edges of the mode order table and locked high in every status sample throughout, no lock_lost and no slip of the model |
 | lockstep | model/control.py clocked beside the RTL on the same bus pins, fb rises and window flags for about 6000 cycles (start, bypass, power-down, a ratio write while down, failed searches, fb edits, random window flags and 3000 cycles of random register writes from a fixed seed), every output equal on every cycle, every sequencer state and status bit reached |
+| mode_ratio_write | from lock at N = 20, a ratio write to 16 with no recalibrate: select_vco and locked fall on the first edge, preset, divider_reset and N change on the third, band_valid is cleared and the search runs, locked again within 10 us |
+| mode_band_override | from lock at N = 20, band = override or 0: bad_write set, band and override kept, locked held with no lock_lost and no slip |
+| mode_random_writes | 250 legal and illegal writes at random times from a fixed seed, with idle gaps of 1 to 900 periods |
 | mode_powerdown | at N = 18, power-down keeping the band code valid with select_vco falling two cycles before analog_enable, a wake whose 36-cycle check counts within 2 of 32 and keeps the code with no search, and a second wake, after a valid code two steps away was written while powered down, whose check count is off by more than 2 and runs the full search |
 
 The slip_slow and fb_edges cases edit the fb that the logic sees in the harness, while the model loop runs on in
@@ -229,6 +243,9 @@ the lockstep case report outputs that differ from the Python model.
 | ratio_keeps_band_valid | mode_ratio: band_valid stays set through a ratio write |
 | bypass_stops_running | mode_bypass: locked falls on a bypass write |
 | powerdown_clears_band_valid | mode_powerdown: power-down loses band_valid, so the wake searches |
+| spine_before_lock | every mode case's select_vco check, the spine at the ratio change to 16, and mode_random_writes: select_vco rises with preset's release |
+| ratio_write_while_running | mode_ratio_write and mode_random_writes: N changes under a running spine with locked high |
+| override_while_running | mode_band_override and mode_random_writes: the band moves under a running spine with locked high |
 
 The drift ramp runs at 5.5 C/us, about 550 times the specification's 10 C/ms, so that it fits a short run. It
 starts from a band override whose lock point lies inside the inner window and crosses an inner threshold over
