@@ -672,7 +672,10 @@ Gear integration does not lower the cost of a step. On a 60 ns cut of the loop d
 48.0 s where the trapezoidal rule took 3095 steps and 43.5 s, so the loop keeps the trapezoidal rule.
 
 The buffer_edge row now reads the duty row's ten mismatch samples a corner instead of three plain runs of its
-own, which removes three buffer runs (about 9 CPU-minutes) and judges the edge at the worst sample.
+own, which removes three buffer runs (about 9 CPU-minutes) and judges the edge at the worst sample. The first
+version named no corners, and signoff runs a row with samples at typical alone, so the clean-clone CI run on
+2a79028 judged the edge at typical only (45.5 ps at worst) where slow is the binding corner. The row now names
+the duty row's three corners. The same run's slow and fast samples printed at most 67.0 and 32.1 ps.
 
 ## The spine through modes and register writes
 
