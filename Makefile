@@ -6,11 +6,11 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 CONFIG := signoff/gyrex.toml
 CORNER ?= typical
-BENCHES := osc buffer mux loop model logic reset flow bias pfd pump offset ring walk prescaler divider comparator
+BENCHES := osc buffer mux loop model logic reset flow bias pfd pump offset ring walk prescaler divider comparator powerdown mux_sync
 LOGIC_MODULES := gyrex_fb_counter gyrex_sequencer gyrex_lock_detector gyrex_drift_monitor gyrex_registers gyrex_control
 
 .PHONY: all kit loop loop-corners test unit signoff pending venv plots dev-swap logic-synth crossings layout extracted \
-	layout-picture logic-picture walk-trnoise package corner-file $(addprefix bench-,$(BENCHES))
+	layout-picture logic-picture walk-trnoise package corner-file datasheet $(addprefix bench-,$(BENCHES))
 
 all: loop
 
@@ -149,6 +149,12 @@ walk-trnoise: venv extracted
 
 plots: venv
 	$(VENV)/bin/python doc/plots.py
+
+# the datasheet's figure tables from one whole signoff run, RUN naming it
+DATASHEET_RUN ?= $(error give DATASHEET_RUN, the name of the run whose build/signoff folders are read)
+datasheet: venv
+	$(VENV)/bin/python doc/datasheet.py --run "$(DATASHEET_RUN)" --gyrex build/signoff/gyrex \
+		--ring-core build/signoff/ring_core
 
 # development only: the loop with behavioural blocks, TRANSISTORS=pfd,charge_pump swaps those in
 dev-swap: venv

@@ -95,13 +95,13 @@ def bits(value, width):
 
 # deck parts
 
-def bench_parts(corner):
-    """Supplies, drivers and pin sources common to the ring and loop decks."""
+def bench_parts(corner, top_level=True):
+    """Supplies, drivers and pin sources common to the ring and loop decks, with the top level's subcircuit."""
+    include = f".include {TOP_LEVEL}\n" if top_level else ""
     return f"""\
 .include {corner['header']}
 .include {corner['netlist']}
-.include {TOP_LEVEL}
-.param vdd={corner['vdd']}
+{include}.param vdd={corner['vdd']}
 
 .subckt bench_inverter vdd vss a y
 xp y a vdd vdd sg13_lv_pmos w=4u l=0.13u

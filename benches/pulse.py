@@ -1,4 +1,4 @@
-"""Shortest clk_out pulse over the mux bench's mode changes, as a fraction of the VCO period read from tap."""
+"""Shortest clk_out pulse over the mux bench's mode changes and select-phase sweep, over the VCO period."""
 
 import os
 import sys
@@ -9,12 +9,19 @@ import numpy as np
 from benches.spice import SimulationError, read_columns
 
 DATA = "mux.dat"
+SWEEP = "mux_sweep.txt"
+POINT = "mux_sweep_{}.dat"
 CLOCK = "v(clk_out)"
 TAP = "v(tap)"
-SELECTS = ("v(select_vco)", "v(select_ref)")
+SELECT_VCO = "v(select_vco)"
+SELECTS = (SELECT_VCO, "v(select_ref)")
 
 # ordinary VCO cycles before the first select change, which set the period and open the checked span
 LEAD_CYCLES = 10
+
+# A sweep point's run ends 8 ns after select_vco drops with the ring still running. Its output must have been held
+# low for the last two VCO periods, which shows the gate closed long before the enable would drop in a power-down.
+HELD_PERIODS = 2
 
 
 def read_trace(path):
@@ -26,6 +33,20 @@ def read_trace(path):
     if not all(np.all(np.isfinite(values)) for values in columns.values()):
         raise ValueError(f"{path} holds values that are not numbers")
     return columns
+
+
+def read_delays(path):
+    """Select delays of the sweep points, one a line in seconds, failing on a missing, empty or garbled list."""
+    path = Path(path)
+    if not path.exists():
+        raise ValueError(f"missing sweep list {path}")
+    try:
+        delays = [float(line) for line in path.read_text().split()]
+    except ValueError:
+        raise ValueError(f"garbled sweep list {path}") from None
+    if not delays or not all(np.isfinite(delays)):
+        raise ValueError(f"garbled sweep list {path}")
+    return delays
 
 
 def crossings(time, voltage, level):
@@ -82,23 +103,89 @@ def held_low(time, clock, tap, level):
     return time[-1] - clock_times[-1], tap_times[-1] - clock_times[-1]
 
 
-def report(path, vdd):
+def held_closed(time, clock, level, period):
+    """Time of clk_out's last edge, failing unless clk_out ends low and held for HELD_PERIODS periods."""
+    times, directions = crossings(time, clock, level)
+    if times.size == 0:
+        raise ValueError("clk_out has no edge")
+    if directions[-1] > 0 or clock[-1] > level:
+        raise ValueError(f"clk_out ends high, last edge at {times[-1] * 1e9:.3f} ns")
+    if time[-1] - times[-1] < HELD_PERIODS * period:
+        raise ValueError(f"clk_out's last edge at {times[-1] * 1e9:.3f} ns is within {HELD_PERIODS} VCO periods "
+                         f"of the end at {time[-1] * 1e9:.3f} ns, so the VCO gate did not close")
+    return times[-1]
+
+
+def select_phases(time, tap, select, level, period):
+    """Each select_vco edge's time after the tap rise before it, over the period."""
+    rises = crossings(time, tap, level)
+    rises = rises[0][rises[1] > 0]
+    phases = []
+    for edge in crossings(time, select, level)[0]:
+        before = rises[rises <= edge]
+        if before.size:
+            phases.append((edge - before[-1]) / period)
+    return phases
+
+
+def measure(path, vdd, ring_stops):
+    """Shortest pulse of one run; the aligned sequence ends with the ring stopped, a sweep point with it running."""
     columns = read_trace(path)
     time, clock, tap = columns["time"], columns[CLOCK], columns[TAP]
     level = vdd / 2
     switch = first_switch(time, [columns[name] for name in SELECTS], level)
     period, start = vco_period(time, tap, level, switch)
     width, at, high = shortest_pulse(time, clock, level, start)
-    hold, lead = held_low(time, clock, tap, level)
-    return {
-        "shortest_pulse_ratio": width / period,
-        "shortest_pulse_ps": width * 1e12,
-        "shortest_pulse_at_ns": at * 1e9,
-        "shortest_pulse_high": high,
-        "vco_period_ps": period * 1e12,
-        "held_low_ns": hold * 1e9,
-        "gate_lead_ns": lead * 1e9,
+    phases = select_phases(time, tap, columns[SELECT_VCO], level, period)
+    if not phases:
+        raise ValueError(f"no select_vco edge after a tap rise in {path}")
+    result = {"ratio": width / period, "width": width, "at": at, "high": high, "period": period, "phases": phases}
+    if ring_stops:
+        result["hold"], result["lead"] = held_low(time, clock, tap, level)
+    else:
+        drops = crossings(time, columns[SELECT_VCO], level)
+        drops = drops[0][drops[1] < 0]
+        if drops.size == 0:
+            raise ValueError(f"select_vco never drops in {path}")
+        result["close"] = held_closed(time, clock, level, period) - drops[-1]
+    return result
+
+
+def sweep(folder, vdd):
+    """Every sweep point, with the select delay it was run at."""
+    folder = Path(folder)
+    delays = read_delays(folder / SWEEP)
+    points = []
+    for index, delay in enumerate(delays):
+        try:
+            point = measure(folder / POINT.format(index), vdd, ring_stops=False)
+        except ValueError as error:
+            raise ValueError(f"sweep point {index} (select delay {delay * 1e9:.3f} ns): {error}") from None
+        point["delay"] = delay
+        points.append(point)
+    return points
+
+
+def report(folder, vdd):
+    folder = Path(folder)
+    aligned = measure(folder / DATA, vdd, ring_stops=True)
+    points = sweep(folder, vdd)
+    worst = min([aligned] + points, key=lambda run: run["ratio"])
+    figures = {
+        "shortest_pulse_ratio": worst["ratio"],
+        "shortest_pulse_ps": worst["width"] * 1e12,
+        "shortest_pulse_at_ns": worst["at"] * 1e9,
+        "shortest_pulse_high": worst["high"],
+        "worst_select_phase": worst["phases"][0],
+        "aligned_pulse_ratio": aligned["ratio"],
+        "sweep_pulse_ratio": min(point["ratio"] for point in points),
+        "sweep_points": len(points),
+        "sweep_close_ns": max(point["close"] for point in points) * 1e9,
+        "vco_period_ps": aligned["period"] * 1e12,
+        "held_low_ns": aligned["hold"] * 1e9,
+        "gate_lead_ns": aligned["lead"] * 1e9,
     }
+    return figures, points
 
 
 def main(argv=None):
@@ -106,13 +193,17 @@ def main(argv=None):
     folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
-        figures = report(Path(folder) / DATA, vdd)
+        figures, points = report(folder, vdd)
     except KeyError:
         print("pulse: SIGNOFF_VDD is not set", file=sys.stderr)
         return 1
     except ValueError as error:
         print(f"pulse: {error}", file=sys.stderr)
         return 1
+    for point in points:
+        phases = " and ".join(f"{phase:.3f}" for phase in point["phases"])
+        print(f"pulse: select delay {point['delay'] * 1e9:.3f} ns, select_vco edges {phases} of a period after a "
+              f"tap rise, shortest pulse {point['ratio']:.4f} of a period at {point['at'] * 1e9:.3f} ns")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

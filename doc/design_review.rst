@@ -33,7 +33,11 @@ Faults in the plan
        edge, about 5.7 mV of ripple and a spur near -27 dBc.
      - breaks the spur row
      - The comparators sense vcap behind the filter resistor; kickback at most 0.5 fC a cycle.
-     - comparator bench (kickback_fc); spur of the loop bench with the comparators clocking.
+     - Spur of the loop bench with the comparators clocking. The kickback itself is not covered by a row: the
+       comparator bench prints kickback_fc at typical and fast (0.197 and 0.175 fC, signoff sim on the working
+       tree of 92e9716), but at slow it stops before the kickback is measured, with outer_high toggling twice on
+       its rising ramp (pending: comparator_glitch), so a row at every corner would fail there for the bench's
+       sake (pending: comparator_rows).
    * - 3
      - A divider that reloads one clock late (M = 11) locks cleanly at 1.1 GHz, and the edge error alone passes.
      - a binding row passes on a wrong lock
@@ -116,8 +120,9 @@ Cases from the second review
      - The pump steers both currents into its dummy branch while preset is high, and the ladder runs at about
        100 uA so the tap's resistance is a few kOhm. The model's preset voltage is to be fitted from a bench
        with the real ladder and pump.
-     - pump bench (preset_err_mv); the model's preset voltage and settling come from the fit's preset run
-       with the real ladder and pump and up pulses arriving (benches/fit.py, preset deck).
+     - pump bench, row pump_preset (preset_err_mv at most 10 mV at every corner); the model's preset voltage
+       and settling come from the fit's preset run with the real ladder and pump and up pulses arriving
+       (benches/fit.py, preset deck).
    * - 13
      - An agreement figure divided by the step passes a model with twice the real loop gain, because most of
        the 1.5 us window is settled.
@@ -140,14 +145,14 @@ Cases from the second review
      - select_vco reaches the mux's gating latch unsynchronised, so in a locked loop the same bad alignment can
        cut a pulse at every switch into or out of bypass.
      - runt clock in a mode
-     - select_vco is synchronised by two flip-flops on the VCO's falling edge, the gate closes before the ring
+     - select_vco is synchronised by flip-flops on the VCO's falling edge, the gate closes before the ring
        stops, and it clears asynchronously while the ring is off.
-     - clock_mux synchronises select_vco with two flip-flops on the falling VCO edge and clears them and its
-       VCO latch once select_vco has been low for 13 to 22 ns. The mux bench switches the selects on
-       transistors at every corner (row mux_pulse), and the logic bench's mode_bypass case and
-       tests/test_modes.py hold lock through bypass in and out. The bench switches 0.2 ns into a low VCO
-       phase only, so a select edge near the latch's closing edge is not run yet (signoff/pending,
-       mux_select_phase).
+     - clock_mux synchronises select_vco with three flip-flops on the falling VCO edge and clears them and
+       its VCO latch once select_vco has been low for 13 to 22 ns. The mux bench switches the selects on
+       transistors at every corner, at the aligned phase and at twelve phases across a VCO period (row
+       mux_pulse), the mux_sync bench puts select_vco's drop at the first flop's balance point (rows
+       mux_sync_tau and mux_sync_pulse, case 40), and the logic bench's mode_bypass case and
+       tests/test_modes.py hold lock through bypass in and out.
 
 Cases from the review of the landed design
 ------------------------------------------
@@ -380,15 +385,34 @@ Cases from the review of the modes, the routed logic and the main job
      - The datasheet describes an older design.
      - an integrator reads figures of a design that no longer exists
      - Figure tables written from one signoff run by a committed generator.
-     - not built yet (datasheet generator).
+     - doc/datasheet.py writes every figure table of the datasheet from one signoff run's folders, names the
+       run, says not run with the reason where no row runs a bench at a corner, and fails on a missing figure,
+       log or folder or a garbled report (tests/test_datasheet.py: test_swapped_corners_swap_their_cells,
+       test_sampled_rows_give_their_worst_sample_in_both_orders,
+       test_a_missing_garbled_or_twice_printed_figure_fails, test_a_garbled_report_fails,
+       test_mux_rows_are_picked_up_by_name). Rows pump_preset (case 12) and
+       powerdown_current (benches/powerdown.py, tests/test_powerdown.py). The kickback has no row (case 2),
+       and the page's tables are filled from the closing run (pending: datasheet_one_run).
    * - 40
      - The clock mux's first synchroniser flop resolves slowly for the time it is given.
      - runt clock in a mode, rarely
      - A third flop and a faster first flop.
-     - not built yet (clock mux).
+     - clock_mux's first two flops close each latch through a clocked inverter, and a third flop drives the
+       VCO latch. The mux_sync bench fits the first flop's time constant to its delay against the log of the
+       distance to balance (row mux_sync_tau at slow, at most 56 ps) and bisects select_vco's drop onto the
+       balance point of a falling tap edge on the ring, buffer, mux and prescaler (row mux_sync_pulse at slow,
+       at least 0.465 of a period); tests/test_mux_sync.py (test_known_time_constant,
+       test_delay_falling_towards_balance_fails, test_resolved_points_stop_at_the_first_forced_delay,
+       test_bisection_closes_on_the_balance_point, test_bracket_without_the_balance_point_fails,
+       test_swapped_outcome_fails, test_shortest_pulse, test_garbled_run_fails).
    * - 41
      - The mux bench froze in ngspice on a corner of the reference's PWL source, so the synchroniser's case
        was left out.
      - a check left out for a simulator stall
      - The transient in pieces with a count guard, and the select-phase sweep in the bench.
-     - not built yet (mux bench).
+     - The reference is a pulse source with real edges, every transient of the mux bench runs in 10 ns pieces
+       that must each end within 2000 time points or fail naming the piece, and twelve sweep runs raise and
+       drop select_vco at VCO phases from 0.05 to 0.95 ns after the aligned reference edge, each judged by
+       mux_pulse at every corner; tests/test_pulse.py (test_worst_point_is_picked_wherever_it_sits,
+       test_worst_of_aligned_run_and_sweep, test_gate_left_open_at_the_end_fails,
+       test_missing_sweep_point_fails, test_garbled_sweep_point_fails, test_empty_or_garbled_sweep_list_fails).

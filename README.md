@@ -18,13 +18,15 @@ blocks at each corner.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `bash .ci/run` on commit fb1924e (70.7 minutes on 8 cores,
-364 CPU-minutes) unless its row says otherwise. That run ended SIGNOFF OPEN on signoff/gyrex.toml and SIGNOFF PASS
-on signoff/ring_core.toml. Every row of the specification is measured and met, and so are the project's rows of
-the walk bench, the Gray bus and the clock mux. Two block budgets stand open on signoff/pending (the PFD's reset
-pulse at slow and fast, and the ring's range over codes at typical and fast), and so do the parts of the
-specification that are not built yet (the static divider and the review cases listed there), so the design is
-not released. signoff judges the rows and faults of its configurations alone. The ring core is drawn
+Every figure below comes from one clean-clone run of `bash .ci/run` on commit CIREF (CIWALL minutes on 8 cores,
+CICPU CPU-minutes) unless its row says otherwise. That run ended SIGNOFF OPEN on signoff/gyrex.toml and SIGNOFF
+PASS on signoff/ring_core.toml. Every row of the specification is measured, and every one is met except
+bandwidth_high, which reads 5.009 MHz at fast against at most 5. The band search now takes band 5 for N = 18 at
+fast, the code whose count is nearer 32, and the greatest bandwidth over the outer window on that band is just
+over the row. The project's rows of the walk bench, the Gray bus and the clock mux are met. bandwidth_high and
+two block budgets (the PFD's reset pulse at slow and fast, and the ring's range over codes at typical and fast)
+stand open on signoff/pending, and so do the parts of the specification that are not built yet (the static
+divider and the review cases listed there), so the design is not released. signoff judges the rows and faults of its configurations alone. The ring core is drawn
 (doc/layout.md), and every bench simulates its extraction (capacitance only), with the other blocks as
 schematics. Model figures come from the loop model fitted in the same run from those block runs at the same
 corner, and the jitter and phase noise are estimates from simulated sensitivities and device noise
@@ -40,10 +42,10 @@ corner, and the jitter and phase noise are estimates from simulated sensitivitie
 | model_agreement, response to a 0.4 ns phase step, model placed at the step (%) | at most 20 | 9.18 | 8.01 | 11.96 | model against transistors, loop |
 | reference_spur (judged at slow, dBc) | at most -35 | -72.5 | -73.7 | -72.3 | extracted ring, loop |
 | analog_power at 1.0 GHz (judged at typical, mW) | at most 14 | 4.50 | 3.74 | 5.23 | extracted ring, loop |
-| bandwidth_low, least over N and the outer window (MHz) | at least 1.2 | 1.965 | 1.202 | 2.471 | model |
-| bandwidth_high, greatest over N and the outer window (MHz) | at most 5 | 4.503 | 3.146 | 4.978 | model |
-| phase_margin, least, sampled loop (deg) | at least 50 | 55.7 | 59.1 | 56.5 | model |
-| lock_time from enable, search included (us) | at most 10 | 4.86 | 5.12 | 4.50 | model and RTL |
+| bandwidth_low, least over N and the outer window (MHz) | at least 1.2 | 1.965 | 1.202 | 2.551 | model |
+| bandwidth_high, greatest over N and the outer window (MHz) | at most 5 | 4.503 | 3.146 | 5.009 (missed) | model |
+| phase_margin, least, sampled loop (deg) | at least 50 | 55.7 | 59.1 | 56.4 | model |
+| lock_time from enable, search included (us) | at most 10 | 4.76 | 5.76 | 4.50 | model and RTL |
 | drift_slips through the 10 C/ms ramps (judged at slow and fast) | 0 | 0 | 0 | 0 | model |
 | drift_window, least margin inside the outer window (mV) | at least 0 | 297.0 | 286.0 | 306.6 | model |
 | jitter, 10 kHz to 25 MHz at N = 20 (judged at slow, ps rms) | at most 12, stretch 9 | 5.70 | 6.90 | 4.75 | estimate on the extracted ring, model |
@@ -55,15 +57,18 @@ corner, and the jitter and phase noise are estimates from simulated sensitivitie
 | loop run length, about 1.3 us at 20 ps steps (steps; a size, not a row) | none | 67,291 | 66,262 | 68,615 | loop |
 
 The logic rows run once, at typical: the cocotb bench around the time-step model reports 0 failed checks of
-308 (logic_bench), with the Python model of the logic clocked beside the RTL for 5953 cycles and no output
+395 (logic_bench), with the Python model of the logic clocked beside the RTL for 6453 cycles and no output
 different, and the Icarus reset test 0 unknown outputs (logic_reset). signoff/ring_core.toml passes DRC, LVS and
 its row on the drawn ring core, and all four planted faults were caught in the same run (pbias_diode_width,
 filter_resistor_length and sync_rising_edge in signoff/gyrex.toml, plate_stack_short in signoff/ring_core.toml).
 The control logic goes through the kit's stock OpenROAD flow by flow/bench.py: the routed block has no routing,
-antenna or unrouted violation, 2.556 ns of worst setup slack and 0.109 ns of worst hold slack over the slow and
-fast Liberty corners with a 5% derate, 1018 cells and 0.704 mW at typical and 50 MHz, so the whole IP draws
-5.20 mW at typical. The clock mux sits between the buffer's tap and its spine driver, and the modes (ratio
-change, bypass, power-down) run as register writes both on the RTL and on the packaged model. What is still open
+antenna or unrouted violation, 3.130 ns of worst setup slack and 0.086 ns of worst hold slack over the slow and
+fast Liberty corners with a 5% derate, 1082 cells and 0.670 mW at typical and 50 MHz, so the whole IP draws
+5.17 mW at typical. The clock mux sits between the buffer's tap and its spine driver, and the modes (ratio
+change, bypass, power-down) run as register writes both on the RTL and on the packaged model. The spine gets the
+VCO only once the loop is locked, a ratio write while running acts as recalibrate, and a band override while
+running is refused, and every mode case and a random case of 250 writes hold each spine half-period at 0.500 of
+its target or more. What is still open
 is listed in signoff/pending, which `make test` prints.
 
 The closed loop locks on transistors at every corner. The run starts near lock, with the band nearest 1 GHz at
@@ -73,7 +78,8 @@ stretched by 0.4 ns, and the run goes on for 52 periods, until the step's respon
 below 2% of the step (1.61% at slow), which the lock rows then read. The loop model fits the ring through seven
 control voltages on a spline, which
 put the greatest bandwidth at the ring's gain peak near 0.35 vdd, and the filter resistor (14.3 kOhm) centres the
-least and greatest bandwidth between their rows, met by only 0.2% at slow (1.202 MHz) and 0.4% at fast (4.978 MHz). The loop
+least and greatest bandwidth between their rows: the least is met by only 0.2% at slow (1.202 MHz) and the
+greatest is missed by 0.2% at fast (5.009 MHz), so the spread must shrink before the resistor has room. The loop
 bench fits its own copy of the model from the lock band alone (the band nearest 1 GHz at mid vctrl, at the
 corner's temperature), and its time-step model, placed on the stretched period's first edge with the transistors'
 own vctrl, vcap and edge error there, follows the transistors' response to the step within 11.96% at every
@@ -84,7 +90,7 @@ against its budget, doc/noise.md the phase-noise estimate, doc/layout.md the dra
 control logic, its registers, its mode order and its routed block, doc/design_review.rst the reviews of the plan and of the landed
 design, doc/crossings.md the crossing corners, and doc/failures.md the design failures met so far.
 
-The lock plot is the typical loop run of the clean-clone CI run on fb1924e, drawn by doc/plots.py from its spec folder.
+The lock plot is the typical loop run of the clean-clone CI run on CIREF, drawn by doc/plots.py from its spec folder.
 
 ![lock](doc/lock_typical.png) ![tuning](doc/tuning_typical.png)
 ![phase noise](doc/phase_noise_slow.png) ![layout](doc/ring_core_layout.png) ![routed logic](doc/logic_routed.png)
@@ -102,11 +108,13 @@ Two commands do all the set-up and the work (each makes the Python environment i
 
 | Command | What it does |
 |---|---|
-| `make loop` | the main job: the drawn ring core and its extraction, then the closed loop on transistors at typical with its model fit, printing its figures (25.9 minutes at typical in the clean-clone CI run on fb1924e, on a machine running eight simulations: a 3.3-minute fit of the lock band, then a 29 ns first run and the 1.3 us transistor run that starts near lock and takes a 0.4 ns phase step, 22.5 minutes together) |
+| `make loop` | the main job: the drawn ring core and its extraction, then the closed loop on transistors at typical with its model fit, printing its figures (LOOPTYP minutes at typical in the clean-clone CI run on CIREF, on a machine running eight simulations: a LOOPFIT-minute fit of the lock band, then a 29 ns first run and the 1.3 us transistor run that starts near lock and takes a 0.4 ns phase step, LOOPTRAN minutes together) |
 | `make test` | synthesis of each logic module with no latch, the unit tests, the packaged model in a fresh venv, the drawn ring core, `signoff run` whole on each configuration in signoff/, and the open list |
 
 `make bench-NAME` runs one bench at typical (`CORNER=slow` for another corner), with NAME one of osc, buffer, mux,
-loop, model, logic, reset, flow, walk, bias, pfd, pump, offset, ring, prescaler, divider and comparator. `make layout`
+mux_sync, loop, model, logic, reset, flow, walk, bias, pfd, pump, offset, ring, prescaler, divider, comparator and
+powerdown. `make datasheet DATASHEET_RUN="..."` writes the datasheet's figure tables from the build/signoff folders
+of a whole `make signoff` run and names that run. `make layout`
 draws the ring core into build/layout/, `make extracted` extracts it with its equal fingers merged, and `make
 walk-trnoise` runs the walk bench once with ngspice's unseeded trnoise. `make logic-picture` runs the flow into build/flow and draws the
 routed logic into doc/logic_routed.png. `make package` runs the packaged model's example below in a fresh venv, and `make corner-file`

@@ -86,7 +86,7 @@ machine. The loop runs on 3006f97 took 888 to 1018 s.
 
 The clock mux sits between the buffer's tap and its spine driver. Two latches gate the VCO and the reference, each
 on its own low phase, and an AOI21 combines them with its output high while both gates are closed, so that clk_out
-is held low between the selects and in power-down. select_vco passes two flops on the falling VCO edge before its
+is held low between the selects and in power-down. select_vco passes three flops on the falling VCO edge before its
 latch, the two gates are interlocked, and an rppd and cap_cmim delay on select_vco clears the flops and the VCO
 latch once select_vco has stayed low for longer than the synchroniser needs.
 

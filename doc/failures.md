@@ -547,13 +547,22 @@ itself is still not checked against the model, and the crossings have not been r
   as the buffer bench does.
 - **Selects near a rising VCO edge stalled ngspice.** The mux bench changes the selects 0.7 ns after the
   reference edge, which with the reference on a rising tap edge puts them 0.2 ns into the VCO's low phase, where
-  even a gate without the synchroniser would pass. Moved to about 50 ps before a rising tap edge, where such a
-  gate would be closing its latch, the bench's long run stalled in ngspice at slow_best_passives, twice, with no
-  error and no progress for over ten minutes of CPU, while the same run cut into three shorter transients went
-  through. At 100 ps before the edge it ran at slow_best_passives in 104 s but stalled at typical, and a 20 ps
-  limit on the time step let the typical run through but not the slow_best_passives run at 50 ps. The bench is
-  back at 0.7 ns, where all seven corners run in about two minutes, and the synchroniser's own case, a select
-  edge at any phase of the VCO, stays open (mux_select_phase).
+  even a gate without the synchroniser would pass. Moved to about 50 ps before a rising tap edge, the long run
+  stalled in ngspice at slow_best_passives, with no error and no progress for over ten minutes of CPU, while the
+  same run cut into shorter transients went through, so the bench went back to 0.7 ns and the select-phase case
+  stayed open. The stall was the reference source, a PWL repeated with r=0: its wrap from the last point (20 ns,
+  0 V) back to the first (0 ns, 0 V) is a corner of zero length at the start of every reference period. Rerun
+  whole at slow_best_passives with the selects 0.95 ns after the reference edge (the bench of 92e9716 with only
+  select_delay changed), the run reached the reference edge at 168.309 ns and sat there, about 23 as into the
+  50 ps ramp, taking steps near 1e-20 s at about 30 time points a second, until it was stopped after 5.5 minutes
+  of CPU. With only the reference changed to a pulse source with 50 ps edges the same run went through in 107 s,
+  and a copy stopped at 168.2 ns and resumed went through as well, because stopping changes the step sequence,
+  which is why the pieces hid the fault. The bench now drives the reference from a pulse source and runs every
+  transient in 10 ns pieces, each of which must end within 2000 time points (about four times the 539 of the
+  busiest ordinary piece at slow, typical and fast); with the count forced to 400 the bench failed in its first
+  piece, naming the run and the time. With the stall gone the bench runs the select-phase sweep, twelve short
+  runs with select_vco rising and, 20 ns later, dropping at VCO phases from 0.05 to 0.95 ns after the aligned
+  reference edge.
 - **cocotb cases from a relative folder.** Moving the logic bench beside its decks passed a relative work folder
   to cocotb's runner, which took it relative to itself, so Icarus wrote no results where the bench looked and the
   bench stopped with "Simulation terminated abnormally". The runner now gets the resolved folder.
@@ -662,10 +671,13 @@ ended once the step has decayed, and the fit's operating point by source steppin
 dropped. Together they took the slow corner from over 30 minutes to 26 in the clean-clone CI run. The floor
 follows from three measured figures. The run needs the ten settled edges, the stretched period and about 48
 periods for the step to fall under 2% at slow, so about 59 periods or 1.18 us, and the 20 ps step makes that
-about 59,000 steps. Each step costs about 20 ms here, alone or beside seven other simulations (41704e2's deck
-alone took 1728 s for 1.6 us), so the transistor run alone takes about 20 minutes at slow before the fit. The
-decay, with a time constant of 16 periods, follows from the slow corner's low bandwidth (1.20 MHz), which is the
-subject of the bandwidth spread, so the loop corner's time is revisited there.
+about 59,000 steps. Each step cost about 20 ms on the machine of the earlier runs, alone or beside seven other
+simulations (41704e2's deck alone took 1728 s for 1.6 us). The machine of the clean-clone CI run on 2a79028 is
+faster: a loop run at typical alone on 5f2c0b4 took 888 s for 67,291 steps (13.2 ms a step), and in that CI run
+the transistor runs took 13.5 to 15.2 ms a step, so the corners took 17.6 to 19.7 minutes with their fits. The
+transistor run alone at slow thus takes 13 to 20 minutes before the fit, by machine. The decay, with a time
+constant of 16 periods, follows from the slow corner's low bandwidth (1.20 MHz), which is the subject of the
+bandwidth spread, so the loop corner's time is revisited there.
 
 Gear integration does not lower the cost of a step. On a 60 ns cut of the loop deck at typical (the deck of a
 `signoff sim` loop run at typical on 5f2c0b4, run alone in ngspice), method=gear with maxord=2 took 3333 steps and
@@ -711,3 +723,39 @@ locks near vmid (0.591 V). The earlier logic took band 6 at 0.655 V. On band 5 t
 outer window is 5.009 MHz, at vctrl 0.441 V, against the row's 5 (model bench at fast on the working tree). With
 the least bandwidth at 1.202 MHz at slow the filter resistor has no room left, so bandwidth_high stands pending
 until the bandwidth spread is made smaller.
+
+## The clock mux's synchroniser and the datasheet
+
+The first synchroniser flop's delay against the log of its distance to balance is not one straight line. With the
+old flop at typical the master regenerated at about 70 ps a neper (delays 0.3 to 0.48 ns), and the slave, which
+takes over once the clock rises, at about 50 ps (0.5 to 0.83 ns). From about 0.85 of a period on the next falling
+edge forces the slave and the delay stops growing: at slow every distance of 1e-15 s and closer read 874 to 897 ps.
+A fit over a fixed range of distances therefore read 49 to 53 ps for a flop whose master ran at 70 ps. The
+mux_sync bench now reads the delay from 1 ps down by half decades, stops at the first delay past 0.8 of a period and
+fits at least four points. With that rule the old flop gives 66.0 ps at slow (flop runs of benches/mux_sync.py on
+the old clock_mux, outside signoff), against the 75.3 ps of the review's own fit, and would fail mux_sync_tau.
+
+Wider NANDs and keepers in the old flop, with a smaller master_drive, brought its time constant from 53 to 41 ps at
+typical and from 66 to 58 ps at slow, and no further, because the keeper's pass gate puts a third node in the
+regenerating loop. A clocked inverter in its place, with a wide forward NAND, a minimum clear PMOS and a clear NMOS
+twice the data NMOS, gave 43.6 ps at slow with the old second flop and 46.5 ps with two such flops in the mux. The
+new flop's balance point then sat 250 to 300 ps ahead of the falling tap edge, outside the bench's first bracket
+(250 ps ahead to 200 ps after), and the bench failed with "the bracket holds no balance point", as it should. The
+bracket is now 500 ps ahead to 200 ps after the edge, which still holds one falling edge.
+
+The first ring bisection, forty steps of 13 ns runs at a 5 ps step, took 493 s at typical and 540 s at slow. With a
+10 ps step, 32 steps and the drop near the first falling edge after 4 ns, the whole bench takes about 320 s at slow.
+
+The comparator's kickback has no row. The comparator bench prints kickback_fc at typical and fast (0.197 and
+0.175 fC, signoff sim on the working tree of 92e9716), but at slow it stops with outer_high toggling twice on its
+rising ramp before it reaches the kickback (comparator_glitch), and a row at typical and fast alone would judge less
+than the budget asks.
+
+The power-down bench runs fast devices at 125 C, where they leak most, although the gyrex corners put fast at
+-40 C. The deck sets `option temp = 125` before its transient, which overrides the header's temperature for that
+analysis, and a behavioural source tied to nothing else reads ngspice's circuit temperature so that the bench fails
+unless it ran at 125 C. numpy 2.4 in the venv has no trapz, so the bench uses trapezoid.
+
+In preset vctrl settles within 1 to 2 uV of vmid (pump bench, 0.0012, 0.002 and 0.001 mV at slow, typical and
+fast on the working tree of 92e9716). signoff took the 0.002 mV at typical for a figure printed without its unit
+prefix and judged nothing, so the pump bench lists preset_err_mv as printed.

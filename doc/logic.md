@@ -253,19 +253,19 @@ the ramp, chosen from the fit.
 
 ## Results
 
-The figures below come from the logic bench at typical in the clean-clone CI run of commit 13759ef (the run before 99c953a, whose logic bench gave the same checks and figures within 0.04 us), on the model
-fitted to schematic blocks and the extracted ring core. All 308 checks of its sixteen cases passed. The fit took
-454 s of CPU and the cases 9 s. The lockstep case clocked the Python model beside the RTL for 5953 cycles with no
+The figures below come from the logic bench at typical in the clean-clone CI run of commit CIREF, on the model
+fitted to schematic blocks and the extracted ring core. All 395 checks of its nineteen cases passed. The fit took
+406 s of CPU and the cases 24 s. The lockstep case clocked the Python model beside the RTL for 6453 cycles with no
 output different, and reached every sequencer state.
 
 | Ratio | Band | Edge error within 50 ps from | locked from |
 |---|---|---|---|
-| 16 | 4 | 4.82 us | 6.04 us |
-| 18 | 3 | 4.22 us | 6.04 us |
-| 20 | 2 | 4.78 us | 6.68 us |
+| 16 | 4 | 4.76 us | 6.68 us |
+| 18 | 3 | 4.66 us | 6.68 us |
+| 20 | 2 | 4.46 us | 6.04 us |
 
 Times run from the enabling write and include the bias wait, preset and search. locked rises at least four
-32-cycle windows after preset is released, so it trails the edge error by 1.2 to 1.9 us. In the ramp case
+32-cycle windows after preset is released, so it trails the edge error by 1.2 to 2.0 us. In the ramp case
 reband_needed rose 10.5 us into the ramp, and the reset test read 0 unknown outputs.
 
 | Case | lock_lost seen | Locked again |
@@ -275,17 +275,23 @@ reband_needed rose 10.5 us into the ramp, and the reset test read 0 unknown outp
 | fb_edges, pulse added | 28 cycles after the period that held the pulse | 3.10 us after it |
 
 The mode changes came on the edges given in the table of the mode order section, and the wake in mode_order
-raised select_vco 102 cycles after the control write, with the loop's release. Times below run from the ratio
+raised select_vco 263 cycles after the control write, on the edge after locked. Times below run from the ratio
 write or the waking control write. The same mode cases on the packaged model with its committed typical fit
 (tests/test_modes.py) give the same figures.
 
 | Case | Figures |
 |---|---|
-| mode_ratio, to 16, 18 and 20 | edge error within 50 ps after 3.84, 3.32 and 3.80 us, locked after 5.08, 5.08 and 5.72 us |
+| mode_ratio, to 16, 18 and 20 | edge error within 50 ps after 3.80, 3.68 and 3.50 us, locked after 5.72, 5.72 and 5.08 us |
+| mode_ratio_write, to 16 | select_vco and locked fell at edge 1, preset, divider_reset and N changed at edge 3, locked after 5.72 us |
+| mode_band_override | refused with bad_write, band kept, locked held |
 | mode_bypass | the edges of the mode order table, locked high throughout |
 | mode_powerdown, first wake | check count 33, code 3 kept with no search, locked after 5.24 us |
-| mode_powerdown, second wake | code 5 written while down, check count 27, search over codes 4, 2 and 3, locked after 6.76 us |
+| mode_powerdown, second wake | code 5 written while down, check count 27, search over codes 4, 2 and 3, locked after 7.40 us |
+| mode_random_writes | 251 writes over 67,860 periods, 22 select_vco windows, shortest spine half-period 499.9 ps at N = 20, largest frequency error with locked high 0.01% |
 | slip_slow | first count with no fb rise 33 cycles after fb slowed, lock_lost seen at 58, first empty period at 66 |
+
+The shortest spine half-period in every other mode case is 0.500 of its target (500 ps at N = 20, 555.6 ps at
+N = 18), the VCO on frequency whenever select_vco is high.
 
 The ramp case needs a ring drift large enough for some code to cross an inner threshold between -40 and 125 C
 with 20 mV to spare. The typical fit's ring drifts about +430 ppm/K and its best code leaves 29 mV. With that
