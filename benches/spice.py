@@ -59,6 +59,8 @@ def read_columns(path, names):
             raise SimulationError(f"garbled waveform file {path}") from None
     if len(header) != data.shape[1] or data.shape[0] < 2:
         raise SimulationError(f"garbled waveform file {path}")
+    if not np.all(np.isfinite(data[:, 0])):
+        raise SimulationError(f"a time in {path} is not a number")
     # ngspice can write a breakpoint's time twice; anything else out of order is an error
     step = np.diff(data[:, 0])
     if np.any(step < 0):

@@ -85,10 +85,13 @@ xreset_p2 p2 clkb vdd vdd sg13_lv_pmos w=1u l=0.13u
 * hold latch
 * Inverters give the latch outputs a load that does not depend on the held state. Driving the set-reset
 * gates directly gave 13 mV of hysteresis.
+* Each inverter pulls up from the other latch node, so it sets or resets the hold latch only once that node is
+* a threshold above its own. Near balance both latch nodes dip together before they part, and inverters from vdd
+* followed the dip and put a runt on the flag.
 xbuf1_n y1 x1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xbuf1_p y1 x1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xbuf1_p y1 x1 x2 vdd sg13_lv_pmos w=1u l=0.13u
 xbuf2_n y2 x2 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xbuf2_p y2 x2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xbuf2_p y2 x2 x1 vdd sg13_lv_pmos w=1u l=0.13u
 xset_pa sa y1 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xset_pb qb q sa vdd sg13_lv_pmos w=2u l=0.13u
 xset_na qb y1 vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -133,9 +136,10 @@ xreset_p2 p2 clkd vss vss sg13_lv_nmos w=1u l=0.13u
 * hold latch
 * Inverters give the latch outputs a load that does not depend on the held state. Driving the set-reset
 * gates directly gave 13 mV of hysteresis.
-xbuf1_n y1 x1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+* Each inverter pulls down to the other latch node, so it acts only once its own node is a threshold above it.
+xbuf1_n y1 x1 x2 vss sg13_lv_nmos w=0.5u l=0.13u
 xbuf1_p y1 x1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xbuf2_n y2 x2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xbuf2_n y2 x2 x1 vss sg13_lv_nmos w=0.5u l=0.13u
 xbuf2_p y2 x2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xset_pa q y1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xset_pb q qb vdd vdd sg13_lv_pmos w=1u l=0.13u

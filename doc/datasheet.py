@@ -384,8 +384,10 @@ BLOCKS = [
     Figure("prescaler: highest counting frequency (GHz)", "prescaler.fmax_ghz", 2),
     Figure("divider: highest counting frequency, M = 8, 9, 10 (GHz)", "divider.fmax_ghz", 2),
     Figure("divider: clock to out (ps)", "divider.clk_to_out_ps", 0),
-    Figure("window_comparator: worst threshold error (mV)", "comparator.thr_err_mv", 2),
-    Figure("window_comparator: kickback into vcap in a reference cycle (fC)", "comparator.kickback_fc", 3),
+    Figure("window_comparator: threshold error, worst of 5 mismatch samples (mV)", "comparator_threshold", 2,
+           row=True, worst=max),
+    Figure("window_comparator: kickback into vcap in a reference cycle, worst sample (fC)", "comparator_kickback",
+           3, row=True, worst=max),
 ]
 
 POWERDOWN = [

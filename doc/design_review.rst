@@ -206,7 +206,12 @@ that name no test or run below are not built yet and stand on the pending list.
        mismatch samples.
      - a check that cannot fail on a swapped flag
      - Each flag's edge in its expected direction, its level checked around each ramp, mismatch samples.
-     - not built yet (comparator bench).
+     - benches/comparator.py reads every flag against vcap's side of its threshold at the start of each ramp
+       and at the end, with one edge on each of its ramps in its own direction and none elsewhere; rows
+       comparator_threshold and comparator_kickback over five mismatch samples at every corner (the threshold
+       row stands open at fast, signoff/pending); tests/test_comparator.py (test_swapped_flag_fails,
+       test_runt_fails, test_stray_edge_fails, test_worst_threshold_in_either_order,
+       test_worst_kick_in_either_order, test_known_threshold, test_known_kick, test_garbled_file_fails).
    * - 21
      - At the top of the outer window the ring's gain came half from the extension line of the table.
      - a binding row passes on an overstated gain

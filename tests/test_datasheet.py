@@ -82,6 +82,14 @@ def test_sampled_rows_give_their_worst_sample_in_both_orders(case):
     assert row(lines, "clk_out 20-80% edge into 150 fF, worst sample (ps)")[4] == "47.3 |"
 
 
+def test_comparator_rows_give_their_worst_sample(case):
+    lines = datasheet.corner_table(run(case), datasheet.BLOCKS)
+    assert row(lines, "window_comparator: threshold error, worst of 5 mismatch samples (mV)")[2:] == \
+        ["9.50", "9.40", "11.60 |"]
+    assert row(lines, "window_comparator: kickback into vcap in a reference cycle, worst sample (fC)")[2:] == \
+        ["0.228", "0.394", "0.241 |"]
+
+
 def test_a_bench_that_no_row_runs_says_not_run_with_the_reason(case):
     lines = datasheet.corner_table(run(case), datasheet.BLOCKS)
     assert row(lines, "pfd and charge_pump: static offset, fb after ref (ps)")[2:] == \

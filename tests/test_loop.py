@@ -19,7 +19,8 @@ def test_read_columns_drops_repeated_breakpoint(tmp_path):
 
 @pytest.mark.parametrize("text", ["time v(a)\n0 1\n2e-9 3\n1e-9 4\n",
                                   "time v(a)\n0 1 7\n1e-9 2 8\n",
-                                  "time v(a)\n0 1\n"])
+                                  "time v(a)\n0 1\n",
+                                  "time v(a)\n0 1\nnan 2\n2e-9 3\n"])
 def test_read_columns_refuses_garbled_files(tmp_path, text):
     with pytest.raises((SimulationError, ValueError)):
         read_columns(write(tmp_path / "a.dat", text), ["time", "v(a)"])

@@ -208,9 +208,18 @@ figure = "divider.fmax_ghz"
 min = 1.47
 
 [[spec]]
+name = "comparator_threshold"
+figure = "comparator.thr_err_mv"
+max = 10
+corners = ["typical", "slow", "fast"]
+samples = 2
+
+[[spec]]
 name = "comparator_kickback"
 figure = "comparator.kickback_fc"
 max = 0.5
+corners = ["typical", "slow", "fast"]
+samples = 2
 
 [[spec]]
 name = "powerdown_current"

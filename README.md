@@ -20,13 +20,11 @@ blocks at each corner.
 
 Every figure below comes from one clean-clone run of `bash .ci/run` on commit CIREF (CIWALL minutes on 8 cores,
 CICPU CPU-minutes) unless its row says otherwise. That run ended SIGNOFF OPEN on signoff/gyrex.toml and SIGNOFF
-PASS on signoff/ring_core.toml. Every row of the specification is measured, and every one is met except
-bandwidth_high, which reads 5.009 MHz at fast against at most 5. The band search now takes band 5 for N = 18 at
-fast, the code whose count is nearer 32, and the greatest bandwidth over the outer window on that band is just
-over the row. The project's rows of the walk bench, the Gray bus and the clock mux are met. bandwidth_high and
-two block budgets (the PFD's reset pulse at slow and fast, and the ring's range over codes at typical and fast)
-stand open on signoff/pending, and so do the parts of the specification that are not built yet (the static
-divider and the review cases listed there), so the design is not released. signoff judges the rows and faults of its configurations alone. The ring core is drawn
+PASS on signoff/ring_core.toml. Every row of the specification is measured and met, and so are the project's rows
+of the walk bench, the Gray bus, the clock mux and its synchroniser, and the power-down current. Three block budgets
+(the PFD's reset pulse at slow and fast, the ring's range over codes at typical and fast, and the window
+comparator's threshold error with mismatch at fast) stand open on signoff/pending, and so do the parts of the specification that are not built yet (the
+static divider and the review cases listed there), so the design is not released. signoff judges the rows and faults of its configurations alone. The ring core is drawn
 (doc/layout.md), and every bench simulates its extraction (capacitance only), with the other blocks as
 schematics. Model figures come from the loop model fitted in the same run from those block runs at the same
 corner, and the jitter and phase noise are estimates from simulated sensitivities and device noise
@@ -37,24 +35,27 @@ corner, and the jitter and phase noise are estimates from simulated sensitivitie
 | range_low, slowest band at 0.2 vdd (MHz) | at most 800 | 418.1 | 367.0 | 479.4 | extracted ring, osc |
 | range_high, fastest band at 0.8 vdd (MHz) | at least 1000 | 1559.4 | 1222.6 | 1934.3 | extracted ring, osc |
 | band_overlap (%) | at least 3 | 77.2 | 52.5 | 101.9 | extracted ring, osc |
-| duty_cycle, worst of 10 mismatch samples, clock mux in the path (%) | 47 to 53 | 51.44 | 51.25 | 51.29 | extracted ring, buffer |
-| lock_typical and lock_every_corner, edge error at N = 20, last ten cycles (ps) | at most 50 | 7.99 | 11.54 | 1.80 | extracted ring, loop |
-| model_agreement, response to a 0.4 ns phase step, model placed at the step (%) | at most 20 | 9.18 | 8.01 | 11.96 | model against transistors, loop |
-| reference_spur (judged at slow, dBc) | at most -35 | -72.5 | -73.7 | -72.3 | extracted ring, loop |
-| analog_power at 1.0 GHz (judged at typical, mW) | at most 14 | 4.50 | 3.74 | 5.23 | extracted ring, loop |
-| bandwidth_low, least over N and the outer window (MHz) | at least 1.2 | 1.965 | 1.202 | 2.551 | model |
-| bandwidth_high, greatest over N and the outer window (MHz) | at most 5 | 4.503 | 3.146 | 5.009 (missed) | model |
-| phase_margin, least, sampled loop (deg) | at least 50 | 55.7 | 59.1 | 56.4 | model |
+| duty_cycle, worst of 10 mismatch samples, clock mux in the path (%) | 47 to 53 | 51.30 | 51.14 | 51.27 | extracted ring, buffer |
+| lock_typical and lock_every_corner, edge error at N = 20, last ten cycles (ps) | at most 50 | 7.87 | 11.48 | 2.39 | extracted ring, loop |
+| model_agreement, response to a 0.4 ns phase step, model placed at the step (%) | at most 20 | 9.22 | 7.96 | 11.59 | model against transistors, loop |
+| reference_spur (judged at slow, dBc) | at most -35 | -72.3 | -73.7 | -72.1 | extracted ring, loop |
+| analog_power at 1.0 GHz (judged at typical, mW) | at most 14 | 4.53 | 3.77 | 5.27 | extracted ring, loop |
+| bandwidth_low, least over N and the outer window (MHz) | at least 1.2 | 1.929 | 1.203 | 2.540 | model |
+| bandwidth_high, greatest over N and the outer window (MHz) | at most 5 | 4.444 | 3.148 | 4.975 | model |
+| phase_margin, least, sampled loop (deg) | at least 50 | 56.0 | 59.1 | 56.5 | model |
 | lock_time from enable, search included (us) | at most 10 | 4.76 | 5.76 | 4.50 | model and RTL |
 | drift_slips through the 10 C/ms ramps (judged at slow and fast) | 0 | 0 | 0 | 0 | model |
-| drift_window, least margin inside the outer window (mV) | at least 0 | 297.0 | 286.0 | 306.6 | model |
-| jitter, 10 kHz to 25 MHz at N = 20 (judged at slow, ps rms) | at most 12, stretch 9 | 5.70 | 6.90 | 4.75 | estimate on the extracted ring, model |
+| drift_window, least margin inside the outer window (mV) | at least 0 | 297.0 | 285.9 | 306.8 | model |
+| jitter, 10 kHz to 25 MHz at N = 20 (judged at slow, ps rms) | at most 12, stretch 9 | 5.75 | 6.89 | 4.76 | estimate on the extracted ring, model |
 | phase_noise at 1 MHz, free-running (stretch, at typical, dBc/Hz) | at most -88 | -89.7 | -89.9 | -89.5 | estimate on the extracted ring, model |
-| walk_slope and walk_bias_slope, measured over predicted diffusion | 0.7 to 1.3 | 0.945, 1.147 | not run | not run | extracted ring, walk |
+| walk_slope and walk_bias_slope, measured over predicted diffusion | 0.7 to 1.3 | 0.946, 1.148 | not run | not run | extracted ring, walk |
 | ring_core range_high, on Magic's own extraction (MHz) | at least 1000 | 1558.8 | 1219.9 | 1933.2 | extracted ring, `signoff run signoff/ring_core.toml` |
-| mux_pulse, shortest clk_out pulse through bypass in, out and power-down (VCO period) | at least 0.465 | 0.4905 | 0.4978 | 0.4878 | extracted ring, schematic mux, mux |
-| mux_duty_error, the mux's own (points) | at most 0.5 | 0.214 | 0.288 | 0.063 | extracted ring, schematic mux, mux |
-| loop run length, about 1.3 us at 20 ps steps (steps; a size, not a row) | none | 67,291 | 66,262 | 68,615 | loop |
+| mux_pulse, shortest clk_out pulse through bypass in, out and power-down, aligned and over twelve select phases (VCO period) | at least 0.465 | 0.4909 | 0.4975 | 0.4872 | extracted ring, schematic mux, mux |
+| mux_duty_error, the mux's own (points) | at most 0.5 | 0.217 | 0.320 | 0.030 | extracted ring, schematic mux, mux |
+| mux_sync_tau, first synchroniser flop's regeneration time constant (judged at slow, ps) | at most 56 | not run | 46.5 | not run | schematic mux, mux_sync |
+| mux_sync_pulse, shortest clk_out pulse with select_vco's drop at the first flop's balance point (judged at slow, VCO period) | at least 0.465 | not run | 0.4971 | not run | extracted ring, schematic mux, mux_sync |
+| powerdown_current, every analog block in power-down at 125 C (judged at fast, uA) | at most 100 | not run | not run | 62.0 | extracted ring, powerdown |
+| loop run length, about 1.3 us at 20 ps steps (steps; a size, not a row) | none | 67,293 | 66,262 | 68,555 | loop |
 
 The logic rows run once, at typical: the cocotb bench around the time-step model reports 0 failed checks of
 395 (logic_bench), with the Python model of the logic clocked beside the RTL for 6453 cycles and no output
@@ -64,11 +65,13 @@ filter_resistor_length and sync_rising_edge in signoff/gyrex.toml, plate_stack_s
 The control logic goes through the kit's stock OpenROAD flow by flow/bench.py: the routed block has no routing,
 antenna or unrouted violation, 3.130 ns of worst setup slack and 0.086 ns of worst hold slack over the slow and
 fast Liberty corners with a 5% derate, 1082 cells and 0.670 mW at typical and 50 MHz, so the whole IP draws
-5.17 mW at typical. The clock mux sits between the buffer's tap and its spine driver, and the modes (ratio
+5.20 mW at typical. The clock mux sits between the buffer's tap and its spine driver, and the modes (ratio
 change, bypass, power-down) run as register writes both on the RTL and on the packaged model. The spine gets the
 VCO only once the loop is locked, a ratio write while running acts as recalibrate, and a band override while
 running is refused, and every mode case and a random case of 250 writes hold each spine half-period at 0.500 of
-its target or more. What is still open
+its target or more. The clock mux synchronises select_vco with three flops on the falling VCO edge, the first two
+regenerating with a time constant of 46.5 ps at slow, and the mux bench runs its mode changes in 10 ns pieces under
+a count guard, at the aligned phase and at twelve select phases across a VCO period. What is still open
 is listed in signoff/pending, which `make test` prints.
 
 The closed loop locks on transistors at every corner. The run starts near lock, with the band nearest 1 GHz at
@@ -78,11 +81,11 @@ stretched by 0.4 ns, and the run goes on for 52 periods, until the step's respon
 below 2% of the step (1.61% at slow), which the lock rows then read. The loop model fits the ring through seven
 control voltages on a spline, which
 put the greatest bandwidth at the ring's gain peak near 0.35 vdd, and the filter resistor (14.3 kOhm) centres the
-least and greatest bandwidth between their rows: the least is met by only 0.2% at slow (1.202 MHz) and the
-greatest is missed by 0.2% at fast (5.009 MHz), so the spread must shrink before the resistor has room. The loop
+least and greatest bandwidth between their rows, met by only 0.25% at slow (1.203 MHz) and 0.5% at fast
+(4.975 MHz), so the spread must shrink before the resistor has room. The loop
 bench fits its own copy of the model from the lock band alone (the band nearest 1 GHz at mid vctrl, at the
 corner's temperature), and its time-step model, placed on the stretched period's first edge with the transistors'
-own vctrl, vcap and edge error there, follows the transistors' response to the step within 11.96% at every
+own vctrl, vcap and edge error there, follows the transistors' response to the step within 11.59% at every
 corner. benches/split.py splits a saved run into the model's ring half and its detector and filter half
 (doc/failures.md). doc/loop_corners.md has the loop's figures at each corner from the same CI run. The ring's phase noise is set by noise of bias and ring_control on
 the starving gates, and the jitter row holds at slow with margin. doc/datasheet.md has every block's figures

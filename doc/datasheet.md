@@ -182,7 +182,7 @@ Not yet written from a run: doc/datasheet.py fills this table from the closing s
 ## Blocks against their budgets (transistors)
 
 Each block bench drives its block through a real source impedance and loads it with its next stage. The offset
-bench and the comparator bench carry no row, so signoff's run does not run them and their cells say not run.
+bench carries no row, so signoff's run does not run it and its cells say not run.
 
 <!-- datasheet: blocks -->
 
@@ -229,5 +229,6 @@ Not yet written from a run: doc/datasheet.py fills this table from the closing s
 
 signoff/pending lists every open item with its reason. Among them, the large-signal start from preset is not
 compared with the model, the crossings have not been rerun on the loop's phase step, the PFD's reset pulse
-misses its budget at slow and fast, and the comparator's kickback and threshold error have no rows because its
-bench stops at slow and finds each threshold in either direction.
+misses its budget at slow and fast, the ring's range over codes misses its budget at typical and fast, and the
+window comparator's threshold error with mismatch misses its 10 mV budget at fast. The divider is still the
+twisted ring of dynamic TSPC flops, not the static counter that the specification asks for.

@@ -746,11 +746,6 @@ bracket is now 500 ps ahead to 200 ps after the edge, which still holds one fall
 The first ring bisection, forty steps of 13 ns runs at a 5 ps step, took 493 s at typical and 540 s at slow. With a
 10 ps step, 32 steps and the drop near the first falling edge after 4 ns, the whole bench takes about 320 s at slow.
 
-The comparator's kickback has no row. The comparator bench prints kickback_fc at typical and fast (0.197 and
-0.175 fC, signoff sim on the working tree of 92e9716), but at slow it stops with outer_high toggling twice on its
-rising ramp before it reaches the kickback (comparator_glitch), and a row at typical and fast alone would judge less
-than the budget asks.
-
 The power-down bench runs fast devices at 125 C, where they leak most, although the gyrex corners put fast at
 -40 C. The deck sets `option temp = 125` before its transient, which overrides the header's temperature for that
 analysis, and a behavioural source tied to nothing else reads ngspice's circuit temperature so that the bench fails
@@ -759,3 +754,43 @@ unless it ran at 125 C. numpy 2.4 in the venv has no trapz, so the bench uses tr
 In preset vctrl settles within 1 to 2 uV of vmid (pump bench, 0.0012, 0.002 and 0.001 mV at slow, typical and
 fast on the working tree of 92e9716). signoff took the 0.002 mV at typical for a figure printed without its unit
 prefix and judged nothing, so the pump bench lists preset_err_mv as printed.
+
+## Window comparator bench and hold latch
+
+The comparator bench found each threshold with cross=1 and cross=last, so a comparator with swapped inputs passed
+with the same error. The deck now writes vcap, the clock, the four flags and the comparator's current, and
+benches/comparator.py checks every flag against vcap's side of its threshold at the start of every ramp and at the
+end of the run, with exactly one edge on each of a flag's two ramps, in its own direction, and none elsewhere. The
+threshold is the mean of vcap at the falling clock edge that moved the flag and at the edge before, so it is
+resolved to half the 2 mV step. The old bench took about 4.3 minutes a corner, most of it in a transient held to
+0.1 ns steps over 8.4 us and in about 4000 integral measures of the kickback. The ramps now cross each threshold at
+2 mV a cycle with no pause, the transient is 3.44 us with steps of at most 1 ns, and the kickback is read in Python
+over every settled ramp cycle, so a run takes 49 to 53 s. With steps of at most 0.1 ns the same deck at typical gave
+the same eight thresholds and 0.2254 against 0.2259 fC of kickback (comparator bench on the working tree of
+a981ed9, as are the figures below).
+
+Near a threshold both latch nodes dip together before they part, and the hold latch's inverters followed that
+dip, so the set-reset latch was briefly set and reset at once and the flag carried a runt (160 ps on inner_high at
+fast and hot, outer_high toggling at slow). The inverters now pull up from the other latch node in the NMOS latch,
+or down to it in the PMOS latch, so they drive the hold latch only once the two nodes are a threshold apart. A
+ramp of 0.02 mV a cycle across each rising threshold (a deck written for the check and not kept) gave runts of 125
+to 340 ps on outer_high on three cycles in a row at slow before the change and one clean edge after it, and at
+fast_hot every flag gave one clean edge. The new bench caught the old runt at fast_hot but passed the old latch at
+slow, where no 2 mV step landed close enough to balance. On the fine ramp at slow, outer_low and inner_low changed
+their decision back and forth for two or three cycles within 0.08 mV of their thresholds, with either hold latch.
+A 2 mV step puts at most one sample in that band, and the logic reads the flags over consecutive samples.
+
+Five mismatch samples at each corner give 5.49 to 9.49 mV of threshold error at typical, 5.38 to 9.38 mV at slow
+and 5.59 to 11.59 mV at fast, where inner_low's rising threshold in sample 4 misses the 10 mV budget. Each
+comparator's offset spreads by about 4 mV, and each has 1 to 3 mV of hysteresis. In that sample, four times the
+width of the latch devices brought the error to 7.59 mV, but the kickback rose from 0.24 to 0.63 fC and the
+comparator's power from 226 to 284 uW. At typical in sample 2, four times the latch width moved outer_low's offset
+from -8 to -4 mV and four times the preamplifier's input pair moved it to -6 mV, so the latch sets most of the
+spread. The row stands open (comparator_threshold).
+
+At fast_hot (crossings configuration) the kickback reads 2.42 fC against 0.5 fC. It rises with vcap towards the
+outer thresholds, 0.15 to 0.35 fC a cycle near the inner ones, 0.7 to 1.0 fC near 0.2 vdd and 1.5 to 2.4 fC near
+0.8 vdd, and the old hold latch gives the same. In outer_high near 0.8 vdd the preamplifier's cascode has only 0.03
+to 0.1 V across it, because its gate sits at vdd and its Vgs is small with fast devices at 125 C, so the latch's
+swing reaches vcap. The other crossings read 0.209 fC (slow_cold), 0.276 fC (slow_best_passives) and 0.249 fC
+(fast_worst_passives). Not fixed yet.
