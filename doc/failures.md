@@ -679,6 +679,12 @@ transistor run alone at slow thus takes 13 to 20 minutes before the fit, by mach
 constant of 16 periods, follows from the slow corner's low bandwidth (1.20 MHz), which is the subject of the
 bandwidth spread, so the loop corner's time is revisited there.
 
+In the clean-clone CI run on a981ed9, with one other simulation beside it for its first minutes, the corners took
+1150 s at typical, 1005 s at slow and 1188 s at fast with their fits (15.0, 13.4 and 15.2 ms a step), and in the
+run on 39a8ff0, with one or two other simulations beside it throughout, 892, 839 and 929 s (11.7, 11.1 and 11.8 ms a step),
+and in the run on 78a476d, with nothing beside it, 940, 867 and 994 s, so the same deck's corner time moves by a third between runs of one machine. The typical and fast corners started
+11.3 and 9.8 minutes into the spec stage in those runs, behind the buffer's samples.
+
 Gear integration does not lower the cost of a step. On a 60 ns cut of the loop deck at typical (the deck of a
 `signoff sim` loop run at typical on 5f2c0b4, run alone in ngspice), method=gear with maxord=2 took 3333 steps and
 48.0 s where the trapezoidal rule took 3095 steps and 43.5 s, so the loop keeps the trapezoidal rule.

@@ -253,9 +253,9 @@ the ramp, chosen from the fit.
 
 ## Results
 
-The figures below come from the logic bench at typical in the clean-clone CI run of commit CIREF, on the model
+The figures below come from the logic bench at typical in the clean-clone CI run of commit 78a476d, on the model
 fitted to schematic blocks and the extracted ring core. All 395 checks of its nineteen cases passed. The fit took
-406 s of CPU and the cases 24 s. The lockstep case clocked the Python model beside the RTL for 6453 cycles with no
+368 s of CPU and the cases 23 s. The lockstep case clocked the Python model beside the RTL for 6453 cycles with no
 output different, and reached every sequencer state.
 
 | Ratio | Band | Edge error within 50 ps from | locked from |
