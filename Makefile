@@ -50,7 +50,10 @@ build/loop_corners/%.log: $(wildcard circuits/*.spice model/*.py) $(CONFIG) | ki
 	signoff sim $(CONFIG) loop --corner $* -j 1 --out build/loop_corners/$* > $@.part 2>&1; \
 	status=$$?; echo "exit $$status after $$(( $$(date +%s) - start )) s" >> $@.part; mv $@.part $@
 
-test: logic-synth unit package layout signoff pending
+# The unit tests take a core for about 3 minutes, so they run beside the signoff runs rather than ahead of them.
+test: logic-synth package layout
+	$(MAKE) -j2 unit signoff
+	$(MAKE) pending
 
 unit: kit venv
 	$(VENV)/bin/python -m pytest -q tests

@@ -55,7 +55,9 @@ xw_prescaled prescaled 0 cparasitic c=5f
 xw_ref ref 0 cparasitic c=10f
 
 .control
-set cycles = 25
+* Twelve whole cycles read the same duty as 25 to 0.0001 points and the same edge, in three quarters of the
+* sample's time (buffer bench at typical, mismatch sample 2, working tree of b088206).
+set cycles = 12
 set targets = ( 800 900 1000 )
 
 * Each run is a new plot, so values that cross runs are kept in the const plot or in variables.
@@ -340,7 +342,7 @@ foreach mhz $targets
   * of the time.
   let setting = level*supply
   alter vtune dc = $&setting
-  let stop = settle + 28/target
+  let stop = settle + ($cycles + 3)/target
   let timestep = 10p
   let after = settle
   let needed = $cycles + 1

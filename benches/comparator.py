@@ -5,6 +5,7 @@ import sys
 
 import numpy as np
 
+from benches.pulse import crossings
 from benches.spice import SimulationError, read_columns
 
 DATA = "comparator.dat"
@@ -48,15 +49,6 @@ def read_trace(path):
         raise ValueError(f"{path} runs from {columns['time'][0] * 1e9:.3f} to {columns['time'][-1] * 1e9:.3f} ns, "
                          f"not over the whole schedule to {STOP * 1e9:.0f} ns")
     return columns
-
-
-def crossings(time, voltage, level):
-    """Times at which voltage crosses level, interpolated, and +1 for a rise or -1 for a fall."""
-    above = voltage > level
-    index = np.flatnonzero(above[1:] != above[:-1])
-    fraction = (level - voltage[index]) / (voltage[index + 1] - voltage[index])
-    times = time[index] + fraction * (time[index + 1] - time[index])
-    return times, np.where(above[index + 1], 1, -1)
 
 
 def ramp_span(index):

@@ -59,8 +59,8 @@ DELAY_REPEATS = 2
 # The ring chain's DC temperature sweeps from 125 C toward -40 C at ss ran out of the default 50 iterations a
 # point at the bias's start-up, and a raised limit carries them through.
 OPTIONS = "\n.options method=trap itl1=500 itl2=500\n"
-# Some nodes have no DC path: the dynamic divider's and prescaler's while their clock is stopped, and nodes
-# between two off devices in the pfd's reset gate, the pump's switches and the window comparator's latches. At
+# Some nodes have no DC path: nodes between two off devices in the pfd's reset gate, the pump's switches and the
+# window comparator's latches, and, when this was written, the dynamic divider's nodes with its clock stopped. At
 # ff direct Newton failed at 15 of the 56 grid points, each falling back to about 13 s of gmin stepping, and at
 # ss, 1.14 V and -40 C the operating points of the lock point's run and of the closed loop failed in gmin, true
 # gmin and source stepping (slow_cold crossing). So the ring decks and the closed loop put 1 TOhm from every
@@ -119,6 +119,28 @@ vbench bench_vdd 0 {{vdd}}
 
 def pin_source(name, level_volts):
     return f"v{name} {name}_source 0 dc {level_volts}\nx{name} bench_vdd 0 {name}_source {name} bench_pin\n"
+
+
+def top_level_instance(vdd, pins, band_code, ratio_pins):
+    """The top level behind a bench pin for each static input, with its band and ratio pins, clk_out on the
+    clock spine and each flag on its wire.
+
+    pins maps each static input to its level as a fraction of vdd; ratio_pins is the value on m3 to m0.
+    """
+    text = "".join(pin_source(name, level * vdd) for name, level in pins.items())
+    for name, bit in zip(("band2", "band1", "band0"), bits(band_code, 3)):
+        text += pin_source(name, bit * vdd)
+    for name, bit in zip(("m3", "m2", "m1", "m0"), bits(ratio_pins, 4)):
+        text += pin_source(name, bit * vdd)
+    return text + """\
+xtop vdd 0 enable ref preset divider_reset band2 band1 band0 m3 m2 m1 m0
++ select_vco select_ref clk_out fb vctrl vcap outer_high inner_high inner_low outer_low gyrex_analog
+xspine clk_out 0 cap_cmim w=10u l=10u
+xflag1 outer_high 0 cparasitic c=5f
+xflag2 inner_high 0 cparasitic c=5f
+xflag3 inner_low 0 cparasitic c=5f
+xflag4 outer_low 0 cparasitic c=5f
+"""
 
 
 def pin_step(name, before, after, time):

@@ -17,7 +17,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from model import measure, metrics
-from benches.fit import SHUNT, bench_parts, bits, cpu_seconds, fit_corner, pin_source
+from benches.fit import SHUNT, bench_parts, cpu_seconds, fit_corner, top_level_instance
 from model.parameters import FitError
 from model.timestep import TimeStepLoop
 from benches.spice import SimulationError, corner_from_env, read_columns, run_deck, tagged_values
@@ -117,24 +117,9 @@ xreference2 bench_vdd 0 reference_mid ref bench_inverter
 vdivider_reset divider_reset_source 0 pwl(0 {vdd} {DIVIDER_RELEASE} {vdd} {DIVIDER_RELEASE + 50e-12} 0)
 xdivider_reset bench_vdd 0 divider_reset_source divider_reset bench_pin
 """
-    text += pin_source("enable", vdd)
-    text += pin_source("preset", 0)
-    text += pin_source("select_vco", vdd)
-    text += pin_source("select_ref", 0)
-    for name, bit in zip(("band2", "band1", "band0"), bits(code, 3)):
-        text += pin_source(name, bit * vdd)
-    for name, bit in zip(("m3", "m2", "m1", "m0"), bits(RATIO // 2, 4)):
-        text += pin_source(name, bit * vdd)
+    text += top_level_instance(vdd, {"enable": 1, "preset": 0, "select_vco": 1, "select_ref": 0}, code, RATIO // 2)
     vectors = " ".join(saved)
     text += f"""
-xtop vdd 0 enable ref preset divider_reset band2 band1 band0 m3 m2 m1 m0
-+ select_vco select_ref clk_out fb vctrl vcap outer_high inner_high inner_low outer_low gyrex_analog
-xspine clk_out 0 cap_cmim w=10u l=10u
-xflag1 outer_high 0 cparasitic c=5f
-xflag2 inner_high 0 cparasitic c=5f
-xflag3 inner_low 0 cparasitic c=5f
-xflag4 outer_low 0 cparasitic c=5f
-
 * The ring node starts low, since a noiseless run can hold the ring at its balanced point for tens of ns, and the
 * pfd's flops start cleared: the operating point can leave either one set, and a set flop with the reference held
 * low pumps vctrl from the start (seen at fast, where the first run's ring fell from 1 GHz to about 620 MHz in 28 ns).

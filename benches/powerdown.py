@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.fit import bench_parts, bits, pin_source
+from benches.fit import bench_parts, top_level_instance
 from benches.spice import SimulationError, corner_from_env, read_columns, run_deck
 from model.measure import crossings
 from model.parameters import REFERENCE_HZ
@@ -43,25 +43,10 @@ vreference reference_source 0 pulse(0 {vdd} {FIRST_EDGE:.6g} 50p 50p {period / 2
 xreference1 bench_vdd 0 reference_source reference_mid bench_inverter
 xreference2 bench_vdd 0 reference_mid ref bench_inverter
 """
-    text += pin_source("enable", 0)
-    text += pin_source("preset", vdd)
-    text += pin_source("divider_reset", vdd)
-    text += pin_source("select_vco", 0)
-    text += pin_source("select_ref", 0)
-    for name, bit in zip(("band2", "band1", "band0"), bits(BAND_CODE, 3)):
-        text += pin_source(name, bit * vdd)
-    for name, bit in zip(("m3", "m2", "m1", "m0"), bits(DIVIDER_RATIO, 4)):
-        text += pin_source(name, bit * vdd)
+    text += top_level_instance(vdd, {"enable": 0, "preset": 1, "divider_reset": 1, "select_vco": 0, "select_ref": 0},
+                               BAND_CODE, DIVIDER_RATIO)
     vectors = " ".join(SAVED)
     text += f"""
-xtop vdd 0 enable ref preset divider_reset band2 band1 band0 m3 m2 m1 m0
-+ select_vco select_ref clk_out fb vctrl vcap outer_high inner_high inner_low outer_low gyrex_analog
-xspine clk_out 0 cap_cmim w=10u l=10u
-xflag1 outer_high 0 cparasitic c=5f
-xflag2 inner_high 0 cparasitic c=5f
-xflag3 inner_low 0 cparasitic c=5f
-xflag4 outer_low 0 cparasitic c=5f
-
 * reads the circuit temperature, tied to nothing else
 btemperature temperature 0 v=temper
 .options method=trap klu

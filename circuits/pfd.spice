@@ -7,11 +7,13 @@ xflopup vdd vss ref rst qbup pfd_flop
 xflopdown vdd vss fb rst qbdn pfd_flop
 
 * reset when both are set, through an RC delay
-* The rppd and cap_cmim give about a quarter of the reset pulse and move less over the corners than the three
-* gates in the loop, which still set most of its spread.
+* The NMOS on rst pulls against the rppd, so rst peaks near 0.7 vdd before the flops clear. It is stronger at fast
+* and weaker at slow, so it lengthens the pulse at fast more than at slow, which narrows the spread that the gates
+* in the loop give. It draws current only while rst is high.
 xreset resetraw qbup qbdn vdd vss pfd_reset_nor
-xrdelay resetraw rst vss rppd w=0.5u l=5u $ 2.6 kOhm, sets the reset pulse near 200 ps at typical
-xcdelay rst vss cap_cmim w=3u l=3u $ 14 fF
+xrdelay resetraw rst vss rppd w=0.5u l=5.8u $ 3.1 kOhm, with the clear gates sets the pulse near 195 ps at typical
+xcdelay rst vss cap_cmim w=1.14u l=1.15u $ smallest MIM the rules allow, the clear gates load rst far more
+xbleed rst vdd vss vss sg13_lv_nmos w=0.15u l=0.35u $ 44 uA at typical (25 at slow, 69 at fast) with rst at 0.75 vdd
 
 * aligned complementary outputs
 xoutup vdd vss qbup upb up pfd_output

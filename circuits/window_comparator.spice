@@ -61,18 +61,29 @@ xin_vref dvref vref tail vss sg13_lv_nmos w=24u l=1u ng=6
 * Cascodes with the gate at vdd keep the latch's kick off the vcap input.
 xcas_vin ovin vdd dvin vss sg13_lv_nmos w=8u l=0.3u ng=2
 xcas_vref ovref vdd dvref vss sg13_lv_nmos w=8u l=0.3u ng=2
-xload_vin vdd ovin vss rppd w=0.5u l=95u b=0
-xload_vref vdd ovref vss rppd w=0.5u l=95u b=0
-* Gate capacitors soak up the latch's kick so the cascodes stay saturated.
-xsoak_vin vss ovin vss vss sg13_lv_nmos w=10u l=2u ng=2
-xsoak_vref vss ovref vss vss sg13_lv_nmos w=10u l=2u ng=2
+* The loads are 1 um wide because the kit's width mismatch is absolute, 0.01 um at one sigma.
+xload_vin vdd ovin vss rppd w=1u l=190u b=0
+xload_vref vdd ovref vss rppd w=1u l=190u b=0
+* Small gate capacitors keep the cascodes saturated against the second stage's kick. Without them 0.45 fC
+* reached vcap, and at 5u/2u the first stage lagged the bench's ramp enough to add 2 mV at slow.
+xsoak_vin vss ovin vss vss sg13_lv_nmos w=2u l=2u
+xsoak_vref vss ovref vss vss sg13_lv_nmos w=2u l=2u
+
+* second stage
+* A second stage divides the latch's offset by the first stage's gain of 3.2 to 4.1 once more, because the
+* cascodes leave no headroom for a larger first-stage load at 0.8 vdd.
+xtail2 tail2 nbias vss vss sg13_lv_nmos w=1u l=2u $ half the first stage's current
+xamp_vin avin ovin tail2 vss sg13_lv_nmos w=8u l=2u ng=2 $ long for Vgs, so 0.14 V stays across it at slow
+xamp_vref avref ovref tail2 vss sg13_lv_nmos w=8u l=2u ng=2
+xload2_vin vdd avin vss rppd w=0.5u l=380u b=0 $ 0.23 to 0.31 V drop
+xload2_vref vdd avref vss rppd w=0.5u l=380u b=0
 
 * latch
-* Twice the minimum length in the regenerating pairs keeps their offset, divided by the preamp's gain of
-* about 3, near 2 mV.
+* Twice the minimum length in the regenerating pairs keeps their offset small against the preamp's gain of 12
+* to 23. The inputs are half their earlier width, which halves their kick into the second stage.
 xlatch_tail lt clkb vss vss sg13_lv_nmos w=4u l=0.13u
-xlatch_in1 p1 ovref lt vss sg13_lv_nmos w=8u l=0.26u ng=2
-xlatch_in2 p2 ovin lt vss sg13_lv_nmos w=8u l=0.26u ng=2
+xlatch_in1 p1 avin lt vss sg13_lv_nmos w=4u l=0.26u
+xlatch_in2 p2 avref lt vss sg13_lv_nmos w=4u l=0.26u
 xlatch_n1 x1 x2 p1 vss sg13_lv_nmos w=2u l=0.26u
 xlatch_n2 x2 x1 p2 vss sg13_lv_nmos w=2u l=0.26u
 xlatch_p1 x1 x2 vdd vdd sg13_lv_pmos w=2u l=0.26u
@@ -114,16 +125,23 @@ xin_vref dvref vref tail tail sg13_lv_pmos w=24u l=1u ng=6
 * Cascodes with the gate at vss keep the latch's kick off the vcap input.
 xcas_vin ovin vss dvin dvin sg13_lv_pmos w=8u l=0.3u ng=2
 xcas_vref ovref vss dvref dvref sg13_lv_pmos w=8u l=0.3u ng=2
-xload_vin ovin vss vss rppd w=0.5u l=95u b=0
-xload_vref ovref vss vss rppd w=0.5u l=95u b=0
-* Gate capacitors soak up the latch's kick so the cascodes stay saturated.
-xsoak_vin vdd ovin vdd vdd sg13_lv_pmos w=10u l=2u ng=2
-xsoak_vref vdd ovref vdd vdd sg13_lv_pmos w=10u l=2u ng=2
+xload_vin ovin vss vss rppd w=1u l=190u b=0
+xload_vref ovref vss vss rppd w=1u l=190u b=0
+* Small gate capacitors keep the cascodes saturated against the second stage's kick.
+xsoak_vin vdd ovin vdd vdd sg13_lv_pmos w=2u l=2u
+xsoak_vref vdd ovref vdd vdd sg13_lv_pmos w=2u l=2u
+
+* second stage
+xtail2 tail2 pbias vdd vdd sg13_lv_pmos w=2u l=2u $ half the first stage's current
+xamp_vin avin ovin tail2 tail2 sg13_lv_pmos w=16u l=1u ng=4 $ wide for gm, with 0.17 V across it at slow
+xamp_vref avref ovref tail2 tail2 sg13_lv_pmos w=16u l=1u ng=4
+xload2_vin avin vss vss rppd w=0.5u l=380u b=0 $ 0.22 to 0.32 V drop
+xload2_vref avref vss vss rppd w=0.5u l=380u b=0
 
 * latch
 xlatch_tail lt clkd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xlatch_in1 p1 ovref lt vdd sg13_lv_pmos w=8u l=0.26u ng=2
-xlatch_in2 p2 ovin lt vdd sg13_lv_pmos w=8u l=0.26u ng=2
+xlatch_in1 p1 avin lt vdd sg13_lv_pmos w=4u l=0.26u $ half width, as in the NMOS latch
+xlatch_in2 p2 avref lt vdd sg13_lv_pmos w=4u l=0.26u
 xlatch_p1 x1 x2 p1 vdd sg13_lv_pmos w=4u l=0.26u
 xlatch_p2 x2 x1 p2 vdd sg13_lv_pmos w=4u l=0.26u
 xlatch_n1 x1 x2 vss vss sg13_lv_nmos w=2u l=0.26u

@@ -393,6 +393,7 @@ BLOCKS = [
 POWERDOWN = [
     Figure("every analog block in power-down, 125 C (uA)", "powerdown.supply_ua", 1),
     Figure("the same between reference edges (uA)", "powerdown.quiet_ua", 1),
+    Figure("prescaler and divider with their clock stopped low, 125 C (uA)", "divider.stopped_ua", 3),
     Figure("temperature of the run (C)", "powerdown.temperature_c", 1, limit="125"),
 ]
 

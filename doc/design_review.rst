@@ -174,7 +174,15 @@ that name no test or run below are not built yet and stand on the pending list.
        low its dynamic nodes float, and m3 and m2 are unused.
      - a block is not the one specified
      - A static-CMOS down counter loading M, behind the TSPC divide-by-2.
-     - not built yet (divider).
+     - circuits/divider.spice counts down from M on eight static flops (four count bits, two borrows decoded a
+       clk period early, the terminal count and the retiming flop), each latch closing through a clocked
+       inverter; m3 to m0 all load. The divider bench counts M = 8, 9 and 10 at every corner from reset, at
+       300 MHz and from power-up without reset (rows divider_count and divider_speed), and stops clk low for
+       1.2 us at 125 C with the corner's devices: every flop holds its rail and the count resumes (row
+       divider_hold), and the supply current of prescaler and divider is printed for the datasheet. The
+       prescaler's qb, which floated with the tap stopped low, has a keeper; two prescalers stopped in opposite
+       states hold both rails (row prescaler_hold, which reads 0 on the prescaler without the keeper). The loop
+       bench runs the new divider at typical, slow and fast.
    * - 17
      - Loss of lock needed two missed windows in a row. With fb at 65/66 of the reference, 303 cycles slipped
        while locked stayed high, since an error under 1/64 gives isolated 31-count windows.

@@ -98,6 +98,8 @@ def test_a_bench_that_no_row_runs_says_not_run_with_the_reason(case):
     lines = datasheet.corner_table(run(case), datasheet.POWERDOWN)
     assert row(lines, "every analog block in power-down, 125 C (uA)")[1:] == \
         ["at most 100 at fast", "not run", "not run", "61.9 |"]
+    assert row(lines, "prescaler and divider with their clock stopped low, 125 C (uA)")[2:] == \
+        ["0.038", "0.012", "0.451 |"]
 
 
 def test_mux_rows_are_picked_up_by_name(case):

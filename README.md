@@ -117,7 +117,7 @@ Two commands do all the set-up and the work (each makes the Python environment i
 | Command | What it does |
 |---|---|
 | `make loop` | the main job: the drawn ring core and its extraction, then the closed loop on transistors at typical with its model fit, printing its figures (15.7 minutes at typical in the clean-clone CI run on 78a476d, on a machine running eight simulations: a 1.9-minute fit of the lock band, then a 29 ns first run and the 1.3 us transistor run that starts near lock and takes a 0.4 ns phase step, 13.8 minutes together) |
-| `make test` | synthesis of each logic module with no latch, the unit tests, the packaged model in a fresh venv, the drawn ring core, `signoff run` whole on each configuration in signoff/, and the open list |
+| `make test` | synthesis of each logic module with no latch, the packaged model in a fresh venv, the drawn ring core, then the unit tests beside `signoff run` whole on each configuration in signoff/, and the open list |
 
 `make bench-NAME` runs one bench at typical (`CORNER=slow` for another corner), with NAME one of osc, buffer, mux,
 mux_sync, loop, model, logic, reset, flow, walk, bias, pfd, pump, offset, ring, prescaler, divider, comparator and

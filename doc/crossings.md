@@ -65,7 +65,7 @@ What changed against the earlier sweeps:
 - The loop now locks at every crossing, slow_cold included, within 15.9 ps. At slow_cold the operating points of
   the fit's lock-point run and then of the closed loop itself had failed in gmin, true gmin and source stepping:
   at ss and -40 C the leakage that holds nodes between two off devices (the pfd's reset gate, the pump's
-  switches, the window comparator's latches) and the dynamic divider's and prescaler's nodes with their clock
+  switches, the window comparator's latches) and the nodes of the divider of that time, a dynamic one, with its clock
   stopped is too small. Since 3006f97 every ring deck and the closed loop put 1 TOhm from every node to ground,
   and the runs that read fb release the divider's reset 10 ns after the ring under a running clock
   (doc/failures.md, Loop at slow_cold).
@@ -73,6 +73,12 @@ What changed against the earlier sweeps:
   judges it at typical, slow and fast. These two runs were not analysed further; the agreement itself stays open
   in signoff/pending (model_agreement) and its stimulus is to be replaced by a defined phase step after settling.
 - The drift at fast_hot is 481 ppm/K (518 before ring_control's filtered fixed part), inside the 500 row.
+- The PFD with its reset pull-down (doc/failures.md, pfd and charge_pump) was rerun at the four crossings on the
+  working tree of b088206: the reset pulse reads 265.3 ps at slow_cold, 157.1 at fast_hot, 217.8 at
+  slow_best_passives and 182.8 at fast_worst_passives (the last three before a 0.01 um longer MIM), with the
+  three flags set. The window comparator with its second stage (doc/failures.md, Window comparator gain ahead of
+  the latch) runs to the end at fast_hot on the same tree, with a threshold error of 1.59 mV and 1.09 fC of
+  kickback, no mismatch. The other rows of the table are from the runs named above.
 - The misses of the ring's range over codes, the PFD's reset pulse at slow_cold, the window comparator at fast_hot
   and fast_worst_passives, and ipump times R with the supply are those of the earlier sweeps, explained below, and
   stay in signoff/pending.

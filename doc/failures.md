@@ -36,9 +36,45 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - The PFD oscillated while both clocks were high, and at fb = 0.1 fref dn read 37%. Reset cleared the output
   latch directly and was released before the master latch had cleared. Reset now clears both latch nodes and the
   output follows.
-- The reset pulse is 259 ps at slow and 270 ps at the slow and cold crossing, over the 250 ps budget. Three gates
-  in the reset loop set about three quarters of the pulse and spread 0.73 to 1.37 times over the corners. Not
-  fixed yet; the RC delay is to carry most of the pulse with faster gates. It stands on the open list.
+- The reset pulse was 256.4 ps at slow and 149.9 ps at fast (pfd bench on the schematic, working tree of b088206).
+  That is a ratio of 1.71 against the budget's 1.67. The kit's passives cannot carry the pulse alone, because at
+  the slow and fast corners the rppd and cap_cmim move with the transistors. rppd's sheet resistance is 286 and
+  234 Ohm against 260, with 170 ppm/K on top, and the MIM is 1.1 and 0.9 times its typical value. So RC alone
+  spreads 1.23 to 0.80 times, a ratio of 1.54. The gates in the loop spread 1.37 to 0.72 times (1.50 at slow_cold).
+  Any mix of the two stays between 1.54 and 1.9, so the spread had to come down through something that moves the
+  other way.
+- A small NMOS (0.15/0.35 um, gate at vdd) now pulls rst down against the rppd. It draws 44 uA at typical, 25 uA at
+  slow and 69 uA at fast (DC operating point with rst at 0.75 vdd). rst therefore peaks at 0.67 vdd at fast and
+  0.77 vdd at slow, and the clear gates take longer at fast. The rppd is 3.1 kOhm (0.5/5.8 um) and the MIM is the
+  smallest the rules allow (1.14/1.15 um). The pulse is now 195.0 ps at typical, 237.1 ps at slow and 159.5 ps at
+  fast, a ratio of 1.49 (pfd bench on the working tree of b088206). The NMOS draws current only while rst is high,
+  which comes to under 1 uW with a 20 ns reference period.
+- The slow and cold crossing still reads 265.3 ps (it was 270). At that crossing the clear gates' threshold is
+  highest and rst stops short of the rail, so the clear path takes 1.53 times its typical delay, against 1.23 at
+  slow. It stays open.
+- Attempts that did not land, all on the working tree of b088206. Figures marked "aligned case" come from the pfd
+  bench cut down to its aligned case and run with ngspice outside signoff, on the schematic at the corner's models,
+  supply and temperature. On the same netlist they read within about 0.1 ps of the full bench.
+  1. A NAND of the two slave nodes, the RC on its falling edge and an inverter as the threshold. With a PMOS pulling
+     against the ramp the pulse was 413.0 ps at typical, 558.8 at slow, 305.5 at fast and 589.0 at slow_cold, and
+     without it 330.0, 447.0, 242.8 and 468.9 ps (aligned case). The slave node is driven through the pass gate,
+     and with the NAND on it the node took about 400 ps to rise.
+  2. The existing loop with an NMOS of 0.15/0.5 um on rst gave 218.0 ps at typical, 275.5 at slow, 171.6 at fast
+     and 302.2 at slow_cold (aligned case). The ratio over slow and fast came down to 1.61, but slow_cold moved up,
+     and with the rppd at 5 um the pulse was too long.
+  3. The RC into a 2/1 um inverter and a 6/3 um driver for rst, with no pull-down, gave 223.4 ps at typical, 316.9
+     at slow and 160.4 at fast (aligned case), a ratio of 1.98. The inverters switch on the slow ramp and took 72 to
+     139 ps between them. With a 0.6/0.13 um pull-down the pulse was 415.0, 490.9, 349.2 and 573.6 ps at typical,
+     slow, fast and slow_cold.
+  4. A sense inverter on rst and a PMOS that shorts the rppd once it trips. With the pull-down this gave 218.6 ps at
+     typical, 265.1 at slow, 178.9 at fast and 297.0 at slow_cold, and without it 185.1, 236.2, 144.7 and 248.2 ps
+     (aligned case). rst carries about 25 fF of clear gates, so the sense inverter switched too slowly to snap rst
+     to the rail, and the clear path stayed as long as before.
+  5. The NOR's PMOS stack at 12 um with the pull-down and a 6 um rppd gave 196.4 ps at typical, 236.5 at slow,
+     161.8 at fast and 265.2 at slow_cold (pfd bench). The extra load on qb raised the pfd's slope near zero from
+     1.25 to 1.35 at typical and its delay by 10 ps, so the stack stays at 8 um.
+  6. Wider clear devices (8 um on the slave, 2 or 3 um on the master), an NMOS that also clears masterfb, and
+     narrower clear devices with a longer rppd each left slow_cold at 1.36 to 1.38 times typical (aligned case).
 - The PFD's gain near zero offset is 1.2 to 1.3 rather than 1. The flip-flops account for about 1.13 and the
   output stage for the rest. Not found yet; the model is to use the slopes that the pfd bench prints.
 - The down current drifted 10% against up over the outer window, because the NMOS source loses output resistance
@@ -792,7 +828,7 @@ comparator's offset spreads by about 4 mV, and each has 1 to 3 mV of hysteresis.
 width of the latch devices brought the error to 7.59 mV, but the kickback rose from 0.24 to 0.63 fC and the
 comparator's power from 226 to 284 uW. At typical in sample 2, four times the latch width moved outer_low's offset
 from -8 to -4 mV and four times the preamplifier's input pair moved it to -6 mV, so the latch sets most of the
-spread. The row stands open (comparator_threshold).
+spread. The row stood open until the second stage below.
 
 At fast_hot (crossings configuration) the kickback reads 2.42 fC against 0.5 fC. It rises with vcap towards the
 outer thresholds, 0.15 to 0.35 fC a cycle near the inner ones, 0.7 to 1.0 fC near 0.2 vdd and 1.5 to 2.4 fC near
@@ -800,3 +836,104 @@ outer thresholds, 0.15 to 0.35 fC a cycle near the inner ones, 0.7 to 1.0 fC nea
 to 0.1 V across it, because its gate sits at vdd and its Vgs is small with fast devices at 125 C, so the latch's
 swing reaches vcap. The other crossings read 0.209 fC (slow_cold), 0.276 fC (slow_best_passives) and 0.249 fC
 (fast_worst_passives). Not fixed yet.
+
+## Window comparator gain ahead of the latch
+
+The latch's offset reached vcap divided by the preamplifier's gain of about 3, which could not grow because each
+load must leave the cascode saturated at 0.8 vdd. A second resistor-loaded stage now sits between the cascoded
+first stage and the latch, for 12 to 23 in all at typical, slow and fast, and the latch's inputs are half their
+former width. With mismatch the worst threshold error went from 9.49, 9.38 and 11.59 mV to 5.49, 5.39 and 5.59 mV at typical, slow and fast, the kickback from 0.228, 0.394 and 0.241 fC to 0.163,
+0.185 and 0.180 fC, and the power by 6 to 7 uW, to 231 uW at fast (comparator bench on the working tree of b088206).
+The soak capacitors on the first stage trade kickback against lag. Without them 0.45 fC reached vcap, and at 5/2 um
+the first stage lagged the bench's 2 mV a cycle ramp enough to cost 2 mV at slow, so they are 2/2 um. The worst
+flag is now one comparator about 4 mV low, set by its first stage, its second stage's loads or the ladder, plus 3 to 5 mV of hysteresis
+that is mostly this lag. The kickback at fast_hot fell from 2.42 to 1.09 fC and still misses 0.5 fC, because
+at that corner the first stage's cascode and the second stage's pair are both near triode. Shorter loads in both
+stages gave 0.33 fC there, but three of the thirty mismatch runs with them stopped on a time step too small at xbias.disable,
+the trapezoidal fault first seen at fast_worst_passives, so they are not used yet.
+
+The attempts, each with the comparator bench's five mismatch samples on the working tree of b088206 unless named:
+
+1. Four times the latch width (recorded earlier, working tree of a981ed9): 7.59 mV in fast sample 4, but 0.63 fC
+   of kickback and 284 uW against 226.
+2. A second resistor-loaded stage between the cascoded preamplifier and the latch, its pair 16/1 um, 190 um loads
+   and the first stage's current, the latch and soak capacitors unchanged: 3.49 to 5.49 mV at typical, 3.38 to
+   5.39 at slow, 3.59 to 5.59 at fast, kickback 0.108 to 0.122 fC, power 218, 195 and 252 uW at typical, slow and
+   fast (runs comparator2-2, comparator2-v2-typical, comparator2-v2-slow). The first stage alone has a gain of 2.7 to 4.1, and its load must leave the cascode saturated at 0.8 vdd, so a larger first-stage load was not an
+   option.
+3. As 2 without the first stage's soak capacitors: 1.59 to 5.59 mV at fast with less hysteresis, but 1.28 to
+   1.31 fC of kickback (comparator2-3).
+4. As 2 with half the soak capacitors (5/2 um): 3.59 to 5.59 mV and 0.19 fC at fast (comparator2-v5-fast).
+5. As 4 with the latch inputs at half width (4/0.26 um): 3.59 to 5.59 mV, 0.119 to 0.120 fC, 244 to 246 uW at
+   fast (comparator2-v6-fast).
+6. As 5 with 1 um wide first-stage loads of the same resistance: sample 5 at fast stopped with a time step too
+   small at xbias.disable at 2215 ns, the trapezoidal fault seen before at fast_worst_passives; samples 1 to 4 gave
+   at most 3.59 mV and 0.114 fC (comparator2-v8-fast). The final circuit has the same loads and ran all fifteen
+   samples, and the crossing, to the end.
+7. As 6 with the second stage at half current and twice the load (0.5 by 380 um), its NMOS pair 8/2 um for more
+   Vgs at ff and 125 C: 5.49 mV at typical, 7.39 at slow, 5.59 at fast, 0.089 to 0.100 fC, 199 to 201, 176 to 178
+   and 230 to 232 uW (comparator2-v7b-*). The slow corner lost 2 mV to hysteresis.
+8. As 7 without soak capacitors: 5.39 mV at slow and 5.59 at fast, but 0.42 to 0.45 fC (comparator2-v9-*). A 2 mV
+   step at the input took 8.4 ns to reach half its final value at the first stage and 16 ns at the second at slow
+   with the 5/2 um capacitors, and 3.8 and 11 ns without them.
+9. Final: as 7 with 2/2 um soak capacitors. 5.49, 5.39 and 5.59 mV, 0.163, 0.185 and 0.180 fC at typical, slow and
+   fast (comparator2-final-*, and the same from comparator2-v11-*).
+10. As 9 with the second stage back at the first stage's current and 190 um loads, for less lag: 7.39 mV at slow
+    (sample 5's outer_high about 2 mV further low, likely the shorter loads' mismatch), 0.21 to 0.23 fC and 190 to
+    192 uW (comparator2-v12-slow). Not kept.
+11. As 9 with 150 um first-stage loads and 250 um second-stage loads, so that both stages keep 0.12 to 0.15 V
+    at ff, 1.14 V and 125 C (total gain 8 to 13 at typical, slow and fast): 5.49 mV and 0.184 fC at typical,
+    7.39 mV and 0.198 fC at slow (outer_high of sample 5 again), and 0.478 fC at fast_hot. At fast two of the five
+    samples stopped with a time step too small at xbias.disable (at 1795 and 95 ns). Not kept.
+12. As 11 with the second-stage loads 1 by 500 um: 5.39 mV and 0.141 fC at slow, 5.59 mV and 0.119 fC at fast,
+    1.59 mV and 0.330 fC at fast_hot, but sample 5 at typical stopped with the same fault at 1795 ns, on a falling clock edge. The same deck with method=gear in
+    place of trap (a copy run by hand with ngspice, /tmp/c2/gt) ran to the end in 60 s with 5.49 mV and 0.124 fC,
+    so the fault is the integration's and not the circuit's. Not kept, because the bench runs with trap and there
+    was no time to change it and rerun. It is the better circuit once the bench can run it (comparator2-vA-* and
+    comparator2-vB-*).
+
+## Static divider and the prescaler's keeper
+
+The divider was a twisted ring of dynamic TSPC flops whose nodes floated with its clock stopped, and m3 and m2 were
+unused. It is now a four-bit static down counter that loads M. Figures are from the divider bench (signoff sim on
+the working tree of 7d879d1 for the counter, of b088206 for the keeper).
+
+- The first static counter, six transmission-gate flops with each bit's decrement and load select in one complex
+  gate (three in series), counted to 2.1 GHz at typical and to 1.4 GHz at slow in a sweep with a stronger clock
+  driver, under the 1.47 GHz row. At slow a flop took about 200 ps from clock to q and each gate about 100 ps, so
+  three gates and a flop used the whole period. Splitting the complex gates into two-high ones, reading
+  complements from the slave nodes or from inverters behind q, and a pass-gate load select each moved the slow
+  limit by no more than one 100 MHz step, since the slave nodes loaded with logic made q later by as much as they
+  saved. The count now decodes the borrows into bits 2 and 3 a clk period early on two more flops, like the
+  terminal count, so every path is one gate and a pass gate. With a two-inverter clock the 15 fF on clk_b left the
+  phases without a full swing above 1.5 GHz at slow; a third clock inverter fixed that. The bench reads 2.15, 1.55
+  and 3.1 GHz at typical, slow and fast, so the row holds by 5% at slow, and a flop's clock to q is still the
+  larger share of the period.
+- A switch-level check of the netlist (each transistor a switch, every state and ratio stepped through, in a
+  script written for the check and not kept) found bit 1 written as xor where a down count needs xnor, and bit 2's
+  gate with its true and complement inputs swapped. M = 8 and 10 still divided right with either slip and only
+  M = 9 read 11 and 13, so the bench counts all three ratios at every frequency.
+- The stopped-clock run's stop times were first set with let after an earlier run, and ngspice dropped them with
+  that run's plot when the next tran started. They are now set before the first run. A flop's slave port takes the
+  parent's net name (count1_slave), so the state probes read the divider's own nets. Each failed measure voids a
+  signoff run, so every swept measure is guarded by an edge count from the vectors.
+- With the tap stopped low, the prescaler's qb has neither xp4 (its gate is the precharged node, high) nor the xn4
+  stack (its gate is clk, low) on, so it floated. At fast devices, 1.26 V and 125 C the prescaler that stopped with
+  qb low saw qb rise to 0.99 V within 1.2 us; its output fell and the stage drew 20.0 uA against 44 nA with qb held
+  (a copy of the divider deck cut to its stopped-clock run, ngspice at fast on the working tree of b088206). The
+  power-down bench reads about 0.4 us after its operating point and missed it. A keeper from out back to qb,
+  0.15/0.5 um PMOS and 0.15/0.8 um NMOS, holds qb within 0.3 mV of its rail; the prescaler still counts to 4.18
+  GHz at slow against 4.62 without it (prescaler bench at slow), and the prescaler and divider draw 0.451 uA with
+  the clock stopped at fast and 125 C. The divider bench now stops two prescalers one period apart and fails the
+  row prescaler_hold unless both hold both nodes at their rails; the same cut deck with the old prescaler read 0.
+
+## Loop run time with the static divider
+
+The static divider has 224 transistors against the dynamic one's 65, and the loop deck's cost is set by device
+evaluation. The loop bench at typical with it (signoff sim on the working tree of b088206, two to five other
+simulations on the machine) took 1112 s for 67,339 steps of its transistor run (16.5 ms a step) and 1248 s with
+its fit, against 829 s for 67,294 steps (12.3 ms) and 940 s in the clean-clone CI run on 78a476d, so about 34%
+more. It locked at 9.03 ps, with model agreement 10.73% and 4.603 mW. Since the typical and fast loop corners start
+behind the buffer's 30 mismatch samples, two changes make room. The buffer bench reads duty and edge over 12
+whole cycles instead of 25, which gave the same duty to 0.0001 points and the same edge on mismatch sample 2 at
+typical in 84 s against 110 s. `make test` runs the unit tests beside the signoff runs instead of ahead of them.
