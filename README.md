@@ -18,16 +18,13 @@ blocks at each corner.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `bash .ci/run` on commit 78a476d (41.6 minutes on 8 cores,
-226 CPU-minutes) unless its row says otherwise. That run ended SIGNOFF OPEN on signoff/gyrex.toml and SIGNOFF
-PASS on signoff/ring_core.toml. Every row of the specification is measured, and every one is met except
-bandwidth_high, which reads 5.001 MHz at fast against at most 5: the least and greatest bandwidth leave the filter
-resistor no room, and the fitted detector gain at fast moves by under 1% from one change of the top level to the
-next. The project's rows of the walk bench, the Gray bus, the clock mux and its synchroniser, and the power-down
-current are met. Three block budgets
-(the PFD's reset pulse at slow and fast, the ring's range over codes at typical and fast, and the window
-comparator's threshold error with mismatch at fast) stand open on signoff/pending, and so do the parts of the specification that are not built yet (the
-static divider and the review cases listed there), so the design is not released. signoff judges the rows and faults of its configurations alone. The ring core is drawn
+Every figure below comes from one clean-clone run of `bash .ci/run` on commit 5106521 (47.6 minutes on 8 cores,
+280 CPU-minutes, over the 45-minute limit: ci_wall_time on the open list) unless its row says otherwise. That run
+ended SIGNOFF OPEN on signoff/gyrex.toml and SIGNOFF PASS on signoff/ring_core.toml. Every row of the
+specification is measured and met. The project's rows of the walk bench, the Gray bus, the clock mux and its
+synchroniser, the power-down current and the block budgets are met, except the ring's range over codes at typical
+and fast, which stands open on signoff/pending with the review cases not built yet, so the design is not
+released. signoff judges the rows and faults of its configurations alone. The ring core is drawn
 (doc/layout.md), and every bench simulates its extraction (capacitance only), with the other blocks as
 schematics. Model figures come from the loop model fitted in the same run from those block runs at the same
 corner, and the jitter and phase noise are estimates from simulated sensitivities and device noise
@@ -39,28 +36,31 @@ corner, and the jitter and phase noise are estimates from simulated sensitivitie
 | range_high, fastest band at 0.8 vdd (MHz) | at least 1000 | 1559.4 | 1222.6 | 1934.3 | extracted ring, osc |
 | band_overlap (%) | at least 3 | 77.2 | 52.5 | 101.9 | extracted ring, osc |
 | duty_cycle, worst of 10 mismatch samples, clock mux in the path (%) | 47 to 53 | 51.30 | 51.14 | 51.27 | extracted ring, buffer |
-| lock_typical and lock_every_corner, edge error at N = 20, last ten cycles (ps) | at most 50 | 7.96 | 11.48 | 2.30 | extracted ring, loop |
-| model_agreement, response to a 0.4 ns phase step, model placed at the step (%) | at most 20 | 9.17 | 7.94 | 11.72 | model against transistors, loop |
-| reference_spur (judged at slow, dBc) | at most -35 | -72.3 | -73.7 | -72.4 | extracted ring, loop |
-| analog_power at 1.0 GHz (judged at typical, mW) | at most 14 | 4.53 | 3.77 | 5.27 | extracted ring, loop |
-| bandwidth_low, least over N and the outer window (MHz) | at least 1.2 | 1.931 | 1.208 | 2.553 | model |
-| bandwidth_high, greatest over N and the outer window (MHz) | at most 5 | 4.448 | 3.161 | 5.001 (missed) | model |
-| phase_margin, least, sampled loop (deg) | at least 50 | 55.9 | 59.0 | 56.4 | model |
-| lock_time from enable, search included (us) | at most 10 | 4.76 | 5.76 | 4.50 | model and RTL |
+| lock_typical and lock_every_corner, edge error at N = 20, last ten cycles (ps) | at most 50 | 9.14 | 11.60 | 3.10 | extracted ring, loop |
+| model_agreement, response to a 0.4 ns phase step, model placed at the step (%) | at most 20 | 10.69 | 8.04 | 13.07 | model against transistors, loop |
+| reference_spur (judged at slow, dBc) | at most -35 | -72.3 | -73.6 | -71.8 | extracted ring, loop |
+| analog_power at 1.0 GHz (judged at typical, mW) | at most 14 | 4.61 | 3.84 | 5.35 | extracted ring, loop |
+| bandwidth_low, least over N and the outer window (MHz) | at least 1.2 | 1.995 | 1.350 | 2.510 | model |
+| bandwidth_high, greatest over N and the outer window (MHz) | at most 5 | 4.566 | 3.520 | 4.917 | model |
+| phase_margin, least, sampled loop (deg) | at least 50 | 55.4 | 57.2 | 56.7 | model |
+| lock_time from enable, search included (us) | at most 10 | 4.76 | 5.74 | 4.50 | model and RTL |
 | drift_slips through the 10 C/ms ramps (judged at slow and fast) | 0 | 0 | 0 | 0 | model |
-| drift_window, least margin inside the outer window (mV) | at least 0 | 297.0 | 285.9 | 306.8 | model |
-| jitter, 10 kHz to 25 MHz at N = 20 (judged at slow, ps rms) | at most 12, stretch 9 | 5.74 | 6.88 | 4.75 | estimate on the extracted ring, model |
+| drift_window, least margin inside the outer window (mV) | at least 0 | 297.0 | 285.9 | 306.7 | model |
+| jitter, 10 kHz to 25 MHz at N = 20 (judged at slow, ps rms) | at most 12, stretch 9 | 5.65 | 6.44 | 4.80 | estimate on the extracted ring, model |
 | phase_noise at 1 MHz, free-running (stretch, at typical, dBc/Hz) | at most -88 | -89.7 | -89.9 | -89.5 | estimate on the extracted ring, model |
-| walk_slope and walk_bias_slope, measured over predicted diffusion | 0.7 to 1.3 | 0.946, 1.148 | not run | not run | extracted ring, walk |
+| walk_slope and walk_bias_slope, measured over predicted diffusion | 0.7 to 1.3 | 0.940, 1.147 | not run | not run | extracted ring, walk |
 | ring_core range_high, on Magic's own extraction (MHz) | at least 1000 | 1558.8 | 1219.9 | 1933.2 | extracted ring, `signoff run signoff/ring_core.toml` |
-| mux_pulse, shortest clk_out pulse through bypass in, out and power-down, aligned and over twelve select phases (VCO period) | at least 0.465 | 0.4909 | 0.4975 | 0.4872 | extracted ring, schematic mux, mux |
-| mux_duty_error, the mux's own (points) | at most 0.5 | 0.217 | 0.320 | 0.030 | extracted ring, schematic mux, mux |
+| mux_pulse, shortest clk_out pulse through bypass in, out and power-down, aligned and over twelve select phases (VCO period) | at least 0.465 | 0.4907 | 0.4977 | 0.4873 | extracted ring, schematic mux, mux |
+| mux_duty_error, the mux's own (points) | at most 0.5 | 0.219 | 0.327 | 0.025 | extracted ring, schematic mux, mux |
 | mux_sync_tau, first synchroniser flop's regeneration time constant (judged at slow, ps) | at most 56 | not run | 46.5 | not run | schematic mux, mux_sync |
-| mux_sync_pulse, shortest clk_out pulse with select_vco's drop at the first flop's balance point (judged at slow, VCO period) | at least 0.465 | not run | 0.4971 | not run | extracted ring, schematic mux, mux_sync |
-| powerdown_current, every analog block in power-down at 125 C (judged at fast, uA) | at most 100 | not run | not run | 58.9 | extracted ring, powerdown |
-| comparator_threshold, worst of 5 mismatch samples (mV) | at most 10 | 9.49 | 9.38 | 11.59 (missed) | schematic comparator |
-| comparator_kickback into vcap, worst of 5 mismatch samples (fC) | at most 0.5 | 0.228 | 0.394 | 0.241 | schematic comparator |
-| loop run length, about 1.3 us at 20 ps steps (steps; a size, not a row) | none | 67,294 | 66,262 | 68,570 | loop |
+| mux_sync_pulse, shortest clk_out pulse with select_vco's drop at the first flop's balance point (judged at slow, VCO period) | at least 0.465 | not run | 0.4975 | not run | extracted ring, schematic mux, mux_sync |
+| powerdown_current, every analog block in power-down at 125 C (judged at fast, uA) | at most 100 | not run | not run | 53.7 | extracted ring, powerdown |
+| comparator_threshold, worst of 5 mismatch samples (mV) | at most 10 | 5.49 | 5.39 | 5.59 | schematic comparator |
+| comparator_kickback into vcap, worst of 5 mismatch samples (fC) | at most 0.5 | 0.163 | 0.185 | 0.180 | schematic comparator |
+| pfd_reset, reset pulse (ps) | 150 to 250 | 195.0 | 237.1 | 159.5 | schematic pfd |
+| divider_speed, highest clock at which M = 8, 9 and 10 count (GHz) | at least 1.47 | 2.15 | 1.55 | 3.1 | schematic divider |
+| divider_hold and prescaler_hold, clock stopped low 1.2 us at 125 C | flags set | set | set | set | schematic divider and prescaler |
+| loop run length, about 1.3 us at 20 ps steps (steps; a size, not a row) | none | 67,339 | 66,317 | 68,628 | loop |
 
 The logic rows run once, at typical: the cocotb bench around the time-step model reports 0 failed checks of
 395 (logic_bench), with the Python model of the logic clocked beside the RTL for 6453 cycles and no output
@@ -70,7 +70,7 @@ filter_resistor_length and sync_rising_edge in signoff/gyrex.toml, plate_stack_s
 The control logic goes through the kit's stock OpenROAD flow by flow/bench.py: the routed block has no routing,
 antenna or unrouted violation, 3.130 ns of worst setup slack and 0.086 ns of worst hold slack over the slow and
 fast Liberty corners with a 5% derate, 1082 cells and 0.670 mW at typical and 50 MHz, so the whole IP draws
-5.20 mW at typical. The clock mux sits between the buffer's tap and its spine driver, and the modes (ratio
+5.28 mW at typical. The clock mux sits between the buffer's tap and its spine driver, and the modes (ratio
 change, bypass, power-down) run as register writes both on the RTL and on the packaged model. The spine gets the
 VCO only once the loop is locked, a ratio write while running acts as recalibrate, and a band override while
 running is refused, and every mode case and a random case of 250 writes hold each spine half-period at 0.500 of
@@ -83,14 +83,15 @@ The closed loop locks on transistors at every corner. The run starts near lock, 
 mid vctrl, vctrl and vcap where a 29 ns first run of the same deck puts the ring on 1 GHz, and the first reference
 edge aimed at the first fb edge. Once the ten edge errors before it agree within 10 ps, one reference period is
 stretched by 0.4 ns, and the run goes on for 52 periods, until the step's response over the last ten cycles is
-below 2% of the step (1.59% at slow), which the lock rows then read. The loop model fits the ring through seven
+below 2% of the step (0.95% at slow), which the lock rows then read. The loop model fits the ring through seven
 control voltages on a spline, which
-put the greatest bandwidth at the ring's gain peak near 0.35 vdd, and the filter resistor (14.3 kOhm) centres the
-least and greatest bandwidth between their rows: the least is met by 0.7% at slow (1.208 MHz) and the greatest
-is missed by 0.02% at fast (5.001 MHz), so the spread must shrink before the resistor has room. The loop
+put the greatest bandwidth at the ring's gain peak near 0.35 vdd, and the filter resistor (14.3 kOhm) sits
+between the least and greatest bandwidth: the least is met by 12.5% at slow (1.350 MHz) and the greatest by 1.7%
+at fast (4.917 MHz). The fitted PFD and pump gain moves these by a few percent with changes elsewhere in the top
+level (ring_gain_spread on the open list). The loop
 bench fits its own copy of the model from the lock band alone (the band nearest 1 GHz at mid vctrl, at the
 corner's temperature), and its time-step model, placed on the stretched period's first edge with the transistors'
-own vctrl, vcap and edge error there, follows the transistors' response to the step within 11.72% at every
+own vctrl, vcap and edge error there, follows the transistors' response to the step within 13.07% at every
 corner. benches/split.py splits a saved run into the model's ring half and its detector and filter half
 (doc/failures.md). doc/loop_corners.md has the loop's figures at each corner from the same CI run. The ring's phase noise is set by noise of bias and ring_control on
 the starving gates, and the jitter row holds at slow with margin. doc/datasheet.md has every block's figures
@@ -98,7 +99,7 @@ against its budget, doc/noise.md the phase-noise estimate, doc/layout.md the dra
 control logic, its registers, its mode order and its routed block, doc/design_review.rst the reviews of the plan and of the landed
 design, doc/crossings.md the crossing corners, and doc/failures.md the design failures met so far.
 
-The lock plot is the typical loop run of the clean-clone CI run on 78a476d, drawn by doc/plots.py from its spec folder.
+The lock plot is the typical loop run of the clean-clone CI run on 5106521, drawn by doc/plots.py from its spec folder.
 
 ![lock](doc/lock_typical.png) ![tuning](doc/tuning_typical.png)
 ![phase noise](doc/phase_noise_slow.png) ![layout](doc/ring_core_layout.png) ![routed logic](doc/logic_routed.png)
@@ -116,7 +117,7 @@ Two commands do all the set-up and the work (each makes the Python environment i
 
 | Command | What it does |
 |---|---|
-| `make loop` | the main job: the drawn ring core and its extraction, then the closed loop on transistors at typical with its model fit, printing its figures (15.7 minutes at typical in the clean-clone CI run on 78a476d, on a machine running eight simulations: a 1.9-minute fit of the lock band, then a 29 ns first run and the 1.3 us transistor run that starts near lock and takes a 0.4 ns phase step, 13.8 minutes together) |
+| `make loop` | the main job: the drawn ring core and its extraction, then the closed loop on transistors at typical with its model fit, printing its figures (25.2 minutes at typical in the clean-clone CI run on 5106521, on a machine running eight simulations: a 2.7-minute fit of the lock band, then a 29 ns first run and the 1.3 us transistor run that starts near lock and takes a 0.4 ns phase step, 22.5 minutes together) |
 | `make test` | synthesis of each logic module with no latch, the packaged model in a fresh venv, the drawn ring core, then the unit tests beside `signoff run` whole on each configuration in signoff/, and the open list |
 
 `make bench-NAME` runs one bench at typical (`CORNER=slow` for another corner), with NAME one of osc, buffer, mux,

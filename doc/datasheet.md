@@ -14,7 +14,7 @@ limits that judge the figure, a block's nominal value where no row judges it, or
 
 <!-- datasheet: run -->
 
-Run: the clean-clone CI run of bash .ci/run on 78a476d. Verdicts: SIGNOFF OPEN on gyrex and SIGNOFF PASS on ring_core.
+Run: the clean-clone CI run of bash .ci/run on 5106521. Verdicts: SIGNOFF OPEN on gyrex and SIGNOFF PASS on ring_core.
 
 <!-- datasheet: end -->
 
@@ -111,15 +111,15 @@ write, and the drift rows ramp the time-step model at 10 C/ms from 25 C with the
 
 | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| least bandwidth (MHz) | at least 1.2 | 1.931 | 1.208 | 2.553 |
-| greatest bandwidth (MHz) | at most 5 | 4.448 | 3.161 | 5.001 |
-| least phase margin, sampled loop (deg) | at least 50 | 55.9 | 59.0 | 56.4 |
-| lock time from enable, longest over N (us) | at most 10 | 4.76 | 5.76 | 4.50 |
+| least bandwidth (MHz) | at least 1.2 | 1.995 | 1.350 | 2.510 |
+| greatest bandwidth (MHz) | at most 5 | 4.566 | 3.520 | 4.917 |
+| least phase margin, sampled loop (deg) | at least 50 | 55.4 | 57.2 | 56.7 |
+| lock time from enable, longest over N (us) | at most 10 | 4.76 | 5.74 | 4.50 |
 | bands left by the search for N = 16, 18, 20 | none | 4, 3, 2 | 2, 1, 0 | 7, 5, 4 |
 | slips through the temperature ramps | at most 0 at slow and fast | 0 | 0 | 0 |
-| least margin of vctrl inside the outer window (mV) | at least 0 at slow and fast | 297.0 | 285.9 | 306.8 |
-| PFD and pump gain near zero delay (uA) | none | 31.18 | 23.31 | 38.65 |
-| static offset, fb after ref, from the charge table (ps) | none | -3.2 | 1.1 | -7.9 |
+| least margin of vctrl inside the outer window (mV) | at least 0 at slow and fast | 297.0 | 285.9 | 306.7 |
+| PFD and pump gain near zero delay (uA) | none | 32.15 | 26.35 | 37.96 |
+| static offset, fb after ref, from the charge table (ps) | none | -2.8 | 1.2 | -8.7 |
 | filter R (kOhm) | none | 14.31 | 16.05 | 12.77 |
 
 <!-- datasheet: end -->
@@ -144,20 +144,20 @@ the transistors' own error there. doc/loop_corners.md has every figure that the 
 | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
 | band | none | 2 | 0 | 4 |
-| ring at the fitted lock vctrl (MHz) | none | 1000.1 | 1000.4 | 1000.1 |
+| ring at the fitted lock vctrl (MHz) | none | 1000.2 | 1000.4 | 1000.1 |
 | fitted ring gain at the lock vctrl (MHz/V) | none | 854 | 816 | 1070 |
-| largest ref to fb edge error, last ten cycles (ps) | at most 50 | 8.0 | 11.5 | 2.3 |
+| largest ref to fb edge error, last ten cycles (ps) | at most 50 | 9.1 | 11.6 | 3.1 |
 | prescaler edges over those cycles | exactly 100 | 100 | 100 | 100 |
-| settled fb after ref offset, last ten cycles (ps) | none | 7.0 | 10.3 | 1.6 |
-| first edge pair, fb after ref (ps) | none | 2 | 8 | 2 |
-| edge error change over the stretched period (ps) | none | -398.9 | -400.1 | -398.1 |
-| step's response left in the last ten cycles (% of the step) | none | 0.91 | 1.59 | 0.96 |
-| model against transistors after the step (%) | at most 20 | 9.2 | 7.9 | 11.7 |
-| reference spur from vctrl, last ten cycles (dBc) | at most -35 at slow | -72.3 | -73.7 | -72.4 |
-| supply power, last ten cycles (mW) | at most 14 at typical | 4.53 | 3.77 | 5.27 |
-| transient steps | none | 67294 | 66262 | 68570 |
-| fit and transistor runs, wall time (s) | none | 111 | 105 | 122 |
-| transistor runs alone, wall time (s) | none | 829 | 762 | 872 |
+| settled fb after ref offset, last ten cycles (ps) | none | 8.3 | 10.5 | 2.3 |
+| first edge pair, fb after ref (ps) | none | 5 | 8 | -0 |
+| edge error change over the stretched period (ps) | none | -399.4 | -400.2 | -398.5 |
+| step's response left in the last ten cycles (% of the step) | none | 0.61 | 0.95 | 0.74 |
+| model against transistors after the step (%) | at most 20 | 10.7 | 8.0 | 13.1 |
+| reference spur from vctrl, last ten cycles (dBc) | at most -35 at slow | -72.3 | -73.6 | -71.8 |
+| supply power, last ten cycles (mW) | at most 14 at typical | 4.61 | 3.84 | 5.35 |
+| transient steps | none | 67339 | 66317 | 68628 |
+| fit and transistor runs, wall time (s) | none | 162 | 203 | 183 |
+| transistor runs alone, wall time (s) | none | 1347 | 1232 | 1357 |
 
 <!-- datasheet: end -->
 
@@ -172,8 +172,8 @@ rows of the mux's synchroniser appear there too.
 
 | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| duty cycle at the loaded buffer, worst of 10 mismatch samples (%) | 47 to 53 | 51.30 | 51.14 | 51.27 |
-| clk_out 20-80% edge into 150 fF, worst sample (ps) | at most 80 | 45.7 | 67.2 | 32.3 |
+| duty cycle at the loaded buffer, worst of 10 mismatch samples (%) | 47 to 53 | 51.30 | 51.15 | 51.27 |
+| clk_out 20-80% edge into 150 fF, worst sample (ps) | at most 80 | 45.6 | 67.1 | 32.2 |
 
 <!-- datasheet: end -->
 
@@ -181,10 +181,10 @@ rows of the mux's synchroniser appear there too.
 
 | Row | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|---|
-| mux_pulse | shortest clk_out pulse, high or low, from ten VCO cycles before the first select change to the end, over the VCO period (period) | at least 0.465 | 0.4909 | 0.4975 | 0.4872 |
-| mux_duty_error | the mux's own duty error at 1 GHz, its output's low time against the tap's high time over 25 cycles (%) | at most 0.5 | 0.217 | 0.3197 | 0.02964 |
-| mux_sync_tau | first synchroniser flop's regeneration time constant, fitted to its delay against the log of the distance to balance (ps) | at most 56 at slow | not run | 46.53 | not run |
-| mux_sync_pulse | shortest clk_out pulse, high or low, over the VCO period, with select_vco's drop bisected to the balance point of a falling tap edge (period) | at least 0.465 at slow | not run | 0.4971 | not run |
+| mux_pulse | shortest clk_out pulse, high or low, from ten VCO cycles before the first select change to the end, over the VCO period (period) | at least 0.465 | 0.4907 | 0.4977 | 0.4873 |
+| mux_duty_error | the mux's own duty error at 1 GHz, its output's low time against the tap's high time over 25 cycles (%) | at most 0.5 | 0.2194 | 0.3267 | 0.02468 |
+| mux_sync_tau | first synchroniser flop's regeneration time constant, fitted to its delay against the log of the distance to balance (ps) | at most 56 at slow | not run | 46.5 | not run |
+| mux_sync_pulse | shortest clk_out pulse, high or low, over the VCO period, with select_vco's drop bisected to the balance point of a falling tap edge (period) | at least 0.465 at slow | not run | 0.4975 | not run |
 
 A cell that says not run was not run because the row mux_sync_tau runs at slow alone and the row mux_sync_pulse runs at slow alone.
 
@@ -220,10 +220,10 @@ on a ring walking under injected white noise.
 
 | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| integrated jitter, 10 kHz to 25 MHz (ps rms) | at most 12 at slow; at most 9 at slow, stretch | 5.74 | 6.88 | 4.75 |
+| integrated jitter, 10 kHz to 25 MHz (ps rms) | at most 12 at slow; at most 9 at slow, stretch | 5.65 | 6.44 | 4.79 |
 | free-running phase noise at 1 MHz (dBc/Hz) | at most -88 at typical, stretch | -89.7 | -89.9 | -89.5 |
-| walk bench, measured over predicted diffusion, node | 0.7 to 1.3 at typical | 0.946 | not run | not run |
-| walk bench, measured over predicted diffusion, nbias | 0.7 to 1.3 at typical | 1.148 | not run | not run |
+| walk bench, measured over predicted diffusion, node | 0.7 to 1.3 at typical | 0.940 | not run | not run |
+| walk bench, measured over predicted diffusion, nbias | 0.7 to 1.3 at typical | 1.147 | not run | not run |
 
 A cell that says not run was not run because the walk bench's rows run at typical alone.
 
@@ -258,8 +258,8 @@ bench carries no row, so signoff's run does not run it and its cells say not run
 | bias: supply current with enable low (nA) | at most 100 | 1.7 | 10.9 | 1.8 |
 | bias: ipump, iring, iamp, icomp (uA) | 25, 50, 5, 10 nominal | 25.06, 50.02, 5.04, 10.09 | 21.09, 47.00, 5.68, 11.35 | 29.64, 52.50, 4.74, 9.49 |
 | bias: ipump times the filter's R, scaled to 1.2 V (V) | 0.3407 to 0.3765 | 0.3586 | 0.3564 | 0.3605 |
-| pfd: reset pulse (ps) | 150 to 250 | 196.3 | 256.4 | 149.9 |
-| pfd: net width slopes below and above zero skew | none | 1.25, 1.22 | 1.27, 1.24 | 1.27, 1.21 |
+| pfd: reset pulse (ps) | 150 to 250 | 195.0 | 237.1 | 159.5 |
+| pfd: net width slopes below and above zero skew | none | 1.28, 1.25 | 1.32, 1.30 | 1.27, 1.22 |
 | charge_pump: up against down over the outer window (%) | at most 5 | 1.02 | 1.52 | 0.82 |
 | charge_pump: Icp at mid vctrl (uA) | 25 nominal | 25.14 | 21.15 | 29.81 |
 | charge_pump: replica error, inner window (mV) | at most 10 | 1.58 | 2.15 | 1.25 |
@@ -268,11 +268,11 @@ bench carries no row, so signoff's run does not run it and its cells say not run
 | pfd and charge_pump: static offset, fb after ref (ps) | none | not run | not run | not run |
 | ring_core: 20-80% edge over period | at most 0.25 | 0.191 | 0.183 | 0.202 |
 | ring_core: amplitude-error lifetime over period | at most 0.3 | 0.112 | 0.110 | 0.113 |
-| prescaler: highest counting frequency (GHz) | at least 2.94 | 6.76 | 4.62 | 9.60 |
-| divider: highest counting frequency, M = 8, 9, 10 (GHz) | at least 1.47 | 3.10 | 2.20 | 4.45 |
-| divider: clock to out (ps) | none | 257 | 363 | 185 |
-| window_comparator: threshold error, worst of 5 mismatch samples (mV) | at most 10 | 9.49 | 9.38 | 11.59 |
-| window_comparator: kickback into vcap in a reference cycle, worst sample (fC) | at most 0.5 | 0.228 | 0.394 | 0.241 |
+| prescaler: highest counting frequency (GHz) | at least 2.94 | 5.70 | 4.18 | 7.74 |
+| divider: highest counting frequency, M = 8, 9, 10 (GHz) | at least 1.47 | 2.15 | 1.55 | 3.10 |
+| divider: clock to out (ps) | none | 328 | 467 | 237 |
+| window_comparator: threshold error, worst of 5 mismatch samples (mV) | at most 10 | 5.49 | 5.39 | 5.59 |
+| window_comparator: kickback into vcap in a reference cycle, worst sample (fC) | at most 0.5 | 0.163 | 0.185 | 0.180 |
 
 A cell that says not run was not run because no row runs the offset bench.
 
@@ -295,8 +295,9 @@ switching are both highest at fast devices, 1.26 V and 125 C.
 
 | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| every analog block in power-down, 125 C (uA) | at most 100 at fast | not run | not run | 58.9 |
-| the same between reference edges (uA) | none | not run | not run | 19.8 |
+| every analog block in power-down, 125 C (uA) | at most 100 at fast | not run | not run | 53.7 |
+| the same between reference edges (uA) | none | not run | not run | 16.9 |
+| prescaler and divider with their clock stopped low, 125 C (uA) | none | 0.084 | 0.014 | 0.451 |
 | temperature of the run (C) | 125 | not run | not run | 125.0 |
 
 A cell that says not run was not run because the powerdown bench's rows run at fast alone.
@@ -324,15 +325,16 @@ to the logic's to give the whole IP's power (its goal ip_power_mw).
 | power at typical Liberty, 50 MHz on clk and fb, inputs toggling in 10% of cycles (mW) | at most 14 | 0.670 |
 | cells | none | 1082 |
 | core area (um2) | none | 16157 |
-| whole IP, analog in lock at 1.0 GHz plus logic, at typical (mW) | at most 14 | 5.20 |
+| whole IP, analog in lock at 1.0 GHz plus logic, at typical (mW) | at most 14 | 5.28 |
 
 <!-- datasheet: end -->
 
 ## Not yet met or not yet measured
 
-signoff/pending lists every open item with its reason. The greatest bandwidth is 5.001 MHz at fast against at
-most 5, because the least and greatest bandwidth leave the filter resistor no room. Among the rest, the large-signal start from preset is not
-compared with the model, the crossings have not been rerun on the loop's phase step, the PFD's reset pulse
-misses its budget at slow and fast, the ring's range over codes misses its budget at typical and fast, and the
-window comparator's threshold error with mismatch misses its 10 mV budget at fast. The divider is still the
-twisted ring of dynamic TSPC flops, not the static counter that the specification asks for.
+signoff/pending lists every open item with its reason. Every row of the specification is met. The ring's range
+over codes misses its budget at typical and fast on the drawn ring, the PFD's reset pulse misses at the slow and
+cold crossing, and the window comparator's kickback misses at the fast and hot crossing. The large-signal start
+from preset is not compared with the model, and the crossings have not been rerun on the loop's phase step. The
+static offset of the offset bench is not measured, because that bench stops with the pump's charge not settled.
+The prescaler and divider figure with the clock stopped is their supply current alone, from the divider bench's
+stopped-clock run, and is not part of the power-down row.

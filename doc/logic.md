@@ -253,15 +253,15 @@ the ramp, chosen from the fit.
 
 ## Results
 
-The figures below come from the logic bench at typical in the clean-clone CI run of commit 78a476d, on the model
+The figures below come from the logic bench at typical in the clean-clone CI run of commit 5106521, on the model
 fitted to schematic blocks and the extracted ring core. All 395 checks of its nineteen cases passed. The fit took
-368 s of CPU and the cases 23 s. The lockstep case clocked the Python model beside the RTL for 6453 cycles with no
+423 s of CPU and the cases 31 s. The lockstep case clocked the Python model beside the RTL for 6453 cycles with no
 output different, and reached every sequencer state.
 
 | Ratio | Band | Edge error within 50 ps from | locked from |
 |---|---|---|---|
 | 16 | 4 | 4.76 us | 6.68 us |
-| 18 | 3 | 4.66 us | 6.68 us |
+| 18 | 3 | 4.64 us | 6.68 us |
 | 20 | 2 | 4.46 us | 6.04 us |
 
 Times run from the enabling write and include the bias wait, preset and search. locked rises at least four
