@@ -937,3 +937,57 @@ more. It locked at 9.03 ps, with model agreement 10.73% and 4.603 mW. Since the 
 behind the buffer's 30 mismatch samples, two changes make room. The buffer bench reads duty and edge over 12
 whole cycles instead of 25, which gave the same duty to 0.0001 points and the same edge on mismatch sample 2 at
 typical in 84 s against 110 s. `make test` runs the unit tests beside the signoff runs instead of ahead of them.
+
+## Ring range over codes on the extracted ring
+
+Each code adds its switched capacitance to a node whose fixed part is everything else: the transistors, the
+drawn wiring (16.3 to 17.6 fF a node), the fixed cap_cmim and the bank's off-state capacitance, which is each
+unit in series with its switch's drain and bottom-plate wiring. A fit of 1/f at mid vctrl against the three band
+bits (residual under 0.8%) gives each bit's capacitance relative to the fixed part: 0.103, 0.217 and 0.453 at fast
+on the clean-clone CI run of 78a476d, so the fixed part is about 80 fF a node and bit 0 adds about 10% of it.
+Removing the 10 fF fixed capacitor raised code 0 by 16% at fast (1471 to 1703 MHz), so that capacitor is about
+14% of the fixed part, a little more than its size because its top-plate strap goes with it.
+
+With f close to 1/C, the largest step is bit 0's at code 0, about the bank's unit over the fixed part, and the
+range is about 1 + 7.2 times that step (7.18 at fast, 7.28 at typical, 7.42 at slow in the baseline). A range of
+1.9 therefore needs a step of about 12.3%, and the 15% row leaves a window of 1.22 in the ratio of unit to fixed
+part over every corner. Weighting the bits above binary would only help a little, because the fitted weights are
+already 1 : 2.1 : 4.4, near the 1 : 2 + s : 4 + 4s + s² that makes the first three steps equal.
+
+The spread of that ratio over the corners is set by the cmim corner. The units move by 10% with it, while about
+nine tenths of the fixed part (transistors, wiring, the switches' drains) does not, and the 10 fF fixed capacitor
+made too small a share of the node to change that. In the baseline, bit 0's step is 10.2 to 10.8% at every
+best-capacitor corner and 12.2 to 13.2% at every worst-capacitor corner, and the transistors and temperature
+add about 4% on top. The three corners alone span 1.13 (fast has the small cmim, slow the large), which fits the
+window. The four crossings span 1.30 (slow_best_passives and fast_hot with the small cmim, fast_worst_passives with
+the large cmim and fast transistors), which does not: no sizing of this bank meets ring_range at slow_best_passives
+and ring_band_step at fast_worst_passives together. Closing the crossings needs switched capacitance that the rest
+of the node follows, for example a bank whose units are MOS gates like most of the node, or a fourth band bit with
+the band search's ladder to match, and both change the architecture's ring_core row.
+
+Shorter ring wiring was not drawn. It would help only a little: the wiring is about a fifth of the fixed part, and
+it does not follow the cmim corner either, so it moves the centre and not the spread.
+
+- On the extracted ring the range over codes at mid vctrl was 1.776 at fast against 1.9 (clean-clone CI run on
+  78a476d), because the drawn wiring adds about 17 fF of fixed capacitance to each node. Not fixed yet. Records of
+  the attempts, each drawn in layout/ring_core.py and circuits/ring_core.spice, extracted, and run with the osc bench
+  at fast, typical and slow on the working tree of 5106521:
+  1. no fixed capacitor: range 1.918, 2.007 and 2.085 at fast, typical and slow, but a largest step of 15.07% at
+     slow. The fixed capacitor was about 14% of each node's fixed capacitance, so removing it raised the step by a
+     quarter and the range by less, because the top codes keep most of their capacitance;
+  2. units of 3.05 um (14.4 fF) with the 10 fF fixed capacitor: range 1.851 at fast, step 13.76% at slow. The
+     larger plates also add off-state capacitance, so the step rose by 13% and not the 16% of the unit's area;
+  3. with 2, bit 0's capacitor 3.0 um and the fixed capacitor 1.9 um (5.7 fF): range 1.899 at fast, step 14.32% at
+     slow. Codes 0 to 1 and 1 to 2 now step alike (13.96 and 14.32% at slow);
+  4. with 3, the fixed capacitor 1.65 um (4.3 fF): range 1.914, 2.002 and 2.078 and largest step 12.77, 13.77 and
+     14.59% at fast, typical and slow, all inside their rows, with range_low, range_high, band_overlap, drift and the
+     ring bench's edge and lifetime still met. At the crossings it misses both ways: range 1.877 at fast_hot and
+     1.874 at slow_best_passives, and a step of 15.66% at fast_worst_passives. The step follows the cmim corner
+     (12.2 to 12.8% with the best capacitors, 14.6 to 15.7% with the worst), because about nine tenths of each node
+     does not, and that spread is wider than the 1.9 range and the 15% step allow together.
+- Attempt 4 also passes the ring core's own configuration (DRC, LVS, its two rows and its planted fault, 1377.6
+  um2) and the ring bench's edge and lifetime at the three corners, and the model bench at fast and slow with it
+  meets every row (bandwidth_low 1.282 MHz at slow, bandwidth_high 4.852 MHz at fast, lock time 5.50 and 4.36 us,
+  jitter 6.74 ps at slow), with the band nearest 1 GHz at mid vctrl moving from 0 to 1 at slow (signoff sim on the
+  working tree of 5106521 with that change). It is not landed: the loop, the buffer's samples and the other
+  benches that load the ring have not run with it, and the layout's pictures and tables are not remade.
