@@ -441,42 +441,11 @@ end
 
 * flop state over the stop
 let held_from = stop_at + 5e-9
-let flop = 0
 let state_start = 0
 let state_end = 0
-while flop < 8
-  if flop = 0
-    meas tran state_start find v(xdut.count0) at=$&held_from
-    meas tran state_end find v(xdut.count0) at=$&quiet_to
-  end
-  if flop = 1
-    meas tran state_start find v(xdut.count1) at=$&held_from
-    meas tran state_end find v(xdut.count1) at=$&quiet_to
-  end
-  if flop = 2
-    meas tran state_start find v(xdut.count2) at=$&held_from
-    meas tran state_end find v(xdut.count2) at=$&quiet_to
-  end
-  if flop = 3
-    meas tran state_start find v(xdut.count3) at=$&held_from
-    meas tran state_end find v(xdut.count3) at=$&quiet_to
-  end
-  if flop = 4
-    meas tran state_start find v(xdut.borrow2_b) at=$&held_from
-    meas tran state_end find v(xdut.borrow2_b) at=$&quiet_to
-  end
-  if flop = 5
-    meas tran state_start find v(xdut.borrow3_b) at=$&held_from
-    meas tran state_end find v(xdut.borrow3_b) at=$&quiet_to
-  end
-  if flop = 6
-    meas tran state_start find v(xdut.terminal_b) at=$&held_from
-    meas tran state_end find v(xdut.terminal_b) at=$&quiet_to
-  end
-  if flop = 7
-    meas tran state_start find v(xdut.retimed) at=$&held_from
-    meas tran state_end find v(xdut.retimed) at=$&quiet_to
-  end
+foreach flop count0 count1 count2 count3 borrow2_b borrow3_b terminal_b retimed
+  meas tran state_start find v(xdut.$flop) at=$&held_from
+  meas tran state_end find v(xdut.$flop) at=$&quiet_to
   let rail = floor(state_start / supply + 0.5)
   if abs(state_start / supply - rail) > swing_fraction
     let hold_ok = 0
@@ -484,7 +453,6 @@ while flop < 8
   if abs(state_end / supply - rail) > swing_fraction
     let hold_ok = 0
   end
-  let flop = flop + 1
 end
 echo "hold_ok = $&hold_ok"
 
@@ -510,42 +478,19 @@ echo "stopped_ua = $&stopped_ua"
 
 * the prescalers' outputs and their output latch node over the stop
 * From the first stopped period to the end each output holds one rail, its qb the other, and the two prescalers,
-* stopped one clk period apart, hold opposite states, so both of the latch's states are held.
+* stopped one clk period apart, hold opposite states, so both of the latch's states are held. In the order below
+* the expected rail alternates, starting from the rail that prescaled_a stopped at.
 let prescaler_from = stop_at + 1 / 500e6 + 5e-9
 let prescaler_hold_ok = 1
-let node = 0
 let level_start = 0
 let level_end = 0
-let rail_a = 0
-while node < 4
-  if node = 0
-    meas tran level_start find v(prescaled_a) at=$&prescaler_from
-    meas tran level_end find v(prescaled_a) at=$&quiet_to
+let expected = -1
+foreach node prescaled_a xprescaler_a.qb xprescaler_b.qb prescaled_b
+  meas tran level_start find v($node) at=$&prescaler_from
+  meas tran level_end find v($node) at=$&quiet_to
+  echo "$node over the stop: $&level_start V, then $&level_end V"
+  if expected < 0
     let expected = floor(level_start / supply + 0.5)
-    let rail_a = expected
-    echo "prescaled_a_start_v = $&level_start"
-    echo "prescaled_a_end_v = $&level_end"
-  end
-  if node = 1
-    meas tran level_start find v(xprescaler_a.qb) at=$&prescaler_from
-    meas tran level_end find v(xprescaler_a.qb) at=$&quiet_to
-    let expected = 1 - rail_a
-    echo "prescaler_a_qb_start_v = $&level_start"
-    echo "prescaler_a_qb_end_v = $&level_end"
-  end
-  if node = 2
-    meas tran level_start find v(prescaled_b) at=$&prescaler_from
-    meas tran level_end find v(prescaled_b) at=$&quiet_to
-    let expected = 1 - rail_a
-    echo "prescaled_b_start_v = $&level_start"
-    echo "prescaled_b_end_v = $&level_end"
-  end
-  if node = 3
-    meas tran level_start find v(xprescaler_b.qb) at=$&prescaler_from
-    meas tran level_end find v(xprescaler_b.qb) at=$&quiet_to
-    let expected = rail_a
-    echo "prescaler_b_qb_start_v = $&level_start"
-    echo "prescaler_b_qb_end_v = $&level_end"
   end
   if abs(level_start / supply - expected) > swing_fraction
     let prescaler_hold_ok = 0
@@ -553,7 +498,7 @@ while node < 4
   if abs(level_end / supply - expected) > swing_fraction
     let prescaler_hold_ok = 0
   end
-  let node = node + 1
+  let expected = 1 - expected
 end
 echo "prescaler_hold_ok = $&prescaler_hold_ok"
 quit 0

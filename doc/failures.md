@@ -934,9 +934,12 @@ evaluation. The loop bench at typical with it (signoff sim on the working tree o
 simulations on the machine) took 1112 s for 67,339 steps of its transistor run (16.5 ms a step) and 1248 s with
 its fit, against 829 s for 67,294 steps (12.3 ms) and 940 s in the clean-clone CI run on 78a476d, so about 34%
 more. It locked at 9.03 ps, with model agreement 10.73% and 4.603 mW. Since the typical and fast loop corners start
-behind the buffer's 30 mismatch samples, two changes make room. The buffer bench reads duty and edge over 12
-whole cycles instead of 25, which gave the same duty to 0.0001 points and the same edge on mismatch sample 2 at
-typical in 84 s against 110 s. `make test` runs the unit tests beside the signoff runs instead of ahead of them.
+behind the buffer's 30 mismatch samples, two changes were made to win the time back. The buffer bench reads duty
+and edge over 12 whole cycles instead of 25, which gave the same duty to 0.0001 points and the same edge on
+mismatch sample 2 at typical in 84 s against 110 s, and `make test` runs the unit tests beside the signoff runs
+instead of ahead of them. They did not make up for the divider: in the clean-clone CI run on 5106521 the typical
+and fast loop corners still started 10.2 and 10.4 minutes into the spec stage and took 1509 and 1540 s with eight
+simulations on the machine, and the run took 47.6 minutes (ci_wall_time on the open list).
 
 ## Ring range over codes on the extracted ring
 
