@@ -310,8 +310,8 @@ def not_run_lines(reasons):
 
 
 MODEL = [
-    Figure("least bandwidth (MHz)", "model.bandwidth_min_mhz", 3),
-    Figure("greatest bandwidth (MHz)", "model.bandwidth_max_mhz", 3),
+    Figure("least open-loop crossover (MHz)", "model.bandwidth_min_mhz", 3),
+    Figure("greatest open-loop crossover (MHz)", "model.bandwidth_max_mhz", 3),
     Figure("least phase margin, sampled loop (deg)", "model.phase_margin_deg", 1),
     Figure("lock time from enable, longest over N (us)", "model.lock_time_us", 2),
     Together("bands left by the search for N = 16, 18, 20", ["model.band_16", "model.band_18", "model.band_20"], 0),

@@ -271,7 +271,8 @@ that name no test or run below are not built yet and stand on the pending list.
      - The bandwidth rows gave the open-loop crossover without saying so.
      - a reader misreads a binding figure
      - Called the crossover everywhere, with the closed-loop -3 dB and peaking beside it in the datasheet.
-     - not built yet (model bench figures, datasheet).
+     - The README and the datasheet call both rows the open-loop crossover; the closed-loop -3 dB and peaking
+       are not built yet (model bench figures, datasheet).
    * - 29
      - Clean-clone CI took 77 and 83 minutes: long loop corners, loop corners starting late and a planted
        fault rerunning the model bench at three corners after the rest.
@@ -430,3 +431,22 @@ Cases from the review of the modes, the routed logic and the main job
        mux_pulse at every corner; tests/test_pulse.py (test_worst_point_is_picked_wherever_it_sits,
        test_worst_of_aligned_run_and_sweep, test_gate_left_open_at_the_end_fails,
        test_missing_sweep_point_fails, test_garbled_sweep_point_fails, test_empty_or_garbled_sweep_list_fails).
+
+Case from the review of the bandwidth claim
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 42
+     - The bandwidth rows were claimed over the outer window; at its bottom the transistors' ring gain falls far
+       below the fit.
+     - a false claim
+     - Rows stated at the lock points, as the model's crossover.
+     - README, datasheet; open list (ring_gain_at_ends).

@@ -46,7 +46,7 @@ def swap_lines(path, first, second):
 
 def test_a_figure_lands_in_its_corner_column(case):
     lines = datasheet.corner_table(run(case), datasheet.MODEL)
-    assert row(lines, "least bandwidth (MHz)")[1:] == ["at least 1.2", "1.936", "1.217", "2.449 |"]
+    assert row(lines, "least open-loop crossover (MHz)")[1:] == ["at least 1.2", "1.936", "1.217", "2.449 |"]
 
 
 def test_limits_come_from_the_rows_that_judge_the_figure(case):
@@ -65,7 +65,7 @@ def test_swapped_corners_swap_their_cells(case):
         folder = case / "gyrex" / "spec" / "model" / first
         (folder / "other.log").rename(case / "gyrex" / "spec" / "model" / second / "command.log")
     lines = datasheet.corner_table(run(case), datasheet.MODEL)
-    assert row(lines, "least bandwidth (MHz)")[2:] == ["1.936", "2.449", "1.217 |"]
+    assert row(lines, "least open-loop crossover (MHz)")[2:] == ["1.936", "2.449", "1.217 |"]
     assert row(lines, "bands left by the search for N = 16, 18, 20")[2:] == ["4, 3, 2", "7, 6, 4", "2, 1, 0 |"]
 
 
@@ -190,4 +190,4 @@ def test_a_measure_printed_twice_is_judged_only_when_a_table_asks_for_it(case):
     log = case / "gyrex" / "spec" / "model" / "fast" / "command.log"
     log.write_text(log.read_text() + "tx = 1e-09\ntx = 2e-09\n")
     lines = datasheet.corner_table(run(case), datasheet.MODEL)
-    assert row(lines, "least bandwidth (MHz)")[4] == "2.449 |"
+    assert row(lines, "least open-loop crossover (MHz)")[4] == "2.449 |"

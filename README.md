@@ -40,8 +40,8 @@ corner, and the jitter and phase noise are estimates from simulated sensitivitie
 | model_agreement, response to a 0.4 ns phase step, model placed at the step (%) | at most 20 | 10.69 | 8.04 | 13.07 | model against transistors, loop |
 | reference_spur (judged at slow, dBc) | at most -35 | -72.3 | -73.6 | -71.8 | extracted ring, loop |
 | analog_power at 1.0 GHz (judged at typical, mW) | at most 14 | 4.61 | 3.84 | 5.35 | extracted ring, loop |
-| bandwidth_low, least over N and the outer window (MHz) | at least 1.2 | 1.995 | 1.350 | 2.510 | model |
-| bandwidth_high, greatest over N and the outer window (MHz) | at most 5 | 4.566 | 3.520 | 4.917 | model |
+| bandwidth_low, open-loop crossover, least over N and the outer window on the model's fitted ring (MHz) | at least 1.2 | 1.995 | 1.350 | 2.510 | model |
+| bandwidth_high, open-loop crossover, greatest over N and the outer window on the model's fitted ring (MHz) | at most 5 | 4.566 | 3.520 | 4.917 | model |
 | phase_margin, least, sampled loop (deg) | at least 50 | 55.4 | 57.2 | 56.7 | model |
 | lock_time from enable, search included (us) | at most 10 | 4.76 | 5.74 | 4.50 | model and RTL |
 | drift_slips through the 10 C/ms ramps (judged at slow and fast) | 0 | 0 | 0 | 0 | model |
@@ -61,6 +61,12 @@ corner, and the jitter and phase noise are estimates from simulated sensitivitie
 | divider_speed, highest clock at which M = 8, 9 and 10 count (GHz) | at least 1.47 | 2.15 | 1.55 | 3.1 | schematic divider |
 | divider_hold and prescaler_hold, clock stopped low 1.2 us at 125 C | flags set | set | set | set | schematic divider and prescaler |
 | loop run length, about 1.3 us at 20 ps steps (steps; a size, not a row) | none | 67,339 | 66,317 | 68,628 | loop |
+
+The bandwidth rows hold the open-loop crossover of the sampled loop, where the phase margin is read. The
+closed-loop -3 dB bandwidth is higher than the crossover and is not what these rows hold. The bandwidth rows are
+met at the lock points that the search leaves for N = 16, 18 and 20. They do not hold over the whole outer window:
+at its bottom end the ring's gain on transistors falls well below the model's fit, and the crossover there is
+below 1.2 MHz at typical and fast (ring_gain_at_ends on the open list).
 
 The logic rows run once, at typical: the cocotb bench around the time-step model reports 0 failed checks of
 395 (logic_bench), with the Python model of the logic clocked beside the RTL for 6453 cycles and no output
@@ -85,10 +91,10 @@ edge aimed at the first fb edge. Once the ten edge errors before it agree within
 stretched by 0.4 ns, and the run goes on for 52 periods, until the step's response over the last ten cycles is
 below 2% of the step (0.95% at slow), which the lock rows then read. The loop model fits the ring through seven
 control voltages on a spline, which
-put the greatest bandwidth at the ring's gain peak near 0.35 vdd, and the filter resistor (14.3 kOhm) sits
-between the least and greatest bandwidth: the least is met by 12.5% at slow (1.350 MHz) and the greatest by 1.7%
-at fast (4.917 MHz). The fitted PFD and pump gain moves these by a few percent with changes elsewhere in the top
-level (ring_gain_spread on the open list). The loop
+puts the greatest crossover at the ring's gain peak near 0.35 vdd, and the filter resistor (14.3 kOhm) sits
+between the least and greatest crossover: on the model's fitted ring the least is met by 12.5% at slow
+(1.350 MHz) and the greatest by 1.7% at fast (4.917 MHz). The fitted PFD and pump gain moves these by a few
+percent with changes elsewhere in the top level (ring_gain_spread on the open list). The loop
 bench fits its own copy of the model from the lock band alone (the band nearest 1 GHz at mid vctrl, at the
 corner's temperature), and its time-step model, placed on the stretched period's first edge with the transistors'
 own vctrl, vcap and edge error there, follows the transistors' response to the step within 13.07% at every

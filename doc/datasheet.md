@@ -103,16 +103,19 @@ The model bench fits the loop at each corner from its own block runs: the ring's
 temperature with its loop loads (seven vctrl points from 0.2 to 0.8 vdd, a cubic spline between them), the PFD
 and pump's net charge per cycle against the fb delay, the pump current over vctrl, the filter's R, C1 and C2 from
 an AC run of loop_filter, the divider's delay and the preset voltage with the real ladder and pump. The sampled
-loop gives the bandwidth and margin on the bands that the RTL's own search leaves, worst over N = 16, 18 and 20
-and over the outer window. Lock time runs the RTL in cocotb around the time-step model, from the enabling register
-write, and the drift rows ramp the time-step model at 10 C/ms from 25 C with the band chosen at 25 C.
+loop gives the open-loop crossover, which is the bandwidth of the specification's rows, and the phase margin read
+there, on the bands that the RTL's own search leaves, worst over N = 16, 18 and 20 and over the outer window on
+the model's fitted ring. The closed-loop -3 dB bandwidth is higher than the crossover and is not what these rows
+hold. On transistors the bandwidth rows are met at the lock points that the search leaves, not over the whole
+outer window (below the table). Lock time runs the RTL in cocotb around the time-step model, from the enabling
+register write, and the drift rows ramp the time-step model at 10 C/ms from 25 C with the band chosen at 25 C.
 
 <!-- datasheet: model -->
 
 | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| least bandwidth (MHz) | at least 1.2 | 1.995 | 1.350 | 2.510 |
-| greatest bandwidth (MHz) | at most 5 | 4.566 | 3.520 | 4.917 |
+| least open-loop crossover (MHz) | at least 1.2 | 1.995 | 1.350 | 2.510 |
+| greatest open-loop crossover (MHz) | at most 5 | 4.566 | 3.520 | 4.917 |
 | least phase margin, sampled loop (deg) | at least 50 | 55.4 | 57.2 | 56.7 |
 | lock time from enable, longest over N (us) | at most 10 | 4.76 | 5.74 | 4.50 |
 | bands left by the search for N = 16, 18, 20 | none | 4, 3, 2 | 2, 1, 0 | 7, 5, 4 |
@@ -125,9 +128,12 @@ write, and the drift rows ramp the time-step model at 10 C/ms from 25 C with the
 <!-- datasheet: end -->
 
 The PFD and pump deliver more than the pump current per unit of delay near zero (doc/failures.md explains the
-reset NOR behind it), and the model takes the measured slope. The least bandwidth sits at the top of the outer
-window, where the ring's gain falls well below its peak near 0.35 vdd, and the greatest at that peak with N = 16
-at fast.
+reset NOR behind it), and the model takes the measured slope. On the model's fitted ring only, the least
+crossover sits at the top of the outer window, where the fitted gain falls well below its peak near 0.35 vdd, and
+the greatest at that peak with N = 16 at fast. On transistors the ring's gain falls further at the bottom of the
+window at typical and fast, well below the fit: the tuning input nears cut-off there, and the fit has no point
+between 0.2 and 0.3 vdd and continues straight below 0.2 vdd. The crossover at the bottom of the window is below
+1.2 MHz at typical and fast (ring_gain_at_ends on the open list).
 
 ## Closed loop (transistors, extracted ring core)
 
