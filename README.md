@@ -62,11 +62,11 @@ corner, and the jitter and phase noise are estimates from simulated sensitivitie
 | divider_hold and prescaler_hold, clock stopped low 1.2 us at 125 C | flags set | set | set | set | schematic divider and prescaler |
 | loop run length, about 1.3 us at 20 ps steps (steps; a size, not a row) | none | 67,339 | 66,317 | 68,628 | loop |
 
-The bandwidth rows hold the open-loop crossover of the sampled loop, where the phase margin is read. The
-closed-loop -3 dB bandwidth is higher than the crossover and is not what these rows hold. The bandwidth rows are
-met at the lock points that the search leaves for N = 16, 18 and 20. They do not hold over the whole outer window:
-at its bottom end the ring's gain on transistors falls well below the model's fit, and the crossover there is
-below 1.2 MHz at typical and fast (ring_gain_at_ends on the open list).
+The bandwidth rows hold the sampled loop's open-loop crossover, where the phase margin is read; the
+closed-loop -3 dB bandwidth is higher than the crossover and is not what these rows hold. They are met at the
+lock points that the search leaves for N = 16, 18 and 20, but not over the whole outer window: at its bottom end
+the ring's gain on transistors falls well below the model's fit, and the crossover there is below 1.2 MHz at
+typical and fast (ring_gain_at_ends on the open list).
 
 The logic rows run once, at typical: the cocotb bench around the time-step model reports 0 failed checks of
 395 (logic_bench), with the Python model of the logic clocked beside the RTL for 6453 cycles and no output
